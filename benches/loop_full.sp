@@ -1,0 +1,47 @@
+* SUPPLY AND PINS
+Vvdd VDD 0 {vdd}
+Ven EN 0 {vdd}
+Vrst RSTN 0 PWL(0 0 {t_release} 0 {t_release + 100p} {vdd})
+
+* REFERENCE
+* The deck that includes this body defines Vref on REFSRC, a PWL of 100 ps edges.
+Rref REFSRC REF 50
+
+* PLL
+xt VDD 0 EN REF OUTP OUTN REFCK DIVRST CMP Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8
++ CON4 CON3 CON2 CON1 CON0 TON6 TON5 TON4 TON3 TON2 TON1 TON0 BON3 BON2 BON1 BON0
++ CODE3 CODE2 CODE1 CODE0 tidra
+Cout_p OUTP 0 150f
+Cout_n OUTN 0 150f
+
+* LOGIC AND REGISTER PORT
+xctrl VDD 0 REFCK RSTN Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 CMP MODE RUNCAL LOOPEN TRACK
++ PC4 PC3 PC2 PC1 PC0 PF6 PF5 PF4 PF3 PF2 PF1 PF0 PB3 PB2 PB1 PB0
++ CON4 CON3 CON2 CON1 CON0 TON6 TON5 TON4 TON3 TON2 TON1 TON0 BON3 BON2 BON1 BON0
++ CODE3 CODE2 CODE1 CODE0 DIVRST LOCKED CALFAIL CALLOW CALDONE ctrl
+Vmode MODE 0 0
+Vruncal RUNCAL 0 0
+Vloopen LOOPEN 0 {loop_enable * vdd}
+Vtrack TRACK 0 {vdd}
+Vpc4 PC4 0 {coarse4 * vdd}
+Vpc3 PC3 0 {coarse3 * vdd}
+Vpc2 PC2 0 {coarse2 * vdd}
+Vpc1 PC1 0 {coarse1 * vdd}
+Vpc0 PC0 0 {coarse0 * vdd}
+Vpf6 PF6 0 {fine6 * vdd}
+Vpf5 PF5 0 {fine5 * vdd}
+Vpf4 PF4 0 {fine4 * vdd}
+Vpf3 PF3 0 {fine3 * vdd}
+Vpf2 PF2 0 {fine2 * vdd}
+Vpf1 PF1 0 {fine1 * vdd}
+Vpf0 PF0 0 {fine0 * vdd}
+Vpb3 PB3 0 {bias3 * vdd}
+Vpb2 PB2 0 {bias2 * vdd}
+Vpb1 PB1 0 {bias1 * vdd}
+Vpb0 PB0 0 {bias0 * vdd}
+
+* START-UP STATE
+* The series MIM nodes of the banks and the bridge nodes of the logic have no DC
+* path, and the DC solution fails without one.
+.option rshunt=1e9
+.ic v(xt.cp)={0.9 + 0.05} v(xt.cn)={0.9 - 0.05}

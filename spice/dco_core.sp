@@ -1,0 +1,28 @@
+.subckt dco_core CP CN EP EN LP LN VB VSS
+.param nx_core=8  ; about 1.7 mA a side at bias code 8
+.param c1_side=31.6u  ; 1.5 pF collector to emitter
+.param c2_diff=34.1u  ; 1.75 pF, resonates with L2 near 2.8 GHz
+.param rdq_w=3u
+.param rdq_l=0.7u  ; 84 ohm, leaves the DAC mirror headroom at code 15
+
+* CORE PAIR
+XQP CP BP EP VSS npn13G2 Nx={nx_core}
+XQN CN BN EN VSS npn13G2 Nx={nx_core}
+
+* FEEDBACK CAPACITORS
+* C2 is one capacitor across the emitters, so the common mode has no Colpitts
+* feedback.
+XC1P CP EP cap_cmim w={c1_side} l={c1_side}
+XC1N CN EN cap_cmim w={c1_side} l={c1_side}
+XC2 EP EN cap_cmim w={c2_diff} l={c2_diff}
+
+* DE-Q RESISTORS TO L2
+XRQP EP LP VSS rppd w={rdq_w} l={rdq_l}
+XRQN EN LN VSS rppd w={rdq_w} l={rdq_l}
+
+* BASE BIAS
+XRBP VB BP VSS rppd w=1u l=2u  ; 550 ohm from the DAC filter
+XRBN VB BN VSS rppd w=1u l=2u
+XCBP BP VSS cap_cmim w=26u l=26u  ; 1 pF, holds the base at AC ground
+XCBN BN VSS cap_cmim w=26u l=26u
+.ends dco_core

@@ -1,0 +1,410 @@
+// Self-checking testbench that closes tidra_ctrl around a phase-accumulator model of the DCO, divider and TDC.
+`timescale 1ns/1ps
+
+module tidra_ctrl_tb;
+
+  localparam real REF_PS = 1.0e12 / 150.0e6;
+  localparam real LSB_HZ = 240.0e3;      // fine step
+  localparam int  COARSE_LSB = 98;       // fine steps per coarse step
+  localparam real TDC_PS = 13.0;
+  localparam real CENTER_HZ = 4.8e9 - (16 * COARSE_LSB + 64) * LSB_HZ;
+
+  // DUT
+  logic       clk = 1'b0;
+  logic       rst_n = 1'b0;
+  logic [8:0] tdc_q = 9'b0;
+  logic       cmp;
+  logic       reg_mode = 1'b0;
+  logic       reg_run_cal = 1'b0;
+  logic       reg_loop_en = 1'b1;
+  logic       reg_track = 1'b1;
+  logic [4:0] reg_coarse = 5'd16;
+  logic [6:0] reg_fine = 7'd64;
+  logic [3:0] reg_bias = 4'd5;
+  logic [4:0] coarse;
+  logic [6:0] therm;
+  logic [3:0] bin;
+  logic [3:0] dac;
+  logic       div_rst, locked, cal_fail, cal_low, cal_done, range_fail;
+
+  tidra_ctrl dut (.*);
+
+  always #(REF_PS / 2000.0) clk = !clk;
+
+  // BOOKKEEPING
+  integer failures = 0;
+  integer unknown_outputs = 0;
+
+  task automatic check(input bit ok, input string what);
+    if (!ok) begin
+      failures++;
+      $display("FAIL %0t: %s", $time, what);
+    end
+  endtask
+
+  function automatic int fine_code();
+    int thermometer;
+    thermometer = therm[0] + therm[1] + therm[2] + therm[3] + therm[4] + therm[5] + therm[6];
+    return thermometer * 16 + bin;
+  endfunction
+
+  // LOOP MODEL
+  bit  model_on = 1'b0;
+  real free_hz = CENTER_HZ;              // DCO frequency at coarse 0, fine 0
+  real drift_hz = 0.0;                   // change of free_hz per cycle
+  real phase_ps = 0.0;                   // divider edge after reference edge
+  int  applied_coarse, applied_fine;
+  logic [8:0] forced_q = 9'b0;
+
+  function automatic logic [8:0] quantise(input real t_ps);
+    logic [8:0] word;
+    int steps;
+    real magnitude;
+    magnitude = t_ps < 0.0 ? -t_ps : t_ps;
+    steps = $rtoi(magnitude / TDC_PS);
+    if (steps > 4)
+      steps = 4;
+    word = '0;
+    word[0] = t_ps > 0.0;
+    for (int i = 0; i < steps; i++)
+      if (word[0])
+        word[1 + i] = 1'b1;
+      else
+        word[5 + i] = 1'b1;
+    return word;
+  endfunction
+
+  function automatic int tdc_error(input logic [8:0] word);
+    if (word[0])
+      return 1 + word[1] + word[2] + word[3] + word[4];
+    else
+      return -(1 + word[5] + word[6] + word[7] + word[8]);
+  endfunction
+
+  always @(posedge clk) begin
+    if (rst_n && $signed(dut.error) != tdc_error(dut.tdc_word))
+      check(1'b0, "TDC word decode");
+    #0.5;
+    if (rst_n && therm != 7'h7f >> (7 - (fine_code() >> 4)))
+      check(1'b0, "thermometer code");
+    if (model_on) begin
+      phase_ps += 32.0e12 / (free_hz + (applied_coarse * COARSE_LSB + applied_fine) * LSB_HZ) - REF_PS;
+      if (phase_ps > REF_PS / 2.0)
+        phase_ps -= REF_PS;
+      else if (phase_ps < -REF_PS / 2.0)
+        phase_ps += REF_PS;
+      free_hz += drift_hz;
+      tdc_q = quantise(phase_ps);
+    end else begin
+      tdc_q = forced_q;
+    end
+    applied_coarse = coarse;
+    applied_fine = fine_code();
+  end
+
+  // HELPERS
+  task automatic cycles(input int n);
+    repeat (n) @(posedge clk);
+  endtask
+
+  task automatic count_unknown();
+    logic [32:0] bits;
+    bits = {coarse, therm, bin, dac, div_rst, locked, cal_fail, cal_low, cal_done, range_fail};
+    foreach (bits[i])
+      if (bits[i] !== 1'b0 && bits[i] !== 1'b1)
+        unknown_outputs++;
+  endtask
+
+  // Reset with the presets already set, released away from the clock edge.
+  task automatic restart();
+    #1.1;
+    rst_n = 1'b0;
+    @(posedge clk);
+    #1.0;
+    count_unknown();
+    check(coarse == reg_coarse && fine_code() == reg_fine, "presets in reset");
+    check(dac == ((reg_run_cal || reg_mode) ? 4'd15 : reg_bias), "bias preset in reset");
+    check(div_rst && !locked && !cal_fail && !cal_low && !cal_done && !range_fail, "flags in reset");
+    cycles(2);
+    #1.3;
+    rst_n = 1'b1;
+    wait (!div_rst);
+  endtask
+
+  task automatic wait_lock(input int limit, output int taken);
+    taken = 0;
+    while (!locked && taken < limit) begin
+      @(posedge clk);
+      taken++;
+    end
+  endtask
+
+  // Held error in an open loop for a number of cycles.
+  task automatic hold_error(input logic [8:0] word, input int n);
+    forced_q = word;
+    cycles(n);
+  endtask
+
+  task automatic wait_coarse(input int limit, output int taken);
+    logic [4:0] first;
+    first = coarse;
+    taken = 0;
+    while (coarse == first && taken < limit) begin
+      @(posedge clk);
+      taken++;
+    end
+  endtask
+
+  task automatic wait_dac(input logic [3:0] code, input int limit, output int taken);
+    taken = 0;
+    while (dac != code && taken < limit) begin
+      @(posedge clk);
+      #0.1;
+      taken++;
+    end
+  endtask
+
+  // COMPARATOR MODEL
+  int trip_code = 16;                    // negative trips always, above 15 never
+  int trip_cases[4] = '{7, 15, -1, 16};
+
+  always @* cmp = trip_code < 0 || (trip_code <= 15 && dac >= trip_code);
+
+  // HAND-OVER MONITOR
+  bit watching = 1'b0;
+  int last_coarse, coarse_moves, lock_drops;
+
+  always @(posedge clk) begin
+    if (!watching) begin
+      coarse_moves = 0;
+      lock_drops = 0;
+      last_coarse = coarse;
+    end else begin
+      if (coarse != last_coarse)
+        coarse_moves++;
+      if (!locked)
+        lock_drops++;
+      last_coarse = coarse;
+    end
+  end
+
+  localparam logic [8:0] E_P1 = 9'b000000001;
+  localparam logic [8:0] E_M1 = 9'b000000000;
+  localparam logic [8:0] E_P5 = 9'b000011111;
+  localparam logic [8:0] E_M3 = 9'b001100000;
+  localparam logic [8:0] E_M5 = 9'b111100000;
+
+  // TESTS
+  int taken, target, start_fine, start_coarse, landing;
+
+  initial begin
+    $timeformat(-9, 1, " ns", 10);
+
+    // Reset state at power-up
+    #0.2;
+    @(posedge clk);
+    #1.0;
+    count_unknown();
+
+    // Direction in an open loop
+    model_on = 1'b0;
+    reg_track = 1'b1;
+    forced_q = E_P1;
+    restart();
+    cycles(3);
+    start_fine = fine_code();
+    hold_error(E_P1, 200);
+    check(fine_code() > start_fine, "fine code rises for e = +1");
+    start_fine = fine_code();
+    hold_error(E_M3, 200);
+    check(fine_code() < start_fine, "fine code falls for e = -3");
+    check(coarse == 5'd16, "no hand-over near mid range");
+
+    // Lock in tracking from a phase and frequency error
+    model_on = 1'b1;
+    free_hz = CENTER_HZ - 3 * LSB_HZ;
+    phase_ps = 40.0;
+    restart();
+    wait_lock(1000, taken);
+    check(locked, $sformatf("tracking lock within 1000 cycles (took %0d)", taken));
+    $display("info: tracking lock after %0d cycles at fine %0d", taken, fine_code());
+    check(fine_code() >= 64 && fine_code() <= 70, $sformatf("fine code near 67 after lock (%0d)", fine_code()));
+
+    // Pull-in over 20 MHz in the acquisition gear
+    for (int sign = -1; sign <= 1; sign += 2) begin
+      reg_track = 1'b0;
+      reg_fine = sign > 0 ? 7'd20 : 7'd107;
+      target = reg_fine + sign * 83;
+      free_hz = CENTER_HZ + (64 - target) * LSB_HZ;
+      phase_ps = 0.0;
+      restart();
+      wait_lock(4000, taken);
+      check(locked, $sformatf("acquisition lock of %0d LSB within 4000 cycles (took %0d)", sign * 83, taken));
+      check(dut.tracking, "tracking gear after acquisition");
+      $display("info: pull-in of %0d LSB locked after %0d cycles at fine %0d", sign * 83, taken, fine_code());
+      check(fine_code() >= target - 4 && fine_code() <= target + 4,
+            $sformatf("fine code %0d after pull-in to %0d", fine_code(), target));
+    end
+
+    // Lock flag in an open loop
+    model_on = 1'b0;
+    reg_track = 1'b1;
+    reg_fine = 7'd64;
+    restart();
+    repeat (30) begin
+      hold_error(E_P1, 1);
+      hold_error(E_M1, 1);
+    end
+    check(!locked, "no lock before 64 small errors");
+    repeat (10) begin
+      hold_error(E_P1, 1);
+      hold_error(E_M1, 1);
+    end
+    check(locked, "lock after 64 small errors");
+    hold_error(E_P5, 15);
+    hold_error(E_P1, 40);
+    check(locked, "lock kept with 15 saturated cycles in a window");
+    hold_error(E_M5, 8);
+    hold_error(E_M1, 10);
+    hold_error(E_P5, 8);
+    cycles(2);
+    check(!locked, "unlock after 16 saturated cycles within 32");
+    hold_error(E_M1, 80);
+    check(locked, "lock regained");
+    force dut.tracking = 1'b0;
+    hold_error(E_P5, 40);
+    check(locked, "unlock rule not armed in the acquisition gear");
+    release dut.tracking;
+    hold_error(E_P5, 20);
+    check(!locked, "unlock rule armed again in tracking");
+
+    // Hand-over landing at the top end
+    reg_fine = 7'd110;
+    restart();
+    forced_q = E_P1;
+    wait_coarse(2000, taken);
+    #1.0;
+    landing = dut.u_filter.integ >>> 6;
+    $display("info: top hand-over after %0d cycles, integrator %0d, fine %0d", taken, landing, fine_code());
+    check(coarse == 5'd17, "coarse steps up at the top end");
+    check(landing >= 8 && landing <= 22, $sformatf("top landing code %0d", landing));
+    hold_error(E_M1, 300);
+    check(coarse == 5'd17, "no return after the top hand-over");
+
+    // Hand-over landing at the bottom end
+    reg_fine = 7'd20;
+    restart();
+    forced_q = E_M1;
+    wait_coarse(2000, taken);
+    #1.0;
+    landing = dut.u_filter.integ >>> 6;
+    $display("info: bottom hand-over after %0d cycles, integrator %0d, fine %0d", taken, landing, fine_code());
+    check(coarse == 5'd15, "coarse steps down at the bottom end");
+    check(landing >= 105 && landing <= 119, $sformatf("bottom landing code %0d", landing));
+    hold_error(E_P1, 300);
+    check(coarse == 5'd15, "no return after the bottom hand-over");
+
+    // No hand-over at the coarse ends
+    reg_coarse = 5'd31;
+    reg_fine = 7'd110;
+    restart();
+    hold_error(E_P5, 600);
+    check(coarse == 5'd31 && fine_code() == 127, "clamped at coarse 31");
+    reg_coarse = 5'd0;
+    reg_fine = 7'd20;
+    restart();
+    hold_error(E_M5, 600);
+    check(coarse == 5'd0 && fine_code() == 0, "clamped at coarse 0");
+
+    // No hand-over in the acquisition gear
+    reg_coarse = 5'd16;
+    reg_fine = 7'd110;
+    reg_track = 1'b0;
+    restart();
+    hold_error(E_P5, 600);
+    check(coarse == 5'd16 && fine_code() == 127, "no hand-over in acquisition");
+    reg_track = 1'b1;
+
+    // Drift through both hand-overs in closed loop
+    for (int sign = 1; sign >= -1; sign -= 2) begin
+      model_on = 1'b1;
+      reg_coarse = 5'd16;
+      reg_fine = sign > 0 ? 7'd100 : 7'd28;
+      free_hz = CENTER_HZ + (64 - int'(reg_fine)) * LSB_HZ;
+      phase_ps = 0.0;
+      restart();
+      wait_lock(1000, taken);
+      check(locked, "lock before the drift");
+      start_coarse = coarse;
+      watching = 1'b1;
+      drift_hz = -sign * LSB_HZ * 30.0 / 6000.0;
+      cycles(6000);
+      drift_hz = 0.0;
+      cycles(3000);
+      watching = 1'b0;
+      $display("info: drift %0d, coarse %0d to %0d in %0d moves, fine %0d, %0d unlocked cycles",
+               sign, start_coarse, coarse, coarse_moves, fine_code(), lock_drops);
+      check(coarse_moves == 1 && coarse == start_coarse + sign, "one hand-over under drift");
+      check(lock_drops == 0, "lock kept through the hand-over");
+    end
+    model_on = 1'b0;
+
+    // Amplitude calibration trips
+    reg_run_cal = 1'b1;
+    foreach (trip_cases[n]) begin
+      trip_code = trip_cases[n];
+      restart();
+      if (trip_code == 7) begin
+        wait_dac(4'd0, 200, taken);
+        check(taken == 16, $sformatf("start wait of %0d cycles", taken));
+        wait_dac(4'd1, 200, taken);
+        check(taken == 32, $sformatf("settling wait of %0d cycles", taken));
+        wait_dac(4'd2, 200, taken);
+        check(taken == 16, $sformatf("step of %0d cycles", taken));
+      end
+      check(!cal_done, "calibration not done while it runs");
+      cycles(450);
+      check(cal_done, "calibration done");
+      $display("info: trip at %0d gives code %0d, cal_low %0d, cal_fail %0d", trip_code, dac, cal_low, cal_fail);
+      if (trip_code < 0)
+        check(dac == 0 && cal_low && !cal_fail, "comparator tripped from the start");
+      else if (trip_code > 15)
+        check(dac == 15 && cal_fail && !cal_low, "comparator never trips");
+      else
+        check(dac == trip_code && !cal_fail && !cal_low, $sformatf("trip at code %0d", trip_code));
+      trip_code = 16;
+      cycles(100);
+      check(trip_cases[n] > 15 || dac == (trip_cases[n] < 0 ? 0 : trip_cases[n]), "code frozen after calibration");
+    end
+
+    // Fallback and preset bias
+    trip_code = 3;
+    reg_mode = 1'b1;
+    restart();
+    cycles(500);
+    check(dac == 15 && !cal_fail && !cal_low && !cal_done && dut.cal_state == 3'd0, "fallback holds full scale");
+    reg_mode = 1'b0;
+    reg_run_cal = 1'b0;
+    restart();
+    cycles(500);
+    check(dac == reg_bias && !cal_fail && !cal_low, "preset bias without calibration");
+
+    // Loop disabled
+    reg_loop_en = 1'b0;
+    restart();
+    hold_error(E_P5, 200);
+    check(coarse == reg_coarse && fine_code() == reg_fine && !locked, "codes held with the loop off");
+
+    @(negedge clk);
+    $display("failures = %0d", failures);
+    $display("unknown_outputs = %0d", unknown_outputs);
+    $finish;
+  end
+
+  initial begin
+    #3ms;
+    $display("FAIL watchdog");
+    $fatal(1);
+  end
+
+endmodule
