@@ -10,7 +10,7 @@ include rtl/rules.mk
 deps: build/.deps
 build/.deps:
 	mkdir -p build
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check pytest scipy matplotlib cocotb
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore pytest scipy matplotlib cocotb
 	touch $@
 
 test: deps

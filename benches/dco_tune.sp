@@ -18,11 +18,13 @@ Vin_low in_low 0 {vdd}
 Xinv_high drv_high in_high vdd 0 sg13g2_inv_1
 Xinv_low drv_low in_low vdd 0 sg13g2_inv_1
 
-* BIAS CODE 8
+* BIAS CODE 15
+* Every window runs at full-scale bias, where the DCO starts. At bias code 8 the
+* lowest bands do not oscillate at the slow corner.
 Rcode3 drv_high code3 10
-Rcode2 drv_low code2 10
-Rcode1 drv_low code1 10
-Rcode0 drv_low code0 10
+Rcode2 drv_high code2 10
+Rcode1 drv_high code1 10
+Rcode0 drv_high code0 10
 
 * BANK CONTROLS
 Rhc4 drv_high con4 1e9
@@ -68,7 +70,7 @@ Cout_n outn 0 150f
 Cw_p cp 0 8f  $ wire estimate, tank to divider and buffer
 Cw_n cn 0 8f  $ wire estimate
 
-* A reset released at 1 ns starts the divider from a known state in every run
+* A reset released at 1 ns starts the divider from a known state
 Vrst_in rst_in 0 pwl(0 0 1n 0 1.05n {vdd})
 Xinv_rst rst rst_in vdd 0 sg13g2_inv_1
 
@@ -81,57 +83,67 @@ option method=trap
 save cp cn vb
 
 * TIMING
-* Frequency is read from 31 rising zero crossings of V(CP)-V(CN), that is 30
-* cycles, in a window that opens after the amplitude has settled.
+* A window counts rising zero crossings of V(CP)-V(CN) and opens after the
+* settling time of the control change before it.
 let t_max = 4p
 let t_start = 6n
-let t_code = 1.0n
-let t_fine = 0.5n
-let t_window = 7.2n
-let n_cycles = 30
-
-setplot const
-let f_band0 = vector(32)*0
-let f_band127 = vector(32)*0
-let window_start = vector(64)*0
-
-* COARSE SWEEP, ONE CONTINUOUS RUN
-* Each band is read at fine code 0, then at fine code 127, then the next band is set.
-let code = 0
-while code < 32
-  let t_now = t_start + code*(t_code + t_fine + 2*t_window)
-  let window_start[2*code] = t_now + t_code
-  let window_start[2*code+1] = t_now + t_code + t_window + t_fine
-  let code = code + 1
-end
-let t_end = window_start[63] + t_window
-
-* Controls change at these instants
-let t_event = vector(64)*0
-let code = 0
-while code < 32
-  let t_event[2*code] = window_start[2*code] - t_code
-  let t_event[2*code+1] = window_start[2*code+1] - t_fine
-  let code = code + 1
-end
-
-set t_end_s = $&t_end
+let t_code = 2n
+let t_carry = 8n
+let t_window = 4.2n
+set rise_s = 17
+set cycles_s = 16
 set t_max_s = $&t_max
-let event = 1
-let first = t_event[event]
-set first_s = $&first
-stop when time > $first_s
+
+* COARSE WINDOWS
+* One continuous run, paused at each control change. Every band is read at fine
+* 0 first and then every band at fine 127, because an off fine plate floats and
+* keeps the charge of its last on state for far longer than a window. A carry
+* that turns off five or more coarse units also settles slowly, so the window
+* after it opens t_carry after the change.
+let window_start = vector(64)*0
+let t_event = vector(64)*0
+let t_now = t_start - t_code
+let win = 0
+while win lt 64
+  set ws = $&win
+  let band = win % 32
+  let previous = band
+  if win gt 0
+    let previous = (win - 1) % 32
+  end
+  let units_off = 0
+  let k = 0
+  while k lt 5
+    if (floor(previous/2^k) % 2) gt (floor(band/2^k) % 2)
+      let units_off = units_off + 2^k
+    end
+    let k = k + 1
+  end
+  let settle = t_code
+  if units_off gt 4.5
+    let settle = t_carry
+  end
+  let t_event[$ws] = t_now
+  let window_start[$ws] = t_now + settle
+  let t_now = t_now + settle + t_window
+  let win = win + 1
+end
+let t_end = t_now + 0.3n
+set t_end_s = $&t_end
+
+let win = 1
+let next = t_event[1]
+set next_s = $&next
+stop when time > $next_s
 tran 2p $t_end_s 0 $t_max_s
-while event < 64
+while win lt 64
   delete all
   setplot const
-  let code = floor(event/2)
-  let fine_on = event % 2
-  let bit = code
+  let bit = win % 32
   let k = 0
-  while k < 5
+  while k lt 5
     set ks = $&k
-    if bit % 2 > 0.5
+    if bit % 2 gt 0.5
       alter rhc$ks resistance=10
       alter rlc$ks resistance=1e9
     else
@@ -141,216 +153,243 @@ while event < 64
     let bit = floor(bit/2)
     let k = k + 1
   end
-  if fine_on > 0.5
-    set r_high = 10
-    set r_low = 1e9
-  else
-    set r_high = 1e9
-    set r_low = 10
+  if win eq 32
+    foreach line t6 t5 t4 t3 t2 t1 t0 b3 b2 b1 b0
+      alter rh$line resistance=10
+      alter rl$line resistance=1e9
+    end
   end
-  foreach line t6 t5 t4 t3 t2 t1 t0 b3 b2 b1 b0
-    alter rh$line resistance=$r_high
-    alter rl$line resistance=$r_low
-  end
-  let event = event + 1
-  if event < 64
-    let next = t_event[event]
+  let win = win + 1
+  if win lt 64
+    set ws = $&win
+    let next = t_event[$ws]
     set next_s = $&next
     stop when time > $next_s
   end
   resume
 end
+delete all
 
 * READ THE BANDS
-* A plot name saved while the run was paused came back corrupted at the fast
-* corner, so the sweep is named directly. It is the first transient of the deck.
-set sweep_plot = tran1
+* Results are written straight into the constants plot, because a plot name read
+* back through a variable failed after the run had been paused.
 setplot const
+let f_window = vector(64)*0
 let win = 0
-setplot $sweep_plot
-let vd = v(cp) - v(cn)
-while win < 64
-  let t_open = window_start[win]
-  meas tran ta when vd=0 rise=1 from=$&t_open
-  meas tran tb when vd=0 rise=31 from=$&t_open
-  let fr = n_cycles/(tb - ta)
-  setplot const
-  let code = floor(win/2)
-  set cs = $&code
-  if win % 2 > 0.5
-    let f_band127[$cs] = {$sweep_plot}.fr
-  else
-    let f_band0[$cs] = {$sweep_plot}.fr
+while win lt 64
+  set ws = $&win
+  let t_open = window_start[$ws]
+  let t_tail = t_open + t_window - 0.5n
+  let t_close = t_open + t_window
+  set open_s = $&t_open
+  set tail_s = $&t_tail
+  set close_s = $&t_close
+  setplot tran1
+  let vd = v(cp) - v(cn)
+  let tail = abs(vd)*(time gt $tail_s)*(time lt $close_s)
+  let fr = 0
+  if vecmax(tail) gt 0.1
+    meas tran t_first when vd=0 rise=1 from=$open_s
+    meas tran t_last when vd=0 rise=$rise_s from=$open_s
+    let fr = $cycles_s/(t_last - t_first)
   end
+  let const.f_window[$ws] = fr
+  setplot const
   let win = win + 1
-  setplot $sweep_plot
 end
-setplot const
 destroy all
-
-* RANGE AND OVERLAP
-* Overlap is the top of band c+1 less the bottom of band c, over the mean fine range of the two.
-let f_high_ghz = f_band0[0]/1e9
-let f_low_ghz = f_band127[31]/1e9
-let overlap_pct = 1e3
+let f_band0 = vector(32)*0
+let f_band127 = vector(32)*0
 let code = 0
-while code < 31
+while code lt 32
   set cs = $&code
-  let span = (f_band0[code] - f_band127[code] + f_band0[code+1] - f_band127[code+1])/2
-  let ov = 100*(f_band0[code+1] - f_band127[code])/span
-  echo coarse_overlap_{$cs}_pct = $&ov
-  if ov < overlap_pct
-    let overlap_pct = ov
+  let high = code + 32
+  set hs = $&high
+  let f_band0[$cs] = f_window[$cs]
+  let f_band127[$cs] = f_window[$hs]
+  let code = code + 1
+end
+
+* RANGE
+if f_band0[0] gt 0
+  let f_high_ghz = f_band0[0]/1e9
+  print f_high_ghz
+end
+if f_band127[31] gt 0
+  let f_low_ghz = f_band127[31]/1e9
+  print f_low_ghz
+end
+
+* OVERLAP AND COARSE STEP
+* Overlap is the top of band c+1 less the bottom of band c, over the mean fine
+* range of the two. The coarse step is read at fine 0 in the same mean LSB.
+let overlap_pct = 1e3
+let overlaps_read = 0
+let code = 0
+while code lt 31
+  set cs = $&code
+  let up = code + 1
+  set us = $&up
+  if f_band0[$cs]*f_band127[$cs]*f_band0[$us]*f_band127[$us] gt 0
+    let span = (f_band0[$cs] - f_band127[$cs] + f_band0[$us] - f_band127[$us])/2
+    if span gt 0
+      let overlap = 100*(f_band0[$us] - f_band127[$cs])/span
+      let step = 127*(f_band0[$cs] - f_band0[$us])/span
+      echo coarse_overlap_{$cs}_pct = $&overlap
+      echo coarse_step_{$cs}_lsb = $&step
+      if overlap lt overlap_pct
+        let overlap_pct = overlap
+      end
+      let overlaps_read = overlaps_read + 1
+    end
   end
   let code = code + 1
+end
+if overlaps_read eq 31
+  print overlap_pct
 end
 
 * PRESET, THE BAND WHOSE FINE MID-POINT IS NEAREST 4.8 GHZ
 let best = 1e12
-let preset_coarse = 0
+let preset_coarse = -1
 let code = 0
-while code < 32
-  let mid = (f_band0[code] + f_band127[code])/2
-  if abs(mid - 4.8e9) < best
-    let best = abs(mid - 4.8e9)
-    let preset_coarse = code
+while code lt 32
+  set cs = $&code
+  if f_band0[$cs]*f_band127[$cs] gt 0
+    let mid = (f_band0[$cs] + f_band127[$cs])/2
+    if abs(mid - 4.8e9) lt best
+      let best = abs(mid - 4.8e9)
+      let preset_coarse = code
+    end
   end
   let code = code + 1
 end
-let fine_lsb = (f_band0[preset_coarse] - f_band127[preset_coarse])/127
-let preset_fine = floor((f_band0[preset_coarse] - 4.8e9)/fine_lsb + 0.5)
-if preset_fine < 0
-  let preset_fine = 0
+if preset_coarse gt -0.5
+  set ps = $&preset_coarse
+  let fine_lsb = (f_band0[$ps] - f_band127[$ps])/127
+  let preset_fine = floor((f_band0[$ps] - 4.8e9)/fine_lsb + 0.5)
+  if preset_fine lt 0
+    let preset_fine = 0
+  end
+  if preset_fine gt 127
+    let preset_fine = 127
+  end
+  let fine_lsb_khz = fine_lsb/1e3
+  print preset_coarse preset_fine fine_lsb_khz
+else
+  let preset_coarse = 0
 end
-if preset_fine > 127
-  let preset_fine = 127
-end
-let fine_lsb_khz = fine_lsb/1e3
-print f_low_ghz f_high_ghz overlap_pct preset_coarse preset_fine fine_lsb_khz
 
 * FINE STEPS AT THE PRESET BAND, ONE RUN A CODE
 * Steps are read at each binary carry and at every thermometer transition. Any
 * other step within a segment repeats the binary step of the same low bits,
-* because the cells add linearly (codes 2 to 3 repeat 0 to 1, 5 to 6 repeat 1 to 2).
-* Each code gets its own run from the operating point with the same timing, so
-* the base-filter settling is common to all codes and drops out of the steps.
-setplot const
-let bit = preset_coarse
-let k = 0
-while k < 5
-  set ks = $&k
-  if bit % 2 > 0.5
-    alter rhc$ks resistance=10
-    alter rlc$ks resistance=1e9
-  else
-    alter rhc$ks resistance=1e9
-    alter rlc$ks resistance=10
-  end
-  let bit = floor(bit/2)
-  let k = k + 1
-end
-let fine_codes = vector(22)
-let fine_codes[0] = 0
-let fine_codes[1] = 1
-let fine_codes[2] = 2
-let fine_codes[3] = 3
-let fine_codes[4] = 4
-let fine_codes[5] = 7
-let fine_codes[6] = 8
-let fine_codes[7] = 15
-let fine_codes[8] = 16
-let fine_codes[9] = 31
-let fine_codes[10] = 32
-let fine_codes[11] = 47
-let fine_codes[12] = 48
-let fine_codes[13] = 63
-let fine_codes[14] = 64
-let fine_codes[15] = 79
-let fine_codes[16] = 80
-let fine_codes[17] = 95
-let fine_codes[18] = 96
-let fine_codes[19] = 111
-let fine_codes[20] = 112
-let fine_codes[21] = 127
-let f_fine = vector(22)*0
-let t_end = t_start + t_window
+* because the cells add linearly (codes 2 to 3 repeat 0 to 1).
+* Each code gets its own run from the operating point. An off fine plate floats,
+* and in a continuous run it keeps the charge of its last on state, which moved
+* single steps by half an LSB. Every run starts with reset and the controls are
+* altered after it. Without the reset, every transient after the second ended
+* on its last time point with a timestep too small in the core HBT.
+compose fine_codes values 0 1 2 3 4 7 8 15 16 31 32 47 48 63 64 79 80 95 96 111 112
+let f_fine = vector(21)*0
+let t_end = t_start + t_window + 0.3n
 set t_end_s = $&t_end
-
-* The first run after the sweep starts from a different operating-point guess and
-* reads several LSB off, so code 0 is run once and discarded.
-let idx = -1
-while idx < 22
-  let code = 0
-  if idx > -0.5
-    let code = fine_codes[idx]
-  end
-  let therm = floor(code/16)
-  let bin = code % 16
+set start_s = $&t_start
+let t_tail = t_start + t_window - 0.5n
+let t_close = t_start + t_window
+set tail_s = $&t_tail
+set close_s = $&t_close
+let idx = 0
+while idx lt 21
+  set is = $&idx
+  reset
+  let bit = preset_coarse
   let k = 0
-  while k < 7
+  while k lt 5
     set ks = $&k
-    if k < therm
+    if bit % 2 gt 0.5
+      alter rhc$ks resistance=10
+      alter rlc$ks resistance=1e9
+    end
+    let bit = floor(bit/2)
+    let k = k + 1
+  end
+  let therm = floor(fine_codes[$is]/16)
+  let bit = fine_codes[$is] % 16
+  let k = 0
+  while k lt 7
+    set ks = $&k
+    if k lt therm
       alter rht$ks resistance=10
       alter rlt$ks resistance=1e9
-    else
-      alter rht$ks resistance=1e9
-      alter rlt$ks resistance=10
     end
     let k = k + 1
   end
   let k = 0
-  while k < 4
+  while k lt 4
     set ks = $&k
-    if bin % 2 > 0.5
+    if bit % 2 gt 0.5
       alter rhb$ks resistance=10
       alter rlb$ks resistance=1e9
-    else
-      alter rhb$ks resistance=1e9
-      alter rlb$ks resistance=10
     end
-    let bin = floor(bin/2)
+    let bit = floor(bit/2)
     let k = k + 1
   end
   tran 2p $t_end_s 0 $t_max_s
-  set fine_plot = $curplot
   let vd = v(cp) - v(cn)
-  meas tran ta when vd=0 rise=1 from=$&t_start
-  meas tran tb when vd=0 rise=31 from=$&t_start
-  let fr = n_cycles/(tb - ta)
-  set is = $&idx
-  setplot const
-  if idx > -0.5
-    let f_fine[$is] = {$fine_plot}.fr
+  let tail = abs(vd)*(time gt $tail_s)*(time lt $close_s)
+  let fr = 0
+  if vecmax(tail) gt 0.1
+    meas tran t_first when vd=0 rise=1 from=$start_s
+    meas tran t_last when vd=0 rise=$rise_s from=$start_s
+    let fr = $cycles_s/(t_last - t_first)
   end
+  let const.f_fine[$is] = fr
+  setplot const
   destroy all
   let idx = idx + 1
 end
 
-* STEP FIGURES, POSITIVE WHEN A HIGHER CODE LOWERS THE FREQUENCY AS DESIGNED
+* FINE STEP FIGURES
+* A step is positive when the higher code lowers the frequency, as designed.
 let fine_step_khz = -1e9
 let fine_step_min_khz = 1e9
+let steps_read = 0
 let idx = 1
-while idx < 22
-  if fine_codes[idx] - fine_codes[idx-1] < 1.5
-    let step = (f_fine[idx-1] - f_fine[idx])/1e3
-    let fcv = fine_codes[idx]
-    set cs = $&fcv
-    echo fine_step_{$cs}_khz = $&step
-    if step > fine_step_khz
-      let fine_step_khz = step
-    end
-    if step < fine_step_min_khz
-      let fine_step_min_khz = step
+while idx lt 21
+  set is = $&idx
+  let low = idx - 1
+  set ls = $&low
+  if fine_codes[$is] - fine_codes[$ls] lt 1.5
+    if f_fine[$is]*f_fine[$ls] gt 0
+      let step = (f_fine[$ls] - f_fine[$is])/1e3
+      let upper = fine_codes[$is]
+      set cs = $&upper
+      echo fine_step_{$cs}_khz = $&step
+      if step gt fine_step_khz
+        let fine_step_khz = step
+      end
+      if step lt fine_step_min_khz
+        let fine_step_min_khz = step
+      end
+      let steps_read = steps_read + 1
     end
   end
   let idx = idx + 1
 end
-let unit_1_khz = (f_fine[0] - f_fine[1])/1e3
-let unit_2_khz = (f_fine[0] - f_fine[2])/1e3
-let unit_4_khz = (f_fine[0] - f_fine[4])/1e3
-let unit_8_khz = (f_fine[0] - f_fine[6])/1e3
-let cell_16_khz = (f_fine[7] - f_fine[8])/1e3 + (f_fine[0] - f_fine[7])/1e3
-let cell_16_match_pct = 100*(cell_16_khz/((f_fine[0] - f_fine[7])/1e3 + unit_1_khz) - 1)
-print fine_step_khz fine_step_min_khz unit_1_khz unit_2_khz unit_4_khz unit_8_khz cell_16_match_pct
+if steps_read eq 12
+  print fine_step_khz fine_step_min_khz
+end
+
+* BINARY UNITS AND THE 16-UNIT CELL
+* The 16-unit cell is compared with fifteen binary units plus one.
+if vecmin(f_fine) gt 0
+  let unit_1_khz = (f_fine[0] - f_fine[1])/1e3
+  let unit_2_khz = (f_fine[0] - f_fine[2])/1e3
+  let unit_4_khz = (f_fine[0] - f_fine[4])/1e3
+  let unit_8_khz = (f_fine[0] - f_fine[6])/1e3
+  let cell_16_khz = (f_fine[0] - f_fine[8])/1e3
+  let cell_16_match_pct = 100*(cell_16_khz/((f_fine[0] - f_fine[7])/1e3 + unit_1_khz) - 1)
+  print unit_1_khz unit_2_khz unit_4_khz unit_8_khz cell_16_match_pct
+end
 .endc
 .end

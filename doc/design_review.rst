@@ -38,8 +38,9 @@ current design and what comes later.
      - A fine unit of switch capacitance against a MIM coarse LSB moves the ratio with the corner.
      - Serious
      - The fine unit is MIM on the emitter tap, so both banks follow the MIM corner.
-     - ``dco_tune`` prints each fine step and each coarse overlap. Run at typ, slow and fast by
-       ``signoff run``; the crossings are not run yet.
+     - ``dco_tune`` prints each fine step and each coarse overlap. Run at typ, slow and fast: overlaps
+       24.8 % or more, fine steps 233 to 306 kHz, so the 300 kHz limit is missed at slow and listed. The
+       crossings are not run yet.
    * - R5
      - CI did not fit 120 minutes on two cores.
      - Serious
@@ -115,8 +116,8 @@ current design and what comes later.
      - A band step measured to 16 LSB by the search makes each hand-over 14 LSB wrong.
      - Serious
      - The hand-over shifts by the fixed design ratio of 98 LSB, which the MIM units hold over corners.
-     - ``dco_tune`` prints each coarse step; the check that every step is within a few LSB of 98 is in the
-       bench figures and is read at review.
+     - ``dco_tune`` prints each coarse step in fine LSB. It reads 89 to 93 at typ and 72 to 83 at fast, so
+       this case is still open and listed as ``coarse_ratio``.
    * - C5
      - Comparing phase error edge by edge lets a model with half the loop gain pass.
      - Serious

@@ -193,11 +193,12 @@ def settle(env, bias_code, rises, ref_period):
     return spice.read_wrdata(env.folder / "settle.txt")
 
 
-def analyse(env, wave, ref_period):
+def analyse(env, wave, ref_period, first_placed):
+    """Phase errors from the first reference edge placed against the divider, lock and power."""
     t = wave["time"]
     ref_edges = measure.edge_times(t, wave["v(xt.refb)"], CLOCK_THRESHOLD)
     div_edges = measure.edge_times(t, wave["v(xt.div)"], CLOCK_THRESHOLD)
-    edge_times, errors = measure.phase_errors(ref_edges, div_edges)
+    edge_times, errors = measure.phase_errors(ref_edges[ref_edges >= first_placed], div_edges)
     held = measure.held_cycles(ref_edges, t, wave["v(locked)"], 0.5 * env.vdd)
     is_locked = int(held >= LOCK_HOLD_CYCLES)
     end = ref_edges[-1]
@@ -236,7 +237,8 @@ def loop_full(behavioural):
     rises = reference_edges(release_rise, div_edges, buffer_delay, ref_period, MAX_LOOP_CYCLES)
 
     wave = settle(env, bias_code, rises, ref_period)
-    edge_times, errors, held, is_locked, power = analyse(env, wave, ref_period)
+    first_placed = rises[rises > release_rise][0]
+    edge_times, errors, held, is_locked, power = analyse(env, wave, ref_period, first_placed)
     write_trajectory(env.folder, edge_times, errors, trace(env.folder))
 
     steps = wave["time"].size
