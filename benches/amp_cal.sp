@@ -108,10 +108,13 @@ meas tran amp_pk_v max vdiff from=$&t_start to=$&t_end
 meas tran vc_over_rail_v max vrail from=$&t_start to=$&t_end
 meas tran vce_pk_v max vce from=$&t_start to=$&t_end
 meas tran i_dco_cal avg i(Vdco) from=$&t_start to=$&t_end
-meas tran code_bit3 find v(CODE3) at=$&t_end
-meas tran code_bit2 find v(CODE2) at=$&t_end
-meas tran code_bit1 find v(CODE1) at=$&t_end
-meas tran code_bit0 find v(CODE0) at=$&t_end
+* A find at the very last time point can fall outside the run, so the code is
+* read 5 ps earlier.
+let t_code = t_end - 5e-12
+meas tran code_bit3 find v(CODE3) at=$&t_code
+meas tran code_bit2 find v(CODE2) at=$&t_code
+meas tran code_bit1 find v(CODE1) at=$&t_code
+meas tran code_bit0 find v(CODE0) at=$&t_code
 let cal_code = 8*(code_bit3 gt 0.6) + 4*(code_bit2 gt 0.6) + 2*(code_bit1 gt 0.6) + (code_bit0 gt 0.6)
 
 * FULL SCALE, FALLBACK MODE AT CODE 15

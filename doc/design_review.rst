@@ -1,8 +1,8 @@
 Design review
 =============
 
-The plan was reviewed before design work by readers who took no part in it, working concrete cases by hand.
-A second reading of the plan added cases C1 to C5. Each row gives the failing case, its severity, what the
+The architecture was reviewed before design work by readers who took no part in it, working concrete cases by hand.
+A second reading of the architecture added cases C1 to C5. Each row gives the failing case, its severity, what the
 design does about it, and the test or run that covers it. The status column says what has run on the
 current design and what comes later.
 
