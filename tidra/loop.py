@@ -1,6 +1,7 @@
 import argparse
 import csv
 import os
+import shutil
 import sys
 import time
 from pathlib import Path
@@ -52,9 +53,13 @@ class Environment:
         self.netlist = Path(os.environ["SIGNOFF_NETLIST"])
         self.folder = Path(os.environ["SIGNOFF_DIR"])
         self.vdd = float(os.environ["SIGNOFF_VDD"])
-        self.vvp = spice.ROOT / "build/rtl/ctrl_cosim.vvp"
-        if not self.vvp.exists():
-            raise SystemExit(f"{self.vvp} is missing: run make rtl first")
+        built = spice.ROOT / "build/rtl/ctrl_cosim.vvp"
+        if not built.exists():
+            raise SystemExit(f"{built} is missing: run make rtl first")
+        # ngspice lowercases the model line, so the compiled logic is copied into
+        # the run folder under a lowercase name and named relative to it.
+        self.folder.mkdir(parents=True, exist_ok=True)
+        shutil.copyfile(built, self.folder / "ctrl_cosim.vvp")
         self.cpu = {}
         self.levels = [spice.ROOT / ("benches/behavioural" if level in behavioural else "spice") / f"{level}.sp"
                        for level in LEVELS]
@@ -63,7 +68,7 @@ class Environment:
         lines = [title, f".include {self.header}", f".include {self.netlist}", f".include {spice.STDCELLS}"]
         lines += [f".include {level}" for level in self.levels]
         lines += [f".include {spice.ROOT / 'benches/ctrl.inc'}",
-                  f'.model ctrl_cosim d_cosim simulation="ivlng" sim_args=["{self.vvp}"] delay=300p']
+                  f'.model ctrl_cosim d_cosim simulation="ivlng" sim_args=["./ctrl_cosim.vvp"] delay=300p']
         lines += [f".param {name}={value!r}" for name, value in parameters.items()]
         lines += [*extra, f".include {spice.ROOT / 'benches' / body}", ".control", *control, ".endc", ".end"]
         return "\n".join(lines) + "\n"

@@ -36,7 +36,7 @@ so nothing is extracted, and the loop model is not built yet.
 | Amplitude, six mismatch samples | 0.806 to 0.909 V | | | 0.68 to 0.92 V | amp_cal, samples 1 to 6 | schematic |
 | Collector peak above the rail | 0.415 V | 0.298 V | 0.417 V | above 0 | amp_cal | schematic |
 | Collector-emitter peak | 0.999 V | 0.898 V | 1.039 V | 1.6 V | amp_cal | schematic |
-| Collector-emitter peak at code 15 | 1.046 V | 0.898 V | 1.126 V | 1.6 V | amp_cal | schematic |
+| Collector-emitter peak at code 15 | 1.045 V | 0.898 V | 1.126 V | 1.6 V | amp_cal | schematic |
 | DCO current saved by calibration | 26.1 % | | 45.0 % | 25 % at fast (stretch) | amp_cal | schematic |
 | Largest TDC step | 15.0 ps | 17.6 ps | 12.8 ps | 20 ps | tdc | schematic |
 | Lock point against clock-rail supply | 0.0007 ps/mV | -0.004 ps/mV | 0.009 ps/mV | | tdc | schematic |
@@ -45,10 +45,9 @@ so nothing is extracted, and the loop model is not built yet.
 | LDO supply rejection, 100 kHz to 5 MHz | 26.2 dB | 19.6 dB | 27.7 dB | 40 dB (project row) | ldo | schematic |
 | RTL bench failures, unknown outputs | 0, 0 | | | 0 | logic | RTL in Icarus |
 
-The figures of dco_tune, amp_cal, tdc, buffer, divider and ldo come from `signoff sim signoff/tidra.toml
-BENCH --corner CORNER` on the committed decks. The amp_cal figures at fast and slow come from the same deck
-before its wait was cut from 48 to 32 cycles and its full-scale read from 300 to 120 ns, and the six mismatch
-samples from the current deck. "loop_full dev run A" is the pre-run and closed-loop part of `tidra.loop`
+The figures of dco_tune, tdc, buffer, divider and ldo come from `signoff sim signoff/tidra.toml BENCH
+--corner CORNER` on the committed decks, and those of amp_cal (three corners and six mismatch samples) from
+`signoff run` on a fresh clone (its amp_cal runs). "loop_full dev run A" is the pre-run and closed-loop part of `tidra.loop`
 on the committed decks at typ, started with the preset bias code 8 in place of its own calibration (which
 gives code 9). Jitter, bandwidth, peaking, lock time and phase noise need the loop model and the `dco_pn`
 bench, which are not built yet, so no figure is given for them.

@@ -13,8 +13,8 @@ holds the full-scale code 15.
 | Figure | Corner | Calibrated | Fallback | Bench |
 |---|---|---|---|---|
 | Bias code | typ | 9 | 15 | amp_cal |
-| Differential amplitude, peak | typ | 0.840 V | 1.172 V | amp_cal |
-| Collector-emitter peak | typ | 0.999 V | 1.046 V | amp_cal |
+| Differential amplitude, peak | typ | 0.840 V | 1.170 V | amp_cal |
+| Collector-emitter peak | typ | 0.999 V | 1.045 V | amp_cal |
 | DCO current saved against fallback | typ | 26.1 % | | amp_cal |
 | Bias code | fast | 5 | 15 | amp_cal |
 | Differential amplitude, peak | fast | 0.841 V | 1.424 V | amp_cal |
