@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all deps rtl test check signoff loop plots clean
+.PHONY: all deps rtl test check signoff loop plots crossings clean
 
 all: rtl
 
@@ -25,6 +25,22 @@ check: test signoff
 loop: deps rtl
 	signoff sim signoff/tidra.toml loop_full --corner typ
 	$(PYTHON) -m tidra.plot lock build/signoff/tidra.sim.loop_full/spec/loop_full/typ/settle.csv doc/plots/lock_transient.png
+
+# CROSSINGS
+# Each block's shortest bench at the corner crossings that the specification's
+# ranges allow, outside CI. A failed run is recorded, not hidden.
+CROSSING_ALL := dco_tune amp_cal tdc divider buffer ldo bias
+CROSSING_BENCHES ?= $(CROSSING_ALL)
+CROSSING_CORNERS := slow_cold,fast_hot_low,slow_fast_passives,fast_slow_passives
+
+crossings: deps rtl
+	@mkdir -p build/crossings
+	@for bench in $(CROSSING_BENCHES); do \
+	  signoff sim crossings/tidra.toml $$bench --corner $(CROSSING_CORNERS) -j 4 \
+	    --out build/crossings/$$bench > build/crossings/$$bench.log 2>&1; \
+	  echo $$? > build/crossings/$$bench.status; \
+	done
+	$(PYTHON) -m tidra.crossings build/crossings doc/crossings.md $(CROSSING_ALL)
 
 clean:
 	rm -rf build

@@ -1,10 +1,10 @@
-amp_cal: DCO amplitude calibration with detector, comparator and logic on transistors
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+amp_cal: DCO amplitude calibration in two bands with detector, comparator and logic on transistors
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include spice/dco.sp
 .include benches/ctrl.inc
 .model ctrl_cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/ctrl_cosim.vvp"] delay=300p
 
-.param t_release=5n
+.param t_release=70n
 .param ref_period={1/150e6}
 
 * SUPPLIES AND BIAS
@@ -16,6 +16,7 @@ Iref 0 IBDAC 50u
 Idiv 0 IBDIV 50u
 Ibuf 0 IBBUF 50u
 Vrst RST_N 0 pwl(0 0 {t_release} 0 {t_release + 100p} {vdd})
+Vcorner CORNER 0 {coil_q}  $ read by the control section to pick the bands
 
 * REFERENCE
 Vref REFSRC 0 pulse(0 {vdd} 1n 100p 100p {ref_period/2 - 100p} {ref_period})
@@ -25,13 +26,14 @@ xrefck REFCK REF VDD 0 sg13g2_inv_1
 * OSCILLATOR, DAC AND AMPLITUDE SENSING
 xdco VDCO 0 CP CN EP EMN VB CON4 CON3 CON2 CON1 CON0 TON6 TON5 TON4 TON3 TON2 TON1 TON0
 + BON3 BON2 BON1 BON0 dco
-xdac VDD 0 IBDAC CODE3 CODE2 CODE1 CODE0 VB bias_dac
+xdac VDD 0 IBDAC CODE3 CODE2 CODE1 CODE0 VB DACHOLD bias_dac
 xpeak VDD 0 EP EMN PEAK PEAKREF peak_detector
 xcmp VDD 0 PEAK PEAKREF CMP comparator
 Cw_cp CP 0 8f                                $ wire estimate
 Cw_cn CN 0 8f                                $ wire estimate
 Cw_peak PEAK 0 5f                            $ wire estimate, detector to comparator
 Cw_ref PEAKREF 0 5f                          $ wire estimate
+Cw_hold DACHOLD 0 5f                         $ wire estimate, logic to DAC
 
 * TANK LOADS
 xdiv1 VDD 0 CP CN D1P D1N DIVRST IBDIV cml_div2
@@ -41,12 +43,56 @@ xout VDD 0 CP CN OUTP OUTN IBBUF cml_buffer
 Cout_p OUTP 0 150f
 Cout_n OUTN 0 150f
 
+* BANK DRIVERS
+* The bank lines are static within a calibration, so two kit inverters hold the
+* logic levels and each line takes one of them through a resistor that the
+* control section alters between the two bands. The logic's own bank outputs
+* drive nothing here.
+Vin_high IN_HIGH 0 0
+Vin_low IN_LOW 0 {vdd}
+xinv_high DRV_HIGH IN_HIGH VDD 0 sg13g2_inv_1
+xinv_low DRV_LOW IN_LOW VDD 0 sg13g2_inv_1
+Rhc4 DRV_HIGH CON4 1e9
+Rlc4 DRV_LOW CON4 10
+Rhc3 DRV_HIGH CON3 1e9
+Rlc3 DRV_LOW CON3 10
+Rhc2 DRV_HIGH CON2 1e9
+Rlc2 DRV_LOW CON2 10
+Rhc1 DRV_HIGH CON1 1e9
+Rlc1 DRV_LOW CON1 10
+Rhc0 DRV_HIGH CON0 1e9
+Rlc0 DRV_LOW CON0 10
+Rht6 DRV_HIGH TON6 10
+Rlt6 DRV_LOW TON6 1e9
+Rht5 DRV_HIGH TON5 10
+Rlt5 DRV_LOW TON5 1e9
+Rht4 DRV_HIGH TON4 10
+Rlt4 DRV_LOW TON4 1e9
+Rht3 DRV_HIGH TON3 10
+Rlt3 DRV_LOW TON3 1e9
+Rht2 DRV_HIGH TON2 1e9
+Rlt2 DRV_LOW TON2 10
+Rht1 DRV_HIGH TON1 1e9
+Rlt1 DRV_LOW TON1 10
+Rht0 DRV_HIGH TON0 1e9
+Rlt0 DRV_LOW TON0 10
+Rhb3 DRV_HIGH BON3 1e9
+Rlb3 DRV_LOW BON3 10
+Rhb2 DRV_HIGH BON2 1e9
+Rlb2 DRV_LOW BON2 10
+Rhb1 DRV_HIGH BON1 1e9
+Rlb1 DRV_LOW BON1 10
+Rhb0 DRV_HIGH BON0 1e9
+Rlb0 DRV_LOW BON0 10
+
 * LOGIC AND REGISTER PORT
-* Coarse 15 and fine 79 put the loaded DCO near 4.8 GHz at typ.
+* The bias preset is code 0, which the DAC takes while RUNCAL is low between the
+* two calibrations.
 xctrl VDD 0 REFCK RST_N Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 CMP MODE RUNCAL LOOPEN TRACK
 + PC4 PC3 PC2 PC1 PC0 PF6 PF5 PF4 PF3 PF2 PF1 PF0 PB3 PB2 PB1 PB0
-+ CON4 CON3 CON2 CON1 CON0 TON6 TON5 TON4 TON3 TON2 TON1 TON0 BON3 BON2 BON1 BON0
-+ CODE3 CODE2 CODE1 CODE0 DIVRST LOCKED CALFAIL CALLOW CALDONE ctrl
++ LCON4 LCON3 LCON2 LCON1 LCON0 LTON6 LTON5 LTON4 LTON3 LTON2 LTON1 LTON0 LBON3 LBON2 LBON1 LBON0
++ CODE3 CODE2 CODE1 CODE0 DIVRST LOCKED CALFAIL CALLOW CALDONE AUTO DACHOLD RANGEFAIL SEARCH ctrl
+Vauto AUTO 0 0
 Vq0 Q0 0 0
 Vq1 Q1 0 0
 Vq2 Q2 0 0
@@ -61,46 +107,89 @@ Vruncal RUNCAL 0 {vdd}
 Vloopen LOOPEN 0 0
 Vtrack TRACK 0 0
 Vpc4 PC4 0 0
-Vpc3 PC3 0 {vdd}
-Vpc2 PC2 0 {vdd}
-Vpc1 PC1 0 {vdd}
-Vpc0 PC0 0 {vdd}
-Vpf6 PF6 0 {vdd}
+Vpc3 PC3 0 0
+Vpc2 PC2 0 0
+Vpc1 PC1 0 0
+Vpc0 PC0 0 0
+Vpf6 PF6 0 0
 Vpf5 PF5 0 0
 Vpf4 PF4 0 0
-Vpf3 PF3 0 {vdd}
-Vpf2 PF2 0 {vdd}
-Vpf1 PF1 0 {vdd}
-Vpf0 PF0 0 {vdd}
+Vpf3 PF3 0 0
+Vpf2 PF2 0 0
+Vpf1 PF1 0 0
+Vpf0 PF0 0 0
 Vpb3 PB3 0 0
 Vpb2 PB2 0 0
 Vpb1 PB1 0 0
 Vpb0 PB0 0 0
 
-* TANK KICK
+* START
+* The run starts from the DC solution with the tank kicked. A start from uic
+* leaves the hold capacitor empty and the DAC bias nodes take longer than the
+* reset window to settle.
 .ic v(CP)=0.95 v(CN)=0.85
 
 .control
 set num_threads=1
 option method=trap
 
-* CALIBRATION
-* The logic holds code 15 for a start-up wait after reset, drops to code 0 for
-* 32 reference cycles and then steps every 16. The run stops 25 ns after
-* CALDONE, and t_stop only bounds a run whose flag never rises. The frozen code
-* has then been applied for a whole step, so the last 20 ns see a settled tank.
-let t_stop = 5e-9 + (16 + 32 + 16*16 + 4)/150e6 + 40e-9
-stop when v(CALDONE) > 0.6 when time > 100e-9
-tran 2p $&t_stop 0 6p uic
-delete all
-let t_now = time[length(time) - 1]
-if t_now < t_stop - 1e-9
-  let t_hold = t_now + 25e-9
-  stop when time > $&t_hold
-  resume
+* BANDS
+* Coarse codes whose middle fine code sits nearest 4.896 GHz (band A) and
+* 4.704 GHz (band B) at this corner after calibration. The calibrated code pulls
+* the bands 40 to 60 MHz below their code-15 frequencies in dco_tune. The slow
+* bands come from f_cal_ghz of an earlier run, and the typ and fast bands are
+* moved up by the same amount. The corner is known here only by its coil Q.
+let q = @vcorner[dc]
+let band_a = 21
+let band_b = 12
+if q lt 10.5
+  let band_a = 31
+  let band_b = 23
 end
+if q gt 11.5
+  let band_a = 10
+  let band_b = 1
+end
+let bit = 0
+while bit lt 5
+  let on = (floor(band_a/2^bit) % 2) eq 0
+  set b = $&bit
+  if on
+    alter rhc$b resistance=10
+    alter rlc$b resistance=1e9
+  end
+  let bit = bit + 1
+end
+
+* FULL SCALE, BAND A
+* In reset the logic holds code 15 with the wide filter. This is the operating
+* point of fallback mode, so the full-scale figures are read here.
+let t_fs_end = 68e-9
+stop when time > $&t_fs_end
+tran 2p 5u 0 8p
+let vdiff = v(CP) - v(CN)
+let vce = v(CP) - v(EP)
+meas tran amp_fullscale_pk_v max vdiff from=58n to=$&t_fs_end
+meas tran vce_fullscale_pk_v max vce from=58n to=$&t_fs_end
+meas tran i_dco_fullscale avg i(Vdco) from=58n to=$&t_fs_end
+echo amp_fullscale_pk_v = $&amp_fullscale_pk_v
+echo vce_fullscale_pk_v = $&vce_fullscale_pk_v
+
+* CALIBRATION, BAND A
+* The run pauses when CALDONE rises. DACHOLD rises with it and the hold
+* capacitor joins VB, which then settles with the narrow filter before the
+* figures are read over the last 10 ns.
+let t_settle = 150e-9
+delete all
+stop when v(CALDONE) > 0.6
+resume
+delete all
+let t_done_a = time[length(time) - 1]
+let t_end = t_done_a + t_settle
+stop when time > $&t_end
+resume
 let t_end = time[length(time) - 1]
-let t_start = t_end - 20e-9
+let t_start = t_end - 10e-9
 let vdiff = v(CP) - v(CN)
 let vce = v(CP) - v(EP)
 let vrail = v(CP) - v(VDCO)
@@ -108,41 +197,88 @@ meas tran amp_pk_v max vdiff from=$&t_start to=$&t_end
 meas tran vc_over_rail_v max vrail from=$&t_start to=$&t_end
 meas tran vce_pk_v max vce from=$&t_start to=$&t_end
 meas tran i_dco_cal avg i(Vdco) from=$&t_start to=$&t_end
-* A find at the very last time point can fall outside the run, so the code is
-* read 5 ps earlier.
+meas tran t_first when vdiff=0 rise=2 td=$&t_start
+meas tran t_last when vdiff=0 rise=42 td=$&t_start
+let f_cal_ghz = 40/(t_last - t_first)/1e9
 let t_code = t_end - 5e-12
 meas tran code_bit3 find v(CODE3) at=$&t_code
 meas tran code_bit2 find v(CODE2) at=$&t_code
 meas tran code_bit1 find v(CODE1) at=$&t_code
 meas tran code_bit0 find v(CODE0) at=$&t_code
 let cal_code = 8*(code_bit3 gt 0.6) + 4*(code_bit2 gt 0.6) + 2*(code_bit1 gt 0.6) + (code_bit0 gt 0.6)
-
-* FULL SCALE, FALLBACK MODE AT CODE 15
-* MODE is raised in the same run, because the co-simulated logic cannot be
-* started twice in one session. The DAC filter (20 ns) and the tank settle
-* within the 120 ns that follow.
-let v_high = v(VDD)[0]
-set vh = $&v_high
-alter vmode dc=$vh
-delete all
-let t_fs_end = t_end + 120e-9
-stop when time > $&t_fs_end
-resume
-let t_fs_end = time[length(time) - 1]
-let t_fs_start = t_fs_end - 20e-9
-let vdiff = v(CP) - v(CN)
-let vce = v(CP) - v(EP)
-meas tran amp_fullscale_pk_v max vdiff from=$&t_fs_start to=$&t_fs_end
-meas tran vce_fullscale_pk_v max vce from=$&t_fs_start to=$&t_fs_end
-meas tran i_dco_fullscale avg i(Vdco) from=$&t_fs_start to=$&t_fs_end
+meas tran vb_hold find v(VB) at=$&t_done_a
+meas tran vb_read find v(VB) at=$&t_code
+let vb_settle_mv = 1000*(vb_read - vb_hold)
 let current_saving_pct = 100*(1 - i_dco_cal/i_dco_fullscale)
-
 echo amp_pk_v = $&amp_pk_v
 echo vc_over_rail_v = $&vc_over_rail_v
 echo vce_pk_v = $&vce_pk_v
 echo cal_code = $&cal_code
-echo amp_fullscale_pk_v = $&amp_fullscale_pk_v
-echo vce_fullscale_pk_v = $&vce_fullscale_pk_v
+echo f_cal_ghz = $&f_cal_ghz
+echo vb_settle_mv = $&vb_settle_mv
 echo current_saving_pct = $&current_saving_pct
+
+* SECOND BAND
+* RUNCAL is dropped for two reference cycles while the banks move to band B.
+* The logic then calibrates again from code 0 without the start-up wait.
+alter vruncal dc = 0
+delete all
+let t_pause = t_end + 2*6.667e-9
+stop when time > $&t_pause
+resume
+let bit = 0
+while bit lt 5
+  let on = (floor(band_b/2^bit) % 2) eq 0
+  set b = $&bit
+  if on
+    alter rhc$b resistance=10
+    alter rlc$b resistance=1e9
+  else
+    alter rhc$b resistance=1e9
+    alter rlc$b resistance=10
+  end
+  let bit = bit + 1
+end
+let v_high = v(VDD)[0]
+set vh = $&v_high
+alter vruncal dc = $vh
+delete all
+let t_armed = t_pause + 20e-9
+stop when v(CALDONE) > 0.6 when time > $&t_armed
+resume
+delete all
+let t_done_b = time[length(time) - 1]
+let t_end = t_done_b + t_settle
+stop when time > $&t_end
+resume
+
+* CALIBRATION, BAND B
+let t_end = time[length(time) - 1]
+let t_start = t_end - 10e-9
+let vdiff = v(CP) - v(CN)
+let vce = v(CP) - v(EP)
+let vrail = v(CP) - v(VDCO)
+meas tran amp_pk_v max vdiff from=$&t_start to=$&t_end
+meas tran vc_over_rail_v max vrail from=$&t_start to=$&t_end
+meas tran vce_pk_v max vce from=$&t_start to=$&t_end
+meas tran t_first when vdiff=0 rise=2 td=$&t_start
+meas tran t_last when vdiff=0 rise=42 td=$&t_start
+let f_cal_ghz = 40/(t_last - t_first)/1e9
+let t_code = t_end - 5e-12
+meas tran code_bit3 find v(CODE3) at=$&t_code
+meas tran code_bit2 find v(CODE2) at=$&t_code
+meas tran code_bit1 find v(CODE1) at=$&t_code
+meas tran code_bit0 find v(CODE0) at=$&t_code
+let cal_code = 8*(code_bit3 gt 0.6) + 4*(code_bit2 gt 0.6) + 2*(code_bit1 gt 0.6) + (code_bit0 gt 0.6)
+meas tran vb_hold find v(VB) at=$&t_done_b
+meas tran vb_read find v(VB) at=$&t_code
+let vb_settle_mv = 1000*(vb_read - vb_hold)
+echo amp_pk_v = $&amp_pk_v
+echo vc_over_rail_v = $&vc_over_rail_v
+echo vce_pk_v = $&vce_pk_v
+echo cal_code = $&cal_code
+echo f_cal_ghz = $&f_cal_ghz
+echo vb_settle_mv = $&vb_settle_mv
+rusage totaltime
 .endc
 .end

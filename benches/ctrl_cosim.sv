@@ -17,6 +17,7 @@ module ctrl_cosim (
   input  logic [4:0] reg_coarse,
   input  logic [6:0] reg_fine,
   input  logic [3:0] reg_bias,
+  input  logic       reg_auto,
   output logic [4:0] coarse,
   output logic [6:0] therm,
   output logic [3:0] bin,
@@ -25,10 +26,11 @@ module ctrl_cosim (
   output logic       locked,
   output logic       cal_fail,
   output logic       cal_low,
-  output logic       cal_done
+  output logic       cal_done,
+  output logic       dachold,
+  output logic       range_fail,
+  output logic       search
 );
-
-  logic range_fail;
 
   tidra_ctrl u_ctrl (.*);
 
@@ -40,7 +42,7 @@ module ctrl_cosim (
 
   initial begin
     trace = $fopen("ctrl_trace.csv", "w");
-    $fdisplay(trace, "time_ns,e,fine,coarse,dac,locked,gear,cal_state");
+    $fdisplay(trace, "time_ns,e,fine,coarse,dac,locked,gear,cal_state,step,band_step");
     $fflush(trace);
   end
 
@@ -53,8 +55,9 @@ module ctrl_cosim (
   end
 
   always @(negedge clk) if (seen_edge) begin
-    $fdisplay(trace, "%0.3f,%0d,%0d,%0d,%0d,%0d,%0d,%0d", edge_ns, edge_error,
-              u_ctrl.fine, coarse, dac, locked, u_ctrl.tracking, u_ctrl.cal_state);
+    $fdisplay(trace, "%0.3f,%0d,%0d,%0d,%0d,%0d,%0d,%0d,%0d,%0d", edge_ns, edge_error,
+              u_ctrl.fine, coarse, dac, locked, u_ctrl.tracking, u_ctrl.cal_state,
+              u_ctrl.seq_step, u_ctrl.band_step);
     $fflush(trace);
   end
 

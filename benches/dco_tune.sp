@@ -1,22 +1,24 @@
-dco_tune: DCO range, coarse band overlap and fine steps
+dco_tune: DCO range, coarse band overlap, fine steps and code memory
 .include spice/dco.sp
 
 * SUPPLIES AND BIAS
 Vdd vdd 0 {vdd}
 Vdco vdco 0 0.9
 Iref 0 ib 50u  $ as from the bias block
-Xdac vdd 0 ib code3 code2 code1 code0 vb bias_dac
+Xdac vdd 0 ib code3 code2 code1 code0 vb 0 bias_dac
 Xdut vdco 0 cp cn ep en vb con4 con3 con2 con1 con0 ton6 ton5 ton4 ton3 ton2 ton1 ton0
 + bon3 bon2 bon1 bon0 dco
 
 * LOGIC DRIVERS
 * Two kit inverters hold the logic levels. Each control line takes one of them
 * through a resistor that is altered between windows, which keeps sixteen static
-* drivers out of every time step.
+* drivers out of every time step. They are the largest kit inverters because
+* every fine gate is switched at once between windows. An inv_1 sagged for about
+* 2 ns under that load and pulled the coarse lines with it.
 Vin_high in_high 0 0
 Vin_low in_low 0 {vdd}
-Xinv_high drv_high in_high vdd 0 sg13g2_inv_1
-Xinv_low drv_low in_low vdd 0 sg13g2_inv_1
+Xinv_high drv_high in_high vdd 0 sg13g2_inv_16
+Xinv_low drv_low in_low vdd 0 sg13g2_inv_16
 
 * BIAS CODE 15
 * Every window runs at full-scale bias, where the DCO starts. At bias code 8 the
@@ -80,57 +82,68 @@ Ikick cp cn pulse(0 2m 50p 20p 20p 80p 1)
 .control
 set num_threads=1
 option method=trap
-save cp cn vb
+save cp cn
 
 * TIMING
-* A window counts rising zero crossings of V(CP)-V(CN) and opens after the
-* settling time of the control change before it.
 let t_max = 4p
 let t_start = 6n
-let t_code = 2n
-let t_carry = 8n
-let t_window = 4.2n
-set rise_s = 17
-set cycles_s = 16
+let t_settle = 1.5n
+let t_carry = 5n
+let t_window = 1.25n
+let t_fine_start = 4n
+let t_fine_window = 3.6n
+let t_switch = 4n
+let t_cycle = 6.6667n
 set t_max_s = $&t_max
 
-* COARSE WINDOWS
-* One continuous run, paused at each control change. Every band is read at fine
-* 0 first and then every band at fine 127, because an off fine plate floats and
-* keeps the charge of its last on state for far longer than a window. A carry
-* that turns off five or more coarse units also settles slowly, so the window
-* after it opens t_carry after the change.
-let window_start = vector(64)*0
+* COARSE SWEEP
+* One continuous run, paused at each control change. Each band is read at fine
+* 127 and then at fine 0, so that every fine-0 window follows the same change and
+* the coarse steps share its settling error. A zigzag order made the steps
+* alternate by up to 10 LSB at fast. A window opens t_settle after its change and
+* counts five cycles. A carry that turns off three or more coarse units disturbs
+* the bias for a few ns and read up to a third of a coarse step high after 1 ns,
+* so the window after one opens t_carry after the change.
+let band_of = vector(64)*0
+let fine_of = vector(64)*0
+let window_open = vector(64)*0
 let t_event = vector(64)*0
-let t_now = t_start - t_code
+let t_now = t_start
 let win = 0
 while win lt 64
   set ws = $&win
-  let band = win % 32
-  let previous = band
+  let band = floor(win/2)
+  let band_of[$ws] = band
+  let fine_of[$ws] = 127*(1 - win % 2)
+  let settle = t_settle
   if win gt 0
-    let previous = (win - 1) % 32
-  end
-  let units_off = 0
-  let k = 0
-  while k lt 5
-    if (floor(previous/2^k) % 2) gt (floor(band/2^k) % 2)
-      let units_off = units_off + 2^k
+    let previous = floor((win - 1)/2)
+    let units_off = 0
+    let k = 0
+    while k lt 5
+      if (floor(previous/2^k) % 2) gt (floor(band/2^k) % 2)
+        let units_off = units_off + 2^k
+      end
+      let k = k + 1
     end
-    let k = k + 1
+    if units_off gt 2.5
+      let settle = t_carry
+    end
+    let t_event[$ws] = t_now
+    let t_now = t_now + settle
   end
-  let settle = t_code
-  if units_off gt 4.5
-    let settle = t_carry
-  end
-  let t_event[$ws] = t_now
-  let window_start[$ws] = t_now + settle
-  let t_now = t_now + settle + t_window
+  let window_open[$ws] = t_now
+  let t_now = t_now + t_window
   let win = win + 1
 end
-let t_end = t_now + 0.3n
+let t_end = t_now + 0.2n
 set t_end_s = $&t_end
 
+* the bank lines start low, so window 0 is switched to fine 127 before the run
+foreach line t6 t5 t4 t3 t2 t1 t0 b3 b2 b1 b0
+  alter rh$line resistance=10
+  alter rl$line resistance=1e9
+end
 let win = 1
 let next = t_event[1]
 set next_s = $&next
@@ -139,7 +152,8 @@ tran 2p $t_end_s 0 $t_max_s
 while win lt 64
   delete all
   setplot const
-  let bit = win % 32
+  set ws = $&win
+  let bit = band_of[$ws]
   let k = 0
   while k lt 5
     set ks = $&k
@@ -153,10 +167,15 @@ while win lt 64
     let bit = floor(bit/2)
     let k = k + 1
   end
-  if win eq 32
+  if fine_of[$ws] gt 63
     foreach line t6 t5 t4 t3 t2 t1 t0 b3 b2 b1 b0
       alter rh$line resistance=10
       alter rl$line resistance=1e9
+    end
+  else
+    foreach line t6 t5 t4 t3 t2 t1 t0 b3 b2 b1 b0
+      alter rh$line resistance=1e9
+      alter rl$line resistance=10
     end
   end
   let win = win + 1
@@ -168,47 +187,43 @@ while win lt 64
   end
   resume
 end
-delete all
 
 * READ THE BANDS
 * Results are written straight into the constants plot, because a plot name read
-* back through a variable failed after the run had been paused.
+* back through a variable fails after the run has been paused.
 setplot const
-let f_window = vector(64)*0
+let f_band0 = vector(32)*0
+let f_band127 = vector(32)*0
 let win = 0
 while win lt 64
   set ws = $&win
-  let t_open = window_start[$ws]
-  let t_tail = t_open + t_window - 0.5n
+  let t_open = window_open[$ws]
+  let t_tail = t_open + t_window - 0.3n
   let t_close = t_open + t_window
   set open_s = $&t_open
   set tail_s = $&t_tail
   set close_s = $&t_close
+  let band = band_of[$ws]
+  set bs = $&band
+  let high = fine_of[$ws]
   setplot tran1
   let vd = v(cp) - v(cn)
   let tail = abs(vd)*(time gt $tail_s)*(time lt $close_s)
   let fr = 0
   if vecmax(tail) gt 0.1
     meas tran t_first when vd=0 rise=1 from=$open_s
-    meas tran t_last when vd=0 rise=$rise_s from=$open_s
-    let fr = $cycles_s/(t_last - t_first)
+    meas tran t_last when vd=0 rise=6 from=$open_s
+    let fr = 5/(t_last - t_first)
   end
-  let const.f_window[$ws] = fr
+  if high gt 63
+    let const.f_band127[$bs] = fr
+  else
+    let const.f_band0[$bs] = fr
+  end
   setplot const
   let win = win + 1
 end
 destroy all
-let f_band0 = vector(32)*0
-let f_band127 = vector(32)*0
-let code = 0
-while code lt 32
-  set cs = $&code
-  let high = code + 32
-  set hs = $&high
-  let f_band0[$cs] = f_window[$cs]
-  let f_band127[$cs] = f_window[$hs]
-  let code = code + 1
-end
 
 * RANGE
 if f_band0[0] gt 0
@@ -224,6 +239,8 @@ end
 * Overlap is the top of band c+1 less the bottom of band c, over the mean fine
 * range of the two. The coarse step is read at fine 0 in the same mean LSB.
 let overlap_pct = 1e3
+let coarse_step_min_lsb = 1e3
+let coarse_step_max_lsb = -1e3
 let overlaps_read = 0
 let code = 0
 while code lt 31
@@ -240,13 +257,19 @@ while code lt 31
       if overlap lt overlap_pct
         let overlap_pct = overlap
       end
+      if step lt coarse_step_min_lsb
+        let coarse_step_min_lsb = step
+      end
+      if step gt coarse_step_max_lsb
+        let coarse_step_max_lsb = step
+      end
       let overlaps_read = overlaps_read + 1
     end
   end
   let code = code + 1
 end
 if overlaps_read eq 31
-  print overlap_pct
+  print overlap_pct coarse_step_min_lsb coarse_step_max_lsb
 end
 
 * PRESET, THE BAND WHOSE FINE MID-POINT IS NEAREST 4.8 GHZ
@@ -264,6 +287,7 @@ while code lt 32
   end
   let code = code + 1
 end
+let fine_lsb = 0
 if preset_coarse gt -0.5
   set ps = $&preset_coarse
   let fine_lsb = (f_band0[$ps] - f_band127[$ps])/127
@@ -280,27 +304,41 @@ else
   let preset_coarse = 0
 end
 
-* FINE STEPS AT THE PRESET BAND, ONE RUN A CODE
-* Steps are read at each binary carry and at every thermometer transition. Any
-* other step within a segment repeats the binary step of the same low bits,
-* because the cells add linearly (codes 2 to 3 repeat 0 to 1).
-* Each code gets its own run from the operating point. An off fine plate floats,
-* and in a continuous run it keeps the charge of its last on state, which moved
-* single steps by half an LSB. Every run starts with reset and the controls are
+* FINE CODES AND CODE MEMORY AT THE PRESET BAND
+* Steps are read at each binary carry and at the first, middle and last
+* thermometer transitions. Every thermometer cell is sixteen of the same units,
+* so the transitions differ only by the band's slope, and the first is the
+* largest. Any other step repeats the binary step of the same low bits, because
+* the cells add linearly (codes 2 to 3 repeat 0 to 1).
+* Each code gets its own run from the operating point with the same timing, so
+* the settling of the bias filter after start-up is the same in every run and
+* drops out of the steps. Every run starts with reset, and the controls are
 * altered after it. Without the reset, every transient after the second ended
 * on its last time point with a timestep too small in the core HBT.
-compose fine_codes values 0 1 2 3 4 7 8 15 16 31 32 47 48 63 64 79 80 95 96 111 112
-let f_fine = vector(21)*0
-let t_end = t_start + t_window + 0.3n
-set t_end_s = $&t_end
-set start_s = $&t_start
-let t_tail = t_start + t_window - 0.5n
-let t_close = t_start + t_window
-set tail_s = $&t_tail
-set close_s = $&t_close
+* The last two runs read code 64 one reference cycle after a change from 48 and
+* from 80, which turns one 16-unit cell on or off.
+compose start_codes values 0 1 2 3 4 7 8 15 16 63 64 111 112 48 80
+compose final_codes values 0 1 2 3 4 7 8 15 16 63 64 111 112 64 64
+let runs = 15
+let f_fine = vector(runs)*0
 let idx = 0
-while idx lt 21
+while idx lt runs
   set is = $&idx
+  let t_open = t_fine_start
+  let switching = 0
+  if start_codes[$is] ne final_codes[$is]
+    let switching = 1
+    let t_open = t_switch + t_cycle
+  end
+  let t_tail = t_open + t_fine_window - 0.5n
+  let t_close = t_open + t_fine_window
+  let t_end = t_close + 0.2n
+  set open_s = $&t_open
+  set tail_s = $&t_tail
+  set close_s = $&t_close
+  set t_end_s = $&t_end
+  set switch_s = $&t_switch
+  delete all
   reset
   let bit = preset_coarse
   let k = 0
@@ -313,35 +351,57 @@ while idx lt 21
     let bit = floor(bit/2)
     let k = k + 1
   end
-  let therm = floor(fine_codes[$is]/16)
-  let bit = fine_codes[$is] % 16
-  let k = 0
-  while k lt 7
-    set ks = $&k
-    if k lt therm
-      alter rht$ks resistance=10
-      alter rlt$ks resistance=1e9
+  let code_now = start_codes[$is]
+  let pass = 0
+  while pass lt 1 + switching
+    let therm = floor(code_now/16)
+    let bit = code_now % 16
+    let k = 0
+    while k lt 7
+      set ks = $&k
+      if k lt therm
+        alter rht$ks resistance=10
+        alter rlt$ks resistance=1e9
+      else
+        alter rht$ks resistance=1e9
+        alter rlt$ks resistance=10
+      end
+      let k = k + 1
     end
-    let k = k + 1
-  end
-  let k = 0
-  while k lt 4
-    set ks = $&k
-    if bit % 2 gt 0.5
-      alter rhb$ks resistance=10
-      alter rlb$ks resistance=1e9
+    let k = 0
+    while k lt 4
+      set ks = $&k
+      if bit % 2 gt 0.5
+        alter rhb$ks resistance=10
+        alter rlb$ks resistance=1e9
+      else
+        alter rhb$ks resistance=1e9
+        alter rlb$ks resistance=10
+      end
+      let bit = floor(bit/2)
+      let k = k + 1
     end
-    let bit = floor(bit/2)
-    let k = k + 1
+    if pass eq 0
+      if switching gt 0.5
+        stop when time > $switch_s
+        tran 2p $t_end_s 0 $t_max_s
+      else
+        tran 2p $t_end_s 0 $t_max_s
+      end
+    else
+      delete all
+      resume
+    end
+    let code_now = final_codes[$is]
+    let pass = pass + 1
   end
-  tran 2p $t_end_s 0 $t_max_s
   let vd = v(cp) - v(cn)
   let tail = abs(vd)*(time gt $tail_s)*(time lt $close_s)
   let fr = 0
   if vecmax(tail) gt 0.1
-    meas tran t_first when vd=0 rise=1 from=$start_s
-    meas tran t_last when vd=0 rise=$rise_s from=$start_s
-    let fr = $cycles_s/(t_last - t_first)
+    meas tran t_first when vd=0 rise=1 from=$open_s
+    meas tran t_last when vd=0 rise=17 from=$open_s
+    let fr = 16/(t_last - t_first)
   end
   let const.f_fine[$is] = fr
   setplot const
@@ -355,14 +415,14 @@ let fine_step_khz = -1e9
 let fine_step_min_khz = 1e9
 let steps_read = 0
 let idx = 1
-while idx lt 21
+while idx lt 13
   set is = $&idx
   let low = idx - 1
   set ls = $&low
-  if fine_codes[$is] - fine_codes[$ls] lt 1.5
+  if final_codes[$is] - final_codes[$ls] lt 1.5
     if f_fine[$is]*f_fine[$ls] gt 0
       let step = (f_fine[$ls] - f_fine[$is])/1e3
-      let upper = fine_codes[$is]
+      let upper = final_codes[$is]
       set cs = $&upper
       echo fine_step_{$cs}_khz = $&step
       if step gt fine_step_khz
@@ -376,7 +436,7 @@ while idx lt 21
   end
   let idx = idx + 1
 end
-if steps_read eq 12
+if steps_read eq 8
   print fine_step_khz fine_step_min_khz
 end
 
@@ -391,5 +451,16 @@ if vecmin(f_fine) gt 0
   let cell_16_match_pct = 100*(cell_16_khz/((f_fine[0] - f_fine[7])/1e3 + unit_1_khz) - 1)
   print unit_1_khz unit_2_khz unit_4_khz unit_8_khz cell_16_match_pct
 end
+
+* CODE MEMORY
+* Code 64 read one reference cycle after a change from 48 and from 80, as a
+* share of the fine LSB of the preset band.
+if f_fine[13]*f_fine[14]*fine_lsb gt 0
+  let memory_from_below_ghz = f_fine[13]/1e9
+  let memory_from_above_ghz = f_fine[14]/1e9
+  let code_memory_pct = 100*abs(f_fine[13] - f_fine[14])/fine_lsb
+  print memory_from_below_ghz memory_from_above_ghz code_memory_pct
+end
+rusage totcputime
 .endc
 .end

@@ -10,7 +10,7 @@ Rref REFSRC REF 50
 * PLL
 xt VDD 0 EN REF OUTP OUTN REFCK DIVRST CMP Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8
 + CON4 CON3 CON2 CON1 CON0 TON6 TON5 TON4 TON3 TON2 TON1 TON0 BON3 BON2 BON1 BON0
-+ CODE3 CODE2 CODE1 CODE0 tidra
++ CODE3 CODE2 CODE1 CODE0 DACHOLD tidra
 Cout_p OUTP 0 150f
 Cout_n OUTN 0 150f
 
@@ -18,11 +18,12 @@ Cout_n OUTN 0 150f
 xctrl VDD 0 REFCK RSTN Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 CMP MODE RUNCAL LOOPEN TRACK
 + PC4 PC3 PC2 PC1 PC0 PF6 PF5 PF4 PF3 PF2 PF1 PF0 PB3 PB2 PB1 PB0
 + CON4 CON3 CON2 CON1 CON0 TON6 TON5 TON4 TON3 TON2 TON1 TON0 BON3 BON2 BON1 BON0
-+ CODE3 CODE2 CODE1 CODE0 DIVRST LOCKED CALFAIL CALLOW CALDONE ctrl
++ CODE3 CODE2 CODE1 CODE0 DIVRST LOCKED CALFAIL CALLOW CALDONE AUTO DACHOLD RANGEFAIL SEARCH ctrl
+Vauto AUTO 0 0
 Vmode MODE 0 0
 Vruncal RUNCAL 0 0
 Vloopen LOOPEN 0 {loop_enable * vdd}
-Vtrack TRACK 0 {vdd}
+Vtrack TRACK 0 {track * vdd}
 Vpc4 PC4 0 {coarse4 * vdd}
 Vpc3 PC3 0 {coarse3 * vdd}
 Vpc2 PC2 0 {coarse2 * vdd}

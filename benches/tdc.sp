@@ -1,4 +1,4 @@
-Tidra TDC testbench: vernier thresholds, lock point and its supply sensitivity, Q timing, power
+Tidra TDC testbench: thresholds after either decision, lock point and its supply sensitivity, Q timing, power
 .include spice/tdc.sp
 
 * SUPPLIES
@@ -9,19 +9,30 @@ Vclk_tdc vclk_tdc 0 0.9
 Vlogic vddl 0 {vdd}
 Vlogic_tdc vddl_tdc 0 {vdd}
 
-* REFERENCE PATH
-Vref ref_source 0 pulse(0 1.2 0.3n 100p 100p 3.233n 6.667n)
+* START PATH
+* The PWL sources of both paths are rewritten by the control section.
+Vref ref_source 0 pwl(0 0 20n 0)
 Rref ref_source ref_pad 50
 Xbuffer vclk 0 ref_pad start ref_buffer
 Xlogic_clock logic_clock start vddl 0 sg13g2_buf_1
+Cw_refb start 0 5f $ wire estimate, reference to TDC and logic
 
-* DIVIDER STAND-IN
-* Kit inverters on the clock rail take the place of the retime output stage.
-* The PWL is rewritten by the control section for every offset.
-Vdiv div_source 0 pwl(0 0 0.3n 0 0.4n 0.9 20n 0.9)
+* STOP PATH
+* Kit inverters stand in for tspc_div4 on D and for cml2cmos on CK. The reset
+* pulse at the start defines the dynamic node of the flop.
+Vdiv div_source 0 pwl(0 0 20n 0)
 Rdiv div_source div_in 50
 Xdiv1 div_b div_in vclk 0 sg13g2_inv_1
-Xdiv2 stop div_b vclk 0 sg13g2_inv_2
+Xdiv2 div150 div_b vclk 0 sg13g2_inv_1
+Vck ck_source 0 pwl(0 0 20n 0)
+Rck ck_source ck_in 50
+Xck1 ck_b ck_in vclk 0 sg13g2_inv_1
+Xck2 ck600 ck_b vclk 0 sg13g2_inv_2
+Cwck ck600 0 5f $ wire estimate
+Vrst rst_source 0 pwl(0 0.9 0.1n 0.9 0.15n 0)
+Rrst rst_source rst 50
+Xretime vclk 0 div150 ck600 rst stop retime
+Cw_div stop 0 5f $ wire estimate, divider to TDC
 
 * TDC AND LOGIC INPUTS
 Xtdc vclk_tdc 0 vddl_tdc start stop q0 q1 q2 q3 q4 q5 q6 q7 q8 tdc
@@ -36,135 +47,719 @@ Xload7 load7 q7 vddl 0 sg13g2_inv_1
 Xload8 load8 q8 vddl 0 sg13g2_inv_1
 
 .control
-* Offsets x are the START lead (STOP minus START) at the sources. Every run
-* simulates one rising edge pair and samples Q 1.6 ns after it, well ahead
-* of the capture at 3.3 ns. The first run finds the skew of the two drivers,
-* so the brackets span +-75 ps at the TDC pins. Bit j is above its threshold
-* when Q0..Q4 read 1 or Q5..Q8 read 0. The maximum step stays at 20 ps
-* because coarser steps let the latch regenerate within one step.
-let tedge = 0.3e-9
-let lo = vector(9)
-let hi = vector(9)
-let res = vector(9)*0 + 0.5e-12
-let res[0] = 0.25e-12
-let qv = vector(9)
+* Offsets x are the STOP edge minus the START edge at the sources, so a
+* positive x is a START lead. A run is a train of edge pairs, one every
+* 2 ns. Every arbiter is read 0.45 ns after its own clock edge by the sign
+* of reset_b - set_b. Near a threshold that difference is linear in x
+* (about 30 mV/ps at typ) long before Q settles, so two pairs 1 ps apart
+* give the threshold by interpolation. The pair ahead of a test pair lies on
+* a known side of that threshold: in an ascending train it is below, so the
+* threshold is the one seen after a -1, and in a descending train it is
+* above. Q itself is read only in the timing run, at the capture edge.
+let tedge = 0.5e-9
+let tper = 2.0e-9
+let high = 0.9e-9
+let settle = 0.45e-9
+let tmax = 5e-12
+let coarse = 7.5e-12
+let half = 0.5e-12
+let span = 75e-12
+let rail = 0.9
+let order = vector(9)
+let order[0] = 8
+let order[1] = 7
+let order[2] = 6
+let order[3] = 5
+let order[4] = 0
+let order[5] = 1
+let order[6] = 2
+let order[7] = 3
+let order[8] = 4
+let pol = vector(9)*0 + 1
+let pol[1] = -1
+let pol[2] = -1
+let pol[3] = -1
+let pol[4] = -1
+let off = vector(9)*0
+let xa_a = vector(9)*0
+let da_a = vector(9)*0 - 1
+let xb_a = vector(9)*0
+let db_a = vector(9)*0 + 1
+let xa_b = vector(9)*0
+let da_b = vector(9)*0 - 1
+let xb_b = vector(9)*0
+let db_b = vector(9)*0 + 1
+let thr_a = vector(9)*0
+let thr_b = vector(9)*0
+let sk_a = vector(9)*0
+let sk_b = vector(9)*0
+let done_a = vector(9)*0
+let done_b = vector(9)*0
+let missing = vector(9)*0
+let tries_a = 0
+let tries_b = 0
+let prior_errors = 0
 let runs = 0
+let pairs = 0
 let skew = 0
-let bad = 0
+let skew_nominal = 0
 let xlow = 0
 let xhigh = 0
+let lock_src = vector(2)*0
+let lock_pin = vector(2)*0
+let lock_missing = 0
+let rail_step = 0
+let e_cycle = 0
+let q_valid = 0
+let q_margin = 0
+let q_hold_ok = 0
+let job = 0
+let next_job = 1
 
-* THRESHOLD SEARCH
-let it = 0
-let busy = 1
-while busy gt 0
-  if it = 0
-    let x = 0
+while job lt 10
+
+  * PAIR OFFSETS OF THE RUN
+  * job 0 skew and clock arrival, 1 ascending sweep, 2 ascending pairs,
+  * 3 descending pairs, 4 descending sweep, 5 sign threshold at a moved
+  * rail, 6 Q timing
+  if job = 0
+    let xs = vector(2)*0
   end
-  if it = 1
-    let x = xlow
+  if job = 1
+    let n = floor(2*span/coarse + 0.5) + 1
+    let xs = xlow + vector(n)*coarse
   end
-  if it = 2
-    let x = xhigh
-  end
-  if it gt 2
-      let wmax = 0
-      let j = 0
-      while j lt 9
-        set js = "$&j"
-        if (hi[$js] - lo[$js])/res[$js] gt wmax
-          let wmax = (hi[$js] - lo[$js])/res[$js]
-          let x = (hi[$js] + lo[$js])/2
-        end
-        let j = j + 1
-      end
-      if wmax lt 1
-        let busy = 0
-      end
-  end
-  if busy gt 0
-    let t1 = tedge + x
-    let t2 = t1 + 100e-12
-    set t1s = "$&t1"
-    set t2s = "$&t2"
-    alter @vdiv[pwl] = [ 0 0 $t1s 0 $t2s 0.9 20e-9 0.9 ]
-    tran 20p 2.1n
-    meas tran tstart when v(start)=0.45 rise=1
-    meas tran tstop when v(stop)=0.45 rise=1
-    meas tran r0 find v(q0) at=2.05n
-    meas tran r1 find v(q1) at=2.05n
-    meas tran r2 find v(q2) at=2.05n
-    meas tran r3 find v(q3) at=2.05n
-    meas tran r4 find v(q4) at=2.05n
-    meas tran r5 find v(q5) at=2.05n
-    meas tran r6 find v(q6) at=2.05n
-    meas tran r7 find v(q7) at=2.05n
-    meas tran r8 find v(q8) at=2.05n
-    let sk = tstop - tstart - x
-    set sks = "$&sk"
-    set q0s = "$&r0"
-    set q1s = "$&r1"
-    set q2s = "$&r2"
-    set q3s = "$&r3"
-    set q4s = "$&r4"
-    set q5s = "$&r5"
-    set q6s = "$&r6"
-    set q7s = "$&r7"
-    set q8s = "$&r8"
-    destroy all
-    let skew = $sks
-    if it = 0
-      let xlow = -skew - 75e-12
-      let xhigh = -skew + 75e-12
-      let lo = vector(9)*0 + xlow
-      let hi = vector(9)*0 + xhigh
-    end
-    let qv[0] = $q0s
-    let qv[1] = $q1s
-    let qv[2] = $q2s
-    let qv[3] = $q3s
-    let qv[4] = $q4s
-    let qv[5] = $q5s
-    let qv[6] = $q6s
-    let qv[7] = $q7s
-    let qv[8] = $q8s
+  if job = 2
+    let n = 1
     let j = 0
     while j lt 9
       set js = "$&j"
-      let above = qv[$js] gt 0.6
-      if j gt 4
-        let above = qv[$js] lt 0.6
+      if done_a[$js] = 0
+        let n = n + 2
       end
-      if it = 1
-        if above
-          let bad = bad + 1
-        end
+      let j = j + 1
+    end
+    let xs = vector(n)*0 + xlow
+    let target = vector(n)*0 - 1
+    let n = 1
+    let m = 0
+    while m lt 9
+      set ms = "$&m"
+      let j = order[$ms]
+      set js = "$&j"
+      if done_a[$js] = 0
+        let g = xa_a[$js] - da_a[$js]*(xb_a[$js] - xa_a[$js])/(db_a[$js] - da_a[$js])
+        set ns = "$&n"
+        let xs[$ns] = g - half
+        let target[$ns] = j
+        let n = n + 1
+        set ns = "$&n"
+        let xs[$ns] = g + half
+        let target[$ns] = j
+        let n = n + 1
       end
-      if it = 2
-        if above = 0
-          let bad = bad + 1
-        end
+      let m = m + 1
+    end
+  end
+  if job = 3
+    let n = 1
+    let j = 0
+    while j lt 9
+      set js = "$&j"
+      if done_b[$js] = 0
+        let n = n + 2
       end
-      if above
-        if x lt hi[$js]
-          let hi[$js] = x
+      let j = j + 1
+    end
+    let xs = vector(n)*0 + xhigh
+    let target = vector(n)*0 - 1
+    let n = 1
+    let m = 8
+    while m ge 0
+      set ms = "$&m"
+      let j = order[$ms]
+      set js = "$&j"
+      if done_b[$js] = 0
+        let g = thr_a[$js]
+        if tries_b gt 0
+          let g = xa_b[$js] - da_b[$js]*(xb_b[$js] - xa_b[$js])/(db_b[$js] - da_b[$js])
         end
+        set ns = "$&n"
+        let xs[$ns] = g + half
+        let target[$ns] = j
+        let n = n + 1
+        set ns = "$&n"
+        let xs[$ns] = g - half
+        let target[$ns] = j
+        let n = n + 1
+      end
+      let m = m - 1
+    end
+  end
+  if job = 4
+    let n = floor(2*span/coarse + 0.5) + 1
+    let xs = xhigh - vector(n)*coarse
+  end
+  if job = 5
+    let g = thr_a[0] + skew_nominal - skew
+    let g1 = g - 1.5e-12
+    let g2 = g - half
+    let g3 = g + half
+    let g4 = g + 1.5e-12
+    let xs = vector(5)*0 + xlow
+    let xs[1] = g1
+    let xs[2] = g2
+    let xs[3] = g3
+    let xs[4] = g4
+  end
+  if job = 6
+    let xs = vector(2)*0 + xlow
+    let xs[1] = xhigh
+  end
+  let np = length(xs)
+
+  * WAVEFORMS
+  * The flop clock rises at the STOP edge of every pair with D high, and
+  * again with D low as START falls, which ends the pair. Its pulses are
+  * 0.45 ns and 0.3 ns wide, because the flop holds its output stage
+  * through the dynamic node only while the clock is high. The last pair of
+  * the timing run keeps START high for a reference half-period.
+  set ref_wave = "0 0"
+  set ck_wave = "0 0"
+  set div_wave = "0 $&rail"
+  let k = 0
+  while k lt np
+    set ks = "$&k"
+    let tk = tedge + k*tper
+    let xk = xs[$ks]
+    let hk = high
+    if job = 6
+      if k = np - 1
+        let hk = 3.333e-9
+      end
+    end
+    let a1 = tk
+    let a2 = tk + 100e-12
+    let a3 = tk + hk
+    let a4 = a3 + 100e-12
+    set ref_wave = "$ref_wave $&a1 0 $&a2 1.2 $&a3 1.2 $&a4 0"
+    let c1 = tk + xk
+    let c2 = c1 + 50e-12
+    let c3 = c1 + 450e-12
+    let c4 = c3 + 50e-12
+    let c5 = c1 + hk
+    let c6 = c5 + 50e-12
+    let c7 = c5 + 300e-12
+    let c8 = c7 + 50e-12
+    set ck_wave = "$ck_wave $&c1 0 $&c2 $&rail $&c3 $&rail $&c4 0 $&c5 0 $&c6 $&rail $&c7 $&rail $&c8 0"
+    let e1 = c1 + 500e-12
+    let e2 = e1 + 50e-12
+    let e3 = c5 + 200e-12
+    let e4 = e3 + 50e-12
+    set div_wave = "$div_wave $&e1 $&rail $&e2 0 $&e3 0 $&e4 $&rail"
+    let k = k + 1
+  end
+  alter @vref[pwl] = [ $ref_wave ]
+  alter @vck[pwl] = [ $ck_wave ]
+  alter @vdiv[pwl] = [ $div_wave ]
+  let tend = tedge + np*tper
+  if job = 6
+    let tend = tedge + (np - 1)*tper + 3.3e-9
+  end
+  let tlast = tedge + (np - 1)*tper
+  set tlasts = "$&tlast"
+  set tends = "$&tend"
+  set tfirsts = "$&tedge"
+  let mid = rail/2
+  set mids = "$&mid"
+  let dv = vector(9*np)*0
+  let skv = vector(np)*0
+  let ev = vector(9)*0
+  let runs = runs + 1
+  let pairs = pairs + np
+  tran $&tmax $tends
+
+  * READINGS
+  let k = 0
+  while k lt np
+    set ks = "$&k"
+    let kk = k + 1
+    set kks = "$&kk"
+    meas tran ta when v(start)=$mids rise=$kks
+    meas tran tb when v(stop)=$mids rise=$kks
+    let skv[$ks] = tb - ta - xs[$ks]
+    if job gt 0
+      if job lt 6
+        let tk = tedge + k*tper
+        let xk = xs[$ks]
+        let tr = tk + off[0] + xk
+        set trs = "$&tr"
+        meas tran u find v(xtdc.xsign.set_b) at=$trs
+        meas tran w find v(xtdc.xsign.reset_b) at=$trs
+        let i = 9*k + 0
+        set is = "$&i"
+        let dv[$is] = w - u
+        let tr = tk + off[1]
+        set trs = "$&tr"
+        meas tran u find v(xtdc.xlead1.xarbiter.set_b) at=$trs
+        meas tran w find v(xtdc.xlead1.xarbiter.reset_b) at=$trs
+        let i = 9*k + 1
+        set is = "$&i"
+        let dv[$is] = w - u
+        let tr = tk + off[2]
+        set trs = "$&tr"
+        meas tran u find v(xtdc.xlead2.xarbiter.set_b) at=$trs
+        meas tran w find v(xtdc.xlead2.xarbiter.reset_b) at=$trs
+        let i = 9*k + 2
+        set is = "$&i"
+        let dv[$is] = w - u
+        let tr = tk + off[3]
+        set trs = "$&tr"
+        meas tran u find v(xtdc.xlead3.xarbiter.set_b) at=$trs
+        meas tran w find v(xtdc.xlead3.xarbiter.reset_b) at=$trs
+        let i = 9*k + 3
+        set is = "$&i"
+        let dv[$is] = w - u
+        let tr = tk + off[4]
+        set trs = "$&tr"
+        meas tran u find v(xtdc.xlead4.xarbiter.set_b) at=$trs
+        meas tran w find v(xtdc.xlead4.xarbiter.reset_b) at=$trs
+        let i = 9*k + 4
+        set is = "$&i"
+        let dv[$is] = w - u
+        let tr = tk + off[5] + xk
+        set trs = "$&tr"
+        meas tran u find v(xtdc.xlag1.xarbiter.set_b) at=$trs
+        meas tran w find v(xtdc.xlag1.xarbiter.reset_b) at=$trs
+        let i = 9*k + 5
+        set is = "$&i"
+        let dv[$is] = w - u
+        let tr = tk + off[6] + xk
+        set trs = "$&tr"
+        meas tran u find v(xtdc.xlag2.xarbiter.set_b) at=$trs
+        meas tran w find v(xtdc.xlag2.xarbiter.reset_b) at=$trs
+        let i = 9*k + 6
+        set is = "$&i"
+        let dv[$is] = w - u
+        let tr = tk + off[7] + xk
+        set trs = "$&tr"
+        meas tran u find v(xtdc.xlag3.xarbiter.set_b) at=$trs
+        meas tran w find v(xtdc.xlag3.xarbiter.reset_b) at=$trs
+        let i = 9*k + 7
+        set is = "$&i"
+        let dv[$is] = w - u
+        let tr = tk + off[8] + xk
+        set trs = "$&tr"
+        meas tran u find v(xtdc.xlag4.xarbiter.set_b) at=$trs
+        meas tran w find v(xtdc.xlag4.xarbiter.reset_b) at=$trs
+        let i = 9*k + 8
+        set is = "$&i"
+        let dv[$is] = w - u
+      end
+    end
+    let k = k + 1
+  end
+
+  * clock arrival at every arbiter, from the first pair
+  if job = 0
+    meas tran c1 when v(xtdc.lead_slow1)=$mids rise=1
+    meas tran c2 when v(xtdc.lead_slow2)=$mids rise=1
+    meas tran c3 when v(xtdc.lead_slow3)=$mids rise=1
+    meas tran c4 when v(xtdc.lead_slow4)=$mids rise=1
+    meas tran c5 when v(xtdc.lag_slow1)=$mids rise=1
+    meas tran c6 when v(xtdc.lag_slow2)=$mids rise=1
+    meas tran c7 when v(xtdc.lag_slow3)=$mids rise=1
+    meas tran c8 when v(xtdc.lag_slow4)=$mids rise=1
+    meas tran c0 when v(stop)=$mids rise=1
+    let v0 = c0 - tedge + settle
+    let v1 = c1 - tedge + settle
+    let v2 = c2 - tedge + settle
+    let v3 = c3 - tedge + settle
+    let v4 = c4 - tedge + settle
+    let v5 = c5 - tedge + settle
+    let v6 = c6 - tedge + settle
+    let v7 = c7 - tedge + settle
+    let v8 = c8 - tedge + settle
+    let ev[0] = v0
+    let ev[1] = v1
+    let ev[2] = v2
+    let ev[3] = v3
+    let ev[4] = v4
+    let ev[5] = v5
+    let ev[6] = v6
+    let ev[7] = v7
+    let ev[8] = v8
+  end
+
+  * energy a decision, over the sweep
+  if job = 1
+    let tsweep = tedge + np*tper
+    set tsweeps = "$&tsweep"
+    meas tran iclk avg i(vclk_tdc) from=$tfirsts to=$tsweeps
+    meas tran ilogic avg i(vlogic_tdc) from=$tfirsts to=$tsweeps
+    meas tran vlog avg v(vddl_tdc) from=$tfirsts to=$tsweeps
+    let ev[0] = -(iclk*0.9 + ilogic*vlog)*tper
+  end
+
+  * Q after the last pair, which takes every arbiter from below to above
+  if job = 6
+    meas tran tc when v(start)=0.45 fall=2
+    meas tran q0t when v(q0)=0.6 rise=1 from=$tlasts
+    meas tran q1t when v(q1)=0.6 rise=1 from=$tlasts
+    meas tran q2t when v(q2)=0.6 rise=1 from=$tlasts
+    meas tran q3t when v(q3)=0.6 rise=1 from=$tlasts
+    meas tran q4t when v(q4)=0.6 rise=1 from=$tlasts
+    meas tran q5t when v(q5)=0.6 fall=1 from=$tlasts
+    meas tran q6t when v(q6)=0.6 fall=1 from=$tlasts
+    meas tran q7t when v(q7)=0.6 fall=1 from=$tlasts
+    meas tran q8t when v(q8)=0.6 fall=1 from=$tlasts
+    let qt = vector(9)
+    let qt[0] = q0t
+    let qt[1] = q1t
+    let qt[2] = q2t
+    let qt[3] = q3t
+    let qt[4] = q4t
+    let qt[5] = q5t
+    let qt[6] = q6t
+    let qt[7] = q7t
+    let qt[8] = q8t
+    let qlast = vecmax(qt)
+    let tcap = tc - 20e-12
+    set tcaps = "$&tcap"
+    meas tran h0 find v(q0) at=$tcaps
+    meas tran h4 find v(q4) at=$tcaps
+    meas tran h5 find v(q5) at=$tcaps
+    meas tran h8 find v(q8) at=$tcaps
+    let hold = (h0 gt 1.1)*(h4 gt 1.1)*(h5 lt 0.1)*(h8 lt 0.1)
+    let edge = ta
+    if tb gt ta
+      let edge = tb
+    end
+    let valid = qlast - edge
+    let margin = tc - qlast
+    let ev[0] = valid
+    let ev[1] = margin
+    let ev[2] = hold
+  end
+  destroy all
+
+  * RESULTS OF THE RUN
+  let finished = job
+
+  if finished = 0
+    let skew = skv[1]
+    let off = ev
+    if rail_step = 0
+      let skew_nominal = skew
+      let xlow = -skew - span
+      let xhigh = -skew + span
+    end
+    let job = next_job
+  end
+
+  if finished = 1
+    let e_cycle = ev[0]
+    let j = 0
+    while j lt 9
+      set js = "$&j"
+      let p = pol[$js]
+      let first = -1
+      let k = 0
+      while k lt np
+        let i = 9*k + j
+        set is = "$&i"
+        if first lt 0
+          if p*dv[$is] gt 0
+            let first = k
+          end
+        end
+        let k = k + 1
+      end
+      let ilast = 9*(np - 1) + j
+      set ilasts = "$&ilast"
+      if p*dv[$js] gt 0
+        let missing[$js] = 1
+      end
+      if p*dv[$ilasts] lt 0
+        let missing[$js] = 1
+      end
+      if first gt 0
+        let i1 = 9*(first - 1) + j
+        let i2 = 9*first + j
+        set i1s = "$&i1"
+        set i2s = "$&i2"
+        let f1 = first - 1
+        set f1s = "$&f1"
+        set f2s = "$&first"
+        let xa_a[$js] = xs[$f1s]
+        let da_a[$js] = p*dv[$i1s]
+        let xb_a[$js] = xs[$f2s]
+        let db_a[$js] = p*dv[$i2s]
       else
-        if x gt lo[$js]
-          let lo[$js] = x
+        let missing[$js] = 1
+        let done_a[$js] = 1
+        let done_b[$js] = 1
+        let thr_a[$js] = xs[0]
+        let thr_b[$js] = xs[0]
+        let sk_a[$js] = skew_nominal
+        let sk_b[$js] = skew_nominal
+      end
+      let j = j + 1
+    end
+    let job = 2
+  end
+
+  if finished = 2
+    let tries_a = tries_a + 1
+    let k = 1
+    while k lt np
+      set ks = "$&k"
+      let k2 = k + 1
+      set k2s = "$&k2"
+      let j = target[$ks]
+      set js = "$&j"
+      let p = pol[$js]
+      let i0 = 9*(k - 1) + j
+      let i1 = 9*k + j
+      let i2 = 9*k2 + j
+      set i0s = "$&i0"
+      set i1s = "$&i1"
+      set i2s = "$&i2"
+      let d0 = p*dv[$i0s]
+      let d1 = p*dv[$i1s]
+      let d2 = p*dv[$i2s]
+      let x1 = xs[$ks]
+      let x2 = xs[$k2s]
+      if d0 gt 0
+        let prior_errors = prior_errors + 1
+      end
+      if d1 lt 0
+        if d2 gt 0
+          let thr_a[$js] = x1 - d1*(x2 - x1)/(d2 - d1)
+          let sk_a[$js] = (skv[$ks] + skv[$k2s])/2
+          let done_a[$js] = 1
+        end
+      end
+      if done_a[$js] = 0
+        if d1 gt 0
+          let xb_a[$js] = x1
+          let db_a[$js] = d1
+        end
+        if d2 lt 0
+          let xa_a[$js] = x2
+          let da_a[$js] = d2
+        end
+      end
+      let k = k + 2
+    end
+    let job = 3
+    if vecmin(done_a) = 0
+      if tries_a lt 3
+        let job = 2
+      else
+        let j = 0
+        while j lt 9
+          set js = "$&j"
+          if done_a[$js] = 0
+            let missing[$js] = 1
+            let done_a[$js] = 1
+            let thr_a[$js] = (xa_a[$js] + xb_a[$js])/2
+            let sk_a[$js] = skew_nominal
+          end
+          let j = j + 1
+        end
+      end
+    end
+  end
+
+  if finished = 3
+    let sweep_b = 0
+    let k = 1
+    while k lt np
+      set ks = "$&k"
+      let k2 = k + 1
+      set k2s = "$&k2"
+      let j = target[$ks]
+      set js = "$&j"
+      let p = pol[$js]
+      let i0 = 9*(k - 1) + j
+      let i1 = 9*k + j
+      let i2 = 9*k2 + j
+      set i0s = "$&i0"
+      set i1s = "$&i1"
+      set i2s = "$&i2"
+      let d0 = p*dv[$i0s]
+      let d1 = p*dv[$i1s]
+      let d2 = p*dv[$i2s]
+      let x1 = xs[$ks]
+      let x2 = xs[$k2s]
+      if d0 lt 0
+        let prior_errors = prior_errors + 1
+      end
+      if d1 gt 0
+        if d2 lt 0
+          let thr_b[$js] = x2 - d2*(x1 - x2)/(d1 - d2)
+          let sk_b[$js] = (skv[$ks] + skv[$k2s])/2
+          let done_b[$js] = 1
+        end
+      end
+      if done_b[$js] = 0
+        if tries_b = 0
+          let sweep_b = 1
+        else
+          if d1 lt 0
+            let xa_b[$js] = x1
+            let da_b[$js] = d1
+          end
+          if d2 gt 0
+            let xb_b[$js] = x2
+            let db_b[$js] = d2
+          end
+        end
+      end
+      let k = k + 2
+    end
+    let tries_b = tries_b + 1
+    let job = 0
+    let next_job = 5
+    let rail_step = 1
+    let rail = 0.86
+    if vecmin(done_b) = 0
+      if sweep_b gt 0
+        let job = 4
+        let rail_step = 0
+        let rail = 0.9
+      else
+        if tries_b lt 4
+          let job = 3
+          let rail_step = 0
+          let rail = 0.9
+        else
+          let j = 0
+          while j lt 9
+            set js = "$&j"
+            if done_b[$js] = 0
+              let missing[$js] = 1
+              let done_b[$js] = 1
+              let thr_b[$js] = (xa_b[$js] + xb_b[$js])/2
+              let sk_b[$js] = skew_nominal
+            end
+            let j = j + 1
+          end
+        end
+      end
+    end
+    if rail_step = 1
+      alter vclk = 0.86
+      alter vclk_tdc = 0.86
+    end
+  end
+
+  if finished = 4
+    let j = 0
+    while j lt 9
+      set js = "$&j"
+      let p = pol[$js]
+      let first = -1
+      let k = 0
+      while k lt np
+        let i = 9*k + j
+        set is = "$&i"
+        if first lt 0
+          if p*dv[$is] lt 0
+            let first = k
+          end
+        end
+        let k = k + 1
+      end
+      if done_b[$js] = 0
+        if first gt 0
+          let i1 = 9*(first - 1) + j
+          let i2 = 9*first + j
+          set i1s = "$&i1"
+          set i2s = "$&i2"
+          let f1 = first - 1
+          set f1s = "$&f1"
+          set f2s = "$&first"
+          let xb_b[$js] = xs[$f1s]
+          let db_b[$js] = p*dv[$i1s]
+          let xa_b[$js] = xs[$f2s]
+          let da_b[$js] = p*dv[$i2s]
+        else
+          let missing[$js] = 1
+          let done_b[$js] = 1
+          let thr_b[$js] = thr_a[$js]
+          let sk_b[$js] = sk_a[$js]
         end
       end
       let j = j + 1
     end
-    let runs = runs + 1
+    let job = 3
   end
-  let it = it + 1
+
+  if finished = 5
+    let found = 0
+    let k = 1
+    while k lt np - 1
+      set ks = "$&k"
+      let k2 = k + 1
+      set k2s = "$&k2"
+      let i1 = 9*k
+      let i2 = 9*k2
+      set i1s = "$&i1"
+      set i2s = "$&i2"
+      if found = 0
+        if dv[$i1s] lt 0
+          if dv[$i2s] gt 0
+            let found = 1
+            let x1 = xs[$ks]
+            let x2 = xs[$k2s]
+            let lx = x1 - dv[$i1s]*(x2 - x1)/(dv[$i2s] - dv[$i1s])
+            let lsk = (skv[$ks] + skv[$k2s])/2
+          end
+        end
+      end
+      let k = k + 1
+    end
+    let r = rail_step - 1
+    set rs = "$&r"
+    if found = 0
+      let lock_missing = lock_missing + 1
+    else
+      let lock_src[$rs] = lx
+      let lock_pin[$rs] = lx + lsk
+    end
+    if rail_step = 1
+      let rail_step = 2
+      let rail = 0.94
+      alter vclk = 0.94
+      alter vclk_tdc = 0.94
+      let job = 0
+      let next_job = 5
+    else
+      let rail_step = 3
+      let rail = 0.9
+      alter vclk = 0.9
+      alter vclk_tdc = 0.9
+      let job = 6
+    end
+  end
+
+  if finished = 6
+    let q_valid = ev[0]
+    let q_margin = ev[1]
+    let q_hold_ok = ev[2]
+    let job = 10
+  end
 end
-let thr = (lo + hi)/2 + skew
 
 * FIGURES
-* Thresholds are START leads at the pins (0.45 V crossings). The lock offset
-* is START minus STOP at the Q0 flip.
+* Thresholds are START leads at the pins (crossings at half the rail),
+* positive when START is earlier. Each is the mean of the two trains, and
+* the hysteresis is their largest difference.
+let thr_above = thr_b + sk_b
+let thr_below = thr_a + sk_a
+let thr = (thr_above + thr_below)/2
 let steps = vector(8)
 let steps[0] = thr[7] - thr[8]
 let steps[1] = thr[6] - thr[7]
@@ -177,13 +772,26 @@ let steps[7] = thr[4] - thr[3]
 let step_ps = vecmax(steps)*1e12
 let step_min_ps = vecmin(steps)*1e12
 let lsb_ps = (thr[4] - thr[8])/8*1e12
-let lock_offset_ps = -thr[0]*1e12
-let lock_source = (lo[0] + hi[0])/2
-echo "threshold_search_runs = $&runs"
-echo "thresholds_out_of_range = $&bad"
+let hysteresis_ps = vecmax(abs(thr_above - thr_below))*1e12
+let thresholds_missing = 0
+let j = 0
+while j lt 9
+  set js = "$&j"
+  let thresholds_missing = thresholds_missing + missing[$js]
+  let j = j + 1
+end
+echo "search_runs = $&runs"
+echo "search_pairs = $&pairs"
+echo "prior_errors = $&prior_errors"
+echo "thresholds_missing = $&thresholds_missing"
+if prior_errors = 0
+  echo "hysteresis_ps = $&hysteresis_ps"
+end
 echo "step_ps = $&step_ps"
 echo "step_min_ps = $&step_min_ps"
 echo "lsb_ps = $&lsb_ps"
+let v = thr[0]*1e12
+echo "threshold_0_ps = $&v"
 let v = thr[1]*1e12
 echo "threshold_1_ps = $&v"
 let v = thr[2]*1e12
@@ -200,142 +808,25 @@ let v = thr[7]*1e12
 echo "threshold_m3_ps = $&v"
 let v = thr[8]*1e12
 echo "threshold_m4_ps = $&v"
-echo "lock_offset_ps = $&lock_offset_ps"
 
 * LOCK POINT AGAINST VCLK
-* Q0 alone is bisected at VCLK +-40 mV, with both the TDC and its drivers on
-* the moved rail. The pin-referred shift is the arbiter's own sensitivity,
-* the source-referred shift adds the reference buffer and the stand-in.
-let rail = vector(2)
-let rail[0] = 0.86
-let rail[1] = 0.94
-let lock_pin = vector(2)
-let lock_src = vector(2)
-let k = 0
-while k lt 2
-  set ks = "$&k"
-  let vk = rail[$ks]
-  set vks = "$&vk"
-  alter vclk = $vks
-  alter vclk_tdc = $vks
-  let half = vk/2
-  set halfs = "$&half"
-  let a = lock_source - 12e-12
-  let b = lock_source + 12e-12
-  while b - a gt 0.2e-12
-    let x = (a + b)/2
-    let t1 = tedge + x
-    let t2 = t1 + 100e-12
-    set t1s = "$&t1"
-    set t2s = "$&t2"
-    alter @vdiv[pwl] = [ 0 0 $t1s 0 $t2s $vks 20e-9 $vks ]
-    tran 20p 2.1n
-    meas tran tstart when v(start)=$halfs rise=1
-    meas tran tstop when v(stop)=$halfs rise=1
-    meas tran r0 find v(q0) at=2.05n
-    let sk = tstop - tstart - x
-    set sks = "$&sk"
-    set q0s = "$&r0"
-    destroy all
-    let skew = $sks
-    let runs = runs + 1
-    if $q0s gt 0.6
-      let b = x
-    else
-      let a = x
-    end
-  end
-  let lock_src[$ks] = (a + b)/2
-  let lock_pin[$ks] = (a + b)/2 + skew
-  let k = k + 1
+* The sign threshold at VCLK 0.86 V and 0.94 V, with the TDC and both paths
+* on the moved rail. Referred to the pins it is the arbiter's own
+* sensitivity, referred to the sources it adds ref_buffer and retime.
+if lock_missing = 0
+  let lock_supply_ps_per_mv = (lock_pin[1] - lock_pin[0])*1e12/80
+  let lock_path_supply_ps_per_mv = (lock_src[1] - lock_src[0])*1e12/80
+  echo "lock_supply_ps_per_mv = $&lock_supply_ps_per_mv"
+  echo "lock_path_supply_ps_per_mv = $&lock_path_supply_ps_per_mv"
 end
-alter vclk = 0.9
-alter vclk_tdc = 0.9
-let lock_supply_ps_per_mv = (lock_pin[1] - lock_pin[0])*1e12/80
-let lock_path_supply_ps_per_mv = (lock_src[1] - lock_src[0])*1e12/80
-echo "lock_supply_ps_per_mv = $&lock_supply_ps_per_mv"
-echo "lock_path_supply_ps_per_mv = $&lock_path_supply_ps_per_mv"
 
 * Q TIMING AND POWER
-* Three cycles: START ahead of every threshold, then behind every one, then
-* at the lock point, so every Q toggles into cycle 2 and is read at its end.
-let tper = 6.667e-9
-let xa = hi[4] + 10e-12
-let xb = lo[8] - 10e-12
-let ta = tedge + xa
-let tb = tedge + tper + xb
-let tc = tedge + 2*tper + lock_source
-set pa = "$&ta"
-let u = ta + 100e-12
-set pb = "$&u"
-let u = ta + 3.333e-9
-set pc = "$&u"
-let u = ta + 3.433e-9
-set pd = "$&u"
-set pe = "$&tb"
-let u = tb + 100e-12
-set pf = "$&u"
-let u = tb + 3.333e-9
-set pg = "$&u"
-let u = tb + 3.433e-9
-set ph = "$&u"
-set pi = "$&tc"
-let u = tc + 100e-12
-set pj = "$&u"
-alter @vdiv[pwl] = [ 0 0 $pa 0 $pb 0.9 $pc 0.9 $pd 0 $pe 0 $pf 0.9 $pg 0.9 $ph 0 $pi 0 $pj 0.9 30e-9 0.9 ]
-let c2 = tedge + tper
-let c3 = tedge + 2*tper
-set c2s = "$&c2"
-set c3s = "$&c3"
-tran 20p 13.8n
-meas tran ref_in when v(ref_pad)=0.6 rise=1
-meas tran ref_out when v(start)=0.45 rise=1
-meas tran e_start when v(start)=0.45 rise=2
-meas tran e_stop when v(stop)=0.45 rise=2
-meas tran e_capture when v(start)=0.45 fall=2
-meas tran d0 when v(q0)=0.6 fall=1 from=$c2s
-meas tran d1 when v(q1)=0.6 fall=1 from=$c2s
-meas tran d4 when v(q4)=0.6 fall=1 from=$c2s
-meas tran d5 when v(q5)=0.6 rise=1 from=$c2s
-meas tran d8 when v(q8)=0.6 rise=1 from=$c2s
-meas tran hold0 find v(q0) at=$c3s
-meas tran hold4 find v(q4) at=$c3s
-meas tran hold5 find v(q5) at=$c3s
-meas tran hold8 find v(q8) at=$c3s
-meas tran iclk avg i(vclk_tdc) from=$c2s to=$c3s
-meas tran ilogic avg i(vlogic_tdc) from=$c2s to=$c3s
-meas tran vlogic_avg avg v(vddl_tdc) from=$c2s to=$c3s
-let ref_delay_ps = (ref_out - ref_in)*1e12
-let edge = e_start
-if e_stop gt e_start
-  let edge = e_stop
-end
-let qlast = d0
-if d1 gt qlast
-  let qlast = d1
-end
-if d4 gt qlast
-  let qlast = d4
-end
-if d5 gt qlast
-  let qlast = d5
-end
-if d8 gt qlast
-  let qlast = d8
-end
-let q_valid_ps = (qlast - edge)*1e12
-let q_capture_margin_ps = (e_capture - qlast)*1e12
-let q_hold_ok = (hold0 lt 0.1) * (hold4 lt 0.1) * (hold5 gt 1.1) * (hold8 gt 1.1)
-let tdc_clk_ua = -iclk*1e6
-let tdc_logic_ua = -ilogic*1e6
-let tdc_power_mw = (-iclk*0.9 - ilogic*vlogic_avg)*1e3
-echo "ref_delay_ps = $&ref_delay_ps"
+let q_valid_ps = q_valid*1e12
+let q_capture_margin_ps = q_margin*1e12
+let tdc_power_mw = e_cycle*150e6*1e3
 echo "q_valid_ps = $&q_valid_ps"
 echo "q_capture_margin_ps = $&q_capture_margin_ps"
 echo "q_hold_ok = $&q_hold_ok"
-echo "tdc_vclk_current_ua = $&tdc_clk_ua"
-echo "tdc_vddl_current_ua = $&tdc_logic_ua"
 echo "tdc_power_mw = $&tdc_power_mw"
-echo "simulation_runs = $&runs"
 .endc
 .end

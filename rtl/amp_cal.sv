@@ -54,6 +54,13 @@ module amp_cal #(
     end else begin
       count <= count + 1'b1;
       case (current)
+        // Enabled again from idle, the oscillator is already running at code
+        // 15, so the start-up wait is skipped.
+        IDLE: begin
+          current <= SETTLE;
+          count   <= '0;
+          code    <= 4'd0;
+        end
         START:
           if (count == CW'(START_WAIT - 1)) begin
             current <= SETTLE;

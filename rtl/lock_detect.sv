@@ -11,7 +11,8 @@ module lock_detect #(
   input  logic              enable,
   input  logic              tracking,
   input  logic signed [3:0] error,
-  output logic              locked
+  output logic              locked,
+  output logic              lost           // unlock rule fired
 );
 
   localparam int LW = $clog2(LOCK_COUNT);
@@ -25,13 +26,16 @@ module lock_detect #(
   assign small_error = (error == 4'sd1) || (error == -4'sd1);
   assign saturated   = (error == 4'sd5) || (error == -4'sd5);
   assign unlock      = tracking && sat_count >= SW'(UNLOCK_COUNT);
+  assign lost        = enable && unlock;
 
   // SATURATION WINDOW
+  // The window counts only in tracking, so saturated cycles left over from the
+  // acquisition gear cannot unlock the loop as it enters tracking.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       history   <= '0;
       sat_count <= '0;
-    end else if (!enable) begin
+    end else if (!enable || !tracking) begin
       history   <= '0;
       sat_count <= '0;
     end else begin
@@ -41,6 +45,8 @@ module lock_detect #(
   end
 
   // LOCK FLAG
+  // Only tracking cycles count toward lock, so the flag never rises in the
+  // acquisition gear. A hand-over back to that gear keeps it.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       good_count <= '0;
@@ -48,7 +54,7 @@ module lock_detect #(
     end else if (!enable || unlock) begin
       good_count <= '0;
       locked     <= 1'b0;
-    end else if (!small_error) begin
+    end else if (!small_error || !tracking) begin
       good_count <= '0;
     end else if (!locked) begin
       if (good_count == LW'(LOCK_COUNT - 1))

@@ -1,7 +1,7 @@
 RTL_SOURCES := $(wildcard rtl/*.sv)
 RTL_BUILD := build/rtl
 
-.PHONY: rtl logic-bench synth-check
+.PHONY: rtl logic-bench synth-check cocotb
 
 rtl: $(RTL_BUILD)/ctrl_cosim.vvp
 
@@ -26,3 +26,8 @@ synth-check:
 	@mkdir -p $(RTL_BUILD)
 	yosys -q -l $(RTL_BUILD)/synth.log -p 'read_slang $(RTL_SOURCES); synth -top tidra_ctrl; tee -o $(RTL_BUILD)/synth_stat.txt stat'
 	@grep -E '^ +[0-9]+ +cells$$' $(RTL_BUILD)/synth_stat.txt | tail -1
+
+# The model bench runs this at each corner with TIDRA_MODEL_PARAMS and
+# TIDRA_COCOTB_RESULTS set, and the run fails without them.
+cocotb: deps
+	$(PYTHON) tb/cocotb/run.py

@@ -18,6 +18,7 @@ module tidra_ctrl (
   input  logic [4:0] reg_coarse,
   input  logic [6:0] reg_fine,
   input  logic [3:0] reg_bias,
+  input  logic       reg_auto,         // 1 runs the start-up sequencer
 
   output logic [4:0] coarse,
   output logic [6:0] therm,
@@ -28,7 +29,9 @@ module tidra_ctrl (
   output logic       cal_fail,
   output logic       cal_low,
   output logic       cal_done,
-  output logic       range_fail
+  output logic       range_fail,
+  output logic       dachold,
+  output logic       search
 );
 
   // RESET SYNCHRONISER
@@ -56,7 +59,19 @@ module tidra_ctrl (
 
   assign started = hold == 2'd2;
 
-  assign div_rst = !rst_sync_n;
+  // START-UP WAIT
+  // Fixed bias codes count as settled after the oscillator start-up wait.
+  localparam int START_WAIT = 16;
+  logic [4:0] start_count;
+  logic       start_done;
+
+  always_ff @(posedge clk or negedge rst_sync_n)
+    if (!rst_sync_n)
+      start_count <= '0;
+    else if (!start_done)
+      start_count <= start_count + 5'd1;
+
+  assign start_done = start_count == 5'(START_WAIT);
 
   // TDC CAPTURE
   logic [8:0]        tdc_word;
@@ -72,34 +87,86 @@ module tidra_ctrl (
     ? 4'sd1 + tdc_word[1] + tdc_word[2] + tdc_word[3] + tdc_word[4]
     : -(4'sd1 + tdc_word[5] + tdc_word[6] + tdc_word[7] + tdc_word[8]);
 
+  // SEQUENCER
+  logic       tracking;
+  logic [2:0] seq_step;
+  logic       start_coarse, start_fine, seq_cal, divider_run, loop_run;
+  logic       search_done, lost;
+
+  sequencer u_seq (
+    .clk          (clk),
+    .rst_n        (rst_sync_n),
+    .enable       (reg_auto),
+    .fallback     (reg_mode),
+    .search_done  (search_done),
+    .cal_done     (cal_done),
+    .lost         (lost),
+    .tracking     (tracking),
+    .step         (seq_step),
+    .start_coarse (start_coarse),
+    .start_fine   (start_fine),
+    .cal_enable   (seq_cal),
+    .divider_run  (divider_run),
+    .loop_run     (loop_run)
+  );
+
+  // BAND SEARCH
+  logic [6:0] band_step;
+  logic [4:0] search_coarse;
+  logic [6:0] search_fine;
+  logic       search_div_rst, search_range_fail;
+
+  band_search u_search (
+    .clk          (clk),
+    .rst_n        (rst_sync_n),
+    .start_coarse (start_coarse),
+    .start_fine   (start_fine),
+    .slow         (tdc_word[0]),
+    .band_step    (band_step),
+    .coarse       (search_coarse),
+    .fine         (search_fine),
+    .div_rst      (search_div_rst),
+    .searching    (search),
+    .done         (search_done),
+    .range_fail   (search_range_fail)
+  );
+
+  assign range_fail = reg_auto && search_range_fail;
+
+  // Only one of the two flops changes on any edge, so the gate cannot glitch.
+  assign div_rst = reg_auto ? search_div_rst && !divider_run : !rst_sync_n;
+
   // LOOP FILTER
-  logic tracking;
+  logic       handover;
   logic [6:0] fine;
 
   pi_filter u_filter (
     .clk           (clk),
     .rst_n         (rst_sync_n),
-    .load          (!started),
-    .enable        (reg_loop_en),
-    .track_start   (reg_track),
+    .load          (reg_auto ? !loop_run : !started),
+    .enable        (reg_auto || reg_loop_en),
+    .track_start   (reg_track && !reg_auto),
     .error         (error),
-    .preset_coarse (reg_coarse),
-    .preset_fine   (reg_fine),
+    .preset_coarse (reg_auto ? search_coarse : reg_coarse),
+    .preset_fine   (reg_auto ? search_fine : reg_fine),
     .coarse        (coarse),
     .fine          (fine),
     .therm         (therm),
     .bin           (bin),
-    .tracking      (tracking)
+    .tracking      (tracking),
+    .band_step     (band_step),
+    .handover      (handover)
   );
 
   // LOCK DETECTOR
   lock_detect u_lock (
     .clk      (clk),
     .rst_n    (rst_sync_n),
-    .enable   (started && reg_loop_en),
+    .enable   (reg_auto ? loop_run : started && reg_loop_en),
     .tracking (tracking),
     .error    (error),
-    .locked   (locked)
+    .locked   (locked),
+    .lost     (lost)
   );
 
   // AMPLITUDE CALIBRATION
@@ -109,7 +176,7 @@ module tidra_ctrl (
   amp_cal u_cal (
     .clk      (clk),
     .rst_n    (rst_sync_n),
-    .enable   (reg_run_cal && !reg_mode),
+    .enable   (reg_auto ? seq_cal && !reg_mode : reg_run_cal && !reg_mode),
     .cmp      (cmp),
     .code     (cal_code),
     .state    (cal_state),
@@ -119,9 +186,22 @@ module tidra_ctrl (
 
   assign cal_done = cal_state == 3'd4;
 
-  assign dac = reg_mode ? 4'd15 : reg_run_cal ? cal_code : reg_bias;
+  always_comb
+    if (reg_mode)
+      dac = 4'd15;
+    else if (reg_auto || reg_run_cal)
+      dac = cal_code;
+    else
+      dac = reg_bias;
 
-  // Band search drives this flag once it exists.
-  assign range_fail = 1'b0;
+  // BIAS FILTER HOLD
+  // The narrow filter is chosen once the code is frozen: after calibration, or
+  // after the start-up wait when the code is fixed from reset. The flag is
+  // registered, because cal_done decodes three changing state bits.
+  always_ff @(posedge clk or negedge rst_sync_n)
+    if (!rst_sync_n)
+      dachold <= 1'b0;
+    else
+      dachold <= cal_done || ((reg_mode || (!reg_auto && !reg_run_cal)) && start_done);
 
 endmodule

@@ -1,9 +1,11 @@
 .subckt cml_div2 VDD VSS CKP CKN OP ON RST IB
 
 * BIAS
-XMd IB IB VSS VSS sg13_lv_nmos w=1u l=0.2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  ; 50 uA reference diode
-XMtm tm IB VSS VSS sg13_lv_nmos w=12u l=0.2u ng=4 ad=2.04p as=3.06p pd=1.36u ps=8.04u  ; master tail, 12 x 50 uA
-XMts ts IB VSS VSS sg13_lv_nmos w=12u l=0.2u ng=4 ad=2.04p as=3.06p pd=1.36u ps=8.04u  ; slave tail, 12 x 50 uA
+* The tails are wide, at about 12 uA/um, because the clock crossing leaves them only 0.11 to 0.2 V at slow.
+* That keeps their saturation voltage near 0.2 V instead of 0.3 V.
+XMd IB IB VSS VSS sg13_lv_nmos w=4u l=0.2u ng=2 ad=0.68p as=1.36p pd=0.68u ps=5.36u  ; 50 uA reference diode
+XMtm tm IB VSS VSS sg13_lv_nmos w=48u l=0.2u ng=8 ad=8.16p as=10.2p pd=2.72u ps=15.4u  ; master tail, 12 x 50 uA
+XMts ts IB VSS VSS sg13_lv_nmos w=48u l=0.2u ng=8 ad=8.16p as=10.2p pd=2.72u ps=15.4u  ; slave tail, 12 x 50 uA
 
 * MASTER LATCH, TRANSPARENT WHILE CKP IS HIGH
 * Data and hold pairs are wide so that their common sources stay near 0.4 V. A narrower pair lets the clock

@@ -1,35 +1,27 @@
-.subckt dco_coarse_cell CP CN G VSS k=1
-.param c_unit=18.1e-15  ; step of about 98 fine LSB, bands overlap over 20 %
-.param c_trim=0.41e-15  ; every cell carries a fixed off-state parasitic, so each gets this much more MIM
-.param side={(-0.16e-15 + sqrt(0.0256e-30 + 6e-15*(k*c_unit + c_trim)))/3e-15*1e-6}
-.param w_unit=6u  ; on-resistance traded against off capacitance
-.param w_pull=0.3u  ; carries no signal current
+.subckt dco_coarse_cell CP CN G VSS units=1
+.param side=3.5u  ; 19 fF a unit and side, a step of 74 to 96 fine LSB
 
-* SWITCHED MIM PAIR
-XCP CP AP cap_cmim w={side} l={side}  ; square MIM of k*c_unit + c_trim
-XCN CN AN cap_cmim w={side} l={side}
+* SWITCHED MIM PAIRS
+* A cell is drawn as whole unit cells with their plates strapped together, so
+* every kit device carries m equal to the cell's units.
+XCP CP AP cap_cmim w={side} l={side} m={units}
+XCN CN AN cap_cmim w={side} l={side} m={units}
 
 * SWITCH AND PLATE BIAS
-* A small pull-down grounds both plates through the switch while it is on. While
-* it is off, a small PMOS from each collector holds its plate at the collector's DC,
-* so the switch sits at Vgs = -0.9 V and no charge injected at turn-off is left
-* on a floating plate.
-* Junctions are given per unit cell and scale with k, so the cells stay binary
-* weighted. They do not follow the kit's shared-diffusion formula.
-XSW AP G AN VSS sg13_lv_nmos w={k*w_unit} l=0.13u ng={k*2}  ; two 3 um fingers a unit
-+ as={k*w_unit*0.3u} ad={k*w_unit*0.3u} ps={k*(2*w_unit+1.2u)} pd={k*(2*w_unit+1.2u)}
-XPD AP G VSS VSS sg13_lv_nmos w={k*w_pull} l=0.13u ng={k}
-+ as={k*w_pull*0.3u} ad={k*w_pull*0.3u} ps={k*(2*w_pull+0.6u)} pd={k*(2*w_pull+0.6u)}
-XKP AP G CP CP sg13_lv_pmos w={k*0.15u} l=0.13u ng={k}  ; minimum size, settles a plate in about 0.2 ns
-+ as={k*0.15u*0.3u} ad={k*0.15u*0.3u} ps={k*0.9u} pd={k*0.9u}
-XKN AN G CN CN sg13_lv_pmos w={k*0.15u} l=0.13u ng={k}  ; minimum size, settles a plate in about 0.2 ns
-+ as={k*0.15u*0.3u} ad={k*0.15u*0.3u} ps={k*0.9u} pd={k*0.9u}
+* The pull-down grounds both plates through the switch while the cell is on.
+* While it is off, a PMOS from each collector holds its plate at the collector's
+* DC, so the switch sits at Vgs = -0.9 V and no charge injected at turn-off is
+* left on a floating plate.
+XSW AP G AN VSS sg13_lv_nmos w=6u l=0.13u ng=2 as=1.8p ad=1.8p ps=13.2u pd=13.2u m={units}  ; on-resistance traded against off capacitance
+XPD AP G VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u m={units}  ; carries no signal current
+XKP AP G CP CP sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.045p ad=0.045p ps=0.9u pd=0.9u m={units}  ; settles a plate in about 0.2 ns
+XKN AN G CN CN sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.045p ad=0.045p ps=0.9u pd=0.9u m={units}
 .ends dco_coarse_cell
 
 .subckt dco_coarse_bank CP CN COARSE4 COARSE3 COARSE2 COARSE1 COARSE0 VSS
-X0 CP CN COARSE0 VSS dco_coarse_cell k=1
-X1 CP CN COARSE1 VSS dco_coarse_cell k=2
-X2 CP CN COARSE2 VSS dco_coarse_cell k=4
-X3 CP CN COARSE3 VSS dco_coarse_cell k=8
-X4 CP CN COARSE4 VSS dco_coarse_cell k=16
+X0 CP CN COARSE0 VSS dco_coarse_cell units=1
+X1 CP CN COARSE1 VSS dco_coarse_cell units=2
+X2 CP CN COARSE2 VSS dco_coarse_cell units=4
+X3 CP CN COARSE3 VSS dco_coarse_cell units=8
+X4 CP CN COARSE4 VSS dco_coarse_cell units=16
 .ends dco_coarse_bank

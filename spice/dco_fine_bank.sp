@@ -1,42 +1,40 @@
-.subckt dco_fine_cell EP EN G VSS k=1
-.param side_unit=1.19u  ; about 1.1 fF differential a unit, LSB under 300 kHz
-.param c_unit={1.5e-15*side_unit*side_unit*1e12 + 0.04e-15*4*side_unit*1e6}
-.param c_trim=0.12e-15  ; every cell carries a fixed off-state parasitic, so each gets this much more MIM
-.param side={(-0.16e-15 + sqrt(0.0256e-30 + 6e-15*(k*c_unit + c_trim)))/3e-15*1e-6}
-.param w_unit=1.0u  ; on-resistance traded against off capacitance
-.param w_pull=0.15u  ; minimum width, carries no signal current
+.subckt dco_fine_cell VKP VKN EP EN G VSS units=1
+.param side=1.28u  ; about 1.3 fF differential a unit, LSB under 300 kHz at slow
 
-* SWITCHED MIM PAIR ON THE EMITTERS
-* The emitters swing about 0.3 of the collectors, so a unit here pulls about
-* 0.1 of its capacitance on the tank.
-XCP EP AP cap_cmim w={side} l={side}  ; square MIM of k*c_unit + c_trim
-XCN EN AN cap_cmim w={side} l={side}
+* SWITCHED MIM PAIRS ON THE EMITTERS
+* A cell is drawn as whole unit cells with their plates strapped together, so
+* every kit device carries m equal to the cell's units.
+* The emitters swing about 0.4 of the collectors, so a unit here pulls about
+* 0.15 of its capacitance on the tank.
+XCP EP AP cap_cmim w={side} l={side} m={units}
+XCN EN AN cap_cmim w={side} l={side} m={units}
 
-* SWITCH AND PULL-DOWN
-* Area, width and junctions scale together with k so that 16 units equal 15 plus
-* one. The junctions are therefore given per unit and do not follow the kit's
-* shared-diffusion formula. The pull-down grounds both plates while the cell is
-* on. Off plates rest on the junctions and the gate.
-XSW AP G AN VSS sg13_lv_nmos w={k*w_unit} l=0.13u ng={k}
-+ as={k*w_unit*0.3u} ad={k*w_unit*0.3u} ps={k*(2*w_unit+0.6u)} pd={k*(2*w_unit+0.6u)}
-XPD AP G VSS VSS sg13_lv_nmos w={k*w_pull} l=0.13u ng={k}
-+ as={k*w_pull*0.3u} ad={k*w_pull*0.3u} ps={k*(2*w_pull+0.6u)} pd={k*(2*w_pull+0.6u)}
+* SWITCH AND PLATE BIAS
+* The pull-down grounds both plates through the switch while the cell is on.
+* While it is off, the keepers hold both plates at the DCO rail, so the switch
+* sits at Vgs = -0.9 V and the off capacitance does not depend on earlier codes.
+* The keepers are fed from the rail and not from the collectors, which would
+* load the emitter tap with the collector swing.
+XSW AP G AN VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u m={units}
+XPD AP G VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.045p ad=0.045p ps=0.9u pd=0.9u m={units}  ; carries no signal current
+XKP AP G VKP VKP sg13_lv_pmos w=0.15u l=1u ng=1 as=0.045p ad=0.045p ps=0.9u pd=0.9u m={units}  ; about 150 kohm, long to keep the off-state loss low
+XKN AN G VKN VKN sg13_lv_pmos w=0.15u l=1u ng=1 as=0.045p ad=0.045p ps=0.9u pd=0.9u m={units}
 .ends dco_fine_cell
 
-.subckt dco_fine_bank CP CN EP EN THERM6 THERM5 THERM4 THERM3 THERM2 THERM1 THERM0
+.subckt dco_fine_bank VKP VKN EP EN THERM6 THERM5 THERM4 THERM3 THERM2 THERM1 THERM0
 + BIN3 BIN2 BIN1 BIN0 VSS
 * BINARY LSBS
-XB0 EP EN BIN0 VSS dco_fine_cell k=1
-XB1 EP EN BIN1 VSS dco_fine_cell k=2
-XB2 EP EN BIN2 VSS dco_fine_cell k=4
-XB3 EP EN BIN3 VSS dco_fine_cell k=8
+XB0 VKP VKN EP EN BIN0 VSS dco_fine_cell units=1
+XB1 VKP VKN EP EN BIN1 VSS dco_fine_cell units=2
+XB2 VKP VKN EP EN BIN2 VSS dco_fine_cell units=4
+XB3 VKP VKN EP EN BIN3 VSS dco_fine_cell units=8
 
-* THERMOMETER MSBS, 16 UNITS EACH
-XT0 EP EN THERM0 VSS dco_fine_cell k=16
-XT1 EP EN THERM1 VSS dco_fine_cell k=16
-XT2 EP EN THERM2 VSS dco_fine_cell k=16
-XT3 EP EN THERM3 VSS dco_fine_cell k=16
-XT4 EP EN THERM4 VSS dco_fine_cell k=16
-XT5 EP EN THERM5 VSS dco_fine_cell k=16
-XT6 EP EN THERM6 VSS dco_fine_cell k=16
+* THERMOMETER MSBS
+XT0 VKP VKN EP EN THERM0 VSS dco_fine_cell units=16
+XT1 VKP VKN EP EN THERM1 VSS dco_fine_cell units=16
+XT2 VKP VKN EP EN THERM2 VSS dco_fine_cell units=16
+XT3 VKP VKN EP EN THERM3 VSS dco_fine_cell units=16
+XT4 VKP VKN EP EN THERM4 VSS dco_fine_cell units=16
+XT5 VKP VKN EP EN THERM5 VSS dco_fine_cell units=16
+XT6 VKP VKN EP EN THERM6 VSS dco_fine_cell units=16
 .ends dco_fine_bank

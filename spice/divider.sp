@@ -12,7 +12,7 @@ Cw6p ck600p VSS 5f  ; wire estimate
 Cw6n ck600n VSS 5f  ; wire estimate
 
 * CMOS DIVIDE BY 4 AND RETIMING ON THE CLOCK RAIL
-X4 VCLK VSS ck600p ck600n ck600 cml2cmos
+X4 VCLK VSS ck600p ck600n ck600 IB2 cml2cmos
 X5 VCLK VSS ck600 RST div150 tspc_div4
 X6 VCLK VSS div150 ck600 RST DIV retime
 Cwck ck600 VSS 5f  ; wire estimate

@@ -1,22 +1,24 @@
-.subckt ldo VDD VSS VREF EN VOUT
+.subckt ldo VDD VSS VREF EN VOUT lag=60u
 
 * ERROR AMPLIFIER
 XN1 x VREF tail VSS sg13_lv_nmos w=20u l=1u ng=4 ad=3.8p as=5.3p pd=21.52u ps=32.12u         $ 26.5 uA each, L = 1 um for gain
 XN2 d2 fb tail VSS sg13_lv_nmos w=20u l=1u ng=4 ad=3.8p as=5.3p pd=21.52u ps=32.12u          $ 26.5 uA each, L = 1 um for gain
-XP1 d2 d2 VDD VDD sg13_lv_pmos w=32u l=1u ng=4 ad=6.08p as=8.48p pd=33.52u ps=50.12u         $ mirror load, L = 1 um for gain
-XP2 x d2 VDD VDD sg13_lv_pmos w=32u l=1u ng=4 ad=6.08p as=8.48p pd=33.52u ps=50.12u          $ mirror load, L = 1 um for gain
+XP1 d2 d2 VDD VDD sg13_lv_pmos w=16u l=0.5u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u       $ mirror load, short L puts its pole above 300 MHz
+XP2 x d2 VDD VDD sg13_lv_pmos w=16u l=0.5u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u        $ mirror load, short L puts its pole above 300 MHz
 XRT tail te VSS rppd w=1u l=19u                                                              $ about 4.9 kohm, 53 uA tail
 XNE te EN VSS VSS sg13_lv_nmos w=10u l=0.13u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u        $ enable switch, 5 mV drop
 
 * LAG NETWORK
-* The lag capacitor returns to VDD because x follows the supply.
-XRZ x xz VSS rppd w=1u l=11u                                                                 $ about 2.9 kohm, flat gain above the lag
-XCZ xz VDD cap_cmim w=70u l=70u                                                              $ about 7.4 pF lag capacitor
+* The lag capacitor returns to VDD because x follows the supply. The clock-rail instance carries only
+* about 0.15 mA, which puts its crossover near the default lag zero, so it takes lag = 120u.
+XRZ x xz VSS rppd w=1u l=12u                                                                 $ about 3.1 kohm, flat gain above the lag
+XCZ xz VDD cap_cmim w={lag} l={lag}                                                           $ about 5.4 pF lag capacitor at the default 60 um
 
 * GATE DRIVER
-XP5 n5 x VDD VDD sg13_lv_pmos w=60u l=0.5u ng=12 ad=11.4p as=12.9p pd=64.56u ps=75.16u       $ 100 uA, gm into the mirror
-XN5 n5 n5 VSS VSS sg13_lv_nmos w=8u l=1u ad=2.72p as=2.72p pd=16.68u ps=16.68u               $ mirror input, 100 uA
-XN6 pg n5 VSS VSS sg13_lv_nmos w=64u l=1u ng=8 ad=12.16p as=14.56p pd=67.04u ps=83.64u       $ 8 x XN5, 850 uA into the replica
+XP5 n5 x VDD VDD sg13_lv_pmos w=36u l=0.28u ng=12 ad=6.84p as=7.74p pd=40.56u ps=47.16u      $ small gate keeps the x pole high
+XN5 n5 n5 VSS VSS sg13_lv_nmos w=4u l=0.5u ad=1.36p as=1.36p pd=8.68u ps=8.68u               $ mirror input, 100 uA at 4 mA, short L for the n5 pole
+XRN n5 VSS VSS rppd w=1u l=35u                                                               $ about 9 kohm, keeps XP5 above 30 uA at light load
+XN6 pg n5 VSS VSS sg13_lv_nmos w=32u l=0.5u ng=8 ad=6.08p as=7.28p pd=35.04u ps=43.64u        $ 8 x XN5, 800 uA into the replica at 4 mA
 XPD pg pg VDD VDD sg13_lv_pmos w=400u l=0.28u ng=40 ad=76p as=79p pd=415.2u ps=435.8u        $ one-fifth replica of the pass device
 
 * DISABLE
@@ -28,8 +30,14 @@ XPP VOUT pg VDD VDD sg13_lv_pmos w=2000u l=0.28u ng=200 ad=380p as=383p pd=2076u
 
 * FEEDBACK DIVIDER
 XRF1 VOUT fb VSS rppd w=1u l=57u                                                             $ about 15 kohm, 20 uA divider
-XCF VOUT fb cap_cmim w=17u l=17u                                                             $ about 0.45 pF, phase lead
+XCF VOUT fb cap_cmim w=24u l=24u                                                             $ about 0.9 pF, phase lead near 10 MHz
 XRF2 fb VSS VSS rppd w=1u l=114u                                                             $ about 30 kohm, VOUT = 1.5 VREF
+
+* SUPPLY FEED-FORWARD
+* A current that follows the supply enters the feedback node, so the amplifier corrects the pass gate
+* before VOUT has to move. The branch carries no DC current.
+XRFF VDD ff VSS rppd w=0.5u l=400u                                                           $ about 200 kohm
+XCFF ff fb cap_cmim w=12u l=12u                                                              $ about 0.23 pF
 
 * OUTPUT CAPACITOR
 XC1 VOUT VSS cap_cmim w=182u l=182u                                                          $ about 50 pF

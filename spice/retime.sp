@@ -15,7 +15,7 @@ XMj e y VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.6
 
 * OUTPUT DRIVER
 * The inverter makes Q follow D and keeps the TDC load off the dynamic node z.
-XMno Q z VSS VSS sg13_lv_nmos w=2u l=0.13u ng=2 ad=0.34p as=0.68p pd=0.68u ps=3.36u
-XMpo Q z VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.68p as=1.36p pd=0.68u ps=5.36u
+XMno Q z VSS VSS sg13_lv_nmos w=2u l=0.13u ng=2 ad=0.34p as=0.68p pd=2.68u ps=5.36u $ the same stage as the ref_buffer output
+XMpo Q z VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.68p as=1.36p pd=4.68u ps=9.36u
 
 .ends retime

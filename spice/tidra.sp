@@ -1,16 +1,16 @@
 .subckt tidra VDD VSS EN REF OUTP OUTN REFCK DIVRST CMP Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8
 + CON4 CON3 CON2 CON1 CON0 TON6 TON5 TON4 TON3 TON2 TON1 TON0 BON3 BON2 BON1 BON0
-+ CODE3 CODE2 CODE1 CODE0
++ CODE3 CODE2 CODE1 CODE0 DACHOLD
 
 * BIAS AND RAILS
 xbias VDD VSS EN VREF IB0 IB1 IB2 IB3 IB4 bias
 xldo_dco VDD VSS VREF EN VDCO ldo
-xldo_clk VDD VSS VREF EN VCLK ldo
+xldo_clk VDD VSS VREF EN VCLK ldo lag=120u
 
 * OSCILLATOR
 xdco VDCO VSS CP CN EP EMN VB CON4 CON3 CON2 CON1 CON0 TON6 TON5 TON4 TON3 TON2 TON1 TON0
 + BON3 BON2 BON1 BON0 dco
-xdac VDD VSS IB4 CODE3 CODE2 CODE1 CODE0 VB bias_dac
+xdac VDD VSS IB4 CODE3 CODE2 CODE1 CODE0 VB DACHOLD bias_dac
 Cw_cp CP VSS 8f  $ wire estimate, tank to divider and buffer
 Cw_cn CN VSS 8f  $ wire estimate
 

@@ -5,9 +5,9 @@ module tidra_ctrl_tb;
 
   localparam real REF_PS = 1.0e12 / 150.0e6;
   localparam real LSB_HZ = 240.0e3;      // fine step
-  localparam int  COARSE_LSB = 98;       // fine steps per coarse step
+  localparam int  DESIGN_STEP = 98;      // fine steps per coarse step by design
   localparam real TDC_PS = 13.0;
-  localparam real CENTER_HZ = 4.8e9 - (16 * COARSE_LSB + 64) * LSB_HZ;
+  localparam real CENTER_HZ = 4.8e9 - (16 * DESIGN_STEP + 64) * LSB_HZ;
 
   // DUT
   logic       clk = 1'b0;
@@ -21,15 +21,26 @@ module tidra_ctrl_tb;
   logic [4:0] reg_coarse = 5'd16;
   logic [6:0] reg_fine = 7'd64;
   logic [3:0] reg_bias = 4'd5;
+  logic       reg_auto = 1'b0;
   logic [4:0] coarse;
   logic [6:0] therm;
   logic [3:0] bin;
   logic [3:0] dac;
-  logic       div_rst, locked, cal_fail, cal_low, cal_done, range_fail;
+  logic       div_rst, locked, cal_fail, cal_low, cal_done, range_fail, dachold, search;
 
   tidra_ctrl dut (.*);
 
   always #(REF_PS / 2000.0) clk = !clk;
+
+  // TDC WORDS
+  localparam logic [8:0] E_P1 = 9'b000000001;
+  localparam logic [8:0] E_M1 = 9'b000000000;
+  localparam logic [8:0] E_P2 = 9'b000000011;
+  localparam logic [8:0] E_M2 = 9'b000100000;
+  localparam logic [8:0] E_P3 = 9'b000000111;
+  localparam logic [8:0] E_P5 = 9'b000011111;
+  localparam logic [8:0] E_M3 = 9'b001100000;
+  localparam logic [8:0] E_M5 = 9'b111100000;
 
   // BOOKKEEPING
   integer failures = 0;
@@ -53,7 +64,10 @@ module tidra_ctrl_tb;
   real free_hz = CENTER_HZ;              // DCO frequency at coarse 0, fine 0
   real drift_hz = 0.0;                   // change of free_hz per cycle
   real phase_ps = 0.0;                   // divider edge after reference edge
-  int  applied_coarse, applied_fine;
+  int  coarse_lsb = DESIGN_STEP;         // band step of the model DCO
+  real pull_hz = 0.0;                    // DCO shift a bias code below 15
+  int  applied_coarse, applied_fine, applied_dac;
+  bit  applied_div_rst;
   logic [8:0] forced_q = 9'b0;
 
   function automatic logic [8:0] quantise(input real t_ps);
@@ -88,7 +102,11 @@ module tidra_ctrl_tb;
     if (rst_n && therm != 7'h7f >> (7 - (fine_code() >> 4)))
       check(1'b0, "thermometer code");
     if (model_on) begin
-      phase_ps += 32.0e12 / (free_hz + (applied_coarse * COARSE_LSB + applied_fine) * LSB_HZ) - REF_PS;
+      if (applied_div_rst)
+        phase_ps = 0.0;
+      else
+        phase_ps += 32.0e12 / (free_hz + (applied_coarse * coarse_lsb + applied_fine) * LSB_HZ
+                               + (15 - applied_dac) * pull_hz) - REF_PS;
       if (phase_ps > REF_PS / 2.0)
         phase_ps -= REF_PS;
       else if (phase_ps < -REF_PS / 2.0)
@@ -100,6 +118,8 @@ module tidra_ctrl_tb;
     end
     applied_coarse = coarse;
     applied_fine = fine_code();
+    applied_dac = dac;
+    applied_div_rst = div_rst;
   end
 
   // HELPERS
@@ -108,13 +128,14 @@ module tidra_ctrl_tb;
   endtask
 
   task automatic count_unknown();
-    logic [32:0] bits;
-    bits = {coarse, therm, bin, dac, div_rst, locked, cal_fail, cal_low, cal_done, range_fail};
+    logic [34:0] bits;
+    bits = {coarse, therm, bin, dac, div_rst, locked, cal_fail, cal_low, cal_done, range_fail, dachold, search};
     foreach (bits[i])
       if (bits[i] !== 1'b0 && bits[i] !== 1'b1)
         unknown_outputs++;
   endtask
 
+  // Reset with the presets already set, released away from the clock edge.
   // Reset with the presets already set, released away from the clock edge.
   task automatic restart();
     #1.1;
@@ -122,13 +143,18 @@ module tidra_ctrl_tb;
     @(posedge clk);
     #1.0;
     count_unknown();
-    check(coarse == reg_coarse && fine_code() == reg_fine, "presets in reset");
-    check(dac == ((reg_run_cal || reg_mode) ? 4'd15 : reg_bias), "bias preset in reset");
+    if (reg_auto) begin
+      check(dac == 4'd15 && !dachold && !search, "full-scale bias and wide filter in reset");
+    end else begin
+      check(coarse == reg_coarse && fine_code() == reg_fine, "presets in reset");
+      check(dac == ((reg_run_cal || reg_mode) ? 4'd15 : reg_bias), "bias preset in reset");
+    end
     check(div_rst && !locked && !cal_fail && !cal_low && !cal_done && !range_fail, "flags in reset");
     cycles(2);
     #1.3;
     rst_n = 1'b1;
-    wait (!div_rst);
+    if (!reg_auto)
+      wait (!div_rst);
   endtask
 
   task automatic wait_lock(input int limit, output int taken);
@@ -143,6 +169,16 @@ module tidra_ctrl_tb;
   task automatic hold_error(input logic [8:0] word, input int n);
     forced_q = word;
     cycles(n);
+  endtask
+
+  // Errors of +1 and -1 in turn until the acquisition gear hands over to tracking.
+  task automatic settle_small(input int limit, output int taken);
+    taken = 0;
+    while (!dut.tracking && taken < limit) begin
+      hold_error(taken % 2 ? E_M1 : E_P1, 1);
+      taken++;
+      #1.0;
+    end
   endtask
 
   task automatic wait_coarse(input int limit, output int taken);
@@ -174,28 +210,88 @@ module tidra_ctrl_tb;
   bit watching = 1'b0;
   int last_coarse, coarse_moves, lock_drops;
 
+  int  handover_window = 0;
+  real handover_ps = 0.0;                // largest phase error after a hand-over
+
   always @(posedge clk) begin
     if (!watching) begin
       coarse_moves = 0;
       lock_drops = 0;
       last_coarse = coarse;
+      handover_window = 0;
+      handover_ps = 0.0;
     end else begin
-      if (coarse != last_coarse)
+      if (coarse != last_coarse) begin
         coarse_moves++;
+        handover_window = 300;
+      end
       if (!locked)
         lock_drops++;
+      if (handover_window > 0) begin
+        handover_window--;
+        if (phase_ps > handover_ps)
+          handover_ps = phase_ps;
+        else if (-phase_ps > handover_ps)
+          handover_ps = -phase_ps;
+      end
       last_coarse = coarse;
     end
   end
 
-  localparam logic [8:0] E_P1 = 9'b000000001;
-  localparam logic [8:0] E_M1 = 9'b000000000;
-  localparam logic [8:0] E_P5 = 9'b000011111;
-  localparam logic [8:0] E_M3 = 9'b001100000;
-  localparam logic [8:0] E_M5 = 9'b111100000;
+  // SEQUENCE MONITOR
+  bit         recording = 1'b0;
+  logic [2:0] steps[$];
+  bit         bias_moved_in_search, dachold_early;
+
+  always @(posedge clk) begin
+    #0.2;
+    if (!recording) begin
+      steps.delete();
+      bias_moved_in_search = 1'b0;
+      dachold_early = 1'b0;
+    end else begin
+      if (steps.size() == 0 || steps[$] != dut.seq_step)
+        steps.push_back(dut.seq_step);
+      if (dut.seq_step == 3'd1 && !dut.u_seq.calibrated && dac != 4'd15)
+        bias_moved_in_search = 1'b1;
+      if (!reg_mode && dachold && !cal_done)
+        dachold_early = 1'b1;
+    end
+  end
+
+  function automatic string step_list();
+    string text = "";
+    foreach (steps[i])
+      text = {text, $sformatf("%0d", steps[i])};
+    return text;
+  endfunction
+
+  // Cold start in the sequencer mode, timed from the reset release to the lock flag.
+  task automatic auto_start(input int limit, output int taken);
+    reg_auto = 1'b1;
+    model_on = 1'b1;
+    phase_ps = 0.0;
+    recording = 1'b0;
+    restart();
+    recording = 1'b1;
+    wait_lock(limit, taken);
+  endtask
+
+  // Sequencer run to the divider release; the loop's starting codes are returned.
+  task automatic auto_search(output int found_coarse, output int found_fine);
+    reg_auto = 1'b1;
+    model_on = 1'b1;
+    phase_ps = 0.0;
+    restart();
+    wait (dut.seq_step == 3'd4);
+    #1.0;
+    found_coarse = coarse;
+    found_fine = fine_code();
+  endtask
 
   // TESTS
-  int taken, target, start_fine, start_coarse, landing;
+  localparam int FRAC = 10;
+  int taken, target, start_fine, start_coarse, landing, moved;
 
   initial begin
     $timeformat(-9, 1, " ns", 10);
@@ -216,7 +312,7 @@ module tidra_ctrl_tb;
     hold_error(E_P1, 200);
     check(fine_code() > start_fine, "fine code rises for e = +1");
     start_fine = fine_code();
-    hold_error(E_M3, 200);
+    hold_error(E_M3, 40);
     check(fine_code() < start_fine, "fine code falls for e = -3");
     check(coarse == 5'd16, "no hand-over near mid range");
 
@@ -281,28 +377,69 @@ module tidra_ctrl_tb;
     // Hand-over landing at the top end
     reg_fine = 7'd110;
     restart();
-    forced_q = E_P1;
+    forced_q = E_P2;
     wait_coarse(2000, taken);
     #1.0;
-    landing = dut.u_filter.integ >>> 6;
+    landing = dut.u_filter.integ >>> FRAC;
     $display("info: top hand-over after %0d cycles, integrator %0d, fine %0d", taken, landing, fine_code());
     check(coarse == 5'd17, "coarse steps up at the top end");
-    check(landing >= 8 && landing <= 22, $sformatf("top landing code %0d", landing));
+    check(landing == 120 - 84, $sformatf("top landing code %0d", landing));
+    check(!dut.tracking, "acquisition gear after the hand-over");
+
+    // The acquisition gear moves the integrator up, then settles.
+    hold_error(E_P3, 8);
+    settle_small(200, taken);
+    check(taken >= 16 && taken <= 18, $sformatf("tracking after %0d small errors, 16 sign changes", taken));
+    moved = (dut.u_filter.integ >>> FRAC) - landing;
+    repeat (63) begin
+      hold_error(E_P1, 1);
+      hold_error(E_M1, 1);
+    end
+    check(dut.band_step == 84, "band step kept until the loop has tracked for 128 cycles");
+    hold_error(E_P1, 2);
+    #1.0;
+    $display("info: integrator moved %0d LSB after the top hand-over, band step %0d", moved, dut.band_step);
+    check(moved > 0 && dut.band_step == 84 - moved, $sformatf("band step %0d refined by %0d after an up hand-over", dut.band_step, moved));
     hold_error(E_M1, 300);
     check(coarse == 5'd17, "no return after the top hand-over");
 
     // Hand-over landing at the bottom end
     reg_fine = 7'd20;
     restart();
-    forced_q = E_M1;
+    check(dut.band_step == 84, "band step restarts at 84 after reset");
+    forced_q = E_M2;
     wait_coarse(2000, taken);
     #1.0;
-    landing = dut.u_filter.integ >>> 6;
+    landing = dut.u_filter.integ >>> FRAC;
     $display("info: bottom hand-over after %0d cycles, integrator %0d, fine %0d", taken, landing, fine_code());
     check(coarse == 5'd15, "coarse steps down at the bottom end");
-    check(landing >= 105 && landing <= 119, $sformatf("bottom landing code %0d", landing));
+    check(landing == 7 + 84, $sformatf("bottom landing code %0d", landing));
+    hold_error(E_P3, 8);
+    settle_small(200, taken);
+    moved = (dut.u_filter.integ >>> FRAC) - landing;
+    repeat (65) begin
+      hold_error(E_P1, 1);
+      hold_error(E_M1, 1);
+    end
+    #1.0;
+    check(dut.tracking && moved > 0 && dut.band_step == 84 + moved,
+          $sformatf("band step %0d refined by %0d after a down hand-over", dut.band_step, moved));
     hold_error(E_P1, 300);
     check(coarse == 5'd15, "no return after the bottom hand-over");
+
+    // Refinement is clamped to the spread of the band step
+    reg_fine = 7'd110;
+    restart();
+    forced_q = E_P2;
+    wait_coarse(2000, taken);
+    hold_error(E_P5, 60);
+    settle_small(200, taken);
+    repeat (65) begin
+      hold_error(E_P1, 1);
+      hold_error(E_M1, 1);
+    end
+    #1.0;
+    check(dut.band_step == 64, $sformatf("band step %0d clamped at 64", dut.band_step));
 
     // No hand-over at the coarse ends
     reg_coarse = 5'd31;
@@ -347,6 +484,39 @@ module tidra_ctrl_tb;
       check(coarse_moves == 1 && coarse == start_coarse + sign, "one hand-over under drift");
       check(lock_drops == 0, "lock kept through the hand-over");
     end
+
+    // Band step refined under drift, two hand-overs each way
+    coarse_lsb = 76;
+    reg_coarse = 5'd16;
+    reg_fine = 7'd100;
+    free_hz = 4.8e9 - (16 * coarse_lsb + 100) * LSB_HZ;
+    phase_ps = 0.0;
+    restart();
+    wait_lock(1000, taken);
+    check(locked, "lock before the refinement drift");
+    start_coarse = coarse;
+    watching = 1'b1;
+    drift_hz = -LSB_HZ / 200.0;
+    while (coarse_moves < 2 && taken < 80000) begin
+      cycles(1);
+      taken++;
+    end
+    cycles(2000);
+    drift_hz = LSB_HZ / 200.0;
+    while (coarse_moves < 4 && taken < 160000) begin
+      cycles(1);
+      taken++;
+    end
+    cycles(2000);
+    drift_hz = 0.0;
+    watching = 1'b0;
+    $display("info: refinement drift, coarse %0d to %0d and back to %0d in %0d moves, band step %0d, %0d unlocked cycles, %.1f ps at hand-overs",
+             start_coarse, start_coarse + 2, coarse, coarse_moves, dut.band_step, lock_drops, handover_ps);
+    check(coarse_moves == 4 && coarse == start_coarse, "two hand-overs each way");
+    check(dut.band_step >= 74 && dut.band_step <= 78, $sformatf("band step %0d refined toward 76", dut.band_step));
+    check(lock_drops == 0, "lock kept through refined hand-overs");
+    check(handover_ps <= 40.0, $sformatf("phase error %.1f ps after a hand-over", handover_ps));
+    coarse_lsb = DESIGN_STEP;
     model_on = 1'b0;
 
     // Amplitude calibration trips
@@ -395,6 +565,132 @@ module tidra_ctrl_tb;
     hold_error(E_P5, 200);
     check(coarse == reg_coarse && fine_code() == reg_fine && !locked, "codes held with the loop off");
 
+    // SEQUENCER MODE
+    reg_loop_en = 1'b1;
+    reg_run_cal = 1'b0;
+    free_hz = CENTER_HZ;
+
+    // Cold start, calibrated, with the DCO pulled by the calibrated code
+    reg_mode = 1'b0;
+    pull_hz = 2.5e6;
+    trip_code = 7;
+    auto_start(4000, taken);
+    $display("info: calibrated cold start locked after %0d cycles, steps %s, coarse %0d fine %0d code %0d, %0d band moves",
+             taken, step_list(), coarse, fine_code(), dac, dut.u_search.moves);
+    check(locked && step_list() == "012345", $sformatf("calibrated sequence %s", step_list()));
+    check(dac == 4'd7 && cal_done && dachold && !cal_fail && !cal_low, "calibrated code 7 held");
+    check(!bias_moved_in_search && !dachold_early, "full scale in the coarse search, hold only after calibration");
+    check(dut.tracking && !search && !range_fail, "tracking gear at lock");
+    recording = 1'b0;
+
+    // Unlock and relock
+    free_hz += 40.0e6;
+    taken = 0;
+    while (locked && taken < 400) begin
+      cycles(1);
+      taken++;
+    end
+    check(!locked, $sformatf("unlock after a 40 MHz jump (%0d cycles)", taken));
+    recording = 1'b1;
+    wait_lock(4000, taken);
+    $display("info: relock after %0d cycles, steps %s, code %0d", taken, step_list(), dac);
+    check(locked && step_list() == "1345", $sformatf("search again without calibration, steps %s", step_list()));
+    check(dac == 4'd7 && cal_done, "calibrated code kept through the relock");
+    recording = 1'b0;
+    free_hz = CENTER_HZ;
+
+    // Acquisition that never settles
+    reg_mode = 1'b1;
+    reg_auto = 1'b1;
+    model_on = 1'b1;
+    phase_ps = 0.0;
+    restart();
+    wait (dut.seq_step == 3'd5);
+    free_hz += 40.0e6;
+    recording = 1'b1;
+    taken = 0;
+    while (dut.seq_step == 3'd5 && taken < 3000) begin
+      cycles(1);
+      taken++;
+    end
+    free_hz = CENTER_HZ;
+    check(!dut.tracking && taken >= 2040 && taken <= 2050,
+          $sformatf("bands searched again after %0d cycles in the acquisition gear", taken));
+    wait_lock(4000, taken);
+    check(locked && step_list() == "51345", $sformatf("lock after a failed acquisition, steps %s", step_list()));
+    recording = 1'b0;
+
+    // Cold start, fallback
+    reg_mode = 1'b1;
+    auto_start(4000, taken);
+    $display("info: fallback cold start locked after %0d cycles, steps %s", taken, step_list());
+    check(locked && step_list() == "01345", $sformatf("fallback sequence %s", step_list()));
+    check(dac == 4'd15 && dachold && !cal_done && !cal_fail, "full scale held in fallback");
+    recording = 1'b0;
+
+    // Calibration that cannot succeed, and a trip at code 0
+    reg_mode = 1'b0;
+    for (int n = 0; n < 2; n++) begin
+      trip_code = n == 0 ? 16 : -1;
+      auto_start(4000, taken);
+      $display("info: trip at %0d, locked after %0d cycles, code %0d, cal_fail %0d, cal_low %0d",
+               trip_code, taken, dac, cal_fail, cal_low);
+      if (n == 0)
+        check(locked && dac == 4'd15 && cal_fail && !cal_low && dachold, "calibration failure keeps code 15 and locks");
+      else
+        check(locked && dac == 4'd0 && cal_low && !cal_fail && dachold, "trip at code 0 sets cal_low and locks");
+      recording = 1'b0;
+    end
+    trip_code = 7;
+    pull_hz = 0.0;
+
+    // Search at both ends of the range, inside and beyond
+    reg_mode = 1'b1;
+    for (int n = 0; n < 4; n++) begin
+      target = n == 0 ? 12 : n == 1 ? -10 : n == 2 ? 31 * DESIGN_STEP + 124 : 31 * DESIGN_STEP + 140;
+      free_hz = 4.8e9 - target * LSB_HZ;
+      auto_search(start_coarse, start_fine);
+      $display("info: target at %0d, search gives coarse %0d fine %0d, range_fail %0d",
+               target, start_coarse, start_fine, range_fail);
+      check(start_coarse == (n < 2 ? 0 : 31), $sformatf("end band for target %0d", target));
+      check(range_fail == (n == 1 || n == 3), $sformatf("range_fail for target %0d", target));
+      if (n == 0 || n == 2) begin
+        wait_lock(2000, taken);
+        check(locked && !range_fail, $sformatf("lock in the end segment for target %0d", target));
+      end
+    end
+
+    // Margin rule between two bands that both hold the target. With a band
+    // step of 84 the overlap is fine 0 to 43 of band 10, and the band with the
+    // larger margin is 9 below fine 21.5 and 10 above it.
+    coarse_lsb = 84;
+    for (int n = 0; n < 4; n++) begin
+      landing = n == 0 ? 4 : n == 1 ? 20 : n == 2 ? 23 : 39;
+      target = 10 * coarse_lsb + landing;
+      free_hz = 4.8e9 - target * LSB_HZ;
+      auto_search(start_coarse, start_fine);
+      $display("info: target at fine %0d of band 10, search gives coarse %0d fine %0d after %0d moves",
+               landing, start_coarse, start_fine, dut.u_search.moves);
+      check(start_coarse == (landing < 22 ? 9 : 10), $sformatf("band with more margin for fine %0d of band 10", landing));
+      check(start_coarse == 9 ? start_fine - (landing + coarse_lsb) <= 16 && landing + coarse_lsb - start_fine <= 16
+                              : start_fine - landing <= 16 && landing - start_fine <= 16,
+            $sformatf("fine %0d within a segment of the target", start_fine));
+    end
+    coarse_lsb = DESIGN_STEP;
+
+    // At most two band moves
+    reg_mode = 1'b0;
+    free_hz = CENTER_HZ;
+    pull_hz = 7.5e6;
+    auto_search(start_coarse, start_fine);
+    $display("info: pulled by %0d LSB, search gives coarse %0d fine %0d after %0d moves",
+             int'(8 * pull_hz / LSB_HZ), start_coarse, start_fine, dut.u_search.moves);
+    check(start_coarse == 14 && dut.u_search.moves == 2 && !range_fail, "two band moves at most");
+    pull_hz = 0.0;
+    reg_auto = 1'b0;
+    reg_mode = 1'b0;
+    model_on = 1'b0;
+
     @(negedge clk);
     $display("failures = %0d", failures);
     $display("unknown_outputs = %0d", unknown_outputs);
@@ -402,7 +698,7 @@ module tidra_ctrl_tb;
   end
 
   initial begin
-    #3ms;
+    #20ms;
     $display("FAIL watchdog");
     $fatal(1);
   end

@@ -15,30 +15,101 @@ def test_reference_source_has_one_rising_edge_per_time():
     assert np.allclose(falling - edges, [3.35e-9, 3.3e-9, 3.3e-9])
 
 
+def pre_run(release, div, delay):
+    return loop.PreRun(4.8e9, release + 0.2e-9, release, div, delay)
+
+
 def test_reference_edges_lead_the_divider_by_the_preset_error():
     period = loop.NOMINAL_PERIOD
     release = loop.FIRST_RISE + 4 * period
     div = release + 7.1e-9 + period * np.arange(4)
     delay = 60e-12
     ref_period = period * 0.9999
-    rises = loop.reference_edges(release, div, delay, ref_period, 10)
+    lead = loop.PHASE_ERROR_LSB * loop.TDC_LSB_S
+    rises = loop.reference_edges(pre_run(release, div, delay), ref_period, 10, lead)
     before = rises[rises <= release + 1e-15]
     assert np.allclose(np.diff(before), period)
     after = rises[rises > release + 1e-15]
-    lead = loop.PHASE_ERROR_LSB * loop.TDC_LSB_S
     assert after[0] + delay == pytest.approx(div[0] - lead, abs=1e-15)
     assert np.allclose(np.diff(after), ref_period)
+
+
+def test_reference_edges_can_lag_the_divider():
+    period = loop.NOMINAL_PERIOD
+    release = loop.FIRST_RISE + 4 * period
+    div = release + 7.1e-9 + period * np.arange(4)
+    rises = loop.reference_edges(pre_run(release, div, 60e-12), period, 5, -20e-12)
+    after = rises[rises > release + 1e-15]
+    assert after[0] + 60e-12 == pytest.approx(div[0] + 20e-12, abs=1e-15)
 
 
 def test_reference_edges_skip_a_divider_edge_too_close_to_release():
     period = loop.NOMINAL_PERIOD
     release = loop.FIRST_RISE + 4 * period
     div = release + 2.0e-9 + period * np.arange(4)
-    rises = loop.reference_edges(release, div, 50e-12, period, 5)
+    lead = loop.PHASE_ERROR_LSB * loop.TDC_LSB_S
+    rises = loop.reference_edges(pre_run(release, div, 50e-12), period, 5, lead)
     after = rises[rises > release + 1e-15]
-    assert after[0] + 50e-12 == pytest.approx(div[1] - loop.PHASE_ERROR_LSB * loop.TDC_LSB_S, abs=1e-15)
+    assert after[0] + 50e-12 == pytest.approx(div[1] - lead, abs=1e-15)
 
 
 def test_code_bits_are_binary_and_little_endian():
     assert loop.code_bits("fine", 0b1000101, 7) == {
         "fine0": 1, "fine1": 0, "fine2": 1, "fine3": 0, "fine4": 0, "fine5": 0, "fine6": 1}
+
+
+# LOGIC TRACE
+
+def test_trace_values_at_the_nearest_clock_edge():
+    rows = [{"time_ns": "100.10", "fine": "48"}, {"time_ns": "106.77", "fine": "52"},
+            {"time_ns": "113.44", "fine": "50"}]
+    edges = np.array([106.70e-9, 100.05e-9, 113.50e-9])
+    assert list(loop.trace_at(rows, edges, "fine")) == [52, 48, 50]
+
+
+def test_trace_without_a_nearby_edge_fails():
+    rows = [{"time_ns": "100.10", "fine": "48"}]
+    with pytest.raises(loop.spice.SimulationError):
+        loop.trace_at(rows, np.array([105e-9]), "fine")
+    with pytest.raises(ValueError):
+        loop.trace_at([{"time_ns": "100.10", "fine": "x"}], np.array([100.1e-9]), "fine")
+
+
+# MODEL HARNESS
+
+CODES = loop.Codes(18, 48, 9)
+
+
+def parameters():
+    result = loop.model.Parameters()
+    result.bias_reference = CODES.bias
+    return result
+
+
+def test_model_run_starts_at_the_first_error_and_holds_the_presets():
+    errors = loop.model_errors(parameters(), 4.8e9 / 32, 4.8e9, CODES, 52e-12, 6)
+    assert errors[0] == pytest.approx(52e-12, abs=1e-15)
+    assert errors[1] == pytest.approx(52e-12, abs=1e-15)
+    assert errors[2] == pytest.approx(52e-12, abs=1e-15)
+    assert errors[3] < 50e-12
+
+
+def test_model_run_drifts_with_a_slow_dco_until_the_loop_acts():
+    f_dco = 4.8e9
+    f_ref = (f_dco + 15 * 306.2e3) / 32
+    errors = loop.model_errors(parameters(), f_ref, f_dco, CODES, 0.0, 4)
+    drift = 32 / f_dco - 1 / f_ref
+    assert errors[1] - errors[0] == pytest.approx(drift, rel=1e-3)
+    assert errors[2] - errors[1] == pytest.approx(drift, rel=1e-3)
+
+
+def test_model_comparison_of_the_model_with_itself_is_zero():
+    f_dco = 4.8e9
+    f_ref = (f_dco + 2 * 257e3) / 32
+    errors = loop.model_errors(parameters(), f_ref, f_dco, CODES, 39e-12, 40)
+    assert loop.model_comparison(parameters(), f_ref, f_dco, CODES, errors) == pytest.approx(0.0, abs=1e-9)
+    drift = 32 / f_dco - 1 / f_ref
+    held = errors[0] + drift * np.arange(errors.size)
+    correction = errors - held
+    assert loop.model_comparison(parameters(), f_ref, f_dco, CODES, held + 2 * correction) == pytest.approx(50)
+    assert loop.model_comparison(parameters(), f_ref, f_dco, CODES, held - correction) == pytest.approx(200)

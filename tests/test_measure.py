@@ -142,3 +142,107 @@ def test_power_window_outside_the_run_fails():
     time = np.linspace(0, 100e-9, 101)
     with pytest.raises(measure.MeasureError):
         measure.mean_power(time, np.zeros_like(time), 1.2, 50e-9, 200e-9)
+
+
+# WANDER
+
+def test_peak_to_peak_reads_only_the_window():
+    times = np.arange(10) * 6.667e-9
+    values = np.array([50, -40, 3, 7, -2, 5, 1, 4, -1, 6]) * 1e-12
+    assert measure.window_peak_to_peak(times, values, times[4], times[-1]) == pytest.approx(8e-12)
+    assert measure.window_peak_to_peak(times, values, times[0], times[-1]) == pytest.approx(90e-12)
+
+
+def test_peak_to_peak_takes_the_extremes_in_either_order():
+    times = np.arange(4) * 1e-9
+    rising = np.array([0, -3, 9, 2]) * 1e-12
+    assert measure.window_peak_to_peak(times, rising, 0, 3e-9) == pytest.approx(12e-12)
+    assert measure.window_peak_to_peak(times, rising[::-1], 0, 3e-9) == pytest.approx(12e-12)
+
+
+def test_peak_to_peak_needs_two_values_and_clean_input():
+    times = np.arange(4) * 1e-9
+    with pytest.raises(measure.MeasureError):
+        measure.window_peak_to_peak(times, np.zeros(4), 2.5e-9, 3e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.window_peak_to_peak(times, [0, 1, float("nan"), 2], 0, 3e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.window_peak_to_peak(times, [0, 1], 0, 3e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.window_peak_to_peak(times, np.zeros(4), 3e-9, 1e-9)
+
+
+# CORRECTION AND MODEL AGREEMENT
+
+def test_correction_removes_the_open_loop_drift():
+    drift = 5e-12
+    cycles = np.arange(8)
+    held = 40e-12 + drift * cycles
+    assert np.allclose(measure.correction(held, drift), 0)
+    pulled = held - 2e-12 * cycles
+    assert np.allclose(measure.correction(pulled, drift), -2e-12 * cycles)
+
+
+def test_correction_keeps_the_sign_of_the_drift():
+    errors = np.array([0, 5, 10, 15]) * 1e-12
+    assert np.allclose(measure.correction(errors, -5e-12), [0, 10e-12, 20e-12, 30e-12])
+    assert np.allclose(measure.correction(errors, 10e-12), [0, -5e-12, -10e-12, -15e-12])
+
+
+def test_correction_refuses_garbled_input():
+    with pytest.raises(measure.MeasureError):
+        measure.correction([1e-12], 0.0)
+    with pytest.raises(measure.MeasureError):
+        measure.correction([1e-12, float("nan")], 0.0)
+    with pytest.raises(measure.MeasureError):
+        measure.correction([1e-12, 2e-12], float("inf"))
+
+
+def test_model_error_is_a_share_of_the_final_correction():
+    transistor = np.array([0, -10, -20, -30, -40]) * 1e-12
+    model = np.array([0, -12, -21, -31, -38]) * 1e-12
+    assert measure.model_error_pct(transistor, model) == pytest.approx(5.0)
+    assert measure.model_error_pct(transistor, 2 * transistor) == pytest.approx(100.0)
+    assert measure.model_error_pct(transistor, -transistor) == pytest.approx(200.0)
+
+
+def test_model_error_takes_the_worst_cycle_in_either_order():
+    transistor = np.array([0, -10, -20, -30, -40]) * 1e-12
+    early = np.array([0, -16, -20, -31, -40]) * 1e-12
+    late = np.array([0, -11, -20, -30, -46]) * 1e-12
+    assert measure.model_error_pct(transistor, early) == pytest.approx(15.0)
+    assert measure.model_error_pct(transistor, late) == pytest.approx(15.0)
+
+
+def test_model_error_refuses_garbled_input():
+    with pytest.raises(measure.MeasureError):
+        measure.model_error_pct([0, -1e-12], [0])
+    with pytest.raises(measure.MeasureError):
+        measure.model_error_pct([0, 0], [0, 1e-12])
+    with pytest.raises(measure.MeasureError):
+        measure.model_error_pct([0, -1e-12], [0, float("nan")])
+
+
+# DIVIDER COUNT
+
+def test_cycle_counts_of_a_divide_by_32():
+    clock = np.arange(400) / 4.8e9 + 1e-12
+    div = clock[5::32][:10] + 30e-12
+    assert list(measure.cycle_counts(clock, div)) == [32] * 9
+
+
+def test_cycle_counts_show_a_slip_either_way():
+    clock = np.arange(400) / 4.8e9
+    picks = np.array([5, 37, 70, 101, 133]) + 0.5
+    div = picks / 4.8e9
+    assert list(measure.cycle_counts(clock, div)) == [32, 33, 31, 32]
+
+
+def test_cycle_counts_refuse_garbled_input():
+    clock = np.arange(100) / 4.8e9
+    with pytest.raises(measure.MeasureError):
+        measure.cycle_counts(clock, [1e-9])
+    with pytest.raises(measure.MeasureError):
+        measure.cycle_counts(clock, [5e-9, 2e-9])
+    with pytest.raises(measure.MeasureError):
+        measure.cycle_counts(clock[:10], [1e-9, 8e-9])

@@ -1,28 +1,55 @@
 import argparse
 import csv
+import json
 import os
 import shutil
+import subprocess
 import sys
 import time
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-from tidra import measure, spice
+from tidra import measure, model, spice
+
+
+@dataclass(frozen=True)
+class Codes:
+    coarse: int
+    fine: int
+    bias: int
+
 
 # REGISTER PRESETS
-# Codes nearest 4.800 GHz at typ in this deck, at its time step and with its
-# loads, at bias code 8.
-PRESET_COARSE = 18
-PRESET_FINE = 48
+# Codes near 4.8 GHz in the whole-loop deck, at its time step and with its loads.
+# At typ the bias code is the one amp_cal freezes there, preset because a
+# calibration run would cost 16 to 25 CPU-minutes. At slow, calibration ends at
+# full scale (cal_fail), and at fast it freezes at code 5. The coarse codes
+# follow dco_tune's bands at each corner, one band up for the 0.5 % warp below.
+PRESETS = {
+    "typ": Codes(18, 48, 9),
+    "slow": Codes(6, 48, 15),
+    "fast": Codes(29, 48, 5),
+}
 
 # STARTING ERRORS
 DIVIDE = 32
-FINE_LSB_HZ = 257e3            # mean fine step at typ in dco_tune
 TDC_LSB_S = 13e-12             # design vernier step at typ
 FREQ_ERROR_LSB = 2             # DCO below the target by this many fine steps
 PHASE_ERROR_LSB = 3            # divider edge late by this many TDC steps
 REF_RANGE_HZ = (147e6, 153e6)
+
+# STEPS STARTED IN LOCK
+# The phase step is counted in the corner's largest vernier step from the tdc
+# bench, and the frequency step in the largest fine step at any corner, so both
+# stay inside the sizes asked at every corner.
+TDC_LARGEST_STEP_S = {"typ": 15.0e-12, "slow": 17.6e-12, "fast": 12.8e-12}
+PHASE_STEP_LSB = 3.5
+FREQ_STEP_HZ = 15 * 306.2e3
+STEP_CYCLES = 10
+FINE_STEP_CODES = 16           # spread of the two codes that give the fine LSB
+MODEL_SEED = 1
 
 # RUN LENGTHS
 # The logic's outputs are unknown in the DC solution, which then holds the bias
@@ -32,27 +59,35 @@ REF_RANGE_HZ = (147e6, 153e6)
 T_RELEASE = 100e-9
 LOCK_HOLD_CYCLES = 64
 MAX_LOOP_CYCLES = 200
-CAL_MAX_CYCLES = 360
+PRESET_HOLD_EDGES = 1          # placed edges whose TDC word the logic drops
 # The loop runs at 26 steps a DCO cycle to fit its CPU budget. Trapezoidal
 # integration then reads the tank about 0.5 % low in frequency, a warp that is
 # the same every cycle, so the loop takes it up like any other offset.
 MAX_STEP = 8e-12
+BEHAVIOURAL_MAX_STEP = 100e-12
+BEHAVIOURAL_RELEASE = 20e-9    # no tank to start, and the rails settle in the DC solution
+BEHAVIOURAL_HZ_PER_V = 1e10
+BEHAVIOURAL_EDGE_GAIN = 100    # DIV rises in about 25 ps
+FINE_RUN_START = 6e-9
+FINE_RUN_WINDOW = 4e-9
 PRE_RUN_AFTER_RELEASE = 25e-9
 REF_EDGE = 100e-12
 LEVELS = ("dco", "divider", "tdc", "tidra")
+BEHAVIOURAL = ("dco", "divider")
 CLOCK_THRESHOLD = 0.45         # half the 0.9 V clock rail
 
 
 class Environment:
-    def __init__(self, behavioural=()):
+    def __init__(self):
         missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD")
                    if not os.environ.get(name)]
         if missing:
-            raise SystemExit(f"run through signoff (signoff sim signoff/tidra.toml loop_full): {missing} not set")
+            raise SystemExit(f"run through signoff (signoff sim signoff/tidra.toml loop): {missing} not set")
         self.header = Path(os.environ["SIGNOFF_HEADER"])
         self.netlist = Path(os.environ["SIGNOFF_NETLIST"])
         self.folder = Path(os.environ["SIGNOFF_DIR"])
         self.vdd = float(os.environ["SIGNOFF_VDD"])
+        self.corner = os.environ.get("SIGNOFF_CORNER", "typ")
         built = spice.ROOT / "build/rtl/ctrl_cosim.vvp"
         if not built.exists():
             raise SystemExit(f"{built} is missing: run make rtl first")
@@ -61,20 +96,20 @@ class Environment:
         self.folder.mkdir(parents=True, exist_ok=True)
         shutil.copyfile(built, self.folder / "ctrl_cosim.vvp")
         self.cpu = {}
-        self.levels = [spice.ROOT / ("benches/behavioural" if level in behavioural else "spice") / f"{level}.sp"
-                       for level in LEVELS]
 
-    def deck(self, title, body, parameters, control, extra=()):
+    def deck(self, title, body, parameters, control, extra=(), behavioural=()):
         lines = [title, f".include {self.header}", f".include {self.netlist}", f".include {spice.STDCELLS}"]
-        lines += [f".include {level}" for level in self.levels]
+        lines += [f".include {spice.ROOT / ('benches/behavioural' if level in behavioural else 'spice') / level}.sp"
+                  for level in LEVELS]
         lines += [f".include {spice.ROOT / 'benches/ctrl.inc'}",
                   f'.model ctrl_cosim d_cosim simulation="ivlng" sim_args=["./ctrl_cosim.vvp"] delay=300p']
-        lines += [f".param {name}={value!r}" for name, value in parameters.items()]
+        lines += [f".param {name}={value if isinstance(value, int) else float(value)!r}"
+                  for name, value in parameters.items()]
         lines += [*extra, f".include {spice.ROOT / 'benches' / body}", ".control", *control, ".endc", ".end"]
         return "\n".join(lines) + "\n"
 
-    def simulate(self, name, title, body, parameters, control, extra=()):
-        text, cpu = spice.run(self.deck(title, body, parameters, control, extra), self.folder, name)
+    def simulate(self, name, title, body, parameters, control, extra=(), behavioural=()):
+        text, cpu = spice.run(self.deck(title, body, parameters, control, extra, behavioural), self.folder, name)
         self.cpu[name] = cpu
         return text
 
@@ -94,38 +129,25 @@ def trace(folder):
     return rows
 
 
-# AMPLITUDE CALIBRATION
-
-def calibrate(env, ref_period):
-    parameters = {"t_release": T_RELEASE, "ref_period": ref_period}
-    parameters.update(code_bits("coarse", PRESET_COARSE, 5))
-    parameters.update(code_bits("fine", PRESET_FINE, 7))
-    stop = T_RELEASE + CAL_MAX_CYCLES * ref_period
-    control = ["set wr_singlescale", "set wr_vecnames",
-               "stop when v(caldone) > 0.6",
-               f"tran 1p {stop:.6e} 0 {MAX_STEP:.3e}",
-               "let last = length(time) - 1",
-               "let code = (v(code3)[last] gt 0.6) * 8 + (v(code2)[last] gt 0.6) * 4"
-               " + (v(code1)[last] gt 0.6) * 2 + (v(code0)[last] gt 0.6)",
-               "let failed = v(calfail)[last] gt 0.6",
-               "let low = v(callow)[last] gt 0.6",
-               "let done = v(caldone)[last] gt 0.6",
-               'echo "cal_code = $&code"', 'echo "cal_fail = $&failed"', 'echo "cal_low = $&low"',
-               'echo "cal_done = $&done"', "rusage tranpoints"]
-    text = env.simulate("calibrate", "Tidra amplitude calibration on transistors", "loop_cal.sp", parameters, control)
-    found = spice.figures(text)
-    if found.get("cal_done") != 1:
-        raise spice.SimulationError("calibration did not finish within its run")
-    return int(found["cal_code"]), found
+def trace_at(rows, edges, column):
+    """A column of the logic's trace at the clock edge nearest each reference edge."""
+    times = np.array([float(row["time_ns"]) for row in rows]) * 1e-9
+    values = []
+    for edge in edges:
+        nearest = int(np.argmin(np.abs(times - edge)))
+        if abs(times[nearest] - edge) > 1e-9:
+            raise spice.SimulationError(f"the logic's trace has no clock edge near {edge * 1e9:.2f} ns")
+        values.append(int(rows[nearest][column]))
+    return np.array(values)
 
 
 # LOOP RUNS
 
-def loop_parameters(bias_code, loop_enable):
-    parameters = {"t_release": T_RELEASE, "loop_enable": loop_enable}
-    parameters.update(code_bits("coarse", PRESET_COARSE, 5))
-    parameters.update(code_bits("fine", PRESET_FINE, 7))
-    parameters.update(code_bits("bias", bias_code, 4))
+def loop_parameters(codes, loop_enable, track=1):
+    parameters = {"t_release": T_RELEASE, "loop_enable": loop_enable, "track": track}
+    parameters.update(code_bits("coarse", codes.coarse, 5))
+    parameters.update(code_bits("fine", codes.fine, 7))
+    parameters.update(code_bits("bias", codes.bias, 4))
     return parameters
 
 
@@ -144,15 +166,29 @@ NOMINAL_PERIOD = DIVIDE / 4.8e9
 FIRST_RISE = 2e-9
 
 
-def pre_run(env, bias_code):
+@dataclass
+class PreRun:
+    f_dco: float
+    released: float
+    release_rise: float
+    div_edges: np.ndarray
+    buffer_delay: float
+
+
+def pre_run(env, codes, after_release=PRE_RUN_AFTER_RELEASE, behavioural=(), fit=None):
     """Loop open at the preset codes: where the divider is released and where its edges fall."""
-    rises = FIRST_RISE + NOMINAL_PERIOD * np.arange(int((T_RELEASE + PRE_RUN_AFTER_RELEASE) / NOMINAL_PERIOD) + 2)
+    t_release = (fit or {}).get("t_release", T_RELEASE)
+    rises = FIRST_RISE + NOMINAL_PERIOD * np.arange(int((t_release + after_release) / NOMINAL_PERIOD) + 2)
     stop = rises[-1]
-    control = [f"save {SAVED}", f"tran 1p {stop:.6e} 0 {MAX_STEP:.3e}",
-               "set wr_singlescale", "set wr_vecnames", f"wrdata pre_run.txt {SAVED}"]
-    env.simulate("pre_run", "Tidra whole loop, open, at the preset codes", "loop_full.sp",
-                 loop_parameters(bias_code, 0), control, reference_source(rises, NOMINAL_PERIOD, env.vdd))
-    wave = spice.read_wrdata(env.folder / "pre_run.txt")
+    name = "pre_run_behavioural" if behavioural else "pre_run"
+    step = BEHAVIOURAL_MAX_STEP if behavioural else MAX_STEP
+    control = [f"save {SAVED}", f"tran 1p {stop:.6e} 0 {step:.3e}",
+               "set wr_singlescale", "set wr_vecnames", f"wrdata {name}.txt {SAVED}", "rusage tranpoints"]
+    parameters = loop_parameters(codes, 0)
+    parameters.update(fit or {})
+    env.simulate(name, "Tidra whole loop, open, at the preset codes", "loop_full.sp", parameters, control,
+                 reference_source(rises, NOMINAL_PERIOD, env.vdd), behavioural)
+    wave = spice.read_wrdata(env.folder / f"{name}.txt")
     t = wave["time"]
     released = measure.edge_times(t, wave["v(divrst)"], 0.5 * env.vdd, rising=False)
     if released.size != 1:
@@ -163,58 +199,79 @@ def pre_run(env, bias_code):
         raise spice.SimulationError("the divider gave fewer than two edges after release in the pre-run")
     buffered = measure.edge_times(t, wave["v(xt.refb)"], CLOCK_THRESHOLD)
     buffer_delay = float(np.median(buffered[:3] - rises[:3]))
-    cp_edges = measure.edge_times(t, wave["v(xt.cp)"] - wave["v(xt.cn)"], 0.0)
-    f_dco = measure.frequency(cp_edges[cp_edges > div_edges[0]])
+    if behavioural:
+        f_dco = DIVIDE / float(np.mean(np.diff(div_edges)))
+    else:
+        cp_edges = measure.edge_times(t, wave["v(xt.cp)"] - wave["v(xt.cn)"], 0.0)
+        f_dco = measure.frequency(cp_edges[cp_edges > div_edges[0]])
     release_rise = rises[rises <= released[0]][-1]
-    return f_dco, release_rise, div_edges, buffer_delay
+    return PreRun(f_dco, float(released[0]), float(release_rise), div_edges, buffer_delay)
 
 
-def reference_edges(release_rise, div_edges, buffer_delay, ref_period, cycles):
-    """Nominal edges up to the divider's release, then edges that lead the divider by the preset phase error."""
-    rises = list(FIRST_RISE + NOMINAL_PERIOD * np.arange(int(round((release_rise - FIRST_RISE) / NOMINAL_PERIOD)) + 1))
-    earliest = release_rise + NOMINAL_PERIOD / 2 + 0.5e-9
-    first = next(edge for edge in div_edges if edge - PHASE_ERROR_LSB * TDC_LSB_S - buffer_delay > earliest)
-    start = first - PHASE_ERROR_LSB * TDC_LSB_S - buffer_delay
+def reference_edges(pre, ref_period, cycles, lead):
+    """Nominal edges up to the divider's release, then edges that lead the divider by `lead` at the TDC pins."""
+    count = int(round((pre.release_rise - FIRST_RISE) / NOMINAL_PERIOD)) + 1
+    rises = list(FIRST_RISE + NOMINAL_PERIOD * np.arange(count))
+    earliest = pre.release_rise + NOMINAL_PERIOD / 2 + 0.5e-9
+    first = next(edge for edge in pre.div_edges if edge - lead - pre.buffer_delay > earliest)
+    start = first - lead - pre.buffer_delay
     rises += list(start + ref_period * np.arange(cycles))
     return np.array(rises)
 
 
-def settle(env, bias_code, rises, ref_period):
-    stop = rises[-1]
-    hold = (LOCK_HOLD_CYCLES + 2) * ref_period
-    control = [f"save {SAVED}",
-               "stop when v(locked) > 0.6",
-               f"tran 1p {stop:.6e} 0 {MAX_STEP:.3e}",
-               "let now = time[length(time) - 1]",
-               f"if now lt {stop - ref_period:.6e}",
-               f"  let hold_end = now + {hold:.6e}",
-               "  delete all",
-               "  stop when time > $&hold_end",
-               "  resume",
-               "end",
-               "set wr_singlescale", "set wr_vecnames", f"wrdata settle.txt {SAVED}"]
-    env.simulate("settle", "Tidra whole loop on transistors, settling from preset codes", "loop_full.sp",
-                 loop_parameters(bias_code, 1), control, reference_source(rises, ref_period, env.vdd))
-    return spice.read_wrdata(env.folder / "settle.txt")
+def closed_loop(env, name, title, codes, rises, ref_period, until_lock, behavioural=(), fit=None):
+    """Closed loop to the last edge given or, with until_lock, until the lock flag rises and then for the
+    hold window.
+
+    A settling run starts in the acquisition gear. Started in tracking, the inner code's integral gain of
+    1/512 LSB takes over 300 cycles to remove two fine LSB of frequency error, against about 70 from the
+    acquisition gear (model of the filter). A run started in lock starts in tracking.
+    """
+    stop = rises[-1] + ref_period / 2
+    step = BEHAVIOURAL_MAX_STEP if behavioural else MAX_STEP
+    control = [f"save {SAVED}"]
+    if until_lock:
+        hold = (LOCK_HOLD_CYCLES + 1) * ref_period
+        control += ["stop when v(locked) > 0.6",
+                    f"tran 1p {stop:.6e} 0 {step:.3e}",
+                    "let now = time[length(time) - 1]",
+                    f"if now lt {stop - ref_period:.6e}",
+                    f"  let hold_end = now + {hold:.6e}",
+                    "  delete all",
+                    "  stop when time > $&hold_end",
+                    "  resume",
+                    "end"]
+    else:
+        control += [f"tran 1p {stop:.6e} 0 {step:.3e}"]
+    control += ["set wr_singlescale", "set wr_vecnames", f"wrdata {name}.txt {SAVED}", "rusage tranpoints"]
+    parameters = loop_parameters(codes, 1, track=0 if until_lock else 1)
+    parameters.update(fit or {})
+    env.simulate(name, title, "loop_full.sp", parameters, control, reference_source(rises, ref_period, env.vdd),
+                 behavioural)
+    wave = spice.read_wrdata(env.folder / f"{name}.txt")
+    rows = trace(env.folder)
+    shutil.copyfile(env.folder / "ctrl_trace.csv", env.folder / f"{name}_trace.csv")
+    return wave, rows
 
 
 def analyse(env, wave, ref_period, first_placed):
-    """Phase errors from the first reference edge placed against the divider, lock and power."""
+    """Phase errors from the first reference edge placed against the divider, lock, wander and power."""
     t = wave["time"]
     ref_edges = measure.edge_times(t, wave["v(xt.refb)"], CLOCK_THRESHOLD)
     div_edges = measure.edge_times(t, wave["v(xt.div)"], CLOCK_THRESHOLD)
     edge_times, errors = measure.phase_errors(ref_edges[ref_edges >= first_placed], div_edges)
     held = measure.held_cycles(ref_edges, t, wave["v(locked)"], 0.5 * env.vdd)
     is_locked = int(held >= LOCK_HOLD_CYCLES)
+    wander = measure.window_peak_to_peak(edge_times, errors, ref_edges[-LOCK_HOLD_CYCLES], ref_edges[-1])
     end = ref_edges[-1]
     start = end - 16 * ref_period
     power = measure.mean_power(t, wave["i(vvdd)"], env.vdd, start, end)
-    return edge_times, errors, held, is_locked, power
+    return edge_times, errors, held, is_locked, wander, power
 
 
-def write_trajectory(folder, edge_times, errors, rows):
+def write_trajectory(path, edge_times, errors, rows):
     codes = {round(float(row["time_ns"]), 1): row for row in rows}
-    with open(Path(folder) / "settle.csv", "w", newline="") as handle:
+    with open(path, "w", newline="") as handle:
         out = csv.writer(handle)
         out.writerow(["cycle", "time_ns", "phase_error_ps", "fine", "coarse", "locked"])
         times_ns = np.array(sorted(codes))
@@ -224,53 +281,278 @@ def write_trajectory(folder, edge_times, errors, rows):
                           row.get("coarse", ""), row.get("locked", "")])
 
 
-def loop_full(behavioural):
-    env = Environment(behavioural)
-    wall = time.time()
+def circuit_state():
+    """Commit of the tree and whether its circuits, benches or logic differ from it."""
+    def git(*arguments):
+        result = subprocess.run(["git", *arguments], cwd=spice.ROOT, capture_output=True, text=True)
+        return result.stdout.strip() if result.returncode == 0 else ""
+    commit = git("rev-parse", "--short", "HEAD") or "unknown commit"
+    changed = git("status", "--porcelain", "--", "spice", "benches", "rtl")
+    return f"{commit} with local changes" if changed else commit
 
-    bias_code, cal = calibrate(env, DIVIDE / 4.8e9)
-    print(f"cal_code = {bias_code}")
-    print(f"cal_fail = {int(cal['cal_fail'])}")
 
-    f_dco, release_rise, div_edges, buffer_delay = pre_run(env, bias_code)
-    f_ref = (f_dco + FREQ_ERROR_LSB * FINE_LSB_HZ) / DIVIDE
-    print(f"preset_f_dco_ghz = {f_dco / 1e9:.6f}")
+def write_run(folder, **facts):
+    facts["circuits"] = circuit_state()
+    (Path(folder) / "run.json").write_text(json.dumps(facts, indent=1) + "\n")
+
+
+# MODEL COMPARISON
+
+def model_errors(parameters, f_ref, f_dco, codes, first_error, cycles):
+    """Phase error of the model loop at each placed edge, started like the transistor run.
+
+    The model's DCO runs at the transistor pre-run's frequency at the preset codes, its first error is
+    the transistor run's, and the filter drops the first word as the logic does after release.
+    """
+    plant = model.Plant(parameters, f_ref, MODEL_SEED, noise=False)
+    plant.bias_code = float(parameters.bias_reference)
+    plant.offset_hz = f_dco - plant.dco_hz(codes.coarse, codes.fine, 0.0)
+    plant.lock_in(codes.coarse, codes.fine)
+    plant.ref_offset_s = parameters.sign_s - first_error
+    loop_filter = model.FilterCopy()
+    loop_filter.load(codes.coarse, codes.fine, True)
+    errors = np.empty(cycles)
+    for cycle in range(cycles):
+        word, _ = plant.cycle(loop_filter.coarse, loop_filter.fine, parameters.bias_reference, 0, 0, hold=True)
+        errors[cycle] = plant.error
+        if cycle >= PRESET_HOLD_EDGES:
+            loop_filter.step(model.tdc_error(word))
+    return errors
+
+
+def model_comparison(parameters, f_ref, f_dco, codes, errors, open_loop=None):
+    """Model error in percent, with the corrections of both runs after the open-loop phase trajectory.
+
+    The transistor run's open-loop trajectory is the one measured with the codes held (open_loop) where
+    it is given, and otherwise the straight line of its DCO frequency at the preset codes.
+    """
+    drift = DIVIDE / f_dco - 1 / f_ref
+    modelled = model_errors(parameters, f_ref, f_dco, codes, errors[0], errors.size)
+    if open_loop is None:
+        transistor = measure.correction(errors, drift)
+    else:
+        open_loop = np.asarray(open_loop, dtype=float)
+        if open_loop.shape != errors.shape:
+            raise measure.MeasureError("the open-loop trajectory does not cover the window")
+        transistor = errors - open_loop
+    return measure.model_error_pct(transistor, measure.correction(modelled, drift))
+
+
+def corner_parameters(env, f_dco, codes, fine_lsb, lock_point, tdc_lsb):
+    """Model parameters from this bench's own runs at the corner.
+
+    The DCO's frequency at the preset codes and its fine step, and the TDC's thresholds placed on the lock
+    point of the loop, one largest vernier step apart.
+    """
+    parameters = model.Parameters(corner=env.corner, source="loop bench: pre-run, fine-step deck and lock point")
+    parameters.bias_reference = codes.bias
+    parameters.fine_hz = [code * fine_lsb for code in range(128)]
+    parameters.fine_band = codes.coarse
+    parameters.band_hz = [f_dco - codes.fine * fine_lsb + (band - codes.coarse) * 90 * fine_lsb for band in range(32)]
+    parameters.sign_s = lock_point
+    parameters.lead_s = [lock_point + index * tdc_lsb for index in range(1, 5)]
+    parameters.lag_s = [lock_point - index * tdc_lsb for index in range(1, 5)]
+    parameters.check()
+    return parameters
+
+
+def settle_reference(env, pre, fine_lsb):
+    f_ref = (pre.f_dco + FREQ_ERROR_LSB * fine_lsb) / DIVIDE
     print(f"f_ref_mhz = {f_ref / 1e6:.4f}")
     if not REF_RANGE_HZ[0] <= f_ref <= REF_RANGE_HZ[1]:
         raise spice.SimulationError(f"preset codes give a reference of {f_ref / 1e6:.2f} MHz, outside the range")
-    ref_period = 1.0 / f_ref
-    rises = reference_edges(release_rise, div_edges, buffer_delay, ref_period, MAX_LOOP_CYCLES)
+    return f_ref
 
-    wave = settle(env, bias_code, rises, ref_period)
-    first_placed = rises[rises > release_rise][0]
-    edge_times, errors, held, is_locked, power = analyse(env, wave, ref_period, first_placed)
-    write_trajectory(env.folder, edge_times, errors, trace(env.folder))
+
+def loop_full():
+    env = Environment()
+    wall = time.time()
+    codes = PRESETS["typ"]
+
+    fine_lsb = fine_step(env, codes)
+    pre = pre_run(env, codes)
+    print(f"fine_lsb_khz = {fine_lsb / 1e3:.2f}")
+    print(f"preset_f_dco_ghz = {pre.f_dco / 1e9:.6f}")
+    f_ref = settle_reference(env, pre, fine_lsb)
+    ref_period = 1.0 / f_ref
+    rises = reference_edges(pre, ref_period, MAX_LOOP_CYCLES, PHASE_ERROR_LSB * TDC_LSB_S)
+
+    wave, rows = closed_loop(env, "settle", "Tidra whole loop on transistors, settling from preset codes", codes,
+                             rises, ref_period, until_lock=True)
+    first_placed = rises[rises > pre.release_rise][0]
+    edge_times, errors, held, is_locked, wander, power = analyse(env, wave, ref_period, first_placed)
+    write_trajectory(env.folder / "settle.csv", edge_times, errors, rows)
+    write_run(env.folder, bench="loop_full", corner=env.corner, f_dco_hz=pre.f_dco, f_ref_hz=f_ref,
+              coarse=codes.coarse, fine=codes.fine, bias=codes.bias)
 
     steps = wave["time"].size
     print(f"phase_error_start_ps = {errors[0] * 1e12:.2f}")
     print(f"phase_error_end_ps = {errors[-1] * 1e12:.2f}")
     print(f"lock_held_cycles = {held}")
     print(f"settle_cycles = {edge_times.size}")
+    print(f"wander_pp_ps = {wander * 1e12:.2f}")
     print(f"power_mw = {power * 1e3:.3f}")
     print(f"settle_steps = {steps}")
     print(f"ms_per_step = {env.cpu['settle'] / steps * 1e3:.3f}")
+    lock_point = float(np.mean(errors[-LOCK_HOLD_CYCLES:]))
+    parameters = corner_parameters(env, pre.f_dco, codes, fine_lsb, lock_point, TDC_LARGEST_STEP_S[env.corner])
+    parameters.to_json(env.folder / "model_parameters.json")
+    print(f"lock_point_ps = {lock_point * 1e12:.2f}")
+    print(f"model_error_pct = {model_comparison(parameters, f_ref, pre.f_dco, codes, errors):.2f}")
     for name, cpu in env.cpu.items():
         print(f"cpu_{name}_s = {cpu:.1f}")
     print(f"wall_s = {time.time() - wall:.1f}")
     print(f"locked = {is_locked}")
 
 
+# LOOP BENCH AT A CORNER
+
+def fine_step(env, codes):
+    """Fine LSB at the preset codes from two short runs of the DCO with its rail, bias DAC and loads."""
+    ports = bias_dac_ports()
+    nodes = {"VDD": "VDD", "VSS": "0", "IB": "IB4", "CODE3": "CODE3", "CODE2": "CODE2", "CODE1": "CODE1",
+             "CODE0": "CODE0", "VB": "VB", "HOLD": "DACHOLD"}
+    unknown = [port for port in ports if port not in nodes]
+    if unknown:
+        raise spice.SimulationError(f"bias_dac has ports this bench does not know: {unknown}")
+    extra = [f"xdac {' '.join(nodes[port] for port in ports)} bias_dac"]
+    if "HOLD" in ports:
+        extra.append("Rh_hold DRV_HIGH DACHOLD 10")
+    frequencies = []
+    low = codes.fine - FINE_STEP_CODES // 2
+    for fine in (low, low + FINE_STEP_CODES):
+        therm, binary = model.therm_bin(fine)
+        parameters = {**code_bits("coarse", codes.coarse, 5), **code_bits("therm", therm, 7),
+                      **code_bits("bin", binary, 4), **code_bits("bias", codes.bias, 4)}
+        name = f"fine_{fine}"
+        stop = FINE_RUN_START + FINE_RUN_WINDOW
+        control = ["save v(cp) v(cn)", f"tran 1p {stop:.6e} 0 {MAX_STEP:.3e}",
+                   "set wr_singlescale", "set wr_vecnames", f"wrdata {name}.txt v(cp) v(cn)", "rusage tranpoints"]
+        env.simulate(name, "Tidra DCO at two fine codes", "loop_dco.sp", parameters, control, extra)
+        wave = spice.read_wrdata(env.folder / f"{name}.txt")
+        edges = measure.edge_times(wave["time"], wave["v(cp)"] - wave["v(cn)"], 0.0)
+        frequencies.append(measure.frequency(edges[edges > FINE_RUN_START]))
+    return (frequencies[1] - frequencies[0]) / FINE_STEP_CODES
+
+
+def bias_dac_ports():
+    text = (spice.ROOT / "spice/bias_dac.sp").read_text()
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) > 1 and words[0].lower() == ".subckt" and words[1] == "bias_dac":
+            return words[2:]
+    raise spice.SimulationError("spice/bias_dac.sp holds no bias_dac subcircuit")
+
+
+def step_run(env, name, title, codes, pre, ref_period, lead):
+    """Transistor loop started in lock, from the divider's release for STEP_CYCLES placed edges.
+
+    Returns the phase errors, the open-loop errors that the pre-run's divider edges give against the same
+    reference edges, the fine codes and the DCO count of each divider period.
+    """
+    rises = reference_edges(pre, ref_period, STEP_CYCLES + 1, lead)
+    wave, rows = closed_loop(env, name, title, codes, rises, ref_period, until_lock=False)
+    t = wave["time"]
+    first_placed = rises[rises > pre.release_rise][0]
+    ref_edges = measure.edge_times(t, wave["v(xt.refb)"], CLOCK_THRESHOLD)
+    div_edges = measure.edge_times(t, wave["v(xt.div)"], CLOCK_THRESHOLD)
+    edge_times, errors = measure.phase_errors(ref_edges[ref_edges >= first_placed], div_edges)
+    if edge_times.size < STEP_CYCLES:
+        raise spice.SimulationError(f"{name}: only {edge_times.size} reference edges have a divider edge")
+    edge_times, errors = edge_times[:STEP_CYCLES], errors[:STEP_CYCLES]
+    held_times, open_loop = measure.phase_errors(edge_times, pre.div_edges)
+    if held_times.size != STEP_CYCLES:
+        raise spice.SimulationError(f"{name}: the pre-run's divider edges do not cover the window")
+    fine = trace_at(rows, edge_times, "fine")
+    dco_edges = measure.edge_times(t, wave["v(xt.cp)"] - wave["v(xt.cn)"], 0.0)
+    window = div_edges[(div_edges >= first_placed - ref_period / 2) & (div_edges <= edge_times[-1] + ref_period / 2)]
+    counts = measure.cycle_counts(dco_edges, window)
+    write_trajectory(env.folder / f"{name}.csv", edge_times, errors, rows)
+    return errors, open_loop, fine, counts
+
+
+def loop():
+    env = Environment()
+    wall = time.time()
+    if env.corner not in PRESETS:
+        raise SystemExit(f"no preset codes for corner {env.corner!r}")
+    codes = PRESETS[env.corner]
+    tdc_lsb = TDC_LARGEST_STEP_S[env.corner]
+
+    # PRE-RUN AND DCO FIT
+    fine_lsb = fine_step(env, codes)
+    pre = pre_run(env, codes, (STEP_CYCLES + 3) * NOMINAL_PERIOD)
+    f_window = DIVIDE / float(np.mean(np.diff(pre.div_edges)))
+    latency_cycles = (pre.div_edges[0] - pre.released) * pre.f_dco
+    print(f"fine_lsb_khz = {fine_lsb / 1e3:.2f}")
+    print(f"preset_f_dco_ghz = {pre.f_dco / 1e9:.6f}")
+    print(f"window_f_dco_ghz = {f_window / 1e9:.6f}")
+    print(f"release_latency_ns = {(pre.div_edges[0] - pre.released) * 1e9:.4f}")
+
+    # BEHAVIOURAL SETTLE
+    f_ref = settle_reference(env, pre, fine_lsb)
+    ref_period = 1.0 / f_ref
+    fit = {"t_release": BEHAVIOURAL_RELEASE, "bdco_f_preset": pre.f_dco, "bdco_fine_step": fine_lsb,
+           "bdco_coarse_step": 90 * fine_lsb, "bdco_fine_preset": codes.fine, "bdco_coarse_preset": codes.coarse,
+           "bdco_hz_per_v": BEHAVIOURAL_HZ_PER_V, "bdiv_first": latency_cycles,
+           "bdiv_edge_gain": BEHAVIOURAL_EDGE_GAIN}
+    early = pre_run(env, codes, 2 * NOMINAL_PERIOD, BEHAVIOURAL, fit)
+    rises = reference_edges(early, ref_period, MAX_LOOP_CYCLES, PHASE_ERROR_LSB * TDC_LSB_S)
+    wave, rows = closed_loop(env, "settle", "Tidra loop with behavioural DCO and divider, settling from presets",
+                             codes, rises, ref_period, until_lock=True, behavioural=BEHAVIOURAL, fit=fit)
+    first_placed = rises[rises > early.release_rise][0]
+    edge_times, errors, held, settle_locked, wander, _ = analyse(env, wave, ref_period, first_placed)
+    write_trajectory(env.folder / "settle.csv", edge_times, errors, rows)
+    lock_point = float(np.mean(errors[-min(LOCK_HOLD_CYCLES, errors.size):]))
+    print(f"settle_start_ps = {errors[0] * 1e12:.2f}")
+    print(f"settle_cycles = {edge_times.size}")
+    print(f"settle_held_cycles = {held}")
+    print(f"settle_wander_pp_ps = {wander * 1e12:.2f}")
+    print(f"lock_point_ps = {lock_point * 1e12:.2f}")
+
+    # TRANSISTOR RUNS STARTED IN LOCK
+    phase_period = DIVIDE / f_window
+    phase = step_run(env, "phase_step", "Tidra whole loop on transistors, phase step from lock", codes, pre,
+                     phase_period, lock_point + PHASE_STEP_LSB * tdc_lsb)
+    freq_period = DIVIDE / (f_window + FREQ_STEP_HZ)
+    freq = step_run(env, "freq_step", "Tidra whole loop on transistors, frequency step from lock", codes, pre,
+                    freq_period, lock_point)
+    counts = np.concatenate([phase[3], freq[3]])
+    correction = float(np.mean(phase[2][-3:]) - codes.fine)
+
+    # MODEL AGAINST TRANSISTORS
+    parameters = corner_parameters(env, f_window, codes, fine_lsb, lock_point, tdc_lsb)
+    parameters.to_json(env.folder / "model_parameters.json")
+    phase_error_pct = model_comparison(parameters, 1 / phase_period, f_window, codes, phase[0], phase[1])
+    freq_error_pct = model_comparison(parameters, 1 / freq_period, f_window, codes, freq[0], freq[1])
+    write_run(env.folder, bench="loop", corner=env.corner, f_dco_hz=pre.f_dco, f_window_hz=f_window,
+              fine_lsb_hz=fine_lsb, lock_point_s=lock_point, coarse=codes.coarse, fine=codes.fine, bias=codes.bias)
+
+    print(f"phase_step_start_ps = {phase[0][0] * 1e12:.2f}")
+    print(f"phase_step_end_ps = {phase[0][-1] * 1e12:.2f}")
+    print(f"phase_step_open_loop_end_ps = {phase[1][-1] * 1e12:.2f}")
+    print(f"freq_step_lsb = {FREQ_STEP_HZ / fine_lsb:.2f}")
+    print(f"freq_step_end_ps = {freq[0][-1] * 1e12:.2f}")
+    print(f"freq_step_open_loop_end_ps = {freq[1][-1] * 1e12:.2f}")
+    print(f"freq_step_fine_end = {freq[2][-1]}")
+    print(f"counted_periods = {counts.size}")
+    print(f"correction_lsb = {correction:.2f}")
+    print(f"phase_step_error_pct = {phase_error_pct:.2f}")
+    print(f"freq_step_error_pct = {freq_error_pct:.2f}")
+    for name, cpu in env.cpu.items():
+        print(f"cpu_{name}_s = {cpu:.1f}")
+    print(f"cpu_total_s = {sum(env.cpu.values()):.1f}")
+    print(f"wall_s = {time.time() - wall:.1f}")
+    print(f"miscounts = {int(np.count_nonzero(counts != DIVIDE))}")
+    print(f"settle_locked = {settle_locked}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m tidra.loop")
-    parser.add_argument("mode", choices=["loop_full"])
-    parser.add_argument("--behavioural", default="", help="levels taken from benches/behavioural, e.g. dco,divider")
+    parser.add_argument("mode", choices=["loop", "loop_full"])
     arguments = parser.parse_args(argv)
-    behavioural = [level for level in arguments.behavioural.split(",") if level]
-    unknown = set(behavioural) - {"dco", "divider"}
-    if unknown:
-        parser.error(f"no behavioural model for {sorted(unknown)}")
     try:
-        loop_full(behavioural)
+        {"loop": loop, "loop_full": loop_full}[arguments.mode]()
     except (spice.SimulationError, measure.MeasureError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -101,3 +101,60 @@ def mean_power(time, current, volts, start, stop):
     values = np.concatenate(([np.interp(start, time, current)], current[inside], [np.interp(stop, time, current)]))
     charge = np.trapezoid(values, grid)
     return -volts * charge / (stop - start)
+
+
+def window_peak_to_peak(times, values, start, stop):
+    """Largest less smallest of the values whose times lie in [start, stop]."""
+    times = np.asarray(times, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if times.ndim != 1 or times.shape != values.shape:
+        raise MeasureError("times and values must be 1-D and of equal length")
+    if not (np.all(np.isfinite(times)) and np.all(np.isfinite(values))):
+        raise MeasureError("a time or value is NaN or infinite")
+    if not start < stop:
+        raise MeasureError("the window is empty")
+    inside = values[(times >= start) & (times <= stop)]
+    if inside.size < 2:
+        raise MeasureError("fewer than two values in the window")
+    return float(inside.max() - inside.min())
+
+
+def correction(errors, drift):
+    """Phase error less the open-loop trajectory, at each reference cycle.
+
+    The open-loop trajectory starts at the first error and moves by `drift` a cycle, which is what the
+    phase would do with the codes held (drift is the divider period less the reference period).
+    """
+    errors = np.asarray(errors, dtype=float)
+    if errors.ndim != 1 or errors.size < 2:
+        raise MeasureError("a correction needs two or more cycles")
+    if not (np.all(np.isfinite(errors)) and np.isfinite(drift)):
+        raise MeasureError("a phase error or the drift is NaN or infinite")
+    return errors - (errors[0] + drift * np.arange(errors.size))
+
+
+def model_error_pct(transistor, model):
+    """Largest difference of the model's correction from the transistors', in percent of the transistors'
+    correction at the end of the window."""
+    transistor = np.asarray(transistor, dtype=float)
+    model = np.asarray(model, dtype=float)
+    if transistor.ndim != 1 or transistor.shape != model.shape or transistor.size < 2:
+        raise MeasureError("the two corrections must be 1-D, of equal length and two cycles or more")
+    if not (np.all(np.isfinite(transistor)) and np.all(np.isfinite(model))):
+        raise MeasureError("a correction is NaN or infinite")
+    if transistor[-1] == 0:
+        raise MeasureError("the transistor run made no correction by the end of the window")
+    return float(100 * np.max(np.abs(model - transistor)) / abs(transistor[-1]))
+
+
+def cycle_counts(clock_edges, div_edges):
+    """Clock edges in each divider period, from one divider edge up to the next."""
+    clock_edges = np.asarray(clock_edges, dtype=float)
+    div_edges = np.asarray(div_edges, dtype=float)
+    if div_edges.size < 2:
+        raise MeasureError("a count needs two or more divider edges")
+    if np.any(np.diff(clock_edges) <= 0) or np.any(np.diff(div_edges) <= 0):
+        raise MeasureError("edges are not in time order")
+    if clock_edges.size == 0 or clock_edges[0] > div_edges[0] or clock_edges[-1] < div_edges[-1]:
+        raise MeasureError("the clock edges do not span the divider edges")
+    return np.diff(np.searchsorted(clock_edges, div_edges))

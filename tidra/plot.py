@@ -1,6 +1,8 @@
 import argparse
 import csv
+import json
 import sys
+from pathlib import Path
 
 import matplotlib
 
@@ -8,11 +10,21 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 
+def run_name(trajectory):
+    """The run that wrote a trajectory, from the run.json beside it."""
+    path = Path(trajectory).with_name("run.json")
+    if not path.exists():
+        raise SystemExit(f"{path} is missing, so the plot cannot name its run")
+    facts = json.loads(path.read_text())
+    return f"{facts['bench']} at {facts['corner']}, circuits of {facts['circuits']}"
+
+
 def lock(trajectory, image):
     with open(trajectory) as handle:
         rows = list(csv.DictReader(handle))
     if not rows:
         raise SystemExit(f"{trajectory} holds no cycle")
+    name = run_name(trajectory)
     time = [float(row["time_ns"]) for row in rows]
     error = [float(row["phase_error_ps"]) for row in rows]
     fine = [float(row["fine"]) if row["fine"] else float("nan") for row in rows]
@@ -22,7 +34,7 @@ def lock(trajectory, image):
     top.plot(time, error, ".-", markersize=3)
     top.axhline(0, color="grey", linewidth=0.5)
     top.set_ylabel("DIV - REF (ps)")
-    top.set_title("Whole loop on transistors, typ, settling from preset codes (schematic)")
+    top.set_title(f"Whole loop on transistors from preset codes (schematic)\n{name}", fontsize=9)
     bottom.step(time, fine, where="post", label="fine code")
     twin = bottom.twinx()
     twin.step(time, locked, where="post", color="tab:red", label="locked")

@@ -1,25 +1,19 @@
 .subckt divider VDD VCLK VSS CKP CKN RST IB0 IB1 IB2 DIV
-.param stage_delay=15p
 
-* INPUTS
-ainput [%vd(CKP CKN)] [clock] sense_zero
-.model sense_zero adc_bridge(in_low=0 in_high=0 rise_delay=1e-12 fall_delay=1e-12)
-areset [RST] [reset] sense_logic
-.model sense_logic adc_bridge(in_low=0.6 in_high=0.6 rise_delay=1e-12 fall_delay=1e-12)
-ahigh [VDD] [toggle] sense_logic
+* DCO CYCLES SINCE RELEASE
+* A 1 pF node charged at the DCO frequency counts cycles, one volt a cycle. While
+* RST is high, 10 mS pulls it to zero within about 0.5 ns, which stands for the
+* reset of the flip-flops. The charge is held off in the DC solution, where the
+* logic has not yet asserted RST and the node would have no finite voltage.
+Bcount 0 count I = u(time - 1e-15) * 1e-12 * (v(CKP) - v(CKN)) * {bdco_hz_per_v} * 0.5 * (1 - tanh(50 * (v(RST) - 0.6)))
++ - 0.01 * v(count) * 0.5 * (1 + tanh(50 * (v(RST) - 0.6)))
+Ccount count 0 1p
 
-* RIPPLE CHAIN OF FIVE
-a1 toggle clock low reset q1 nq1 flip
-a2 toggle nq1 low reset q2 nq2 flip
-a3 toggle nq2 low reset q3 nq3 flip
-a4 toggle nq3 low reset q4 nq4 flip
-a5 toggle nq4 low reset q5 nq5 flip
-alow [VSS] [low] sense_logic
-.model flip d_tff(clk_delay={stage_delay} reset_delay={stage_delay} rise_delay=1e-12 fall_delay=1e-12)
-
-* OUTPUT
-aout [q5] [divs] drive_rail
-.model drive_rail dac_bridge(out_low=0 out_high=0.9 t_rise=30e-12 t_fall=30e-12)
+* OUTPUT EDGES
+* DIV rises when the count reaches bdiv_first and every 32 cycles after, so
+* bdiv_first holds the transistor divider's release latency at the corner.
+Bdiv divs VSS V = v(VCLK) * 0.5 * (1 + tanh({bdiv_edge_gain} * sin(6.283185307 * (v(count) - {bdiv_first}) / 32)))
++ * 0.5 * (1 + tanh(2 * (v(count) - {bdiv_first} + 8))) * 0.5 * (1 - tanh(50 * (v(RST) - 0.6)))
 Rdiv divs DIV 100
 Rib0 IB0 VSS 10k
 Rib1 IB1 VSS 10k

@@ -1,0 +1,164 @@
+import math
+
+import numpy as np
+import pytest
+
+from tidra import blocks, measure, spice
+
+
+def test_subckt_ports_follow_continuation_lines():
+    text = ".subckt bias_dac VDD VSS IB CODE3 CODE2\n+ CODE1 CODE0 VB HOLD\n.param w=1u\n.ends\n"
+    assert blocks.subckt_ports(text, "bias_dac") == ["VDD", "VSS", "IB", "CODE3", "CODE2", "CODE1", "CODE0", "VB",
+                                                     "HOLD"]
+    with pytest.raises(spice.SimulationError):
+        blocks.subckt_ports(text, "ldo")
+
+
+def test_dac_instance_takes_the_hold_line_only_when_the_cell_has_it():
+    old = ".subckt bias_dac VDD VSS IB CODE3 CODE2 CODE1 CODE0 VB\n"
+    new = ".subckt bias_dac VDD VSS IB CODE3 CODE2 CODE1 CODE0 VB HOLD\n"
+    assert blocks.dac_instance(old, "X", "vdd", "ib", "vb", "hold").split()[-2] == "vb"
+    assert blocks.dac_instance(new, "X", "vdd", "ib", "vb", "hold").split()[-2] == "hold"
+    with pytest.raises(spice.SimulationError):
+        blocks.dac_instance(".subckt bias_dac A B C\n", "X", "vdd", "ib", "vb", "hold")
+
+
+def test_line_levels_invert_the_bank_bits_only():
+    levels = blocks.line_levels(0b00101, 0x23, 0b1001)
+    assert [levels[f"con{bit}"] for bit in range(5)] == [False, True, False, True, True]
+    # fine 0x23: two thermometer cells on, binary 3
+    assert [levels[f"ton{bit}"] for bit in range(7)] == [False, False, True, True, True, True, True]
+    assert [levels[f"bon{bit}"] for bit in range(4)] == [False, False, True, True]
+    assert [levels[f"code{bit}"] for bit in range(4)] == [True, False, False, True]
+
+
+def ideal_tank(coarse_cell, fine_cell, inductance=1.5e-9, fixed=0.5e-12, fine_share=0.1):
+    """Windows and AC capacitances of an ideal LC tank with binary coarse and fine banks."""
+    coarse_cells = {f"con{bit}": coarse_cell * 2 ** bit for bit in range(5)}
+    fine_cells = {f"bon{bit}": fine_cell * 2 ** bit for bit in range(4)}
+    fine_cells.update({f"ton{bit}": fine_cell * 16 for bit in range(7)})
+
+    def frequency(coarse, fine):
+        on = sum(value for name, value in coarse_cells.items() if not (coarse >> int(name[3:])) & 1)
+        fine_on = sum(fine_cells.values()) - blocks.fine_capacitance(fine_cells, fine)
+        return 1 / (2 * math.pi * math.sqrt(inductance * (fixed + on + fine_share * fine_on)))
+
+    capacitance = {("coarse", "none"): sum(coarse_cells.values()) + 1e-15,
+                   ("fine", "none"): sum(fine_cells.values()) + 1e-15}
+    for name, value in coarse_cells.items():
+        capacitance[("coarse", name)] = capacitance[("coarse", "none")] - value
+    for name, value in fine_cells.items():
+        capacitance[("fine", name)] = capacitance[("fine", "none")] - value
+    windows = {"base": {"f": frequency(16, 0)}, "fine_top": {"f": frequency(16, 127)},
+               "band_low": {"f": frequency(0, 0)}, "band_high": {"f": frequency(31, 0)}}
+    return windows, capacitance, frequency
+
+
+def test_tables_reproduce_an_ideal_tank():
+    windows, capacitance, frequency = ideal_tank(8e-15, 1.1e-15)
+    bands, fine, curvature = blocks.tables(windows, capacitance)
+    for code in (0, 5, 16, 22, 31):
+        assert bands[code] == pytest.approx(frequency(code, 0), rel=2e-4)
+    assert bands[31] > bands[0]
+    lsb = (fine[127] - fine[0]) / 127
+    assert fine[64] == pytest.approx(frequency(16, 64) - frequency(16, 0), rel=0.02)
+    assert fine[1] == pytest.approx(lsb, rel=0.05)
+    assert curvature >= 0
+
+
+def test_tables_refuse_a_dead_cell():
+    windows, capacitance, _ = ideal_tank(8e-15, 1.1e-15)
+    capacitance[("fine", "ton3")] = capacitance[("fine", "none")]
+    with pytest.raises(measure.MeasureError):
+        blocks.tables(windows, capacitance)
+
+
+def tdc_figures(**changes):
+    found = {"threshold0": 2e-12, "threshold1": 16e-12, "threshold4": 58e-12, "threshold5": -12e-12,
+             "threshold8": -54e-12, "sign_after_high": -1e-12, "sign_after_low": 5e-12,
+             "low_after_high": -3.2e-12, "high_after_high": -3e-12, "low_after_low": 3e-12, "high_after_low": 3.2e-12,
+             "sign_rail": -0.5e-12, "low_rail": -2.6e-12, "high_rail": -2.4e-12}
+    for bit in blocks.TDC_SEARCHED:
+        found[f"edge_lo{bit}"] = found[f"threshold{bit}"] - 0.5e-12
+        found[f"edge_hi{bit}"] = found[f"threshold{bit}"] + 0.5e-12
+    found.update(changes)
+    return found
+
+
+def test_read_tdc_places_the_inner_thresholds_evenly_and_signs_the_hysteresis():
+    tdc = blocks.read_tdc(tdc_figures())
+    assert tdc["lead_s"] == pytest.approx([16e-12, 30e-12, 44e-12, 58e-12])
+    assert tdc["lag_s"] == pytest.approx([-12e-12, -26e-12, -40e-12, -54e-12])
+    assert tdc["hysteresis_s"] == pytest.approx(6e-12)
+    assert tdc["sign_centre_s"] == pytest.approx(2e-12)
+    assert tdc["lock_clock_s_per_v"] == pytest.approx(0.5e-12 / blocks.PUSH_VOLTS)
+    swapped = blocks.read_tdc(tdc_figures(sign_after_high=5e-12, sign_after_low=-1e-12))
+    assert swapped["hysteresis_s"] == pytest.approx(-6e-12)
+
+
+def test_read_tdc_fails_on_a_threshold_at_the_search_edge_or_missing():
+    with pytest.raises(measure.MeasureError):
+        blocks.read_tdc(tdc_figures(edge_hi4=blocks.TDC_BRACKET))
+    with pytest.raises(measure.MeasureError):
+        blocks.read_tdc(tdc_figures(low_after_low=-12e-12))
+    found = tdc_figures()
+    del found["threshold5"]
+    with pytest.raises(spice.SimulationError):
+        blocks.read_tdc(found)
+    with pytest.raises(spice.SimulationError):
+        blocks.read_tdc(tdc_figures(threshold1=math.nan))
+
+
+def test_read_paths_takes_delay_differences_and_checks_the_period():
+    base = {"div_nominal": 10e-9, "div_vdd": 10e-9 - 4e-12, "div_clock": 10e-9 + 2e-12, "ref_nominal": 1.2e-9,
+            "ref_clock": 1.2e-9 - 1e-12, "rst_nominal": 0.7e-9, "div2_nominal": 10e-9 + blocks.DIVIDE_PERIOD}
+    paths = blocks.read_paths(base)
+    assert paths["div_vdd_s_per_v"] == pytest.approx(-4e-12 / blocks.PUSH_VOLTS)
+    assert paths["div_clock_s_per_v"] == pytest.approx(2e-12 / blocks.PUSH_VOLTS)
+    assert paths["ref_clock_s_per_v"] == pytest.approx(-1e-12 / blocks.PUSH_VOLTS)
+    assert paths["release_s"] == pytest.approx(9.3e-9 - blocks.DIVIDE_PERIOD)
+    with pytest.raises(measure.MeasureError):
+        blocks.read_paths(dict(base, div2_nominal=10e-9 + blocks.DIVIDE_PERIOD / 2))
+
+
+def test_rejection_is_the_least_inside_the_band():
+    table = [[1e5, 0.01, 0.0], [1e6, 0.05, 30.0], [5e6, 0.02, 60.0], [2e7, 0.5, 90.0]]
+    assert blocks.rejection_db(table) == pytest.approx(-20 * math.log10(0.05))
+    assert blocks.rejection_db(table[::-1]) == pytest.approx(-20 * math.log10(0.05))
+
+
+def test_edge_jitter_of_a_flat_density():
+    frequency = np.geomspace(1e8, 2e11, 40)
+    density = np.full(frequency.size, 1e-9)
+    edge_time = 50e-12
+    low = 1 / (2 * math.pi * edge_time)
+    expected = 1e-9 * math.sqrt(2e11 - low) / 1e10
+    assert blocks.edge_jitter(frequency, density, 1e10, edge_time) == pytest.approx(expected, rel=0.01)
+    assert blocks.edge_jitter(frequency, 2 * density, 1e10, edge_time) == pytest.approx(2 * expected, rel=0.01)
+    with pytest.raises(measure.MeasureError):
+        blocks.edge_jitter(frequency, density, 0.0, edge_time)
+    with pytest.raises(measure.MeasureError):
+        blocks.edge_jitter(frequency[20:], density[20:], 1e10, edge_time)
+
+
+def test_read_spectrum_refuses_missing_and_garbled_files(tmp_path):
+    good = tmp_path / "good.txt"
+    good.write_text(" frequency onoise_spectrum\n 1e8 2e-9\n 1e9 1e-9\n")
+    frequency, density = blocks.read_spectrum(good)
+    assert list(frequency) == [1e8, 1e9] and list(density) == [2e-9, 1e-9]
+    with pytest.raises(spice.SimulationError):
+        blocks.read_spectrum(tmp_path / "absent.txt")
+    bad = tmp_path / "bad.txt"
+    bad.write_text(" frequency onoise_spectrum\n 1e8 x\n")
+    with pytest.raises(spice.SimulationError):
+        blocks.read_spectrum(bad)
+
+
+def test_environment_refuses_missing_variables(monkeypatch, tmp_path):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_CORNER"):
+        monkeypatch.delenv(name, raising=False)
+    with pytest.raises(SystemExit):
+        blocks.Environment()
+    with pytest.raises(spice.SimulationError):
+        blocks.Environment(header=tmp_path / "none.spice", netlist=tmp_path / "none.spice", folder=tmp_path,
+                           vdd=1.2, corner="typ")

@@ -1,0 +1,127 @@
+import math
+
+import numpy as np
+import pytest
+
+from tidra import phase_noise
+from tidra.measure import MeasureError
+
+F0 = 4.8e9
+PERIOD = 1 / F0
+
+
+def sine_with_step(step_rad, kick_time, cycles=40, points=64):
+    time = np.arange(cycles * points) * PERIOD / points
+    phase = 2 * math.pi * F0 * time + step_rad * (time >= kick_time)
+    return time, np.sin(phase)
+
+
+# PHASE STEP OF A KNOWN SINE
+
+@pytest.mark.parametrize("step", [0.02, -0.02, 0.005])
+def test_phase_jump_known_sine(step):
+    kick = 12.3 * PERIOD
+    time, wave = sine_with_step(step, kick)
+    crossings = phase_noise.rising_zero_crossings(time, wave)
+    jump, phase = phase_noise.phase_jump(crossings, kick)
+    assert jump == pytest.approx(step, rel=0.02)
+    assert phase == pytest.approx(2 * math.pi * 0.3, abs=0.02)
+
+
+def test_phase_jump_sign_follows_advance():
+    kick = 15.0 * PERIOD + 0.1 * PERIOD
+    time, wave = sine_with_step(0.03, kick)
+    early, _ = phase_noise.phase_jump(phase_noise.rising_zero_crossings(time, wave), kick)
+    time, wave = sine_with_step(-0.03, kick)
+    late, _ = phase_noise.phase_jump(phase_noise.rising_zero_crossings(time, wave), kick)
+    assert early > 0 > late
+    assert early - late == pytest.approx(0.06, rel=0.02)
+
+
+def test_phase_jump_needs_crossings_around_kick():
+    time, wave = sine_with_step(0.01, 2.5 * PERIOD)
+    crossings = phase_noise.rising_zero_crossings(time, wave)
+    with pytest.raises(MeasureError):
+        phase_noise.phase_jump(crossings, 2.5 * PERIOD)
+    with pytest.raises(MeasureError):
+        phase_noise.phase_jump(crossings, 38.5 * PERIOD)
+
+
+def test_garbled_crossings_fail():
+    with pytest.raises(MeasureError):
+        phase_noise.phase_jump([1e-9, 2e-9, float("nan"), 4e-9, 5e-9, 6e-9, 7e-9, 8e-9, 9e-9, 1e-8, 1.1e-8, 1.2e-8],
+                               5.5e-9)
+    with pytest.raises(MeasureError):
+        phase_noise.phase_jump(np.linspace(1e-8, 0, 20), 5e-9)
+    with pytest.raises(MeasureError):
+        phase_noise.rising_zero_crossings(np.linspace(0, 1e-9, 50), np.ones(50))
+
+
+# ISF FIT
+
+def test_isf_fit_and_rms():
+    phases = np.sort(np.random.default_rng(1).uniform(0, 2 * math.pi, 24))
+    values = 0.2 + 1.0 * np.cos(phases) - 0.5 * np.sin(2 * phases)
+    coefficients = phase_noise.fit_isf(phases, values, harmonics=3)
+    assert coefficients[0] == pytest.approx(0.2, abs=1e-9)
+    assert phase_noise.isf_rms(coefficients) == pytest.approx(math.sqrt(0.04 + 0.5 + 0.125), rel=1e-9)
+    assert phase_noise.isf_value(coefficients, [0.0])[0] == pytest.approx(1.2, abs=1e-9)
+
+
+def test_isf_fit_rejects_short_or_garbled_input():
+    with pytest.raises(MeasureError):
+        phase_noise.fit_isf(np.linspace(0, 6, 6), np.zeros(6), harmonics=3)
+    with pytest.raises(MeasureError):
+        phase_noise.fit_isf(np.linspace(0, 6, 20), np.r_[np.zeros(19), np.nan])
+    with pytest.raises(MeasureError):
+        phase_noise.fit_isf(np.linspace(0, 6, 20), np.zeros(19))
+
+
+def test_kick_times_walk_through_cycle():
+    times = phase_noise.kick_times(1e-9, PERIOD, 16, 8)
+    phases = ((times - 1e-9) / PERIOD) % 1.0
+    assert np.allclose(np.sort(phases), np.arange(16) / 16)
+
+
+# PHASE NOISE FROM WEIGHTED NOISE
+
+def test_white_noise_formula_against_time_domain():
+    # A white current noise of known PSD, weighted by a periodic ISF and
+    # integrated into phase. The phase PSD at a low offset must match the
+    # formula, which would be off by 3 dB for a factor of 2 in either place.
+    rng = np.random.default_rng(7)
+    step = PERIOD / 16
+    count = 2 ** 20
+    psd_current = 1e-22
+    current = rng.normal(0, math.sqrt(psd_current / (2 * step)), count)
+    time = np.arange(count) * step
+    isf = 1e11 * (0.3 + np.cos(2 * math.pi * F0 * time))
+    phase = np.cumsum(isf * current) * step
+    offset = 1e7
+    spectrum = np.fft.rfft((phase - phase.mean()) * np.hanning(count))
+    frequency = np.fft.rfftfreq(count, step)
+    psd_phase = 2 * np.abs(spectrum) ** 2 * step / (count * np.mean(np.hanning(count) ** 2))
+    band = (frequency > 0.5 * offset) & (frequency < 2 * offset)
+    measured = np.mean(psd_phase[band] * frequency[band] ** 2) / offset ** 2
+    weighted = np.mean(isf ** 2) * psd_current
+    expected = 10 * math.log10(measured / 2)
+    assert phase_noise.white_phase_noise_dbc(weighted, offset) == pytest.approx(expected, abs=1.0)
+
+
+def test_pushing_known_answer():
+    # 490 MHz/V and 3.6 nV/sqrt(Hz) on VB give about -118 dBc/Hz at 1 MHz.
+    assert phase_noise.pushing_phase_noise_dbc(490e6, 3.6e-9 ** 2, 1e6) == pytest.approx(-118.1, abs=0.1)
+
+
+def test_noise_inputs_must_be_positive_and_finite():
+    with pytest.raises(MeasureError):
+        phase_noise.white_phase_noise_dbc(0.0, 1e6)
+    with pytest.raises(MeasureError):
+        phase_noise.white_phase_noise_dbc(float("nan"), 1e6)
+    with pytest.raises(MeasureError):
+        phase_noise.pushing_phase_noise_dbc(490e6, -1e-18, 1e6)
+
+
+def test_add_dbc_in_both_orders():
+    assert phase_noise.add_dbc(-110, -120) == pytest.approx(-109.586, abs=1e-3)
+    assert phase_noise.add_dbc(-120, -110) == pytest.approx(-109.586, abs=1e-3)

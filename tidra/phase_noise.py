@@ -1,0 +1,421 @@
+import math
+import re
+
+import numpy as np
+
+from tidra.measure import MeasureError, edge_times
+
+
+BOLTZMANN = 1.380649e-23
+
+
+# ISF FROM CHARGE KICKS
+
+def rising_zero_crossings(time, differential):
+    """Rising zero crossings of a differential waveform, linearly interpolated."""
+    crossings = edge_times(time, differential, 0.0, rising=True)
+    if crossings.size < 8:
+        raise MeasureError(f"only {crossings.size} rising zero crossings")
+    return crossings
+
+
+def phase_jump(crossings, kick_time, before=4, skip=3, after=4):
+    """Phase step (rad) that a kick at kick_time leaves, and the kick's phase (rad) in the cycle.
+
+    Lines are fitted to the crossings before the kick and to those after it,
+    once skip crossings have let the amplitude recover, with the period of the
+    crossings before. A later waveform is a phase lag, so a kick that moves the
+    crossings earlier gives a positive step. Phase 0 is a rising crossing.
+    """
+    crossings = np.asarray(crossings, dtype=float)
+    if crossings.ndim != 1 or not np.all(np.isfinite(crossings)) or np.any(np.diff(crossings) <= 0):
+        raise MeasureError("crossing times must be finite and increasing")
+    first_after = int(np.searchsorted(crossings, kick_time))
+    if first_after < before or first_after + skip + after > crossings.size:
+        raise MeasureError(f"kick at {kick_time:.4e} s has too few crossings around it")
+    early = crossings[first_after - before:first_after]
+    index_early = np.arange(first_after - before, first_after)
+    period, offset = np.polyfit(index_early, early, 1)
+    late_index = np.arange(first_after + skip, first_after + skip + after)
+    late = crossings[late_index]
+    shift = np.mean(late - (offset + period * late_index))
+    phase = 2 * math.pi * ((kick_time - crossings[first_after - 1]) / period % 1.0)
+    return -2 * math.pi * shift / period, phase
+
+
+def kick_times(start, period, count, spacing_cycles):
+    """Kick times that walk through the cycle by 1/count of a period per kick."""
+    return start + period * (spacing_cycles + 1.0 / count) * np.arange(count)
+
+
+def fit_isf(phases, values, harmonics=4):
+    """Fourier coefficients (dc, cos 1..n, sin 1..n) of samples of a periodic function."""
+    phases = np.asarray(phases, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if phases.shape != values.shape or phases.ndim != 1:
+        raise MeasureError("phases and values must be 1-D and of equal length")
+    if not (np.all(np.isfinite(phases)) and np.all(np.isfinite(values))):
+        raise MeasureError("ISF samples hold a NaN or infinity")
+    if phases.size < 2 * harmonics + 3:
+        raise MeasureError(f"{phases.size} samples are too few for {harmonics} harmonics")
+    columns = [np.ones_like(phases)]
+    for order in range(1, harmonics + 1):
+        columns += [np.cos(order * phases), np.sin(order * phases)]
+    coefficients, *_ = np.linalg.lstsq(np.column_stack(columns), values, rcond=None)
+    return coefficients
+
+
+def isf_value(coefficients, phases):
+    phases = np.asarray(phases, dtype=float)
+    result = np.full_like(phases, coefficients[0])
+    for order in range(1, (len(coefficients) - 1) // 2 + 1):
+        result += coefficients[2 * order - 1] * np.cos(order * phases)
+        result += coefficients[2 * order] * np.sin(order * phases)
+    return result
+
+
+def isf_rms(coefficients):
+    return math.sqrt(coefficients[0] ** 2 + 0.5 * float(np.sum(np.asarray(coefficients[1:]) ** 2)))
+
+
+# PHASE NOISE
+
+def white_phase_noise_dbc(weighted_psd, offset_hz):
+    """Single-sideband phase noise from the cycle mean of the ISF-weighted noise PSD.
+
+    weighted_psd is the single-sided PSD of sum(h_k i_k), (rad/s)^2/Hz, with
+    h_k in rad/C and i_k the noise current into node k, averaged over the cycle.
+    The phase PSD is that over (2 pi f)^2, and L(f) is half of it.
+    """
+    weighted_psd = float(weighted_psd)
+    if not math.isfinite(weighted_psd) or weighted_psd <= 0:
+        raise MeasureError(f"weighted noise PSD {weighted_psd} is not a positive number")
+    if offset_hz <= 0:
+        raise MeasureError("offset must be positive")
+    return 10 * math.log10(weighted_psd / (2 * (2 * math.pi * offset_hz) ** 2))
+
+
+def pushing_phase_noise_dbc(hz_per_volt, volt_psd, offset_hz):
+    """Phase noise that a control voltage with PSD volt_psd (V^2/Hz) gives through the pushing."""
+    for name, value in (("pushing", hz_per_volt), ("voltage PSD", volt_psd)):
+        if not math.isfinite(value):
+            raise MeasureError(f"{name} is not finite")
+    if volt_psd <= 0 or offset_hz <= 0:
+        raise MeasureError("voltage PSD and offset must be positive")
+    return 10 * math.log10(hz_per_volt ** 2 * volt_psd / (2 * offset_hz ** 2))
+
+
+def add_dbc(*levels):
+    return 10 * math.log10(sum(10 ** (level / 10) for level in levels))
+
+
+# DCO_PN BENCH
+# The estimate adds two parts. The core part weights the noise currents that
+# ngspice's .noise finds into the held collector and emitter nodes, at bias
+# points taken along one cycle, by the ISF from charge kicks. The VB part takes
+# the bias DAC's output noise through the pushing measured on VB. ngspice has no
+# periodic noise analysis and its devices are silent in transient, so the
+# figure is an estimate.
+
+BAND_NEAR_4G8 = {"typ": 13, "slow": 4, "fast": 25}     # coarse units on, from dco_tune
+FINE_UNITS = 64
+FULL_SCALE = 15
+TRIP_V = 0.76                  # differential peak where the detector trips
+OFFSET_HZ = 1e6
+DCO_RAIL = 0.9
+IREF = 50e-6
+PUSH_SHARE = 0.02              # reference current step for the pushing run
+SEARCH_STOP = 20e-9
+SEARCH_STEP = 5e-12
+SETTLE = 12e-9
+KICK_STEP = 2e-12
+KICK_CHARGE = 10e-15           # about 2 % of the collector's peak charge
+KICK_WIDTH = 6e-12
+KICKS_PER_NODE = 12
+KICK_SPACING_CYCLES = 8
+KICK_NODES = ("cp", "ep")
+HELD_NODES = ("cp", "cn", "ep", "en")
+NOISE_PHASES = 16
+HARMONICS = 4
+WEIGHT_SCALE = 1e-9            # weights in Grad/C keep the weighting source near 1 V
+
+BANK_LINES = [f"con{bit}" for bit in range(5)] + [f"ton{bit}" for bit in range(7)] + \
+             [f"bon{bit}" for bit in range(4)]
+DAC_LINES = [f"code{bit}" for bit in range(4)]
+DCO_LINE = ("Xdco vdco 0 cp cn ep en vb con4 con3 con2 con1 con0 ton6 ton5 ton4 ton3 ton2 ton1 ton0 "
+            "bon3 bon2 bon1 bon0 dco")
+
+
+class Bench:
+    def __init__(self):
+        import os
+        from pathlib import Path
+        missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD",
+                                     "SIGNOFF_CORNER") if not os.environ.get(name)]
+        if missing:
+            raise SystemExit(f"run through signoff (signoff sim signoff/tidra.toml dco_pn): {missing} not set")
+        self.header = Path(os.environ["SIGNOFF_HEADER"])
+        self.netlist = Path(os.environ["SIGNOFF_NETLIST"])
+        self.folder = Path(os.environ["SIGNOFF_DIR"])
+        self.vdd = float(os.environ["SIGNOFF_VDD"])
+        self.corner = os.environ["SIGNOFF_CORNER"]
+        if self.corner not in BAND_NEAR_4G8:
+            raise SystemExit(f"no band is known for corner {self.corner}")
+        self.folder.mkdir(parents=True, exist_ok=True)
+        self.netlist_text = self.netlist.read_text()
+        self.cpu = 0.0
+
+    def run(self, name, body, control, options=()):
+        from tidra import spice
+        lines = [f"dco_pn: {name}", f".include {self.header}", f".include {self.netlist}",
+                 f".include {spice.STDCELLS}", f".include {spice.ROOT / 'spice/dco.sp'}", *options, *body,
+                 ".control", *control, ".endc", ".end"]
+        text, cpu = spice.run("\n".join(lines) + "\n", self.folder, name)
+        self.cpu += cpu
+        return text
+
+    def dac_line(self):
+        from tidra import spice
+        match = re.search(r"^\.subckt\s+bias_dac\b(.*(?:\n\+.*)*)", self.netlist_text, re.I | re.M)
+        if match is None:
+            raise spice.SimulationError("bias_dac is not in the netlist")
+        ports = [word for word in match[1].replace("\n+", " ").split() if "=" not in word]
+        nodes = ["vdd", "0", "ib", "code3", "code2", "code1", "code0", "vb"]
+        if len(ports) == 9:
+            nodes.append("hold")
+        elif len(ports) != 8:
+            raise spice.SimulationError(f"bias_dac has {len(ports)} ports, expected 8 or 9")
+        return f"Xdac {' '.join(nodes)} bias_dac"
+
+    def body(self, band, fine, code, hold, iref=IREF, kicks=(), held=False):
+        therm = (1 << (fine >> 4)) - 1
+        high = {f"con{bit}": (band >> bit) & 1 for bit in range(5)}
+        high.update({f"ton{bit}": (therm >> bit) & 1 for bit in range(7)})
+        high.update({f"bon{bit}": (fine >> bit) & 1 for bit in range(4)})
+        high.update({f"code{bit}": (code >> bit) & 1 for bit in range(4)})
+        lines = ["Vdd vdd 0 {vdd}", f"Vdco vdco 0 {DCO_RAIL}",
+                 "Vin_high in_high 0 0", "Vin_low in_low 0 {vdd}", f"Vin_hold hold_in 0 {0 if hold else '{vdd}'}",
+                 "Xinv_high drv_high in_high vdd 0 sg13g2_inv_1", "Xinv_low drv_low in_low vdd 0 sg13g2_inv_1",
+                 "Xinv_hold hold hold_in vdd 0 sg13g2_inv_1"]
+        lines += [f"R{line} {'drv_high' if level else 'drv_low'} {line} 10" for line, level in high.items()]
+        if not held:
+            lines += [f"Iref 0 ib {iref:.6e}", self.dac_line()]
+        lines += [DCO_LINE, "Ibd 0 ibdiv 50u", "Xdiv vdd 0 cp cn dop don rst ibdiv cml_div2",
+                  "Ibb 0 ibbuf 50u", "Xbuf vdd 0 cp cn outp outn ibbuf cml_buffer",
+                  "Coutp outp 0 150f", "Coutn outn 0 150f",
+                  "Cwp cp 0 8f  $ wire estimate, tank to divider and buffer", "Cwn cn 0 8f",
+                  "Xpeak vdd 0 ep en peak peakref peak_detector",
+                  "Vrst_in rst_in 0 0", "Xrst rst rst_in vdd 0 sg13g2_inv_1"]
+        if not held:
+            lines += ["Istart cp cn pulse(0 2m 50p 20p 20p 80p 1)"]
+        for node in KICK_NODES:
+            times = [when for target, when in kicks if target == node]
+            if times:
+                peak = 2 * KICK_CHARGE / KICK_WIDTH
+                points = ["0 0"]
+                for when in times:
+                    points += [f"{when:.6e} 0", f"{when + KICK_WIDTH / 2:.6e} {peak:.6e}",
+                               f"{when + KICK_WIDTH:.6e} 0"]
+                lines += [f"Ik{node} 0 {node} pwl({' '.join(points)})"]
+        return lines
+
+
+# CALIBRATED CODE
+
+def amplitude(bench, band, fine, code):
+    name = f"search_{code}"
+    control = [f"tran 2p {SEARCH_STOP:.4e} 0 {SEARCH_STEP:.3e}", "let vd = abs(v(cp) - v(cn))",
+               f"meas tran swing max vd from={SEARCH_STOP - 2e-9:.4e}", 'echo "swing_v = $&swing"']
+    text = bench.run(name, bench.body(band, fine, code, hold=False), control)
+    return _figure(text, "swing_v", name)
+
+
+def calibrated_code(bench, band, fine):
+    """Lowest bias code whose swing reaches the trip level, full scale when none does."""
+    low, high = 0, FULL_SCALE
+    if amplitude(bench, band, fine, high) < TRIP_V:
+        return FULL_SCALE
+    while low < high:
+        middle = (low + high) // 2
+        if amplitude(bench, band, fine, middle) >= TRIP_V:
+            high = middle
+        else:
+            low = middle + 1
+    return low
+
+
+# KICKED RUN, PUSHING RUN
+
+def kicked_run(bench, band, fine, code, period_guess):
+    count = KICKS_PER_NODE * len(KICK_NODES)
+    times = kick_times(SETTLE, period_guess, count, KICK_SPACING_CYCLES)
+    kicks = [(KICK_NODES[index % len(KICK_NODES)], float(when)) for index, when in enumerate(times)]
+    stop = times[-1] + (KICK_SPACING_CYCLES + 1) * period_guess
+    name = f"kicks_{code}"
+    control = ["set wr_singlescale", "set wr_vecnames", "save cp cn ep en vb",
+               f"tran 1p {stop:.4e} 0 {KICK_STEP:.3e}", f"wrdata {name}.txt v(cp) v(cn) v(ep) v(en) v(vb)"]
+    bench.run(name, bench.body(band, fine, code, hold=True, kicks=kicks), control)
+    return _wave(bench, name), kicks
+
+
+def pushed_run(bench, band, fine, code):
+    name = f"push_{code}"
+    control = ["set wr_singlescale", "set wr_vecnames", "save cp cn vb",
+               f"tran 1p {SETTLE:.4e} 0 {KICK_STEP:.3e}", f"wrdata {name}.txt v(cp) v(cn) v(vb)"]
+    bench.run(name, bench.body(band, fine, code, hold=True, iref=IREF * (1 + PUSH_SHARE)), control)
+    return _wave(bench, name)
+
+
+def window_frequency_and_vb(wave, start, stop):
+    crossings = rising_zero_crossings(wave["time"], wave["v(cp)"] - wave["v(cn)"])
+    inside = crossings[(crossings >= start) & (crossings <= stop)]
+    if inside.size < 4:
+        raise MeasureError("too few crossings in the pushing window")
+    period = np.polyfit(np.arange(inside.size), inside, 1)[0]
+    span = (wave["time"] >= start) & (wave["time"] <= stop)
+    return 1 / period, float(np.mean(wave["v(vb)"][span]))
+
+
+def isf_from_kicks(wave, kicks):
+    """ISF fits, rad/C, of each kicked node, and the crossings of the run."""
+    crossings = rising_zero_crossings(wave["time"], wave["v(cp)"] - wave["v(cn)"])
+    fits = {}
+    for node in KICK_NODES:
+        phases, values = [], []
+        for target, when in kicks:
+            if target == node:
+                jump, phase = phase_jump(crossings, when)
+                phases.append(phase)
+                values.append(jump / KICK_CHARGE)
+        fits[node] = fit_isf(phases, values, HARMONICS)
+    return fits, crossings
+
+
+def node_isf(fits, node, phases):
+    """ISF of a held node; the N side is the P side half a cycle later."""
+    phases = np.asarray(phases, dtype=float)
+    if node in fits:
+        return isf_value(fits[node], phases)
+    return isf_value(fits[node[0] + "p"], phases + math.pi)
+
+
+# NOISE AT THE CYCLE'S BIAS POINTS
+
+def bias_points(wave, crossings, before):
+    """Held node voltages at NOISE_PHASES phases of the last whole cycle before a time."""
+    earlier = crossings[crossings < before]
+    if earlier.size < 2:
+        raise MeasureError("no whole cycle before the first kick")
+    start, period = earlier[-2], earlier[-1] - earlier[-2]
+    phases = 2 * math.pi * np.arange(NOISE_PHASES) / NOISE_PHASES
+    times = start + period * phases / (2 * math.pi)
+    points = {node: np.interp(times, wave["time"], wave[f"v({node})"]) for node in HELD_NODES}
+    return phases, points, period
+
+
+def noise_weighted(bench, band, fine, code, fits, phases, points, vb, f0):
+    """Cycle means of the ISF-weighted noise, (rad/s)^2/Hz: the part near f0 and the part at the offset."""
+    body = bench.body(band, fine, code, hold=True, held=True)
+    body += [f"Vb_held vb 0 {vb:.6f}"]
+    body += [f"Vh{node} {node} 0 0" for node in HELD_NODES]
+    body += [f"Vwh{node} wh{node} 0 0" for node in HELD_NODES] + [f"Vwl{node} wl{node} 0 0" for node in HELD_NODES]
+    high_sum = " + ".join(f"v(wh{node})*i(vh{node})" for node in HELD_NODES)
+    low_sum = " + ".join(f"v(wl{node})*i(vh{node})" for node in HELD_NODES)
+    body += [f"Bhigh whigh 0 v = {high_sum}", f"Blow wlow 0 v = {low_sum}", "Vnoise_in noise_in 0 dc 0 ac 1"]
+    control = []
+    for index, phase in enumerate(phases):
+        for node in HELD_NODES:
+            weight = node_isf(fits, node, [phase])[0]
+            dc = node_isf(fits, node, np.linspace(0, 2 * math.pi, 64, endpoint=False)).mean()
+            control += [f"alter vh{node} dc = {points[node][index]:.6f}",
+                        f"alter vwh{node} dc = {(weight - dc) * WEIGHT_SCALE:.6e}",
+                        f"alter vwl{node} dc = {dc * WEIGHT_SCALE:.6e}"]
+        control += [f"noise v(whigh) vnoise_in lin 2 {f0:.6e} {1.001 * f0:.6e}", "setplot previous",
+                    f"let high_{index} = onoise_spectrum[0]", f'echo "high_{index} = $&high_{index}"',
+                    f"noise v(wlow) vnoise_in lin 2 {OFFSET_HZ:.6e} {1.001 * OFFSET_HZ:.6e}", "setplot previous",
+                    f"let low_{index} = onoise_spectrum[0]", f'echo "low_{index} = $&low_{index}"',
+                    "destroy all"]
+    # A noise run needs two frequency points or ngspice writes no integrated plot,
+    # and "setplot previous" then lands on the wrong one.
+    text = bench.run(f"noise_{code}", body, control, options=[".option sparse"])
+    high = [_figure(text, f"high_{index}", "noise") for index in range(len(phases))]
+    low = [_figure(text, f"low_{index}", "noise") for index in range(len(phases))]
+    scale = 1 / WEIGHT_SCALE ** 2
+    return scale * float(np.mean(np.square(high))), scale * float(np.mean(np.square(low)))
+
+
+def vb_noise(bench, band, fine, code):
+    """Output noise PSD of the bias DAC on VB at the offset, V^2/Hz, HOLD high, DCO at rest as its load."""
+    body = bench.body(band, fine, code, hold=True) + ["Vnoise_in noise_in 0 dc 0 ac 1"]
+    control = [f"noise v(vb) vnoise_in lin 2 {OFFSET_HZ:.6e} {1.001 * OFFSET_HZ:.6e}", "setplot previous",
+               "let vb_density = onoise_spectrum[0]", 'echo "vb_density = $&vb_density"']
+    text = bench.run(f"vb_noise_{code}", body, control, options=[".option sparse"])
+    return _figure(text, "vb_density", "vb_noise") ** 2
+
+
+def estimate(bench, band, fine, code):
+    """Phase noise at the offset and its parts for one bias code."""
+    # The pushed run comes first and gives the period that places the kicks. Its
+    # frequency is off by well under 0.1 %, and each kick's phase is measured.
+    window = (SETTLE - 4e-9, SETTLE - 0.2e-9)
+    f_pushed, vb_pushed = window_frequency_and_vb(pushed_run(bench, band, fine, code), *window)
+    wave, kicks = kicked_run(bench, band, fine, code, 1 / f_pushed)
+    fits, crossings = isf_from_kicks(wave, kicks)
+    phases, points, period = bias_points(wave, crossings, kicks[0][1])
+    f_nominal, vb_nominal = window_frequency_and_vb(wave, *window)
+    if abs(vb_pushed - vb_nominal) < 1e-5:
+        raise MeasureError("the pushing run did not move VB")
+    pushing = (f_pushed - f_nominal) / (vb_pushed - vb_nominal)
+    high, low = noise_weighted(bench, band, fine, code, fits, phases, points, vb_nominal, 1 / period)
+    core = white_phase_noise_dbc(high + low, OFFSET_HZ)
+    density = vb_noise(bench, band, fine, code)
+    bias = pushing_phase_noise_dbc(pushing, density, OFFSET_HZ)
+    return {"pn_dbc": add_dbc(core, bias), "core_dbc": core, "vb_dbc": bias, "f_ghz": f_nominal / 1e9,
+            "pushing_mhz_per_v": pushing / 1e6, "vb_noise_nv": math.sqrt(density) * 1e9,
+            "isf_rms_cp_rad_per_pc": isf_rms(fits["cp"]) * 1e-12,
+            "isf_rms_ep_rad_per_pc": isf_rms(fits["ep"]) * 1e-12,
+            "isf_dc_cp_rad_per_pc": fits["cp"][0] * 1e-12, "vb_v": vb_nominal}
+
+
+def _figure(text, name, deck):
+    from tidra import spice
+    found = spice.figures(text)
+    if name not in found or not math.isfinite(found[name]):
+        raise spice.SimulationError(f"{deck}: no value for {name}")
+    return found[name]
+
+
+def _wave(bench, name):
+    from tidra import spice
+    return spice.read_wrdata(bench.folder / f"{name}.txt")
+
+
+def main():
+    import sys
+    from tidra import spice
+    if sys.argv[1:] != ["dco_pn"]:
+        raise SystemExit("usage: python3 -m tidra.phase_noise dco_pn")
+    bench = Bench()
+    band = BAND_NEAR_4G8[bench.corner]
+    try:
+        code = calibrated_code(bench, band, FINE_UNITS)
+        results = {"": estimate(bench, band, FINE_UNITS, code)}
+        if bench.corner == "fast":
+            results["fullscale_"] = estimate(bench, band, FINE_UNITS, FULL_SCALE)
+    except (spice.SimulationError, MeasureError) as error:
+        print(f"dco_pn failed: {error}", file=sys.stderr)
+        raise SystemExit(1)
+    print(f"bias_code = {code}")
+    for prefix, values in results.items():
+        for name, value in values.items():
+            figure = f"{prefix}{name}"
+            if name == "pn_dbc":
+                figure = "pn_fullscale_dbc" if prefix else "pn_1mhz_dbc"
+            print(f"{figure} = {value:.6g}")
+    if "fullscale_" in results:
+        print(f"pn_cal_penalty_db = {results['']['pn_dbc'] - results['fullscale_']['pn_dbc']:.4f}")
+    print(f"cpu_minutes = {bench.cpu / 60:.3f}")
+
+
+if __name__ == "__main__":
+    main()

@@ -16,4 +16,4 @@ A version with the clock AC-coupled onto split tails avoided the stack but faile
 
 We kept the DC-coupled three-level latch and made the data pairs 12 um and the hold pairs 8 um, so their common source stays near 0.4 V and the clock switch works in saturation. The clock pair was reduced to 6 um, which also lowers the load on the DCO. The loads are about 1 kohm for a 0.55 V swing at 0.55 mA per latch.
 
-The chain divides by 8 from 4.4 to 6.5 GHz at typ, and at 4.4 and 5.2 GHz at slow and fast, in runs of a three-stage chain. The testbench benches/divider.sp gives div_ratio = 32 at 4.896 and 4.4 GHz at typ, slow and fast (schematic).
+The chain divides by 8 from 4.4 to 6.5 GHz at typ, and at 4.4 and 5.2 GHz at slow and fast, in runs of a three-stage chain. The first version of benches/divider.sp gave div_ratio = 32 at 4.896 and 4.4 GHz at typ, slow and fast (schematic).

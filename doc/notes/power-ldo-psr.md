@@ -1,32 +1,40 @@
 # LDO supply rejection falls short of 40 dB
 
-The first-cut `ldo` rejects 40 dB only near 100 kHz at typical and nowhere in the band at slow. The `ldo` testbench (4 mA current sink, bias cell on the same supply) gives the following on the schematic, from `signoff sim` at each corner:
+The `ldo` cell is a PMOS-pass regulator with a 200 pF MIM output capacitor as the dominant pole. The error amplifier is an NMOS pair (VREF and FB at 0.6 V) with a PMOS mirror load and an rppd tail. Its output `x` follows the supply, so it drives a PMOS transconductor (XP5) whose current is mirrored 1:8 by NMOS devices into a diode-connected PMOS (XPD), a one-fifth replica of the pass device. The pass gate therefore sits at a diode impedance referenced to VDD, and it tracks the supply without help from the loop. A series rppd and MIM capacitor at `x`, returned to VDD, gives high gain below a few MHz and a flat gain above. A capacitor across the upper divider resistor adds phase lead, and a series rppd and MIM capacitor from VDD to `fb` feeds the supply forward into the amplifier.
 
-| corner | headroom | 100 kHz | 1 MHz | 5 MHz | 20 MHz | least, 0.1 to 5 MHz |
-| --- | --- | --- | --- | --- | --- | --- |
-| typ | 0.30 V | 39.7 dB | 27.0 dB | 26.2 dB | 21.1 dB | 26.2 dB |
-| slow | 0.24 V | 31.7 dB | 25.7 dB | 19.6 dB | 17.6 dB | 19.6 dB |
-| fast | 0.36 V | 34.9 dB | 28.2 dB | 29.5 dB | 25.0 dB | 27.7 dB |
+The row asks for 40 dB from 100 kHz to 5 MHz at the corner's own headroom. The design meets neither that nor the clock-rail row. The best figure is 24.7 dB at slow.
 
-## Design as simulated
+## Results
 
-The error amplifier is an NMOS pair (VREF and FB at 0.6 V) with a PMOS mirror load and an rppd tail. Its output `x` follows the supply, so it drives a PMOS transconductor (XP5) whose current is mirrored 1:8 by NMOS devices into a diode-connected PMOS (XPD), a one-fifth replica of the pass device. The pass gate therefore sits at a diode impedance referenced to VDD, its pole scales with the load, and the gate tracks the supply without help from the loop. A series rppd and MIM capacitor at `x`, returned to VDD, shape the loop: high gain below about 3 MHz and a flat gain of about 3 above it. The output capacitor is the dominant pole, and a 0.45 pF capacitor across the upper divider resistor adds phase lead.
+Schematic, from `signoff sim signoff/tidra.toml ldo --corner X` on the committed cell. The DCO rail carries a 4 mA current sink, the clock rail 0.15 mA, and the bias cell shares the supply. Phase is that of VOUT against VDD.
 
-An NMOS source follower was not simulated. Its body effect would let the pass gate follow the supply by only about 0.8 (an estimate), which would inject more ripple than the pass device's own conductance. Our first driver, an NMOS transconductor on the amplifier output, failed because that output follows VDD while the NMOS is referenced to ground. The amplifier output then injected the whole ripple, and VOUT moved 17 to 24 dB more than the supply with the loop open.
+| rail | corner | headroom | 100 kHz | 1 MHz | 5 MHz | 20 MHz | least, 0.1 to 5 MHz |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| DCO, 4 mA | typ | 0.30 V | 40.6 dB, 85 ° | 27.5 dB, 7 ° | 40.5 dB, 111 ° | 22.2 dB, 27 ° | 27.4 dB |
+| | slow | 0.25 V | 29.8 dB, 14 ° | 25.3 dB, -11 ° | 25.0 dB, 58 ° | 18.7 dB, -5 ° | 24.7 dB |
+| | fast | 0.36 V | 36.3 dB, 148 ° | 29.6 dB, 29 ° | 38.5 dB, -113 ° | 25.4 dB, 56 ° | 29.3 dB |
+| clock, 0.15 mA | typ | 0.29 V | 37.1 dB, 137 ° | 29.2 dB, 9 ° | 33.6 dB, 150 ° | 27.7 dB, 0 ° | 29.0 dB |
+| | slow | 0.23 V | 36.5 dB, 34 ° | 27.1 dB, -20 ° | 32.3 dB, 51 ° | 30.7 dB, -24 ° | 27.0 dB |
+| | fast | 0.35 V | 33.1 dB, 158 ° | 30.9 dB, 36 ° | 33.0 dB, -142 ° | 25.7 dB, 36 ° | 30.6 dB |
+
+The testbench prints these as `psr_*_db` and `psr_*_deg` (DCO rail) and `clk_psr_*` (clock rail). Under the 612 MHz pulses the clock rail ripples 0.72 to 0.80 mV peak-to-peak and its mean moves by less than 0.1 mV.
 
 ## Why the loop cannot reach 40 dB
 
-- With a current-sink load the output impedance without feedback is the pass device's output resistance (about 600 Ω at 4 mA and 0.24 to 0.3 V across it), so ripple reaches VOUT at about 0 dB before feedback. Residual gate tracking error of the driver (4 % at typical, 5 % at slow) raises that to +6 to +7 dB. Rejection is therefore about loop gain minus 6 dB.
-- Loop gain at typical and 4 mA is about 52 dB at 100 kHz, 40 dB at 1 MHz and 18 dB at 5 MHz, with crossover near 30 MHz. With 200 pF at the output, 46 dB of loop gain at 5 MHz would need crossover near 1 GHz, far beyond what a driver of about 1 mA can hold with the pass gate pole at a few hundred MHz.
-- Phase margin is already the limit, and it is short of the 45 ° that the regulator needs from 0.5 to 8 mA. The least margin is 36.7 ° (slow, 0.5 mA), 39.6 ° (typical, 0.5 mA) and 37.5 ° (fast, 8 mA). A higher flat gain or a lower lag capacitor buys 2 to 5 dB at 1 to 5 MHz but costs 15 to 25 ° of margin at 0.5 mA.
-- At slow and 5 MHz the pass gate moves 1.054 times the supply with a lag of 0.86 °. With 43 mS of pass device transconductance, that lag alone puts 0.69 mS of ripple current into the output capacitor, whose admittance is about 6 mS. Reaching 40 dB there would need the gate to follow within about 0.1 ° and 0.2 %.
-- The bias cell's VREF rejects only 41 to 43 dB at 100 kHz and 37 dB at 1 MHz, and the divider gain of 1.5 carries that to VOUT. With the bias cell on a clean supply, the LDO alone gives 44.6, 36.4 and 25.6 dB at typical and 39.1, 30.6 and 19.1 dB at slow (100 kHz, 1 MHz, 5 MHz).
+- With a current-sink load the output impedance without feedback is the pass device's output resistance (about 600 Ω at 4 mA and 0.24 to 0.3 V across it), so ripple reaches VOUT at about 0 dB before feedback. Residual gate tracking error of the driver (4 % at typical, 5 % at slow) raises that to +6 to +7 dB. Rejection is therefore about loop gain minus 6 dB, before the feed-forward.
+- Loop gain at 4 mA is 51, 43 and 22 dB at 100 kHz, 1 MHz and 5 MHz at typ (46, 37 and 16 dB at slow), with the crossover at 39 MHz (23 MHz at slow). These come from the testbench's loop-gain copy, run by hand at 4 mA on the committed cell. With 200 pF at the output, 46 dB of loop gain at 5 MHz would need a crossover near 1 GHz, far above the poles of a driver of about 1 mA.
+- The phase margin sets the rest. The crossover moves from 9 MHz at 0.5 mA (slow) to 84 MHz at 8 mA (fast), so a higher flat gain or a smaller lag capacitor puts the light-load crossover back onto the lag zero. In the scans of attempt 3, each dB won at 5 MHz that way cost 2 to 4 ° at 0.5 mA.
+- On the first cut, at slow and 5 MHz, the pass gate moved 1.054 times the supply with a lag of 0.86 °. With 43 mS of pass device transconductance, that lag alone put 0.69 mS of ripple current into the output capacitor, whose admittance is about 6 mS. Reaching 40 dB there would need the gate to follow within about 0.1 ° and 0.2 %.
+- The bias cell's VREF rejected only 41 to 43 dB at 100 kHz and 37 dB at 1 MHz in the first-cut runs, and the divider gain of 1.5 carries that to VOUT. At slow the least rejection now lies between 0.7 and 5 MHz, where VREF ripple is a large part of the error.
+- On the first cut, the feed-forward current that would cancel the ripple exactly was 2.5 to 5.6 µS with a phase of 20 to 60 ° from 1 to 5 MHz, and at 5 MHz it was 2.2 times larger at slow than at fast. A fixed rppd and MIM branch therefore cancels only part of it at each corner.
 
 ## Attempts
 
-The row needs three recorded attempts before it can be called out of reach. The first cut above is attempt 1.
+### Attempt 1: first cut
 
-### Attempt 2: supply feed-forward into the feedback node
+The first cut had no feed-forward, a 32/1 µm amplifier mirror, a 60/0.5 µm XP5 and a 70 µm lag capacitor. It rejected 26.2, 19.6 and 27.7 dB at typ, slow and fast, with its phase margin below 45 ° (36.7 ° at slow and 0.5 mA).
+
+### Attempt 2: supply feed-forward on the first cut
 
 A series rppd and MIM capacitor from VDD to `fb` (w = 0.5 µm, l = 292 µm, about 150 kΩ, and 9.5 × 9.5 µm, about 0.15 pF) injects a current that follows the supply, so the amplifier starts the gate correction before VOUT has to move. The lead capacitor XCF was enlarged from 17 to 19 µm to win back part of the margin that the branch takes at low load. The branch carries no DC current and leaves VOUT, load regulation and the quiescent current unchanged.
 
@@ -56,10 +64,27 @@ Two other injection points were screened at slow and typical. A capacitor alone 
 
 The branch raises the least rejection at every corner but leaves slow 14 dB short of 40 dB. It also lowers the least phase margin by 0.2 to 0.6 ° and raises the start-up overshoot, on a loop whose margin is already below 45 °. It is therefore not kept in the `ldo` cell. It costs no current and little area, and it should be retuned and added once the margin has been recovered.
 
+### Attempt 3: compensation for the whole load range, then feed-forward again
+
+The phase-margin note describes the new compensation: a faster amplifier mirror and driver mirror, a smaller XP5, a fixed 9 kΩ sink on the driver mirror, a 0.9 pF lead capacitor, a 3.1 kΩ and 5.4 pF lag network, and a lag capacitor of 120 µm on the clock-rail instance. With at least 50 ° everywhere, the feed-forward branch of attempt 2 was added again and resized by scanning its resistor (200 to 800 µm of 0.5 µm rppd) and capacitor (9.5 to 16 µm square) at every corner. The branch that gave the best least rejection over the corners (400 µm and 12 µm) was kept.
+
+| figure | corner | mirror, XP5 and sink only | new compensation | with feed-forward (kept) |
+| --- | --- | --- | --- | --- |
+| least rejection, 0.1 to 5 MHz | typ | 24.3 dB | 25.2 dB | 27.4 dB |
+| | slow | 19.0 dB | 20.8 dB | 24.7 dB |
+| | fast | 26.0 dB | 26.1 dB | 29.3 dB |
+| least phase margin, 0.5 to 8 mA | typ | 46.2 ° | 54.0 ° | 54.3 ° |
+| | slow | 43.0 ° | 51.1 ° | 50.8 ° |
+| | fast | 44.2 ° | 50.5 ° | 51.2 ° |
+
+The kept column comes from `signoff sim` on the committed cell. The other columns come from the same testbench run by hand (as `signoff` runs it) on variant cells. The first column is the cell after the 16/0.5 µm amplifier mirror, the 36/0.28 µm XP5 and an 18 kΩ sink, with the first cut's lag network and lead capacitor. The larger branches (600 µm and 15 µm, 400 µm and 16 µm) gave 29.5 to 32.7 dB at typ and fast but only 22.7 to 23.6 dB at slow.
+
+A first scan of this attempt read the divider ratio from the supply run, where the feed-forward branch itself drives `fb`, and showed the branch taking the typical margin to 22.6 °. That reading was wrong. The testbench now reads the ratio from a current driven into the output with the supply quiet.
+
 ## Options not yet tried
 
-- Recover the phase margin at 0.5 mA and at 8 mA before any further change to the rejection.
-- Filter VREF in the LDO (rppd and MIM, a pole near 50 kHz). This recovers 3 to 7 dB below 1 MHz. With the feed-forward branch in place the least rejection lies at 0.7 to 1.5 MHz, where VREF ripple is a large part of the error. The filter adds microseconds to start-up unless it is bypassed while VREF settles.
+- Filter VREF in the LDO (rppd and MIM, a pole near 50 kHz). This would recover 3 to 7 dB below 1 MHz, but it adds about 2 µs to start-up unless it is bypassed while VREF settles, and start-up already takes 1.2 to 1.8 µs of its 2 µs.
 - A wider and longer pass device. Twice the width at L = 0.5 µm lowers its output conductance by about a third (3 dB) but gives 3.6 times the gate capacitance that the driver must move.
+- A cascoded pass stage or a higher supply for the driver, which would change the architecture and the headroom budget.
 
-The supply-jitter budget in the model should take this PSR curve, not 40 dB.
+The supply-jitter figure in the model should take the simulated rejection curve of each instance, not 40 dB.

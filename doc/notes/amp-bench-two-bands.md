@@ -1,0 +1,48 @@
+# amp_cal testbench: two bands and run time
+
+## Flow
+
+The testbench calibrates twice in one transient, because the co-simulated logic can be started only once in an ngspice session.
+
+1. The logic is held in reset for 70 ns. It then drives code 15 with the wide filter, which is the operating point of fallback mode, so the full-scale figures (`amp_fullscale_pk_v`, `vce_fullscale_pk_v` and the current) are read from 58 to 68 ns in band A.
+2. After reset the logic calibrates in band A. The run pauses when CALDONE rises, runs 150 ns more with DACHOLD high and the narrow filter, and reads the figures over the last 10 ns.
+3. RUNCAL is dropped for two reference cycles, the banks move to band B, and RUNCAL rises again. The logic calibrates from code 0 without the start-up wait, and the figures are read in the same way.
+
+Band A is the coarse band that holds 4.896 GHz after calibration at the corner and band B the one that holds 4.704 GHz, both at fine code 63. The bank lines are held by two kit inverters through resistors, which the control section alters between the bands, so the logic's own bank outputs drive nothing. The corner is read from the coil Q parameter.
+
+| Figure | Meaning |
+|---|---|
+| `amp_pk_v`, `vc_over_rail_v`, `vce_pk_v` | Differential peak, collector above VDCO, collector-emitter peak after calibration, printed once a band |
+| `cal_code`, `f_cal_ghz` | Frozen code and the frequency in the reading window, once a band |
+| `vb_settle_mv` | Move of VB from HOLD rising to the end of the reading window |
+| `amp_fullscale_pk_v`, `vce_fullscale_pk_v` | Band A at code 15 |
+| `current_saving_pct` | Core current of band A at the calibrated code against code 15 |
+
+## What failed on the way
+
+- Started from `uic` with initial conditions on the DAC nodes, the run held the tank off at full scale (1.6 nV of swing and 0.53 mA at 68 ns, typ). The hold capacitor started empty while DACHOLD was still unknown, and the undefined logic output maps to a high DACHOLD, so the capacitor was on VB from the first step. The run now starts from the DC solution with only the tank kicked.
+- The band choice was first taken from the code-15 frequencies of dco_tune. At slow, coarse 29 and 21 gave 4.848 and 4.647 GHz after calibration at codes 8 and 11, 41 and 59 MHz below that estimate, because the calibrated code pulls the DCO down. Bands 31 and 23 are used at slow since then, and the typ and fast bands were moved up by the same amount.
+
+## Run time
+
+We profiled the time a step on 100 ns of the first amp_cal deck at typ (ngspice CPU time, shared machine, from `uic`):
+
+| Deck | CPU time | Steps |
+|---|---|---|
+| First deck, co-simulated logic and 21 kit drivers | 90.3 s | 16935 |
+| Logic removed, control lines held by sources | 68.6 s | 16888 |
+| Same, without the divider stage and output buffer | 42.0 s | 16890 |
+| Same, without the detector and comparator | 42.6 s | 16888 |
+| Same, without the coarse and fine banks | 37.7 s | 16888 |
+| Same as the second row, 9 ps maximum step | 46.2 s | 11314 |
+
+The time a step follows the device count (PSP through OSDI), about 40 us a MOS device a step, and the logic with its bridges and drivers adds about a quarter. A step costs 4 to 6 ms, so 8 CPU-minutes hold about 100000 steps, or 0.8 us at an 8 ps step. One calibration spans 16 cycles of start-up wait, 32 cycles of settling wait and 16 cycles a code, which is 1.3 to 1.8 us at the codes found, so two calibrations cannot fit in 8 minutes on this deck.
+
+The changes kept:
+
+- The bank lines take two kit inverters and resistors.
+- The wide filter (13 ns) lets each step settle. The full scale is read in the reset window, so no extra run at code 15 follows, and the settling after HOLD is 150 ns, not 1 us.
+- The second calibration skips the start-up wait.
+- The maximum step is 8 ps (26 steps a cycle).
+
+The slow run took about 37 CPU-minutes for 2.95 us of simulated time. The logic's settling wait of 32 cycles was sized for the old 20 ns filter and could be shortened to about 8 cycles with the 13 ns filter, which saves 320 ns a run. A ctrl variant without the sixteen bank drivers would save roughly a tenth of the time a step.
