@@ -136,19 +136,19 @@ option method=trap
 * BANDS
 * Coarse codes whose middle fine code sits nearest 4.896 GHz (band A) and
 * 4.704 GHz (band B) at this corner after calibration. The calibrated code pulls
-* the bands 40 to 60 MHz below their code-15 frequencies in dco_tune. The slow
-* bands come from f_cal_ghz of an earlier run, and the typ and fast bands are
-* moved up by the same amount. The corner is known here only by its coil Q.
+* the bands 40 to 110 MHz below a straight line through the code-15 range ends
+* of dco_tune, so the bands come from f_cal_ghz of earlier runs. The corner is
+* known here only by its coil Q.
 let q = @vcorner[dc]
-let band_a = 21
-let band_b = 12
+let band_a = 23
+let band_b = 15
 if q lt 10.5
   let band_a = 31
   let band_b = 23
 end
 if q gt 11.5
-  let band_a = 10
-  let band_b = 1
+  let band_a = 12
+  let band_b = 3
 end
 let bit = 0
 while bit lt 5

@@ -35,7 +35,7 @@ Vpg x2.pg 0 dc 1.3
 * Resistors stand in for the rail loads here (DCO about 4 mA, clock rail about 0.15 mA), because a current
 * sink would pull an output below ground before its regulator starts.
 Xldo_dco vdd 0 vref en vdco ldo
-Xldo_clk vdd 0 vref en vclk ldo lag=120u
+Xldo_clk vdd 0 vref en vclk ldo lag=145u
 Rdco vdco 0 225
 Rclk vclk 0 6k
 

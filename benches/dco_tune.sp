@@ -88,6 +88,7 @@ save cp cn
 let t_max = 4p
 let t_start = 6n
 let t_settle = 1.5n
+let t_settle_low = 3n
 let t_carry = 5n
 let t_window = 1.25n
 let t_fine_start = 4n
@@ -97,13 +98,17 @@ let t_cycle = 6.6667n
 set t_max_s = $&t_max
 
 * COARSE SWEEP
-* One continuous run, paused at each control change. Each band is read at fine
-* 127 and then at fine 0, so that every fine-0 window follows the same change and
-* the coarse steps share its settling error. A zigzag order made the steps
-* alternate by up to 10 LSB at fast. A window opens t_settle after its change and
-* counts five cycles. A carry that turns off three or more coarse units disturbs
-* the bias for a few ns and read up to a third of a coarse step high after 1 ns,
-* so the window after one opens t_carry after the change.
+* One continuous run, paused at each control change. Every band is read at fine
+* 0, then every band again at fine 127, both times from band 0 up, so that each
+* window follows a one-band change in the same direction and the settling error
+* is common to both ends of every overlap. A window opens t_settle after its
+* change and counts five cycles. In the lower half of the bands the DCO is weaker
+* at code 15 and settles more slowly (one overlap at typ read 10 % low after
+* 1.5 ns), so windows there open t_settle_low after the change. A carry that
+* turns off three or more coarse units, and the return to band 0, disturb the
+* tank for a few ns, so the window after one opens t_carry after the change. Reading the fine bank off and on
+* within each band failed, because near the bottom of the range at slow the
+* frequency rings by about 5 LSB for 4 ns after the whole fine bank switches.
 let band_of = vector(64)*0
 let fine_of = vector(64)*0
 let window_open = vector(64)*0
@@ -112,12 +117,15 @@ let t_now = t_start
 let win = 0
 while win lt 64
   set ws = $&win
-  let band = floor(win/2)
+  let band = win % 32
   let band_of[$ws] = band
-  let fine_of[$ws] = 127*(1 - win % 2)
+  let fine_of[$ws] = 127*(win gt 31)
   let settle = t_settle
+  if band gt 15.5
+    let settle = t_settle_low
+  end
   if win gt 0
-    let previous = floor((win - 1)/2)
+    let previous = (win - 1) % 32
     let units_off = 0
     let k = 0
     while k lt 5
@@ -139,11 +147,7 @@ end
 let t_end = t_now + 0.2n
 set t_end_s = $&t_end
 
-* the bank lines start low, so window 0 is switched to fine 127 before the run
-foreach line t6 t5 t4 t3 t2 t1 t0 b3 b2 b1 b0
-  alter rh$line resistance=10
-  alter rl$line resistance=1e9
-end
+* the bank lines start low, so window 0 is band 0 at fine 0
 let win = 1
 let next = t_event[1]
 set next_s = $&next
@@ -461,6 +465,5 @@ if f_fine[13]*f_fine[14]*fine_lsb gt 0
   let code_memory_pct = 100*abs(f_fine[13] - f_fine[14])/fine_lsb
   print memory_from_below_ghz memory_from_above_ghz code_memory_pct
 end
-rusage totcputime
 .endc
 .end

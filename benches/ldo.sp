@@ -21,7 +21,7 @@ Iprobe1 vout 0 dc 0 ac 0
 * CLOCK RAIL
 * Pulses of 1.6 mA and 200 ps at 612 MHz on 50 uA of static current give the 0.15 mA that the reference
 * buffer, TDC, cml2cmos, TSPC divider and retime flop draw. AC runs see the 0.15 mA mean.
-X3 vdd 0 vref vdd vclk ldo lag=120u
+X3 vdd 0 vref vdd vclk ldo lag=145u
 Vclk_load vclk vclkl 0
 Iclk vclkl 0 dc 0.15m pulse(50u 1.65m 0 100p 100p 1p {1/612meg})
 Iprobe3 vclk 0 dc 0 ac 0
@@ -33,7 +33,7 @@ X2 vdd 0 vref vdd vout2 ldo
 Iload2 vout2 0 dc 4m
 Cbrk2 x2.fb inj2 1
 Vinj2 inj2 0 dc 0 ac 0
-X4 vdd 0 vref vdd vclk4 ldo lag=120u
+X4 vdd 0 vref vdd vclk4 ldo lag=145u
 Iload4 vclk4 0 dc 0.15m
 Cbrk4 x4.fb inj4 1
 Vinj4 inj4 0 dc 0 ac 0
@@ -162,19 +162,19 @@ let load_reg_mv = ($v05 - $v8)*1e3
 print load_reg_mv
 
 * LOAD STEP AND CLOCK-RAIL PULSES
-tran 50p 0.6u 0 50p
-meas tran v6 avg v(vout) from=0.5u to=0.6u
+tran 50p 0.45u 0 50p
+meas tran v6 avg v(vout) from=0.4u to=0.45u
 meas tran vmin min v(vout) from=0.2u to=0.3u
-meas tran vmax max v(vout) from=0.21u to=0.6u
+meas tran vmax max v(vout) from=0.21u to=0.45u
 let droop_mv = (v6 - vmin)*1e3
 let ring_mv = (vmax - v6)*1e3
 let band = v6 - 1m
-meas tran t_settle when v(vout)=band cross=last from=0.2u to=0.6u
+meas tran t_settle when v(vout)=band cross=last from=0.2u to=0.45u
 let settle_ns = (t_settle - 0.2u)*1e9
-meas tran clk_load avg i(vclk_load) from=0.5u to=0.6u
-meas tran clk_mean avg v(vclk) from=0.5u to=0.6u
-meas tran clk_low min v(vclk) from=0.5u to=0.6u
-meas tran clk_high max v(vclk) from=0.5u to=0.6u
+meas tran clk_load avg i(vclk_load) from=0.4u to=0.45u
+meas tran clk_mean avg v(vclk) from=0.4u to=0.45u
+meas tran clk_low min v(vclk) from=0.4u to=0.45u
+meas tran clk_high max v(vclk) from=0.4u to=0.45u
 let clk_load_ma = clk_load*1e3
 let clk_ripple_mv = (clk_high - clk_low)*1e3
 let clk_shift_mv = (clk_mean - $vclk_op)*1e3

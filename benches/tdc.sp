@@ -49,22 +49,30 @@ Xload8 load8 q8 vddl 0 sg13g2_inv_1
 .control
 * Offsets x are the STOP edge minus the START edge at the sources, so a
 * positive x is a START lead. A run is a train of edge pairs, one every
-* 2 ns. Every arbiter is read 0.45 ns after its own clock edge by the sign
+* 2.4 ns. Every arbiter is read 0.45 ns after its own clock edge by the sign
 * of reset_b - set_b. Near a threshold that difference is linear in x
-* (about 30 mV/ps at typ) long before Q settles, so two pairs 1 ps apart
-* give the threshold by interpolation. The pair ahead of a test pair lies on
-* a known side of that threshold: in an ascending train it is below, so the
-* threshold is the one seen after a -1, and in a descending train it is
-* above. Q itself is read only in the timing run, at the capture edge.
+* (about 30 mV/ps at typ) long before Q settles, so two pairs 2 ps apart
+* give the threshold and the slope by interpolation, and one pair with that
+* slope gives it again after the other decision. The pair ahead of a test
+* pair lies on a known side of that threshold: in an ascending train it is
+* below, so the threshold is the one seen after a -1, and in a descending
+* train it is above. Q itself is read only after the two timing pairs, at
+* the capture edge.
+
+* SEARCH SETTINGS
 let tedge = 0.5e-9
-let tper = 2.0e-9
-let high = 0.9e-9
+let tper = 2.4e-9
+let high = 0.6e-9
 let settle = 0.45e-9
 let tmax = 5e-12
-let coarse = 7.5e-12
+let coarse = 12.5e-12
 let half = 0.5e-12
+let wide = 1e-12
 let span = 75e-12
+let guard = 50e-12
 let rail = 0.9
+
+* thresholds from the lowest (lag stage 4) to the highest (lead stage 4)
 let order = vector(9)
 let order[0] = 8
 let order[1] = 7
@@ -75,11 +83,16 @@ let order[5] = 1
 let order[6] = 2
 let order[7] = 3
 let order[8] = 4
+
+* sign of reset_b - set_b above each threshold
 let pol = vector(9)*0 + 1
 let pol[1] = -1
 let pol[2] = -1
 let pol[3] = -1
 let pol[4] = -1
+
+* SEARCH STATE
+* _a after a decision below, _b after one above
 let off = vector(9)*0
 let xa_a = vector(9)*0
 let da_a = vector(9)*0 - 1
@@ -90,6 +103,7 @@ let da_b = vector(9)*0 - 1
 let xb_b = vector(9)*0
 let db_b = vector(9)*0 + 1
 let thr_a = vector(9)*0
+let slope_a = vector(9)*0 + 30e9
 let thr_b = vector(9)*0
 let sk_a = vector(9)*0
 let sk_b = vector(9)*0
@@ -113,6 +127,7 @@ let e_cycle = 0
 let q_valid = 0
 let q_margin = 0
 let q_hold_ok = 0
+let q_timed = 0
 let job = 0
 let next_job = 1
 
@@ -120,14 +135,15 @@ while job lt 10
 
   * PAIR OFFSETS OF THE RUN
   * job 0 skew and clock arrival, 1 ascending sweep, 2 ascending pairs,
-  * 3 descending pairs, 4 descending sweep, 5 sign threshold at a moved
-  * rail, 6 Q timing
+  * 3 descending pairs (one a threshold on the first try, followed by the
+  * timing pairs), 4 descending sweep, 5 sign threshold at a moved rail
   if job = 0
     let xs = vector(2)*0
   end
   if job = 1
-    let n = floor(2*span/coarse + 0.5) + 1
-    let xs = xlow + vector(n)*coarse
+    let n = floor(2*span/coarse + 0.5) + 2
+    let xs = xlow - coarse + vector(n)*coarse
+    let xs[0] = xlow - guard
   end
   if job = 2
     let n = 1
@@ -139,7 +155,7 @@ while job lt 10
       end
       let j = j + 1
     end
-    let xs = vector(n)*0 + xlow
+    let xs = vector(n)*0 + xlow - guard
     let target = vector(n)*0 - 1
     let n = 1
     let m = 0
@@ -148,13 +164,23 @@ while job lt 10
       let j = order[$ms]
       set js = "$&j"
       if done_a[$js] = 0
-        let g = xa_a[$js] - da_a[$js]*(xb_a[$js] - xa_a[$js])/(db_a[$js] - da_a[$js])
+        let ua = da_a[$js]/0.9
+        let ub = db_a[$js]/0.9
+        if ua lt -0.98
+          let ua = -0.98
+        end
+        if ub gt 0.98
+          let ub = 0.98
+        end
+        let ua = 0.5*ln((1 + ua)/(1 - ua))
+        let ub = 0.5*ln((1 + ub)/(1 - ub))
+        let g = xa_a[$js] - ua*(xb_a[$js] - xa_a[$js])/(ub - ua)
         set ns = "$&n"
-        let xs[$ns] = g - half
+        let xs[$ns] = g - wide
         let target[$ns] = j
         let n = n + 1
         set ns = "$&n"
-        let xs[$ns] = g + half
+        let xs[$ns] = g + wide
         let target[$ns] = j
         let n = n + 1
       end
@@ -168,62 +194,88 @@ while job lt 10
       set js = "$&j"
       if done_b[$js] = 0
         let n = n + 2
+        if tries_b = 0
+          let n = n - 1
+        end
       end
       let j = j + 1
     end
-    let xs = vector(n)*0 + xhigh
+    if tries_b = 0
+      let n = n + 2
+    end
+    let xs = vector(n)*0 + xhigh + guard
     let target = vector(n)*0 - 1
+    if tries_b = 0
+      let i = n - 2
+      set is = "$&i"
+      let xs[$is] = xlow
+      let i = n - 1
+      set is = "$&i"
+      let xs[$is] = xhigh
+    end
     let n = 1
     let m = 8
     while m ge 0
       set ms = "$&m"
       let j = order[$ms]
       set js = "$&j"
-      if done_b[$js] = 0
-        let g = thr_a[$js]
-        if tries_b gt 0
-          let g = xa_b[$js] - da_b[$js]*(xb_b[$js] - xa_b[$js])/(db_b[$js] - da_b[$js])
+      if tries_b = 0
+        if done_b[$js] = 0
+          set ns = "$&n"
+          let xs[$ns] = thr_a[$js]
+          let target[$ns] = j
+          let n = n + 1
         end
-        set ns = "$&n"
-        let xs[$ns] = g + half
-        let target[$ns] = j
-        let n = n + 1
-        set ns = "$&n"
-        let xs[$ns] = g - half
-        let target[$ns] = j
-        let n = n + 1
+      end
+      if tries_b gt 0
+        if done_b[$js] = 0
+          let ua = da_b[$js]/0.9
+          let ub = db_b[$js]/0.9
+          if ua lt -0.98
+            let ua = -0.98
+          end
+          if ub gt 0.98
+            let ub = 0.98
+          end
+          let ua = 0.5*ln((1 + ua)/(1 - ua))
+          let ub = 0.5*ln((1 + ub)/(1 - ub))
+          let g = xa_b[$js] - ua*(xb_b[$js] - xa_b[$js])/(ub - ua)
+          set ns = "$&n"
+          let xs[$ns] = g + half
+          let target[$ns] = j
+          let n = n + 1
+          set ns = "$&n"
+          let xs[$ns] = g - half
+          let target[$ns] = j
+          let n = n + 1
+        end
       end
       let m = m - 1
     end
   end
   if job = 4
-    let n = floor(2*span/coarse + 0.5) + 1
-    let xs = xhigh - vector(n)*coarse
+    let n = floor(2*span/coarse + 0.5) + 2
+    let xs = xhigh + coarse - vector(n)*coarse
+    let xs[0] = xhigh + guard
   end
   if job = 5
-    let g = thr_a[0] + skew_nominal - skew
-    let g1 = g - 1.5e-12
-    let g2 = g - half
-    let g3 = g + half
-    let g4 = g + 1.5e-12
-    let xs = vector(5)*0 + xlow
-    let xs[1] = g1
-    let xs[2] = g2
-    let xs[3] = g3
-    let xs[4] = g4
-  end
-  if job = 6
-    let xs = vector(2)*0 + xlow
-    let xs[1] = xhigh
+    let xs = vector(2)*0 + xlow - guard
+    let xs[1] = thr_a[0] + skew_nominal - skew
   end
   let np = length(xs)
+  let timed = 0
+  if job = 3
+    if tries_b = 0
+      let timed = 1
+    end
+  end
 
   * WAVEFORMS
   * The flop clock rises at the STOP edge of every pair with D high, and
   * again with D low as START falls, which ends the pair. Its pulses are
-  * 0.45 ns and 0.3 ns wide, because the flop holds its output stage
+  * 0.35 ns and 0.3 ns wide, because the flop holds its output stage
   * through the dynamic node only while the clock is high. The last pair of
-  * the timing run keeps START high for a reference half-period.
+  * the first descending run keeps START high for a reference half-period.
   set ref_wave = "0 0"
   set ck_wave = "0 0"
   set div_wave = "0 $&rail"
@@ -233,7 +285,7 @@ while job lt 10
     let tk = tedge + k*tper
     let xk = xs[$ks]
     let hk = high
-    if job = 6
+    if timed = 1
       if k = np - 1
         let hk = 3.333e-9
       end
@@ -245,14 +297,14 @@ while job lt 10
     set ref_wave = "$ref_wave $&a1 0 $&a2 1.2 $&a3 1.2 $&a4 0"
     let c1 = tk + xk
     let c2 = c1 + 50e-12
-    let c3 = c1 + 450e-12
+    let c3 = c1 + 350e-12
     let c4 = c3 + 50e-12
     let c5 = c1 + hk
     let c6 = c5 + 50e-12
     let c7 = c5 + 300e-12
     let c8 = c7 + 50e-12
     set ck_wave = "$ck_wave $&c1 0 $&c2 $&rail $&c3 $&rail $&c4 0 $&c5 0 $&c6 $&rail $&c7 $&rail $&c8 0"
-    let e1 = c1 + 500e-12
+    let e1 = c1 + 250e-12
     let e2 = e1 + 50e-12
     let e3 = c5 + 200e-12
     let e4 = e3 + 50e-12
@@ -263,8 +315,8 @@ while job lt 10
   alter @vck[pwl] = [ $ck_wave ]
   alter @vdiv[pwl] = [ $div_wave ]
   let tend = tedge + np*tper
-  if job = 6
-    let tend = tedge + (np - 1)*tper + 3.3e-9
+  if timed = 1
+    let tend = tedge + (np - 1)*tper + 3.9e-9
   end
   let tlast = tedge + (np - 1)*tper
   set tlasts = "$&tlast"
@@ -289,73 +341,71 @@ while job lt 10
     meas tran tb when v(stop)=$mids rise=$kks
     let skv[$ks] = tb - ta - xs[$ks]
     if job gt 0
-      if job lt 6
-        let tk = tedge + k*tper
-        let xk = xs[$ks]
-        let tr = tk + off[0] + xk
-        set trs = "$&tr"
-        meas tran u find v(xtdc.xsign.set_b) at=$trs
-        meas tran w find v(xtdc.xsign.reset_b) at=$trs
-        let i = 9*k + 0
-        set is = "$&i"
-        let dv[$is] = w - u
-        let tr = tk + off[1]
-        set trs = "$&tr"
-        meas tran u find v(xtdc.xlead1.xarbiter.set_b) at=$trs
-        meas tran w find v(xtdc.xlead1.xarbiter.reset_b) at=$trs
-        let i = 9*k + 1
-        set is = "$&i"
-        let dv[$is] = w - u
-        let tr = tk + off[2]
-        set trs = "$&tr"
-        meas tran u find v(xtdc.xlead2.xarbiter.set_b) at=$trs
-        meas tran w find v(xtdc.xlead2.xarbiter.reset_b) at=$trs
-        let i = 9*k + 2
-        set is = "$&i"
-        let dv[$is] = w - u
-        let tr = tk + off[3]
-        set trs = "$&tr"
-        meas tran u find v(xtdc.xlead3.xarbiter.set_b) at=$trs
-        meas tran w find v(xtdc.xlead3.xarbiter.reset_b) at=$trs
-        let i = 9*k + 3
-        set is = "$&i"
-        let dv[$is] = w - u
-        let tr = tk + off[4]
-        set trs = "$&tr"
-        meas tran u find v(xtdc.xlead4.xarbiter.set_b) at=$trs
-        meas tran w find v(xtdc.xlead4.xarbiter.reset_b) at=$trs
-        let i = 9*k + 4
-        set is = "$&i"
-        let dv[$is] = w - u
-        let tr = tk + off[5] + xk
-        set trs = "$&tr"
-        meas tran u find v(xtdc.xlag1.xarbiter.set_b) at=$trs
-        meas tran w find v(xtdc.xlag1.xarbiter.reset_b) at=$trs
-        let i = 9*k + 5
-        set is = "$&i"
-        let dv[$is] = w - u
-        let tr = tk + off[6] + xk
-        set trs = "$&tr"
-        meas tran u find v(xtdc.xlag2.xarbiter.set_b) at=$trs
-        meas tran w find v(xtdc.xlag2.xarbiter.reset_b) at=$trs
-        let i = 9*k + 6
-        set is = "$&i"
-        let dv[$is] = w - u
-        let tr = tk + off[7] + xk
-        set trs = "$&tr"
-        meas tran u find v(xtdc.xlag3.xarbiter.set_b) at=$trs
-        meas tran w find v(xtdc.xlag3.xarbiter.reset_b) at=$trs
-        let i = 9*k + 7
-        set is = "$&i"
-        let dv[$is] = w - u
-        let tr = tk + off[8] + xk
-        set trs = "$&tr"
-        meas tran u find v(xtdc.xlag4.xarbiter.set_b) at=$trs
-        meas tran w find v(xtdc.xlag4.xarbiter.reset_b) at=$trs
-        let i = 9*k + 8
-        set is = "$&i"
-        let dv[$is] = w - u
-      end
+      let tk = tedge + k*tper
+      let xk = xs[$ks]
+      let tr = tk + off[0] + xk
+      set trs = "$&tr"
+      meas tran u find v(xtdc.xsign.set_b) at=$trs
+      meas tran w find v(xtdc.xsign.reset_b) at=$trs
+      let i = 9*k + 0
+      set is = "$&i"
+      let dv[$is] = w - u
+      let tr = tk + off[1]
+      set trs = "$&tr"
+      meas tran u find v(xtdc.xlead1.xarbiter.set_b) at=$trs
+      meas tran w find v(xtdc.xlead1.xarbiter.reset_b) at=$trs
+      let i = 9*k + 1
+      set is = "$&i"
+      let dv[$is] = w - u
+      let tr = tk + off[2]
+      set trs = "$&tr"
+      meas tran u find v(xtdc.xlead2.xarbiter.set_b) at=$trs
+      meas tran w find v(xtdc.xlead2.xarbiter.reset_b) at=$trs
+      let i = 9*k + 2
+      set is = "$&i"
+      let dv[$is] = w - u
+      let tr = tk + off[3]
+      set trs = "$&tr"
+      meas tran u find v(xtdc.xlead3.xarbiter.set_b) at=$trs
+      meas tran w find v(xtdc.xlead3.xarbiter.reset_b) at=$trs
+      let i = 9*k + 3
+      set is = "$&i"
+      let dv[$is] = w - u
+      let tr = tk + off[4]
+      set trs = "$&tr"
+      meas tran u find v(xtdc.xlead4.xarbiter.set_b) at=$trs
+      meas tran w find v(xtdc.xlead4.xarbiter.reset_b) at=$trs
+      let i = 9*k + 4
+      set is = "$&i"
+      let dv[$is] = w - u
+      let tr = tk + off[5] + xk
+      set trs = "$&tr"
+      meas tran u find v(xtdc.xlag1.xarbiter.set_b) at=$trs
+      meas tran w find v(xtdc.xlag1.xarbiter.reset_b) at=$trs
+      let i = 9*k + 5
+      set is = "$&i"
+      let dv[$is] = w - u
+      let tr = tk + off[6] + xk
+      set trs = "$&tr"
+      meas tran u find v(xtdc.xlag2.xarbiter.set_b) at=$trs
+      meas tran w find v(xtdc.xlag2.xarbiter.reset_b) at=$trs
+      let i = 9*k + 6
+      set is = "$&i"
+      let dv[$is] = w - u
+      let tr = tk + off[7] + xk
+      set trs = "$&tr"
+      meas tran u find v(xtdc.xlag3.xarbiter.set_b) at=$trs
+      meas tran w find v(xtdc.xlag3.xarbiter.reset_b) at=$trs
+      let i = 9*k + 7
+      set is = "$&i"
+      let dv[$is] = w - u
+      let tr = tk + off[8] + xk
+      set trs = "$&tr"
+      meas tran u find v(xtdc.xlag4.xarbiter.set_b) at=$trs
+      meas tran w find v(xtdc.xlag4.xarbiter.reset_b) at=$trs
+      let i = 9*k + 8
+      set is = "$&i"
+      let dv[$is] = w - u
     end
     let k = k + 1
   end
@@ -401,9 +451,17 @@ while job lt 10
     let ev[0] = -(iclk*0.9 + ilogic*vlog)*tper
   end
 
-  * Q after the last pair, which takes every arbiter from below to above
-  if job = 6
-    meas tran tc when v(start)=0.45 fall=2
+  * Q after the last pair of the timing run, which takes every arbiter from
+  * below to above
+  let q_read = 0
+  if timed = 1
+    if vecmax(missing) = 0
+      let q_read = 1
+    end
+  end
+  if q_read = 1
+    set nps = "$&np"
+    meas tran tc when v(start)=0.45 fall=$nps
     meas tran q0t when v(q0)=0.6 rise=1 from=$tlasts
     meas tran q1t when v(q1)=0.6 rise=1 from=$tlasts
     meas tran q2t when v(q2)=0.6 rise=1 from=$tlasts
@@ -464,7 +522,7 @@ while job lt 10
       set js = "$&j"
       let p = pol[$js]
       let first = -1
-      let k = 0
+      let k = 1
       while k lt np
         let i = 9*k + j
         set is = "$&i"
@@ -475,15 +533,17 @@ while job lt 10
         end
         let k = k + 1
       end
+      let ifirst = 9 + j
       let ilast = 9*(np - 1) + j
+      set ifirsts = "$&ifirst"
       set ilasts = "$&ilast"
-      if p*dv[$js] gt 0
+      if p*dv[$ifirsts] gt 0
         let missing[$js] = 1
       end
       if p*dv[$ilasts] lt 0
         let missing[$js] = 1
       end
-      if first gt 0
+      if first gt 1
         let i1 = 9*(first - 1) + j
         let i2 = 9*first + j
         set i1s = "$&i1"
@@ -499,8 +559,8 @@ while job lt 10
         let missing[$js] = 1
         let done_a[$js] = 1
         let done_b[$js] = 1
-        let thr_a[$js] = xs[0]
-        let thr_b[$js] = xs[0]
+        let thr_a[$js] = xs[1]
+        let thr_b[$js] = xs[1]
         let sk_a[$js] = skew_nominal
         let sk_b[$js] = skew_nominal
       end
@@ -536,6 +596,7 @@ while job lt 10
       if d1 lt 0
         if d2 gt 0
           let thr_a[$js] = x1 - d1*(x2 - x1)/(d2 - d1)
+          let slope_a[$js] = (d2 - d1)/(x2 - x1)
           let sk_a[$js] = (skv[$ks] + skv[$k2s])/2
           let done_a[$js] = 1
         end
@@ -573,40 +634,71 @@ while job lt 10
   end
 
   if finished = 3
+    if timed = 1
+      if vecmax(missing) = 0
+        let q_valid = ev[0]
+        let q_margin = ev[1]
+        let q_hold_ok = ev[2]
+        let q_timed = 1
+      end
+    end
+    let ntest = np
+    if timed = 1
+      let ntest = np - 2
+    end
     let sweep_b = 0
     let k = 1
-    while k lt np
-      set ks = "$&k"
-      let k2 = k + 1
-      set k2s = "$&k2"
-      let j = target[$ks]
-      set js = "$&j"
-      let p = pol[$js]
-      let i0 = 9*(k - 1) + j
-      let i1 = 9*k + j
-      let i2 = 9*k2 + j
-      set i0s = "$&i0"
-      set i1s = "$&i1"
-      set i2s = "$&i2"
-      let d0 = p*dv[$i0s]
-      let d1 = p*dv[$i1s]
-      let d2 = p*dv[$i2s]
-      let x1 = xs[$ks]
-      let x2 = xs[$k2s]
-      if d0 lt 0
-        let prior_errors = prior_errors + 1
-      end
-      if d1 gt 0
-        if d2 lt 0
-          let thr_b[$js] = x2 - d2*(x1 - x2)/(d1 - d2)
-          let sk_b[$js] = (skv[$ks] + skv[$k2s])/2
-          let done_b[$js] = 1
+    while k lt ntest
+      if tries_b = 0
+        set ks = "$&k"
+        let j = target[$ks]
+        set js = "$&j"
+        let p = pol[$js]
+        let i0 = 9*(k - 1) + j
+        let i1 = 9*k + j
+        set i0s = "$&i0"
+        set i1s = "$&i1"
+        if p*dv[$i0s] lt 0
+          let prior_errors = prior_errors + 1
         end
-      end
-      if done_b[$js] = 0
-        if tries_b = 0
-          let sweep_b = 1
+        let d1 = p*dv[$i1s]
+        if abs(d1) lt 0.2
+          let thr_b[$js] = xs[$ks] - d1/slope_a[$js]
+          let sk_b[$js] = skv[$ks]
+          let done_b[$js] = 1
         else
+          let sweep_b = 1
+        end
+        let k = k + 1
+      else
+        set ks = "$&k"
+        let k2 = k + 1
+        set k2s = "$&k2"
+        let j = target[$ks]
+        set js = "$&j"
+        let p = pol[$js]
+        let i0 = 9*(k - 1) + j
+        let i1 = 9*k + j
+        let i2 = 9*k2 + j
+        set i0s = "$&i0"
+        set i1s = "$&i1"
+        set i2s = "$&i2"
+        let d0 = p*dv[$i0s]
+        let d1 = p*dv[$i1s]
+        let d2 = p*dv[$i2s]
+        let x1 = xs[$ks]
+        let x2 = xs[$k2s]
+        if d0 lt 0
+          let prior_errors = prior_errors + 1
+        end
+        if d1 gt 0
+          if d2 lt 0
+            let thr_b[$js] = x2 - d2*(x1 - x2)/(d1 - d2)
+            let sk_b[$js] = (skv[$ks] + skv[$k2s])/2
+            let done_b[$js] = 1
+          end
+        end
+        if done_b[$js] = 0
           if d1 lt 0
             let xa_b[$js] = x1
             let da_b[$js] = d1
@@ -616,8 +708,8 @@ while job lt 10
             let db_b[$js] = d2
           end
         end
+        let k = k + 2
       end
-      let k = k + 2
     end
     let tries_b = tries_b + 1
     let job = 0
@@ -661,7 +753,7 @@ while job lt 10
       set js = "$&j"
       let p = pol[$js]
       let first = -1
-      let k = 0
+      let k = 1
       while k lt np
         let i = 9*k + j
         set is = "$&i"
@@ -673,7 +765,7 @@ while job lt 10
         let k = k + 1
       end
       if done_b[$js] = 0
-        if first gt 0
+        if first gt 1
           let i1 = 9*(first - 1) + j
           let i2 = 9*first + j
           set i1s = "$&i1"
@@ -699,27 +791,10 @@ while job lt 10
 
   if finished = 5
     let found = 0
-    let k = 1
-    while k lt np - 1
-      set ks = "$&k"
-      let k2 = k + 1
-      set k2s = "$&k2"
-      let i1 = 9*k
-      let i2 = 9*k2
-      set i1s = "$&i1"
-      set i2s = "$&i2"
-      if found = 0
-        if dv[$i1s] lt 0
-          if dv[$i2s] gt 0
-            let found = 1
-            let x1 = xs[$ks]
-            let x2 = xs[$k2s]
-            let lx = x1 - dv[$i1s]*(x2 - x1)/(dv[$i2s] - dv[$i1s])
-            let lsk = (skv[$ks] + skv[$k2s])/2
-          end
-        end
-      end
-      let k = k + 1
+    if abs(dv[9]) lt 0.2
+      let found = 1
+      let lx = xs[1] - dv[9]/slope_a[0]
+      let lsk = skv[1]
     end
     let r = rail_step - 1
     set rs = "$&r"
@@ -741,15 +816,8 @@ while job lt 10
       let rail = 0.9
       alter vclk = 0.9
       alter vclk_tdc = 0.9
-      let job = 6
+      let job = 10
     end
-  end
-
-  if finished = 6
-    let q_valid = ev[0]
-    let q_margin = ev[1]
-    let q_hold_ok = ev[2]
-    let job = 10
   end
 end
 
@@ -824,9 +892,11 @@ end
 let q_valid_ps = q_valid*1e12
 let q_capture_margin_ps = q_margin*1e12
 let tdc_power_mw = e_cycle*150e6*1e3
-echo "q_valid_ps = $&q_valid_ps"
-echo "q_capture_margin_ps = $&q_capture_margin_ps"
-echo "q_hold_ok = $&q_hold_ok"
+if q_timed = 1
+  echo "q_valid_ps = $&q_valid_ps"
+  echo "q_capture_margin_ps = $&q_capture_margin_ps"
+  echo "q_hold_ok = $&q_hold_ok"
+end
 echo "tdc_power_mw = $&tdc_power_mw"
 .endc
 .end

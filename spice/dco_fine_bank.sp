@@ -4,8 +4,8 @@
 * SWITCHED MIM PAIRS ON THE EMITTERS
 * A cell is drawn as whole unit cells with their plates strapped together, so
 * every kit device carries m equal to the cell's units.
-* The emitters swing about 0.4 of the collectors, so a unit here pulls about
-* 0.15 of its capacitance on the tank.
+* The emitters swing about 0.3 of the collectors, so a unit here pulls about
+* 0.1 of its capacitance on the tank.
 XCP EP AP cap_cmim w={side} l={side} m={units}
 XCN EN AN cap_cmim w={side} l={side} m={units}
 

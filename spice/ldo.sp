@@ -1,18 +1,20 @@
-.subckt ldo VDD VSS VREF EN VOUT lag=60u
+.subckt ldo VDD VSS VREF EN VOUT lag=80u
 
 * ERROR AMPLIFIER
-XN1 x VREF tail VSS sg13_lv_nmos w=20u l=1u ng=4 ad=3.8p as=5.3p pd=21.52u ps=32.12u         $ 26.5 uA each, L = 1 um for gain
-XN2 d2 fb tail VSS sg13_lv_nmos w=20u l=1u ng=4 ad=3.8p as=5.3p pd=21.52u ps=32.12u          $ 26.5 uA each, L = 1 um for gain
+XN1 x VREF tail VSS sg13_lv_nmos w=20u l=1u ng=4 ad=3.8p as=5.3p pd=21.52u ps=32.12u         $ 47 uA each, L = 1 um for gain
+XN2 d2 fb tail VSS sg13_lv_nmos w=20u l=1u ng=4 ad=3.8p as=5.3p pd=21.52u ps=32.12u          $ 47 uA each, L = 1 um for gain
 XP1 d2 d2 VDD VDD sg13_lv_pmos w=16u l=0.5u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u       $ mirror load, short L puts its pole above 300 MHz
 XP2 x d2 VDD VDD sg13_lv_pmos w=16u l=0.5u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u        $ mirror load, short L puts its pole above 300 MHz
-XRT tail te VSS rppd w=1u l=19u                                                              $ about 4.9 kohm, 53 uA tail
-XNE te EN VSS VSS sg13_lv_nmos w=10u l=0.13u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u        $ enable switch, 5 mV drop
+XRT tail te VSS rppd w=1u l=9.5u                                                             $ about 2.5 kohm, 94 uA tail for the gm the larger lag capacitor needs
+XNE te EN VSS VSS sg13_lv_nmos w=10u l=0.13u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u        $ enable switch, 6 to 10 mV drop
 
 * LAG NETWORK
-* The lag capacitor returns to VDD because x follows the supply. The clock-rail instance carries only
-* about 0.15 mA, which puts its crossover near the default lag zero, so it takes lag = 120u.
-XRZ x xz VSS rppd w=1u l=12u                                                                 $ about 3.1 kohm, flat gain above the lag
-XCZ xz VDD cap_cmim w={lag} l={lag}                                                           $ about 5.4 pF lag capacitor at the default 60 um
+* The lag capacitor returns to VDD because x follows the supply. The lag zero is set by rppd and MIM
+* alone, while the light-load crossover falls with the transistors when hot, so the zero is placed below
+* the crossover of the hot corner with low-resistance passives. The clock-rail instance carries only about
+* 0.15 mA, which puts its crossover near the default lag zero, so it takes lag = 145u.
+XRZ x xz VSS rppd w=1u l=10.5u                                                               $ about 2.7 kohm, flat gain above the lag, sets the x pole
+XCZ xz VDD cap_cmim w={lag} l={lag}                                                           $ about 9.6 pF lag capacitor at the default 80 um
 
 * GATE DRIVER
 XP5 n5 x VDD VDD sg13_lv_pmos w=36u l=0.28u ng=12 ad=6.84p as=7.74p pd=40.56u ps=47.16u      $ small gate keeps the x pole high

@@ -5,7 +5,7 @@
 * BIAS AND RAILS
 xbias VDD VSS EN VREF IB0 IB1 IB2 IB3 IB4 bias
 xldo_dco VDD VSS VREF EN VDCO ldo
-xldo_clk VDD VSS VREF EN VCLK ldo lag=120u
+xldo_clk VDD VSS VREF EN VCLK ldo lag=145u
 
 * OSCILLATOR
 xdco VDCO VSS CP CN EP EMN VB CON4 CON3 CON2 CON1 CON0 TON6 TON5 TON4 TON3 TON2 TON1 TON0

@@ -15,6 +15,12 @@ XMfp1 fast_mid FAST_IN VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1 ad=0.381p as=0.
 XMfn2 FAST_OUT fast_mid VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 ad=0.252p as=0.252p pd=2.16u ps=2.16u
 XMfp2 FAST_OUT fast_mid VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.68p as=1.36p pd=4.68u ps=9.36u
 
+* FAST LINE LOAD
+* The arbiter clock input also carries the precharge gates of the input pair
+* drains. This gate adds the same load to the fast line, which keeps the LSB
+* near 12 ps at typ and the slow-corner steps under 20 ps.
+XMdummy VDD FAST_OUT VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+
 * ARBITER
 Xarbiter VDD VSS VDDL FAST_OUT SLOW_OUT fast_first Q sense_arbiter
 .ends vernier_stage

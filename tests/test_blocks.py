@@ -162,3 +162,10 @@ def test_environment_refuses_missing_variables(monkeypatch, tmp_path):
     with pytest.raises(spice.SimulationError):
         blocks.Environment(header=tmp_path / "none.spice", netlist=tmp_path / "none.spice", folder=tmp_path,
                            vdd=1.2, corner="typ")
+
+
+def test_rest_value_interpolates_inside_and_continues_past_the_rest_windows():
+    windows = {"again": {"t": 10.0, "f": 100.0}, "again2": {"t": 20.0, "f": 110.0},
+               "again3": {"t": 30.0, "f": 130.0}, "vdd": {"t": 25.0}, "vb": {"t": 35.0}}
+    assert blocks.rest_value(windows, "vdd", "f") == pytest.approx(120.0)
+    assert blocks.rest_value(windows, "vb", "f") == pytest.approx(140.0)

@@ -113,3 +113,20 @@ def test_model_comparison_of_the_model_with_itself_is_zero():
     correction = errors - held
     assert loop.model_comparison(parameters(), f_ref, f_dco, CODES, held + 2 * correction) == pytest.approx(50)
     assert loop.model_comparison(parameters(), f_ref, f_dco, CODES, held - correction) == pytest.approx(200)
+
+
+# BEHAVIOURAL DIVIDER FIT
+
+def test_edge_gain_gives_the_rise_time_back():
+    f_dco = 4.78e9
+    gain = loop.edge_gain(112e-12, f_dco)
+    time = np.linspace(-200e-12, 200e-12, 40001)
+    value = 0.5 * (1 + np.tanh(gain * np.sin(2 * np.pi * f_dco * time / 32)))
+    rise = loop.measure.rise_times(time, value, 0.1, 0.9)
+    assert rise[0] == pytest.approx(112e-12, rel=1e-3)
+    assert loop.edge_gain(56e-12, f_dco) == pytest.approx(2 * gain)
+
+
+def test_edge_gain_needs_a_rise_time():
+    with pytest.raises(loop.measure.MeasureError):
+        loop.edge_gain(0.0, 4.8e9)

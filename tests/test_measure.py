@@ -246,3 +246,34 @@ def test_cycle_counts_refuse_garbled_input():
         measure.cycle_counts(clock, [5e-9, 2e-9])
     with pytest.raises(measure.MeasureError):
         measure.cycle_counts(clock[:10], [1e-9, 8e-9])
+
+
+# EDGE RATE
+
+def ramps(rise, period=1e-9, count=4, step=1e-12):
+    time = np.arange(0.0, count * period, step)
+    phase = time % period
+    value = np.clip(phase / rise, 0, 1) * np.where(phase < period / 2, 1.0, 0.0)
+    return time, value
+
+
+def test_rise_time_of_a_linear_ramp():
+    time, value = ramps(100e-12)
+    assert np.allclose(measure.rise_times(time, value, 0.1, 0.9), 80e-12, atol=0.5e-12)
+    time, value = ramps(200e-12)
+    assert np.allclose(measure.rise_times(time, value, 0.1, 0.9), 160e-12, atol=0.5e-12)
+
+
+def test_rise_time_ignores_falling_edges():
+    time, value = ramps(100e-12)
+    assert measure.rise_times(time, value, 0.1, 0.9).size == 4
+
+
+def test_rise_time_refuses_levels_it_cannot_read():
+    time, value = ramps(100e-12)
+    with pytest.raises(measure.MeasureError):
+        measure.rise_times(time, value, 0.9, 0.1)
+    with pytest.raises(measure.MeasureError):
+        measure.rise_times(time, value, 0.1, 1.5)
+    with pytest.raises(measure.MeasureError):
+        measure.rise_times(time[:10], value[:9], 0.1, 0.9)

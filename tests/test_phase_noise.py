@@ -125,3 +125,38 @@ def test_noise_inputs_must_be_positive_and_finite():
 def test_add_dbc_in_both_orders():
     assert phase_noise.add_dbc(-110, -120) == pytest.approx(-109.586, abs=1e-3)
     assert phase_noise.add_dbc(-120, -110) == pytest.approx(-109.586, abs=1e-3)
+
+
+# ISF OF A SYNTHETIC KICKED RUN
+
+def kicked_sine(isf_by_node, kicks, stop, points=64):
+    time = np.arange(int(stop / PERIOD * points)) * PERIOD / points
+    phase = 2 * math.pi * F0 * time
+    shift = np.zeros_like(time)
+    total = 0.0
+    for node, when in kicks:
+        theta = (2 * math.pi * F0 * when + total) % (2 * math.pi)
+        step = phase_noise.KICK_CHARGE * isf_by_node[node](theta)
+        total += step
+        shift += step * (time >= when)
+    wave = np.sin(phase + shift)
+    return {"time": time, "v(cp)": wave / 2, "v(cn)": -wave / 2}
+
+
+def test_isf_recovered_from_synthetic_kicks():
+    isf_by_node = {"cp": lambda theta: 8e11 * math.cos(theta) - 1e11,
+                   "ep": lambda theta: -3e11 * math.sin(theta)}
+    count = 2 * phase_noise.KICKS_PER_NODE
+    times = phase_noise.kick_times(10.37 * PERIOD, PERIOD, count, phase_noise.KICK_SPACING_CYCLES)
+    kicks = [(phase_noise.KICK_NODES[index % 2], float(when)) for index, when in enumerate(times)]
+    wave = kicked_sine(isf_by_node, kicks, times[-1] + 12 * PERIOD)
+    fits, _ = phase_noise.isf_from_kicks(wave, kicks)
+    assert fits["cp"][0] == pytest.approx(-1e11, abs=2e10)
+    assert fits["cp"][1] == pytest.approx(8e11, rel=0.05)
+    assert fits["ep"][2] == pytest.approx(-3e11, rel=0.05)
+    assert phase_noise.node_isf(fits, "cn", [0.0])[0] == pytest.approx(-9e11, rel=0.05)
+
+
+def test_kicked_run_without_its_columns_fails():
+    with pytest.raises(MeasureError):
+        phase_noise.isf_from_kicks({"time": np.arange(10.0), "v(cp)": np.zeros(10)}, [("cp", 1.0)])

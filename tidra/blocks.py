@@ -142,7 +142,10 @@ SETTLE_CARRY = 8e-9
 WINDOW = 4.2e-9
 STEP = 4e-12
 PUSH_VOLTS = 0.05
-PUSH_CURRENT = 0.5                       # share of the DAC reference current
+VB_CODE = 13                             # bias code of the VB window, against 15 elsewhere
+# VB follows a code step through the DAC's filters over tens of ns, so the VB
+# window opens late enough for its step to stand well above the rest drift.
+SETTLE_VB = 30e-9
 MIDDLE_BAND = 16
 
 DCO_WINDOWS = [
@@ -155,7 +158,7 @@ DCO_WINDOWS = [
     ("again2", MIDDLE_BAND, 0, {}),
     ("vdd", MIDDLE_BAND, 0, {"vdd": "vdd+"}),
     ("again3", MIDDLE_BAND, 0, {}),
-    ("vb", MIDDLE_BAND, 0, {"iref": "iref+"}),
+    ("vb", MIDDLE_BAND, 0, {"dac": VB_CODE, "settle": SETTLE_VB}),
 ]
 REFERENCE_WINDOWS = ("again", "again2", "again3")
 
@@ -163,10 +166,10 @@ REFERENCE_WINDOWS = ("again", "again2", "again3")
 def dco_schedule():
     """Times of each window's change, of its start, and the end of the run."""
     changes, starts, now, previous = [], [], DCO_START, None
-    for name, coarse, fine, _ in DCO_WINDOWS:
+    for name, coarse, fine, changes_made in DCO_WINDOWS:
         turns_off = previous is not None and (previous & ~coarse) >= 15
         changes.append(now)
-        now += SETTLE_CARRY if turns_off else SETTLE
+        now += changes_made.get("settle", SETTLE_CARRY if turns_off else SETTLE)
         starts.append(now)
         now += WINDOW
         previous = coarse
@@ -174,8 +177,11 @@ def dco_schedule():
 
 
 def dco_deck(env, netlist_text):
-    body = ["Vdd vdd 0 {vdd}", f"Vdco vdco 0 {DCO_RAIL}", "Iref 0 ib 50u  $ as from the bias block",
-            "Vhold hold 0 0", dac_instance(netlist_text, "Xdac", "vdd", "ib", "vb", "hold"), DCO_LINE]
+    # The DAC has a supply of its own here, so the VDD window moves VB not at all
+    # and reads the direct pushing alone. The VB path is read from the rails deck.
+    body = ["Vdd vdd 0 {vdd}", "Vdac vdac 0 {vdd}", f"Vdco vdco 0 {DCO_RAIL}",
+            "Iref 0 ib 50u  $ as from the bias block",
+            "Vhold hold 0 0", dac_instance(netlist_text, "Xdac", "vdac", "ib", "vb", "hold"), DCO_LINE]
     body += tank_loads()
     body += line_drivers(BANK_LINES + DAC_LINES)
     body += ["Ikick cp cn pulse(0 2m 50p 20p 20p 80p 1)"]
@@ -186,16 +192,27 @@ def dco_deck(env, netlist_text):
     vdd_up = env.vdd + PUSH_VOLTS
     for index in range(1, len(DCO_WINDOWS)):
         name, coarse, fine, supplies = DCO_WINDOWS[index]
-        control += line_alters(line_levels(coarse, fine, 15))
+        control += line_alters(line_levels(coarse, fine, supplies.get("dac", 15)))
         control += [f"alter vdco = {supplies.get('vdco', DCO_RAIL)}",
                     f"alter vdd = {vdd_up if 'vdd' in supplies else env.vdd}",
-                    f"alter iref = {50e-6 * (1 + PUSH_CURRENT) if 'iref' in supplies else 50e-6}",
                     "delete all"]
         if index + 1 < len(DCO_WINDOWS):
             control += [f"stop when time > {change[index + 1]:.4e}"]
         control += ["resume"]
     control += ["wrdata dco.txt v(cp) v(cn) v(ep) v(vb) i(vdco)"]
     return body, control, starts
+
+
+def rest_value(windows, name, key):
+    """A rest window's figure at the time of window name: interpolated inside the rest windows, else
+    continued along the last two."""
+    times = [windows[ref]["t"] for ref in REFERENCE_WINDOWS]
+    values = [windows[ref][key] for ref in REFERENCE_WINDOWS]
+    when = windows[name]["t"]
+    if times[0] <= when <= times[-1]:
+        return float(np.interp(when, times, values))
+    slope = (values[-1] - values[-2]) / (times[-1] - times[-2])
+    return float(values[-1] + slope * (when - times[-1]))
 
 
 def read_dco(env, wave, starts):
@@ -433,6 +450,7 @@ DIVIDE_PERIOD = model.DIVIDE * PATH_PERIOD
 
 TDC_BRACKET = 100e-12
 TDC_SEARCHED = (0, 1, 4, 5, 8)
+TDC_RESOLUTION = 2e-12
 TDC_STEP = 10e-12
 TDC_SAMPLE = 1.9e-9
 SIGN_BRACKET = 12e-12
@@ -463,7 +481,7 @@ def tdc_deck(env):
     control = [f"let lo = vector(9)*0 - {TDC_BRACKET:.3e}", f"let hi = vector(9)*0 + {TDC_BRACKET:.3e}",
                "let res = vector(9)*0 + 1e12", "let qv = vector(9)", "let runs = 0", "let busy = 1",
                f"alter @vstart[pwl] = {pulse_pwl([0.3e-9])}"]
-    control += [f"let res[{bit}] = {2e-12 if bit == 0 else 1e-12:.1e}" for bit in TDC_SEARCHED]
+    control += [f"let res[{bit}] = {TDC_RESOLUTION:.1e}" for bit in TDC_SEARCHED]
     control += ["while busy gt 0",
                 "  let wmax = 0", "  let x = 0", "  let j = 0",
                 "  while j lt 9", '    set js = "$&j"',
@@ -633,21 +651,13 @@ def measure(env, parts=PARTS, report=None):
         env.simulate("dco", "Tidra model: DCO frequency windows", body, control)
         windows, start_s = read_dco(env, spice.read_wrdata(env.folder / "dco.txt"), starts)
         # The rest frequency still drifts as VB settles, so each push is read against the
-        # rest windows around it, interpolated to its own time.
-        reference = {name: windows[name] for name in REFERENCE_WINDOWS}
-        times = np.array([windows[name]["t"] for name in REFERENCE_WINDOWS])
-
-        def rest(name, key):
-            values = np.array([reference[ref][key] for ref in REFERENCE_WINDOWS])
-            return float(np.polyval(np.polyfit(times, values, 1), windows[name]["t"]))
-
-        push_vdco = (windows["vdco"]["f"] - rest("vdco", "f")) / PUSH_VOLTS
-        dvb = windows["vb"]["vb"] - rest("vb", "vb")
+        # rest windows around it, or past the last two of them for the VB window.
+        push_vdco = (windows["vdco"]["f"] - rest_value(windows, "vdco", "f")) / PUSH_VOLTS
+        push_vdd = (windows["vdd"]["f"] - rest_value(windows, "vdd", "f")) / PUSH_VOLTS
+        dvb = windows["vb"]["vb"] - rest_value(windows, "vb", "vb")
         if abs(dvb) < 1e-4:
-            raise measurement.MeasureError("the reference current step did not move VB")
-        push_vb = (windows["vb"]["f"] - rest("vb", "f")) / dvb
-        push_vdd = (windows["vdd"]["f"] - rest("vdd", "f")
-                    - push_vb * (windows["vdd"]["vb"] - rest("vdd", "vb"))) / PUSH_VOLTS
+            raise measurement.MeasureError("the bias code step did not move VB")
+        push_vb = (windows["vb"]["f"] - rest_value(windows, "vb", "f")) / dvb
         again = windows["again"]
         parameters.push_vdco_hz_per_v = push_vdco
         parameters.push_vb_hz_per_v = push_vb

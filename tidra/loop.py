@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from tidra import measure, model, spice
+from tidra import blocks, measure, model, spice
 
 
 @dataclass(frozen=True)
@@ -41,10 +41,9 @@ PHASE_ERROR_LSB = 3            # divider edge late by this many TDC steps
 REF_RANGE_HZ = (147e6, 153e6)
 
 # STEPS STARTED IN LOCK
-# The phase step is counted in the corner's largest vernier step from the tdc
-# bench, and the frequency step in the largest fine step at any corner, so both
-# stay inside the sizes asked at every corner.
-TDC_LARGEST_STEP_S = {"typ": 15.0e-12, "slow": 17.6e-12, "fast": 12.8e-12}
+# The phase step is counted in the mean vernier step of the TDC deck at the
+# corner, and the frequency step in the largest fine step at any corner
+# (306 kHz at slow), so that it is at least 15 fine LSB at every corner.
 PHASE_STEP_LSB = 3.5
 FREQ_STEP_HZ = 15 * 306.2e3
 STEP_CYCLES = 10
@@ -58,7 +57,8 @@ MODEL_SEED = 1
 # by about 18 MHz between the two codes.
 T_RELEASE = 100e-9
 LOCK_HOLD_CYCLES = 64
-MAX_LOOP_CYCLES = 200
+MAX_LOOP_CYCLES = 230           # the model flags lock near cycle 75 from these errors; the rest is margin
+BEHAVIOURAL_MAX_CYCLES = 260   # the lock flag rose near cycle 160 in the behavioural settle at typ
 PRESET_HOLD_EDGES = 1          # placed edges whose TDC word the logic drops
 # The loop runs at 26 steps a DCO cycle to fit its CPU budget. Trapezoidal
 # integration then reads the tank about 0.5 % low in frequency, a warp that is
@@ -67,7 +67,6 @@ MAX_STEP = 8e-12
 BEHAVIOURAL_MAX_STEP = 100e-12
 BEHAVIOURAL_RELEASE = 20e-9    # no tank to start, and the rails settle in the DC solution
 BEHAVIOURAL_HZ_PER_V = 1e10
-BEHAVIOURAL_EDGE_GAIN = 100    # DIV rises in about 25 ps
 FINE_RUN_START = 6e-9
 FINE_RUN_WINDOW = 4e-9
 PRE_RUN_AFTER_RELEASE = 25e-9
@@ -143,8 +142,8 @@ def trace_at(rows, edges, column):
 
 # LOOP RUNS
 
-def loop_parameters(codes, loop_enable, track=1):
-    parameters = {"t_release": T_RELEASE, "loop_enable": loop_enable, "track": track}
+def loop_parameters(codes, loop_enable):
+    parameters = {"t_release": T_RELEASE, "loop_enable": loop_enable, "track": 1}
     parameters.update(code_bits("coarse", codes.coarse, 5))
     parameters.update(code_bits("fine", codes.fine, 7))
     parameters.update(code_bits("bias", codes.bias, 4))
@@ -173,6 +172,7 @@ class PreRun:
     release_rise: float
     div_edges: np.ndarray
     buffer_delay: float
+    div_rise: float = 0.0      # 10 to 90 % of the clock rail
 
 
 def pre_run(env, codes, after_release=PRE_RUN_AFTER_RELEASE, behavioural=(), fit=None):
@@ -205,7 +205,10 @@ def pre_run(env, codes, after_release=PRE_RUN_AFTER_RELEASE, behavioural=(), fit
         cp_edges = measure.edge_times(t, wave["v(xt.cp)"] - wave["v(xt.cn)"], 0.0)
         f_dco = measure.frequency(cp_edges[cp_edges > div_edges[0]])
     release_rise = rises[rises <= released[0]][-1]
-    return PreRun(f_dco, float(released[0]), float(release_rise), div_edges, buffer_delay)
+    after = t > released[0]
+    div_rise = float(np.median(measure.rise_times(t[after], wave["v(xt.div)"][after], 0.2 * CLOCK_THRESHOLD,
+                                                  1.8 * CLOCK_THRESHOLD)))
+    return PreRun(f_dco, float(released[0]), float(release_rise), div_edges, buffer_delay, div_rise)
 
 
 def reference_edges(pre, ref_period, cycles, lead):
@@ -221,12 +224,7 @@ def reference_edges(pre, ref_period, cycles, lead):
 
 def closed_loop(env, name, title, codes, rises, ref_period, until_lock, behavioural=(), fit=None):
     """Closed loop to the last edge given or, with until_lock, until the lock flag rises and then for the
-    hold window.
-
-    A settling run starts in the acquisition gear. Started in tracking, the inner code's integral gain of
-    1/512 LSB takes over 300 cycles to remove two fine LSB of frequency error, against about 70 from the
-    acquisition gear (model of the filter). A run started in lock starts in tracking.
-    """
+    hold window, never past the last edge."""
     stop = rises[-1] + ref_period / 2
     step = BEHAVIOURAL_MAX_STEP if behavioural else MAX_STEP
     control = [f"save {SAVED}"]
@@ -237,6 +235,9 @@ def closed_loop(env, name, title, codes, rises, ref_period, until_lock, behaviou
                     "let now = time[length(time) - 1]",
                     f"if now lt {stop - ref_period:.6e}",
                     f"  let hold_end = now + {hold:.6e}",
+                    f"  if hold_end gt {stop:.6e}",
+                    f"    let hold_end = {stop:.6e}",
+                    "  end",
                     "  delete all",
                     "  stop when time > $&hold_end",
                     "  resume",
@@ -244,7 +245,7 @@ def closed_loop(env, name, title, codes, rises, ref_period, until_lock, behaviou
     else:
         control += [f"tran 1p {stop:.6e} 0 {step:.3e}"]
     control += ["set wr_singlescale", "set wr_vecnames", f"wrdata {name}.txt {SAVED}", "rusage tranpoints"]
-    parameters = loop_parameters(codes, 1, track=0 if until_lock else 1)
+    parameters = loop_parameters(codes, 1)
     parameters.update(fit or {})
     env.simulate(name, title, "loop_full.sp", parameters, control, reference_source(rises, ref_period, env.vdd),
                  behavioural)
@@ -338,20 +339,25 @@ def model_comparison(parameters, f_ref, f_dco, codes, errors, open_loop=None):
     return measure.model_error_pct(transistor, measure.correction(modelled, drift))
 
 
-def corner_parameters(env, f_dco, codes, fine_lsb, lock_point, tdc_lsb):
-    """Model parameters from this bench's own runs at the corner.
+def tdc_thresholds(env):
+    """The TDC's thresholds and sign hysteresis at the corner, from the model's own TDC deck."""
+    block_env = blocks.Environment()
+    found = blocks.measure(block_env, parts=("tdc",))
+    env.cpu.update({f"block_{name}": cpu for name, cpu in block_env.cpu.items()})
+    return {"sign_s": found.sign_s, "lead_s": list(found.lead_s), "lag_s": list(found.lag_s),
+            "hysteresis_s": found.hysteresis_s}
 
-    The DCO's frequency at the preset codes and its fine step, and the TDC's thresholds placed on the lock
-    point of the loop, one largest vernier step apart.
-    """
-    parameters = model.Parameters(corner=env.corner, source="loop bench: pre-run, fine-step deck and lock point")
+
+def corner_parameters(env, f_dco, codes, fine_lsb, tdc):
+    """Model parameters at the corner: the DCO's frequency at the preset codes and its fine step from this
+    bench's runs, and the TDC from the model's TDC deck."""
+    parameters = model.Parameters(corner=env.corner, source="loop bench: pre-run, fine-step deck, TDC deck")
     parameters.bias_reference = codes.bias
     parameters.fine_hz = [code * fine_lsb for code in range(128)]
     parameters.fine_band = codes.coarse
     parameters.band_hz = [f_dco - codes.fine * fine_lsb + (band - codes.coarse) * 90 * fine_lsb for band in range(32)]
-    parameters.sign_s = lock_point
-    parameters.lead_s = [lock_point + index * tdc_lsb for index in range(1, 5)]
-    parameters.lag_s = [lock_point - index * tdc_lsb for index in range(1, 5)]
+    for name, value in tdc.items():
+        setattr(parameters, name, value)
     parameters.check()
     return parameters
 
@@ -394,11 +400,14 @@ def loop_full():
     print(f"power_mw = {power * 1e3:.3f}")
     print(f"settle_steps = {steps}")
     print(f"ms_per_step = {env.cpu['settle'] / steps * 1e3:.3f}")
-    lock_point = float(np.mean(errors[-LOCK_HOLD_CYCLES:]))
-    parameters = corner_parameters(env, pre.f_dco, codes, fine_lsb, lock_point, TDC_LARGEST_STEP_S[env.corner])
-    parameters.to_json(env.folder / "model_parameters.json")
-    print(f"lock_point_ps = {lock_point * 1e12:.2f}")
-    print(f"model_error_pct = {model_comparison(parameters, f_ref, pre.f_dco, codes, errors):.2f}")
+    print(f"lock_point_ps = {np.mean(errors[-LOCK_HOLD_CYCLES:]) * 1e12:.2f}")
+    # The comparison comes last and may fail alone, so that lock and power still stand.
+    try:
+        parameters = corner_parameters(env, pre.f_dco, codes, fine_lsb, tdc_thresholds(env))
+        parameters.to_json(env.folder / "model_parameters.json")
+        print(f"model_error_pct = {model_comparison(parameters, f_ref, pre.f_dco, codes, errors):.2f}")
+    except (spice.SimulationError, measure.MeasureError, ValueError) as error:
+        print(f"error: model comparison: {error}", file=sys.stderr)
     for name, cpu in env.cpu.items():
         print(f"cpu_{name}_s = {cpu:.1f}")
     print(f"wall_s = {time.time() - wall:.1f}")
@@ -471,16 +480,29 @@ def step_run(env, name, title, codes, pre, ref_period, lead):
     return errors, open_loop, fine, counts
 
 
+def edge_gain(rise, f_dco):
+    """Gain of the behavioural divider's tanh that gives its DIV edge the rise time (10 to 90 %) of the
+    transistor divider.
+
+    Near its edge DIV follows tanh(gain * 2 pi f t / 32), which passes from 10 % to 90 % as the argument
+    moves by 2 atanh(0.8).
+    """
+    if not rise > 0:
+        raise measure.MeasureError("the divider's rise time must be positive")
+    return 2 * np.arctanh(0.8) * DIVIDE / (2 * np.pi * f_dco * rise)
+
+
 def loop():
     env = Environment()
     wall = time.time()
     if env.corner not in PRESETS:
         raise SystemExit(f"no preset codes for corner {env.corner!r}")
     codes = PRESETS[env.corner]
-    tdc_lsb = TDC_LARGEST_STEP_S[env.corner]
 
-    # PRE-RUN AND DCO FIT
+    # PRE-RUN, DCO FIT AND TDC
     fine_lsb = fine_step(env, codes)
+    tdc = tdc_thresholds(env)
+    tdc_lsb = (tdc["lead_s"][3] - tdc["lead_s"][0]) / 3
     pre = pre_run(env, codes, (STEP_CYCLES + 3) * NOMINAL_PERIOD)
     f_window = DIVIDE / float(np.mean(np.diff(pre.div_edges)))
     latency_cycles = (pre.div_edges[0] - pre.released) * pre.f_dco
@@ -488,6 +510,8 @@ def loop():
     print(f"preset_f_dco_ghz = {pre.f_dco / 1e9:.6f}")
     print(f"window_f_dco_ghz = {f_window / 1e9:.6f}")
     print(f"release_latency_ns = {(pre.div_edges[0] - pre.released) * 1e9:.4f}")
+    print(f"tdc_lsb_ps = {tdc_lsb * 1e12:.2f}")
+    print(f"div_rise_ps = {pre.div_rise * 1e12:.2f}")
 
     # BEHAVIOURAL SETTLE
     f_ref = settle_reference(env, pre, fine_lsb)
@@ -495,20 +519,21 @@ def loop():
     fit = {"t_release": BEHAVIOURAL_RELEASE, "bdco_f_preset": pre.f_dco, "bdco_fine_step": fine_lsb,
            "bdco_coarse_step": 90 * fine_lsb, "bdco_fine_preset": codes.fine, "bdco_coarse_preset": codes.coarse,
            "bdco_hz_per_v": BEHAVIOURAL_HZ_PER_V, "bdiv_first": latency_cycles,
-           "bdiv_edge_gain": BEHAVIOURAL_EDGE_GAIN}
+           "bdiv_edge_gain": edge_gain(pre.div_rise, pre.f_dco)}
     early = pre_run(env, codes, 2 * NOMINAL_PERIOD, BEHAVIOURAL, fit)
-    rises = reference_edges(early, ref_period, MAX_LOOP_CYCLES, PHASE_ERROR_LSB * TDC_LSB_S)
+    rises = reference_edges(early, ref_period, BEHAVIOURAL_MAX_CYCLES, PHASE_ERROR_LSB * TDC_LSB_S)
     wave, rows = closed_loop(env, "settle", "Tidra loop with behavioural DCO and divider, settling from presets",
                              codes, rises, ref_period, until_lock=True, behavioural=BEHAVIOURAL, fit=fit)
     first_placed = rises[rises > early.release_rise][0]
     edge_times, errors, held, settle_locked, wander, _ = analyse(env, wave, ref_period, first_placed)
     write_trajectory(env.folder / "settle.csv", edge_times, errors, rows)
-    lock_point = float(np.mean(errors[-min(LOCK_HOLD_CYCLES, errors.size):]))
+    lock_point = tdc["sign_s"]
     print(f"settle_start_ps = {errors[0] * 1e12:.2f}")
     print(f"settle_cycles = {edge_times.size}")
     print(f"settle_held_cycles = {held}")
     print(f"settle_wander_pp_ps = {wander * 1e12:.2f}")
-    print(f"lock_point_ps = {lock_point * 1e12:.2f}")
+    print(f"settle_lock_point_ps = {np.mean(errors[-min(LOCK_HOLD_CYCLES, errors.size):]) * 1e12:.2f}")
+    print(f"tdc_sign_ps = {lock_point * 1e12:.2f}")
 
     # TRANSISTOR RUNS STARTED IN LOCK
     phase_period = DIVIDE / f_window
@@ -521,12 +546,12 @@ def loop():
     correction = float(np.mean(phase[2][-3:]) - codes.fine)
 
     # MODEL AGAINST TRANSISTORS
-    parameters = corner_parameters(env, f_window, codes, fine_lsb, lock_point, tdc_lsb)
+    parameters = corner_parameters(env, f_window, codes, fine_lsb, tdc)
     parameters.to_json(env.folder / "model_parameters.json")
     phase_error_pct = model_comparison(parameters, 1 / phase_period, f_window, codes, phase[0], phase[1])
     freq_error_pct = model_comparison(parameters, 1 / freq_period, f_window, codes, freq[0], freq[1])
     write_run(env.folder, bench="loop", corner=env.corner, f_dco_hz=pre.f_dco, f_window_hz=f_window,
-              fine_lsb_hz=fine_lsb, lock_point_s=lock_point, coarse=codes.coarse, fine=codes.fine, bias=codes.bias)
+              fine_lsb_hz=fine_lsb, tdc_sign_s=lock_point, coarse=codes.coarse, fine=codes.fine, bias=codes.bias)
 
     print(f"phase_step_start_ps = {phase[0][0] * 1e12:.2f}")
     print(f"phase_step_end_ps = {phase[0][-1] * 1e12:.2f}")

@@ -158,3 +158,18 @@ def cycle_counts(clock_edges, div_edges):
     if clock_edges.size == 0 or clock_edges[0] > div_edges[0] or clock_edges[-1] < div_edges[-1]:
         raise MeasureError("the clock edges do not span the divider edges")
     return np.diff(np.searchsorted(clock_edges, div_edges))
+
+
+def rise_times(time, value, low, high):
+    """Time from each rising crossing of low to the next rising crossing of high."""
+    if not low < high:
+        raise MeasureError("the low level must lie below the high level")
+    starts = edge_times(time, value, low)
+    ends = edge_times(time, value, high)
+    if starts.size == 0 or ends.size == 0:
+        raise MeasureError("no rising edge crosses both levels")
+    after = np.searchsorted(ends, starts)
+    keep = after < ends.size
+    if not np.any(keep):
+        raise MeasureError("no rising edge crosses both levels")
+    return ends[after[keep]] - starts[keep]

@@ -55,7 +55,7 @@ class Parameters:
     lead_s: list = field(default_factory=lambda: [15e-12, 30e-12, 45e-12, 60e-12])
     lag_s: list = field(default_factory=lambda: [-15e-12, -30e-12, -45e-12, -60e-12])
     hysteresis_s: float = 0.0
-    release_s: float = 0.8e-9              # divider release latency
+    release_s: float = 0.8e-9              # first DIV edge after release, less 32 DCO cycles
     replica_s: float = 0.8e-9              # START replica during search
 
     # noise
@@ -164,8 +164,8 @@ def tdc_error(word):
 class Plant:
     """DCO, divider, TDC and amplitude detector, one reference cycle a call.
 
-    Times are kept in seconds of the DCO phase. The error e is DIV minus REF at
-    the TDC pins, so a late divider (slow DCO) gives a positive code.
+    The divider's phase is kept in DCO cycles. The error is DIV minus REF at the
+    TDC pins, so a late divider (slow DCO) gives a positive code.
     """
 
     def __init__(self, parameters, f_ref_hz, seed, noise=True, block=4096):

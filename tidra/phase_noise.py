@@ -1,8 +1,12 @@
 import math
+import os
 import re
+import sys
+from pathlib import Path
 
 import numpy as np
 
+from tidra import spice
 from tidra.measure import MeasureError, edge_times
 
 
@@ -148,8 +152,6 @@ DCO_LINE = ("Xdco vdco 0 cp cn ep en vb con4 con3 con2 con1 con0 ton6 ton5 ton4 
 
 class Bench:
     def __init__(self):
-        import os
-        from pathlib import Path
         missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD",
                                      "SIGNOFF_CORNER") if not os.environ.get(name)]
         if missing:
@@ -166,7 +168,6 @@ class Bench:
         self.cpu = 0.0
 
     def run(self, name, body, control, options=()):
-        from tidra import spice
         lines = [f"dco_pn: {name}", f".include {self.header}", f".include {self.netlist}",
                  f".include {spice.STDCELLS}", f".include {spice.ROOT / 'spice/dco.sp'}", *options, *body,
                  ".control", *control, ".endc", ".end"]
@@ -175,7 +176,6 @@ class Bench:
         return text
 
     def dac_line(self):
-        from tidra import spice
         match = re.search(r"^\.subckt\s+bias_dac\b(.*(?:\n\+.*)*)", self.netlist_text, re.I | re.M)
         if match is None:
             raise spice.SimulationError("bias_dac is not in the netlist")
@@ -278,6 +278,9 @@ def window_frequency_and_vb(wave, start, stop):
 
 def isf_from_kicks(wave, kicks):
     """ISF fits, rad/C, of each kicked node, and the crossings of the run."""
+    missing = [name for name in ("time", "v(cp)", "v(cn)") if name not in wave]
+    if missing:
+        raise MeasureError(f"the kicked run has no {missing}")
     crossings = rising_zero_crossings(wave["time"], wave["v(cp)"] - wave["v(cn)"])
     fits = {}
     for node in KICK_NODES:
@@ -378,7 +381,6 @@ def estimate(bench, band, fine, code):
 
 
 def _figure(text, name, deck):
-    from tidra import spice
     found = spice.figures(text)
     if name not in found or not math.isfinite(found[name]):
         raise spice.SimulationError(f"{deck}: no value for {name}")
@@ -386,13 +388,10 @@ def _figure(text, name, deck):
 
 
 def _wave(bench, name):
-    from tidra import spice
     return spice.read_wrdata(bench.folder / f"{name}.txt")
 
 
 def main():
-    import sys
-    from tidra import spice
     if sys.argv[1:] != ["dco_pn"]:
         raise SystemExit("usage: python3 -m tidra.phase_noise dco_pn")
     bench = Bench()

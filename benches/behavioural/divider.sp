@@ -1,13 +1,15 @@
 .subckt divider VDD VCLK VSS CKP CKN RST IB0 IB1 IB2 DIV
 
 * DCO CYCLES SINCE RELEASE
-* A 1 pF node charged at the DCO frequency counts cycles, one volt a cycle. While
-* RST is high, 10 mS pulls it to zero within about 0.5 ns, which stands for the
-* reset of the flip-flops. The charge is held off in the DC solution, where the
-* logic has not yet asserted RST and the node would have no finite voltage.
-Bcount 0 count I = u(time - 1e-15) * 1e-12 * (v(CKP) - v(CKN)) * {bdco_hz_per_v} * 0.5 * (1 - tanh(50 * (v(RST) - 0.6)))
-+ - 0.01 * v(count) * 0.5 * (1 + tanh(50 * (v(RST) - 0.6)))
-Ccount count 0 1p
+* A 1 uF node charged at the DCO frequency counts cycles, one volt a cycle. The
+* large capacitance keeps the current through the decks' 1 Gohm rshunt below
+* 1e-9 of the charging current after thousands of cycles. While RST is high,
+* 10 kS pulls the count to zero within about 0.5 ns, which stands for the reset
+* of the flip-flops. The charge is held off in the DC solution, where the logic
+* has not yet asserted RST and the node would have no finite voltage.
+Bcount 0 count I = u(time - 1e-15) * 1e-6 * (v(CKP) - v(CKN)) * {bdco_hz_per_v} * 0.5 * (1 - tanh(50 * (v(RST) - 0.6)))
++ - 1e4 * v(count) * 0.5 * (1 + tanh(50 * (v(RST) - 0.6)))
+Ccount count 0 1u
 
 * OUTPUT EDGES
 * DIV rises when the count reaches bdiv_first and every 32 cycles after, so

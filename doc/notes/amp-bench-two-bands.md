@@ -18,10 +18,31 @@ Band A is the coarse band that holds 4.896 GHz after calibration at the corner a
 | `amp_fullscale_pk_v`, `vce_fullscale_pk_v` | Band A at code 15 |
 | `current_saving_pct` | Core current of band A at the calibrated code against code 15 |
 
+## Results
+
+Schematic, `signoff sim signoff/tidra.toml amp_cal --corner X --samples 0`. The slow run used the bands 29 and 21 and the DAC before its three noise filters, which change no DC level. The typ run used bands 21 and 12 and the fast run bands 11 and 3.
+
+| Figure | Typ A | Typ B | Slow A | Slow B | Fast A | Fast B |
+|---|---|---|---|---|---|---|
+| `f_cal_ghz` | 4.844 | 4.643 | 4.848 | 4.647 | 4.863 | 4.700 |
+| `cal_code` | 6 | 8 | 8 | 11 | 4 | 5 |
+| `amp_pk_v` | 0.844 | 0.834 | 0.756 | 0.771 | 0.826 | 0.792 |
+| `vc_over_rail_v` | 0.416 | 0.412 | 0.371 | 0.378 | 0.409 | 0.393 |
+| `vce_pk_v` | 1.011 | 0.989 | 0.966 | 0.942 | 1.029 | 1.011 |
+| `vb_settle_mv` | -3.8 | -2.8 | -1.5 | +1.5 | -3.1 | -3.2 |
+
+| Figure | Typ | Slow | Fast |
+|---|---|---|---|
+| `amp_fullscale_pk_v` | 1.271 | 1.115 | 1.367 |
+| `vce_fullscale_pk_v` | 1.069 | 1.019 | 1.106 |
+| `current_saving_pct` | 33.9 | 26.4 | 43.0 |
+
+The detector still trips low at slow (0.756 and 0.771 V) and was not changed. The six mismatch samples have not been run on this DAC and testbench.
+
 ## What failed on the way
 
-- Started from `uic` with initial conditions on the DAC nodes, the run held the tank off at full scale (1.6 nV of swing and 0.53 mA at 68 ns, typ). The hold capacitor started empty while DACHOLD was still unknown, and the undefined logic output maps to a high DACHOLD, so the capacitor was on VB from the first step. The run now starts from the DC solution with only the tank kicked.
-- The band choice was first taken from the code-15 frequencies of dco_tune. At slow, coarse 29 and 21 gave 4.848 and 4.647 GHz after calibration at codes 8 and 11, 41 and 59 MHz below that estimate, because the calibrated code pulls the DCO down. Bands 31 and 23 are used at slow since then, and the typ and fast bands were moved up by the same amount.
+- Started from `uic` with initial conditions on the DAC nodes, the first run showed no oscillation at full scale (1.6 nV of swing and 0.53 mA at 68 ns, typ). VB and the hold capacitor were near 0 V at the first time point, and the hold capacitor was still at 0.07 V at 68 ns, charging from the tracking replica. An unknown logic output maps to a high DACHOLD, so the empty capacitor also sat on VB until the first clock edge. The run now starts from the DC solution with only the tank kicked.
+- The band choice was first taken from a straight line through the code-15 range ends of dco_tune. After calibration the bands sat lower: coarse 29 and 21 gave 4.848 and 4.647 GHz at slow (codes 8 and 11), and coarse 21 and 12 gave 4.844 and 4.643 GHz at typ (codes 6 and 8), 40 to 110 MHz below the line. At fast, coarse 11 and 3 gave 4.863 and 4.700 GHz (codes 4 and 5). The bench now uses 31 and 23 at slow, 23 and 15 at typ, and 12 and 3 at fast. These follow from the runs above, and only fast band B has been run as it stands.
 
 ## Run time
 
@@ -45,4 +66,4 @@ The changes kept:
 - The second calibration skips the start-up wait.
 - The maximum step is 8 ps (26 steps a cycle).
 
-The slow run took about 37 CPU-minutes for 2.95 us of simulated time. The logic's settling wait of 32 cycles was sized for the old 20 ns filter and could be shortened to about 8 cycles with the 13 ns filter, which saves 320 ns a run. A ctrl variant without the sixteen bank drivers would save roughly a tenth of the time a step.
+The slow run took about 37 minutes of one core for 2.95 us of simulated time, the typ run about 38 minutes for 2.6 us and the fast run about 35 minutes for 1.9 us (wall time of the single-thread runs on the shared machine). The logic's settling wait of 32 cycles was sized for the old 20 ns filter and could be shortened to about 8 cycles with the 13 ns filter, which saves 320 ns a run. A ctrl variant without the sixteen bank drivers would save roughly a tenth of the time a step.

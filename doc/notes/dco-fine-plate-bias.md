@@ -24,6 +24,6 @@ Figures from the schematic, `signoff sim signoff/tidra.toml dco_tune --corner X`
 
 | Figure | typ | slow | fast | Limit |
 |---|---|---|---|---|
-| `code_memory_pct` | TYP_MEM | SLOW_MEM | FAST_MEM | 10 |
+| `code_memory_pct` | 0 | 5.2 | 0 | 10 |
 
-In a run at typ, code 48 read 4.1 MHz (16 LSB) above code 64 before the change, and both runs read the same frequency within 1 kHz from 2 ns after it. The figure is below the 16-cycle window's resolution of about 1 kHz.
+In a run at typ, code 48 read 4.1 MHz (16 LSB) above code 64 before the change, and both runs read the same frequency within 1 kHz from 2 ns after it. At typ and fast the two runs give the same period to the last digit at the fixed 4 ps step, so 0 means that the difference is below the window's resolution of about 1 kHz. At slow the difference is 14 kHz, which we take to be the slower settling of the weaker oscillation there.

@@ -37,4 +37,25 @@ The two parts are added in power and printed with their sum.
 
 From the schematic, `signoff sim signoff/tidra.toml dco_pn --corner X`.
 
-RESULTS_TABLE
+| Figure | typ | slow | fast | Limit |
+|---|---|---|---|---|
+| `bias_code` | 6 | 10 | 5 | |
+| `f_ghz` | 4.798 | 4.797 | 4.789 | |
+| `pn_1mhz_dbc` | −106.2 | −109.2 | −104.4 (missed) | −106 |
+| `core_dbc` | −107.0 | −109.8 | −105.1 | |
+| `vb_dbc` | −113.8 | −118.1 | −112.5 | |
+| `pushing_mhz_per_v` | 344 | 198 | 406 | |
+| `vb_noise_nv` | 8.4 | 8.9 | 8.3 | |
+| `isf_rms_cp_rad_per_pc` | 0.632 | 0.580 | 0.625 | |
+| `isf_rms_ep_rad_per_pc` | 0.241 | 0.212 | 0.238 | |
+| `cpu_minutes` | 3.65 | 3.55 | 6.12 | 6 |
+
+At the fast corner, code 15 gives −114.5 dBc/Hz (core −114.6, VB −129.8, pushing −48 MHz/V), so `pn_cal_penalty_db` is 10.1 dB against the 1 dB stretch row. Nearly all of it is in the core part. The calibrated swing is 0.83 V against 1.31 V at code 15 (3.9 dB), and the ISF on CP is 0.62 against 0.45 rad/pC (2.9 dB). The rest comes from the noise currents at the two sets of bias points.
+
+## Phase noise at the fast corner
+
+The estimate misses −106 dBc/Hz at fast by 1.6 dB (attempt 1 of 3, the design as it stands). The core part dominates at every corner, and within it the low-frequency part (noise at the offset weighted by the mean ISF) is larger than the part folded down from the carrier (964 against 574 (rad/s)²/Hz in a rerun of the typ noise deck on the kicked run's waveform). That part holds the low-frequency noise of the bases and their 550 Ω resistors as the HBTs turn it into collector current, and any flicker noise. We have not split it by device yet. The VB part is 6 to 9 dB below the core part with the DAC's filter in its narrow state.
+
+Ways to gain at fast, not tried yet:
+- A lower base resistance (550 Ω now) lowers the low-frequency part, but the DAC's replica is sized for 550 Ω, so the change must be made with the amplitude calibration.
+- A calibrated amplitude nearer the top of its window (0.92 V against 0.83 V found at fast) gains about 0.9 dB from the swing alone.

@@ -26,18 +26,30 @@ We therefore centred the bands between the two spec ends instead and kept the ma
 | Attempt | Change | Slow top | Fast bottom | Kept |
 |---|---|---|---|---|
 | 1 | Unit-cell banks with fine keepers, wire-load estimate, L1 1.56 nH, fine MIM 1.28 µm | 4.878 GHz | 4.659 GHz | no, the slow top missed 4.896 GHz |
-| 2 | L1 1.527 nH, coarse MIM 3.42 µm to 3.5 µm (19 fF) | ATT2_SLOW | ATT2_FAST | yes |
+| 2 | L1 1.527 nH, coarse MIM 3.42 µm to 3.5 µm (19 fF) | 4.925 GHz | 4.670 GHz | yes |
 
 Attempt 1 comes from short transients at codes (0, 0) and (31, 127) at code 15 with ideal control sources. Attempt 2 is the `dco_tune` run of each corner in the results below. A third attempt would move C1 and C2, which belongs with the amplitude calibration.
 
 ## Band steps across corners
 
-The coarse step in fine LSB moves with the corner because the fine bank sits on the emitter tap, whose ratio to the collectors follows C1, C2, the L2 branch and the amplitude, while the coarse bank sits on the collectors. In AC at 4.8 GHz a coarse unit switches 10.4 to 11.0 times the capacitance of a fine unit across the three corners (7.24 fF and 0.677 fF at typ), so the banks themselves track within ±3 %. The rest comes from the tap. The unit-cell banks with keepers on the fine plates narrowed the spread from 72 to 96 LSB of the first cut to the figures below.
+The coarse step in fine LSB moves with the corner because the fine bank sits on the emitter tap, whose ratio to the collectors follows C1, C2, the L2 branch and the amplitude, while the coarse bank sits on the collectors. In AC at 4.8 GHz a coarse unit switches 10.4 to 11.0 times the capacitance of a fine unit across the three corners (7.24 fF and 0.677 fF at typ), so the banks themselves track within ±3 %. The rest comes from the tap. The figures below are from the schematic, `signoff sim signoff/tidra.toml dco_tune --corner X`.
 
-RESULTS_TABLE
+| Figure | typ | slow | fast | Limit |
+|---|---|---|---|---|
+| `f_low_ghz` | 4.420 | 4.195 | 4.670 (margin row missed) | 4.704, 4.633 with margin |
+| `f_high_ghz` | 5.163 | 4.925 (margin row missed) | 5.413 | 4.896, 4.970 with margin |
+| `coarse_step_min_lsb` | 77.8 | −22.1 | 68.9 | |
+| `coarse_step_max_lsb` | 100.0 | 105.4 | 87.2 | |
+| Coarse steps of the upper 16 bands | 88.9 to 93.7 | 96.1 to 105.4 | 68.9 to 82.4 | |
+
+At typ and fast the steps of the upper bands are smooth and rise with the band, as the emitter tap weakens toward the top of the range. The extremes at typ and slow come from the lower bands, where the DCO is weaker at code 15 and the 1.25 ns windows read it before it has settled (see `dco-tune-bench.md`). Against the 72 to 96 LSB of the first cut, the steps of the upper bands now span 69 to 105 LSB over the corners, so the unit-cell banks did not narrow the spread, and the logic must keep measuring the step.
+
+## Fine step at slow
+
+The first cut missed the fine step at slow with 306.2 kHz at the 15 to 16 carry (attempt 1). With whole unit cells the binary weights are exact, so the carries step like every other code, and the largest step sits at code 0 to 1 where the band is highest. The second attempt (unit cells, fine MIM 1.28 µm, keepers) reads 284.0 kHz largest at slow (264.6 at typ, 247.8 at fast) and is kept. The fine LSB rises about as f³ across a band, so the first steps of the preset band are the largest.
 
 ## Step spread of the banks
 
 The drawn banks will be judged on the largest deviation of one code step from the mean step, from the differential capacitance at 4.8 GHz in AC, at most 5 % for the coarse bank and 10 % for the fine bank. With whole unit cells the schematic's steps differ only through the junctions of the switches and keepers.
 
-SPREAD_TABLE
+The AC reading of the banks code by code has not been run on the schematic yet. An attempt in a scratch deck printed unusable values, which we did not chase. In the `dco_tune` runs the binary cells scale within the window's resolution (`unit_1_khz` to `unit_8_khz`) and the 16-unit cell matches fifteen binary units plus one within 0.16 % at every corner.

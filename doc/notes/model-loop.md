@@ -42,7 +42,7 @@ A supply sine reaches the loop by five paths, each with its own gain and phase. 
 
 | Deck | What it gives |
 |---|---|
-| `dco` | One transient with ten windows of 4.2 ns at bias code 15: bands 0, 16 and 31 at fine 0, band 16 at fine 127, and the rail, VDD and reference-current steps for the pushing, each read against three rest windows around it |
+| `dco` | One transient with ten windows of 4.2 ns at bias code 15: bands 0, 16 and 31 at fine 0, band 16 at fine 127, and the rail and VDD steps and a bias code step from 15 to 13 for the pushing, each read against the rest windows around it. The bias DAC has its own supply here, so the VDD step gives the direct pushing alone |
 | `banks` | Differential capacitance of every coarse and fine cell at 4.8 GHz in AC |
 | `bias` | VB and core current at each bias code, DC |
 | `rails` | Complex gain from VDD to the DCO rail, the clock rail and VB, 100 kHz to 20 MHz |
@@ -61,9 +61,29 @@ The loop figures come from the time-domain model in lock, with fixed seeds and f
 
 `lock_us`, `lock_fallback_us`, `logic_failures` and `handover_error_ps` come from the cocotb results. A missing or unreadable result fails the bench. A figure that cocotb leaves empty, because its cases failed, is not printed, so its row reads as not measured.
 
+## Results
+
+The last runs of `signoff sim signoff/tidra.toml model --corner X` gave the figures below, from the model with parameters from the schematic decks. The cocotb cases all failed in these runs, so the lock times are missing.
+
+| Figure | Typ | Slow | Fast | Limit |
+|---|---|---|---|---|
+| `jitter_ps` (model estimate) | 0.37 | 0.75 | 0.54 | 2.0 |
+| `dj_supply_ps` | 12.8 | 28.6 | 18.7 | 3.0 |
+| `bw_mhz` | 2.998 | 2.474 | 1.508 | 0.8 to 3.0 |
+| `peaking_db` | 1.16 | 6.80 | 1.21 | 2.0 |
+| `logic_failures` | 16 | 16 | 16 | 0 |
+| `fine_lsb_khz` | 252.0 | 238.1 | 291.9 | |
+| `coarse_step_min_lsb` | 90.1 | 93.2 | 76.4 | |
+| `tdc_hysteresis_ps` | 0.56 | 2.25 | 0 | |
+| `edge_noise_fs` | 33 | 52 | 24 | |
+| CPU, decks, model and cocotb | 10.1 min | 9.4 min | 10.3 min | 10 min |
+
+The typ bandwidth at 153 MHz sits 2 kHz under its bound. The TDC deck takes about half of the CPU time.
+
 ## Limits of the model
 
 - The core's phase noise is not measured by this bench yet, so `dco_pn_1mhz_dbc` stays at -111 dBc/Hz, the plan's core figure.
 - The amplitude at each bias code is the amplitude at code 15 scaled by the core current from the DC sweep, and the detector trip is the design's 0.76 V.
 - The start-up time of the DCO is read after a 2 mA, 80 ps kick, so a start from device noise is not covered.
 - The output buffer's delay against VDD is not a path of the model.
+- The VB and detector time constants, the bank's delay from the REF edge, the amplitude's slope across the bands and the temperature drift are the plan's figures, not readings of these decks.

@@ -1,31 +1,34 @@
-# Supply jitter far above 3 ps in the model
+# Supply jitter above 3 ps from the bias DAC's supply gain
 
-The model bench gives about 30 ps peak-to-peak for a 10 mV supply sine, against the specification's 3 ps. The worst tone is near 200 kHz at every reference frequency. The figures below are from the model, with its parameters from the schematic decks of the run `signoff sim signoff/tidra.toml model --corner typ`.
+The model bench gives 12.8 ps peak-to-peak at typ and 28.6 ps at slow for a 10 mV supply sine, against the specification's 3 ps. The worst tone is near 500 kHz. At slow the DCO pushes 178 MHz/V on VB and 5.4 MHz/V directly from VDD, which alone gives 9.7 ps. The figures below are from the model, with its parameters from the schematic decks of `signoff sim signoff/tidra.toml model --corner typ`.
 
 ## What was seen
 
 Each path was also run alone at the worst tone (`dj_150_vb_ps` and the like in the bench's output):
 
-| Path | Gain measured at typ | Alone, 150 MHz, 201 kHz |
+| Path | Gain measured at typ | Alone, 150 MHz, 504 kHz |
 |---|---|---|
-| VB through the bias DAC | VB/VDD -9.7 dB, pushing -78 MHz/V | 30.3 ps |
-| Direct pushing from VDD, VB held | 12.5 MHz/V | 28.3 ps |
-| CML dividers on VDD | -0.065 ps/mV on DIV | 1.3 ps |
-| Clock rail | LDO 32.5 dB, -1.07 ps/mV on DIV | 0.34 ps |
-| DCO rail | LDO 27.9 dB, 53 MHz/V | 0.06 ps |
-| All together | | 29.4 ps |
+| VB through the bias DAC | VB/VDD -9.6 dB, pushing 27.6 MHz/V on VB | 12.3 ps |
+| CML dividers on VDD | -0.065 ps/mV on DIV | 1.36 ps |
+| Clock rail | LDO 25.1 dB, -1.07 ps/mV on DIV | 0.25 ps |
+| DCO rail | LDO 32.6 dB, 52.4 MHz/V | 0.18 ps |
+| Direct pushing from VDD, VB held | 0.65 MHz/V | 0.08 ps |
+| All together | | 12.8 ps |
 
 ## Cause
 
-- The bias DAC passes a third of the supply ripple to VB (VB/VDD of -9.7 dB from 100 kHz to 20 MHz). With the pushing on VB, 10 mV on VDD moves the DCO by about 250 kHz.
-- The DCO moves by 12.5 MHz/V with VDD while its rail and VB are held. The decks do not yet separate the bank drivers from the tank's loads (divider and buffer inputs), which both sit on VDD.
-- The tracking filter cannot follow such a modulation inside the inner TDC code. Its inner weights (1/8 LSB proportional, 1/512 LSB integral) ramp the frequency by about 0.5 kHz a cycle, while a 250 kHz sine at 200 kHz needs about 2 kHz a cycle. The phase error therefore runs out to the first vernier threshold on each side (16.1 and -13.2 ps at typ), where the outer weight of 8 LSB takes over. The peak-to-peak is then set by those two thresholds, so any path that exceeds the inner slew gives about 30 ps.
+- The bias DAC passes a third of the supply ripple to VB (VB/VDD of -9.6 dB from 100 kHz to 20 MHz in the `rails` deck, DAC with HOLD high and the DCO at its DC point as load). With the pushing on VB, 10 mV on VDD moves the DCO by about 90 kHz.
+- The tracking filter does not follow such a modulation inside the inner TDC code. Its inner weights (1/8 LSB proportional, 1/512 LSB integral) ramp the frequency by about 0.5 kHz a cycle, while a 90 kHz sine at 500 kHz needs about 1.9 kHz a cycle. The phase error then reaches the first vernier threshold, where the outer weight takes over, and the response is no longer that of the linearised loop.
 
 ## Fix
 
-The rails are not the problem: the DCO rail and the clock rail add well under 1 ps. The supply must be kept off the DCO's frequency by the two larger paths:
+The two rails are not the problem. The supply must be kept off VB, and at slow off the tank as well:
 
-- The bias DAC needs about 30 dB more rejection (VB/VDD below -40 dB), which a cascode on the mirror output and the narrow HOLD filter referred to ground rather than to VDD should give.
-- The direct VDD pushing must fall to about 1 MHz/V. The source has to be found first, with the bank drivers and the tank's loads moved one at a time in the `dco` deck.
+- The bias DAC needs about 20 dB more rejection (VB/VDD below -30 dB) at typ, and about 30 dB more at slow, where the pushing on VB is 6 times larger. The `rails` deck reads VB with the whole DAC on VDD, so the path through the cascode gate line, the replica and the hold tracking has to be found in the DAC's own bench.
+- The direct pushing from VDD (0.65 MHz/V at typ, 5.4 MHz/V at slow, with the DAC on a supply of its own) must fall to about 1 MHz/V at slow. The bank drivers and the tank's loads (divider and buffer inputs) all sit on VDD and are not yet separated.
 
-A model run with the typ parameters and both gains cut to a tenth (VB/VDD and the direct pushing, every other path as measured) gives 2.1 ps at the worst tone, 500 kHz, and 1.5 ps or less elsewhere. The modulation then stays inside the inner code. The row stays open until those blocks change, since the model itself has nothing to trim here.
+A model run with the typ parameters and only the DAC's supply gain cut to a tenth gives 1.2 ps at the worst tone, 500 kHz, and 1.1 ps or less elsewhere. The divider's own path then takes the largest share. The row stays open until the DAC changes, since the model has nothing to trim here.
+
+## Note on the pushing on VB
+
+The pushing on VB is read from a bias code step from 15 to 13, 30 ns after the step. With a step of 2 ns the same deck gave 12 MHz/V, because VB had moved only 1.3 mV, and a reference-current step through the new DAC's 80 kHz gate filter moved it by 0.1 mV. The DCO's rest frequency drifts by 0.1 to 0.9 MHz over the deck as VB settles, so the figure is good to about 10 % at typ.

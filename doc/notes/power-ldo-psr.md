@@ -2,7 +2,7 @@
 
 The `ldo` cell is a PMOS-pass regulator with a 200 pF MIM output capacitor as the dominant pole. The error amplifier is an NMOS pair (VREF and FB at 0.6 V) with a PMOS mirror load and an rppd tail. Its output `x` follows the supply, so it drives a PMOS transconductor (XP5) whose current is mirrored 1:8 by NMOS devices into a diode-connected PMOS (XPD), a one-fifth replica of the pass device. The pass gate therefore sits at a diode impedance referenced to VDD, and it tracks the supply without help from the loop. A series rppd and MIM capacitor at `x`, returned to VDD, gives high gain below a few MHz and a flat gain above. A capacitor across the upper divider resistor adds phase lead, and a series rppd and MIM capacitor from VDD to `fb` feeds the supply forward into the amplifier.
 
-The row asks for 40 dB from 100 kHz to 5 MHz at the corner's own headroom. The design meets neither that nor the clock-rail row. The best figure is 24.7 dB at slow.
+The row asks for 40 dB from 100 kHz to 5 MHz at the corner's own headroom. The design meets neither that nor the clock-rail row. The least figure over the three corners is 25.1 dB, at slow.
 
 ## Results
 
@@ -10,20 +10,31 @@ Schematic, from `signoff sim signoff/tidra.toml ldo --corner X` on the committed
 
 | rail | corner | headroom | 100 kHz | 1 MHz | 5 MHz | 20 MHz | least, 0.1 to 5 MHz |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| DCO, 4 mA | typ | 0.30 V | 40.6 dB, 85 ° | 27.5 dB, 7 ° | 40.5 dB, 111 ° | 22.2 dB, 27 ° | 27.4 dB |
-| | slow | 0.25 V | 29.8 dB, 14 ° | 25.3 dB, -11 ° | 25.0 dB, 58 ° | 18.7 dB, -5 ° | 24.7 dB |
-| | fast | 0.36 V | 36.3 dB, 148 ° | 29.6 dB, 29 ° | 38.5 dB, -113 ° | 25.4 dB, 56 ° | 29.3 dB |
-| clock, 0.15 mA | typ | 0.29 V | 37.1 dB, 137 ° | 29.2 dB, 9 ° | 33.6 dB, 150 ° | 27.7 dB, 0 ° | 29.0 dB |
-| | slow | 0.23 V | 36.5 dB, 34 ° | 27.1 dB, -20 ° | 32.3 dB, 51 ° | 30.7 dB, -24 ° | 27.0 dB |
-| | fast | 0.35 V | 33.1 dB, 158 ° | 30.9 dB, 36 ° | 33.0 dB, -142 ° | 25.7 dB, 36 ° | 30.6 dB |
+| DCO, 4 mA | typ | 0.30 V | 40.2 dB, 101 ° | 27.7 dB, 9 ° | 43.5 dB, 64 ° | 24.8 dB, 29 ° | 27.7 dB |
+| | slow | 0.24 V | 30.8 dB, 17 ° | 25.6 dB, -7 ° | 25.1 dB, 41 ° | 20.6 dB, -2 ° | 25.1 dB |
+| | fast | 0.36 V | 35.2 dB, 151 ° | 29.8 dB, 32 ° | 39.1 dB, -97 ° | 28.0 dB, 57 ° | 29.5 dB |
+| clock, 0.15 mA | typ | 0.29 V | 36.0 dB, 143 ° | 29.5 dB, 8 ° | 32.2 dB, 169 ° | 27.4 dB, 12 ° | 29.4 dB |
+| | slow | 0.23 V | 38.1 dB, 44 ° | 27.4 dB, -23 ° | 32.8 dB, 79 ° | 30.4 dB, -18 ° | 27.4 dB |
+| | fast | 0.35 V | 32.5 dB, 159 ° | 31.2 dB, 37 ° | 31.8 dB, -138 ° | 25.9 dB, 52 ° | 30.9 dB |
 
-The testbench prints these as `psr_*_db` and `psr_*_deg` (DCO rail) and `clk_psr_*` (clock rail). Under the 612 MHz pulses the clock rail ripples 0.72 to 0.80 mV peak-to-peak and its mean moves by less than 0.1 mV.
+The testbench prints these as `psr_*_db` and `psr_*_deg` (DCO rail) and `clk_psr_*` (clock rail). Under the 612 MHz pulses the clock rail ripples 0.74 to 0.80 mV peak-to-peak and its mean moves by less than 0.1 mV.
+
+The compensation for the corner crossings (phase-margin note) raised the amplifier's tail current from 53 to 94 µA and the lag capacitor area 1.8 times (1.5 times on the clock rail), which leaves the mid-band loop gain about as it was. Against the cell of attempt 3 the least rejection moved by +0.3, +0.4 and +0.2 dB on the DCO rail and +0.3, +0.4 and +0.3 dB on the clock rail (typ, slow, fast). At the four crossings it moved by +0.1 to +0.4 dB, except the clock rail at fast_slow_passives, which fell from 31.1 to 30.4 dB.
+
+| corner | DCO rail, before | now | clock rail, before | now |
+| --- | --- | --- | --- | --- |
+| slow_cold | 27.7 dB | 27.9 dB | 29.5 dB | 29.5 dB |
+| fast_hot_low | 24.3 dB | 24.7 dB | 25.7 dB | 26.0 dB |
+| slow_fast_passives | 22.6 dB | 23.0 dB | 24.5 dB | 24.9 dB |
+| fast_slow_passives | 32.0 dB | 32.2 dB | 31.1 dB | 30.4 dB |
+
+The crossing figures come from `signoff sim crossings/tidra.toml ldo --corner X` (and `make crossings` for the cell of attempt 3), on the schematic.
 
 ## Why the loop cannot reach 40 dB
 
 - With a current-sink load the output impedance without feedback is the pass device's output resistance (about 600 Ω at 4 mA and 0.24 to 0.3 V across it), so ripple reaches VOUT at about 0 dB before feedback. Residual gate tracking error of the driver (4 % at typical, 5 % at slow) raises that to +6 to +7 dB. Rejection is therefore about loop gain minus 6 dB, before the feed-forward.
-- Loop gain at 4 mA is 51, 43 and 22 dB at 100 kHz, 1 MHz and 5 MHz at typ (46, 37 and 16 dB at slow), with the crossover at 39 MHz (23 MHz at slow). These come from the testbench's loop-gain copy, run by hand at 4 mA on the committed cell. With 200 pF at the output, 46 dB of loop gain at 5 MHz would need a crossover near 1 GHz, far above the poles of a driver of about 1 mA.
-- The phase margin sets the rest. The crossover moves from 9 MHz at 0.5 mA (slow) to 84 MHz at 8 mA (fast), so a higher flat gain or a smaller lag capacitor puts the light-load crossover back onto the lag zero. In the scans of attempt 3, each dB won at 5 MHz that way cost 2 to 4 ° at 0.5 mA.
+- Loop gain at 4 mA is 51, 43 and 22 dB at 100 kHz, 1 MHz and 5 MHz at typ (46, 37 and 16 dB at slow), with the crossover at 39 MHz (23 MHz at slow). These come from the testbench's loop-gain copy, run by hand at 4 mA on the cell of attempt 3. With 200 pF at the output, 46 dB of loop gain at 5 MHz would need a crossover near 1 GHz, far above the poles of a driver of about 1 mA.
+- The phase margin sets the rest. The crossover moves from 9 MHz at 0.5 mA (slow) to 101 MHz at 8 mA (fast), so a higher flat gain or a smaller lag capacitor puts the light-load crossover back onto the lag zero. In the scans of attempt 3, each dB won at 5 MHz that way cost 2 to 4 ° at 0.5 mA.
 - On the first cut, at slow and 5 MHz, the pass gate moved 1.054 times the supply with a lag of 0.86 °. With 43 mS of pass device transconductance, that lag alone put 0.69 mS of ripple current into the output capacitor, whose admittance is about 6 mS. Reaching 40 dB there would need the gate to follow within about 0.1 ° and 0.2 %.
 - The bias cell's VREF rejected only 41 to 43 dB at 100 kHz and 37 dB at 1 MHz in the first-cut runs, and the divider gain of 1.5 carries that to VOUT. At slow the least rejection now lies between 0.7 and 5 MHz, where VREF ripple is a large part of the error.
 - On the first cut, the feed-forward current that would cancel the ripple exactly was 2.5 to 5.6 µS with a phase of 20 to 60 ° from 1 to 5 MHz, and at 5 MHz it was 2.2 times larger at slow than at fast. A fixed rppd and MIM branch therefore cancels only part of it at each corner.

@@ -32,6 +32,6 @@ The same two-decision transient on the new arbiter:
 | Plus precharge of left and right | 0.04 ps | 0.08 ps | 0.04 ps |
 | Plus tail reset (as built) | 0.00 ps | 0.00 ps | 0.00 ps |
 
-The bisection resolution of the last row is 0.02 ps, and of the first 0.08 ps. All figures are from the schematic.
+The bisection resolution of the last row is 0.02 ps, and of the first 0.08 ps. All figures are from the schematic, in hand runs of ngspice with the start-up file that `signoff` writes (kit models at each corner, one thread). In the whole TDC the `tdc` testbench gives the hysteresis row at every corner.
 
-The memory also depends on when Q is read, because an arbiter that has not resolved keeps its old bit. With the first-cut latch replaced but Q read 1.45 ns after the edges instead of 3.2 ns, the same test gave 1.2 ps. The `tdc` testbench therefore reads each arbiter at its regeneration nodes, and the capture in the chip is a reference half-period after the edges.
+The memory also depends on when Q is read, because an arbiter that has not resolved keeps its old bit. An intermediate version (two inverters before the latch, left and right precharged, no tail reset) gave 1.2 ps with Q read 1.45 ns after the edges and 0.08 ps with Q read after 3.2 ns. In the chip Q is captured a reference half-period after the edges. The `tdc` testbench reads each arbiter at its regeneration nodes instead, which settle on the final sign long before Q does (see tdc-bench-search.md).

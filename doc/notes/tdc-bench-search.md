@@ -1,13 +1,25 @@
 # TDC testbench threshold search
 
+## Method
+
+Each transient of `benches/tdc.sp` is a train of START and STOP edge pairs, one every 2.4 ns with START high for 0.6 ns, with the offset of every pair chosen by the control section. Every arbiter is read 0.45 ns after its own clock edge by the sign of reset_b - set_b. At typ that difference is linear in the offset to about ±1.3 ps around a threshold (about 30 mV/ps for the sign arbiter), and it has the sign of the final decision long before Q settles.
+
+The pair ahead of a test pair sets the prior decision. In an ascending train it lies below the threshold under test, in a descending train above it. The search runs in this order:
+
+- one run of two pairs for the skew of the two paths and the clock arrival at each arbiter,
+- an ascending sweep over ±75 ps at the pins in 12.5 ps steps,
+- an ascending run with two pairs a threshold, 2 ps apart around the point interpolated from the sweep, which gives the threshold after a -1 and the local slope (repeated for a threshold that the two pairs do not bracket),
+- a descending run with one pair a threshold, placed at the ascending result, whose reading and slope give the threshold after a +1, followed by two timing pairs that take every arbiter from below to above with START held high for 3.33 ns,
+- the sign threshold again at VCLK 0.86 V and 0.94 V, each after its own skew run.
+
+A descending reading above 0.2 V means the threshold moved by more than the linear range, and then a descending sweep and two-pair runs find it. The hysteresis figure also carries the interpolation error of the ascending pairs, so it reads high rather than low.
+
+The first pair of every run is a conditioning pair 50 ps beyond the end of the range and is not used as a reading, because the first STOP edge after the flop reset arrives later than the following ones (22 ps at typ, about 40 ps at slow). Placed at the end of the range, its late STOP edge put it above the outer lag threshold at slow, so that threshold was tested after the wrong decision and its ascending pairs never bracketed it. The first pair must also come after the reset pulse of the flop ends, or its STOP edge is lost and every later pair is counted one off.
+
 ## What was seen
 
-The first versions of the threshold search returned thresholds out of order and all brackets collapsed after two or three runs. A faster variant with a 100 ps (and a 40 ps) maximum time step gave thresholds that were not monotonic in the offset.
-
-## Cause
-
-In the ngspice control language the characters `>` and `<` in a `let` or `if` line are taken as output and input redirection, so the bit comparisons wrote files instead of comparing. The large time step let the StrongARM regeneration run across a single step, which made the decision near the threshold depend on the step grid.
-
-## Fix
-
-Every comparison in the control section uses `gt` and `lt`, and vector elements are indexed through a string variable. The transient keeps a 20 ps maximum step. With these, the search runs of benches/tdc.sp give ordered thresholds at typ, slow and fast and no end-of-range violations.
+- The first search returned thresholds out of order. In the ngspice control language `>` and `<` in a `let` or `if` line are taken as redirection, so every comparison uses `gt` and `lt`.
+- A 20 ps maximum time step let the StrongARM regenerate across one step. The transient now runs at 5 ps.
+- With pairs every 1.6 ns and START high for 1 ns the fourth vernier stages never precharged. The line cells pass a rising edge in about 0.125 ns a stage and a falling edge in about 0.3 ns at typ, so a low pulse shrinks by about 0.7 ns over four stages, and more at slow. A STOP pulse held 0.15 ns longer moved the outer lag threshold at slow below -75 ps for the same reason. At 1.9 ns a pair the outer stages at slow still remembered the previous pair: the lag stage 4 threshold read 0.7 ps lower after a pair above it than after one below, and the hysteresis figure was 1.07 ps, while the inner thresholds agreed within 0.1 ps. The lines had not settled from the last falling edge. The chip has 3.3 ns between edges, and at 2.4 ns a pair the figure at slow fell to 0.30 ps (run: `signoff sim signoff/tidra.toml tdc --corner slow`), so the testbench uses 2.4 ns.
+- The flop needs its clock high while its output stage switches, because the output inverter couples STOP back onto the dynamic node. With 0.15 ns clock pulses STOP reached only 0.77 V, so the pulses are now 0.35 ns and 0.3 ns wide.
+- `compose v values` reads a list with negative numbers as one expression (`1 -1` is 0), and a `set` variable keeps only about 1 kB. Offsets are therefore written element by element into vectors made before the transient. An element assignment made while the transient plot is current reaches the vector in the constants plot, while a whole-vector `let` there creates a new vector that `destroy all` removes.

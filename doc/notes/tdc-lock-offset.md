@@ -11,3 +11,7 @@ The sign arbiter clock (STOP) drives the tail, the reference gate and the two pr
 ## Fix
 
 A dummy NMOS gate (1.5 um) on START in the TDC level evens the two pin loads. The testbench at typ now gives a lock offset of -0.4 ps and nearly symmetric lines (threshold_1 = 15.4 ps, threshold_m1 = -13.9 ps). A wider reference transistor in the arbiter also moves the lock point, but it moves the vernier lines with it, so it was not used.
+
+## With the chip drivers
+
+Once START came from `ref_buffer` with the logic clock buffer on it and STOP from `retime` (tdc-stop-driver.md), the sign threshold moved to a START lag of about 5 ps at typ and 6 ps at slow. The first steps on both sides stay equal, so the dummy gate was kept as it is.
