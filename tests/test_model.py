@@ -102,6 +102,45 @@ def test_plant_search_subtracts_the_replica_delay():
     assert model.tdc_error(word) == -2
 
 
+def released_plant(**changes):
+    parameters, plant = quiet_plant(code_delay_s=0.0, **changes)
+    plant.offset_hz = 32 * 150e6 - plant.dco_hz(16, 64, 0.0)
+    plant.lock_in(16, 64)
+    plant.cycle(16, 64, 15, 1, 0)
+    plant.cycle(16, 64, 15, 0, 0)
+    return parameters, plant
+
+
+@pytest.mark.parametrize("lag, code", [(39e-12, 3), (-39e-12, -3)])
+def test_plant_wraps_after_the_reference_is_placed_on_an_early_divider(lag, code):
+    # first DIV edge 14.3 DCO cycles after release, as the transistor divider at fast
+    parameters, plant = released_plant(release_s=-3.69e-9)
+    plant.ref_offset_s = parameters.release_s - lag
+    word, _ = plant.cycle(16, 64, 15, 0, 0)
+    assert model.tdc_error(word) == code
+    assert plant.error == pytest.approx(lag, abs=1e-15)
+
+
+def test_plant_wraps_the_search_sign_after_the_replica_delay():
+    period = 1 / 150e6
+    parameters, plant = released_plant(release_s=-3.0e-9, replica_s=period - 3.0e-9 - 22e-12)
+    word, _ = plant.cycle(16, 64, 15, 0, 1)
+    assert model.tdc_error(word) == 2
+    parameters, plant = released_plant(release_s=-3.0e-9, replica_s=period - 3.0e-9 + 22e-12)
+    word, _ = plant.cycle(16, 64, 15, 0, 1)
+    assert model.tdc_error(word) == -2
+
+
+def test_plant_reads_the_nearest_divider_edge_either_side_of_half_a_period():
+    period = 1 / 150e6
+    _, plant = released_plant(release_s=-(period / 2 - 50e-12))
+    plant.cycle(16, 64, 15, 0, 0)
+    assert plant.error == pytest.approx(-(period / 2 - 50e-12), abs=1e-15)
+    _, plant = released_plant(release_s=-(period / 2 + 50e-12))
+    plant.cycle(16, 64, 15, 0, 0)
+    assert plant.error == pytest.approx(period / 2 - 50e-12, abs=1e-15)
+
+
 def test_comparator_trips_only_above_the_threshold():
     amplitude = [0.5 + 0.02 * code for code in range(16)]
     _, plant = quiet_plant(amplitude_v=amplitude, trip_v=0.71, amplitude_band_slope=0.0, detector_tau_s=1e-12,

@@ -291,13 +291,14 @@ class Plant:
 
         # TDC WORD OF THIS EDGE
         if self.oscillating and self.counting and self.released_at is not None and self.released_at < t:
-            if self.phase < DIVIDE / 2:
-                error = -self.phase / self.frequency
-            else:
-                error = (DIVIDE - self.phase) / self.frequency
-            error += div_delay - ref_delay - self._reference_shift(t)
+            error = -self.phase / self.frequency + div_delay - ref_delay - self._reference_shift(t)
             if search:
                 error -= p.replica_s
+            # The arbiter pairs START with the nearest DIV edge, so the error wraps at half a
+            # divider period only after every delay and shift has moved START and STOP.
+            div_period = DIVIDE / self.frequency
+            if not -div_period / 2 <= error < div_period / 2:
+                error = (error + div_period / 2) % div_period - div_period / 2
             error += draws[0] * p.ref_noise_s + draws[1] * p.tdc_noise_s
             self.error = error
             sign_threshold = p.sign_s + lock_shift + (-0.5 if self.last_sign else 0.5) * p.hysteresis_s

@@ -4,13 +4,13 @@
 
 ## Plant
 
-`Plant(parameters, f_ref_hz, seed)` keeps the DCO cycles counted since the last divider edge. At each reference edge it turns that count into the divider's error at the TDC pins (DIV minus REF, positive when the DCO is slow), adds the seeded noise and the stimuli, and quantises it:
+`Plant(parameters, f_ref_hz, seed)` keeps the DCO cycles counted since the last divider edge. At each reference edge it turns that count into the divider's error at the TDC pins (DIV minus REF, positive when the DCO is slow), adds the stimuli, the path delays and, while `search` is high, the replica delay, and only then wraps the error to the DIV edge nearest START. The seeded noise is added last and the error is quantised:
 
 - Q0 is set when the error exceeds the sign threshold, which moves by half the hysteresis away from the last decision.
 - Q1 to Q4 are set above the lead thresholds and Q5 to Q8 below the lag thresholds, so `tdc_error()` gives the code that `tidra_ctrl` makes.
 - With the divider held in reset or the DCO not yet running, no STOP edge arrives and the word reads +5.
 
-`cycle(coarse, fine, dac, div_rst, search, hold)` returns the word and the comparator bit of the edge that has just passed, then runs the DCO to the next edge at the new codes from `code_delay_s` after the edge. The bias code reaches VB through a first-order filter whose time constant follows `hold`, and the amplitude follows the filtered code and the band. While `search` is high, the replica delay is taken off the error.
+`cycle(coarse, fine, dac, div_rst, search, hold)` returns the word and the comparator bit of the edge that has just passed, then runs the DCO to the next edge at the new codes from `code_delay_s` after the edge. The bias code reaches VB through a first-order filter whose time constant follows `hold`, and the amplitude follows the filtered code and the band.
 
 The frequency is the band's entry plus the fine entry, scaled by the cube of the band frequency over that of the band where the fine table was read, plus the bias code's pulling. The noise sources are white and drawn once a cycle from one seeded generator:
 

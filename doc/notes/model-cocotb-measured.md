@@ -1,0 +1,53 @@
+# Closed-loop cocotb cases at the measured parameters
+
+Band search releases the divider on a reference edge and reads the sign arbiter M cycles later. While `SEARCH` is high, START is meant to pass through a replica of the divider's release path, so that the count compares 32 M DCO cycles with M reference periods and nothing else. In the model the release path is `release_s` (first DIV edge after the release, less 32 DCO cycles) and the replica is `replica_s`.
+
+The `paths` deck of the last `signoff sim signoff/tidra.toml model --corner fast` run gives a first DIV edge 2.98 ns after the reset falls (`release_s` = -3.69 ns, 14.3 DCO cycles at 4.8 GHz). This matches the 2.6 to 3.3 ns that the divider notes report for the transistor divider. The replica is not built, so the model bench sets `replica_s` to 0. The defaults (`release_s` = `replica_s` = 0.8 ns) do not show the problem, because there the replica cancels the release path exactly.
+
+With the fast parameters, 16 of the 17 cocotb cases failed. The typ and slow parameters failed in the same way. Only `filter_copy_bit_true` passed.
+
+## Cause, found one parameter at a time
+
+Each group below was set back to its default with every other field left at the fast value, and `make -s cocotb` was run on the model. These runs used the plant from before the wrap fix described further down.
+
+| Set back to default | Failures of 17 |
+|---|---|
+| `release_s` and `replica_s` | 0 |
+| `release_s` alone | 14 |
+| `replica_s` alone | 16 |
+| `tdc_noise_s`, `ref_noise_s` | 16 |
+| `band_hz`, `fine_hz` | 16 |
+| `sign_s`, `lead_s`, `lag_s`, `hysteresis_s` | 16 |
+| `push_vb_hz_per_v`, `bias_hz` | 16 |
+| Power-up times | 16 |
+| `amplitude_v` | 16 |
+| `ldo_noise_v`, `dac_noise_v` | 16 |
+
+In the other direction, the defaults with only the fast `release_s` fail 16 cases, and the defaults with only `replica_s` = 0 fail 11. The noise, tables, pulling, power-up and amplitude readings change no case. Every failure comes from the release path, which reaches the arbiter without a replica.
+
+## Model fault, fixed
+
+The plant wrapped the divider phase at 16 DCO cycles first and added the reference shift, the path delays and the replica afterwards. `preset_start` places the reference at `release_s` - 39 ps to make the divider lag by 39 ps. With `release_s` = -3.69 ns the plant first wrapped the phase to +2.98 ns and then added 3.73 ns, so the first word read 6.7 ns. `Plant.cycle` now adds every shift first and wraps the total to the DIV edge nearest START, as the arbiter pairs them. The tests `test_plant_wraps_after_the_reference_is_placed_on_an_early_divider` and `test_plant_wraps_the_search_sign_after_the_replica_delay` in `tests/test_model.py` fail on the old plant and pass on the new one. With the fix, `preset_start` passes at fast (lock after 73 cycles, 4.4 ps in hold), and the defaults give the figures recorded in `rtl-cocotb-bench.md` (7.77 µs, 5.24 µs, 18.8 ps) with no failure.
+
+## Design fault, open
+
+During a count the DIV edge lies 2.98 ns after REF, 0.35 ns short of the arbiter's wrap at half a reference period (3.33 ns at 150 MHz). A slow DCO moves the edge later. It does not cross zero, it moves away from the wrap toward the early side instead, so the count reads "fast". The quiet plant at the fast parameters, started at the settled codes and counting M cycles after release, reads the signs below (1 means slow):
+
+| DCO slow by (MHz) | -40 | 0 | 10 | 20 | 50 | 100 | 150 | 200 |
+|---|---|---|---|---|---|---|---|---|
+| M = 16 | 1 | 1 | 1 | 0 | 0 | 0 | 0 | 1 |
+| M = 32 | 1 | 1 | 0 | 0 | 0 | 1 | 1 | 0 |
+
+A DCO that is slow by one to several bands therefore reads as fast. The search walks away from the target (coarse 23 in `drift_handover`, where the settled code is 6, and coarse 26 in `band_top_targets`, whose targets lie in band 16), the acquisition gear never settles, and the sequencer goes back to COARSE. That accounts for every cold start, both calibration cases, the four range cases, `band_top_targets`, `unlock_relock` and `drift_handover`. The 2 to 3 ns hand-over errors and the 60400 dropped cycles of `drift_handover` come from a loop that never locked, not from the hand-over logic.
+
+The fix needed is the replica release path on START, with a delay equal to the divider's release latency (2.98 ns at fast, 2.6 to 3.3 ns over the corners), and a reading of that replica in the `paths` deck so that `replica_s` is measured rather than set to 0. The table below gives the cocotb results on the model with the fixed plant and the fast parameters, with `replica_s` set by hand to the latency plus an offset.
+
+| Replica minus latency (ps) | Failures | `lock_us` | `lock_fallback_us` | `handover_error_ps` |
+|---|---|---|---|---|
+| -500 | 9 | | | 2924 |
+| -250 | 5 | | 6.13 | 12.8 |
+| 0 | 0 | 9.07 | 6.73 | 12.6 |
+| +250 | 1 | 8.89 | 7.27 | 12.0 |
+| +500 | 10 | | | 3339 |
+
+The replica must therefore track the divider to well under 0.25 ns over the corners and the reference range. A 0.25 ns mismatch reads like a 0.23 % frequency error in a count of 16, some 40 fine LSB. Releasing the divider on the falling reference edge without a replica is not enough. We modelled that as `release_s` + T/2 at 150 MHz (-0.35 ns) with `replica_s` = 0, and 8 cases still failed.
