@@ -57,7 +57,7 @@ MODEL_SEED = 1
 # by about 18 MHz between the two codes.
 T_RELEASE = 100e-9
 LOCK_HOLD_CYCLES = 64
-MAX_LOOP_CYCLES = 230           # the model flags lock near cycle 75 from these errors; the rest is margin
+MAX_LOOP_CYCLES = 180           # the model flags lock near cycle 75 from these errors; the cap bounds the CPU time
 BEHAVIOURAL_MAX_CYCLES = 260   # the lock flag rose near cycle 160 in the behavioural settle at typ
 PRESET_HOLD_EDGES = 1          # placed edges whose TDC word the logic drops
 # The loop runs at 26 steps a DCO cycle to fit its CPU budget. Trapezoidal
