@@ -128,8 +128,8 @@ design and what has not. Figures are from the schematic unless a row says model.
      - Serious
      - The arbiter's regeneration nodes drive one inverter each before the latch, and every internal node is
        reset in precharge (``tdc-arbiter-memory``).
-     - ``tdc.hysteresis_ps`` (project row, 1 ps) at every corner and ``loop_full.wander_pp_ps`` (project row,
-       4 ps). See the README for the figures of the CI run.
+     - ``tdc.hysteresis_ps`` (project row, 1 ps): 0.04 / 0.30 / 0.06 ps, met. ``loop_full.wander_pp_ps``
+       (project row, 4 ps) has no figure yet, because the loop did not lock in its window (listed).
    * - R15
      - The bang-bang gain puts the bandwidth far above 3 MHz.
      - Serious
