@@ -38,8 +38,8 @@ class Environment:
         self.cpu = {}
 
     def deck(self, title, body, control, options=()):
-        lines = [title, f".include {self.header}", f".include {self.netlist}", f".include {spice.STDCELLS}"]
-        lines += [f".include {spice.ROOT / 'spice' / level}.sp" for level in LEVELS]
+        lines = [title, *map(spice.include, (self.header, self.netlist, spice.STDCELLS))]
+        lines += [spice.include(f"{spice.ROOT / 'spice' / level}.sp") for level in LEVELS]
         lines += list(options)
         lines += list(body)
         lines += [".control", *control, ".endc", ".end"]

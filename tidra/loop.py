@@ -97,14 +97,14 @@ class Environment:
         self.cpu = {}
 
     def deck(self, title, body, parameters, control, extra=(), behavioural=()):
-        lines = [title, f".include {self.header}", f".include {self.netlist}", f".include {spice.STDCELLS}"]
-        lines += [f".include {spice.ROOT / ('benches/behavioural' if level in behavioural else 'spice') / level}.sp"
+        lines = [title, *map(spice.include, (self.header, self.netlist, spice.STDCELLS))]
+        lines += [spice.include(f"{spice.ROOT / ('benches/behavioural' if level in behavioural else 'spice') / level}.sp")
                   for level in LEVELS]
-        lines += [f".include {spice.ROOT / 'benches/ctrl.inc'}",
+        lines += [spice.include(spice.ROOT / "benches/ctrl.inc"),
                   f'.model ctrl_cosim d_cosim simulation="ivlng" sim_args=["./ctrl_cosim.vvp"] delay=300p']
         lines += [f".param {name}={value if isinstance(value, int) else float(value)!r}"
                   for name, value in parameters.items()]
-        lines += [*extra, f".include {spice.ROOT / 'benches' / body}", ".control", *control, ".endc", ".end"]
+        lines += [*extra, spice.include(spice.ROOT / "benches" / body), ".control", *control, ".endc", ".end"]
         return "\n".join(lines) + "\n"
 
     def simulate(self, name, title, body, parameters, control, extra=(), behavioural=()):

@@ -168,8 +168,8 @@ class Bench:
         self.cpu = 0.0
 
     def run(self, name, body, control, options=()):
-        lines = [f"dco_pn: {name}", f".include {self.header}", f".include {self.netlist}",
-                 f".include {spice.STDCELLS}", f".include {spice.ROOT / 'spice/dco.sp'}", *options, *body,
+        lines = [f"dco_pn: {name}", *map(spice.include, (self.header, self.netlist, spice.STDCELLS, spice.ROOT / "spice/dco.sp")),
+                 *options, *body,
                  ".control", *control, ".endc", ".end"]
         text, cpu = spice.run("\n".join(lines) + "\n", self.folder, name)
         self.cpu += cpu

@@ -16,6 +16,11 @@ class SimulationError(RuntimeError):
     pass
 
 
+def include(path):
+    """An .include line that holds a path with spaces (a project folder may have them)."""
+    return f'.include "{path}"'
+
+
 def run(deck_text, folder, name):
     """Write a deck, run ngspice in batch mode in folder, and return (log text, CPU seconds)."""
     folder = Path(folder)
