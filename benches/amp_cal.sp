@@ -1,7 +1,7 @@
 amp_cal: DCO amplitude calibration in two bands with detector, comparator and logic on transistors
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include spice/dco.sp
-.include benches/ctrl.inc
+.include benches/ctrl_amp.inc
 .model ctrl_cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/ctrl_cosim.vvp"] delay=300p
 
 .param t_release=70n
@@ -47,7 +47,7 @@ Cout_n OUTN 0 150f
 * The bank lines are static within a calibration, so two kit inverters hold the
 * logic levels and each line takes one of them through a resistor that the
 * control section alters between the two bands. The logic's own bank outputs
-* drive nothing here.
+* end in the digital domain.
 Vin_high IN_HIGH 0 0
 Vin_low IN_LOW 0 {vdd}
 xinv_high DRV_HIGH IN_HIGH VDD 0 sg13g2_inv_1
@@ -90,8 +90,7 @@ Rlb0 DRV_LOW BON0 10
 * two calibrations.
 xctrl VDD 0 REFCK RST_N Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 CMP MODE RUNCAL LOOPEN TRACK
 + PC4 PC3 PC2 PC1 PC0 PF6 PF5 PF4 PF3 PF2 PF1 PF0 PB3 PB2 PB1 PB0
-+ LCON4 LCON3 LCON2 LCON1 LCON0 LTON6 LTON5 LTON4 LTON3 LTON2 LTON1 LTON0 LBON3 LBON2 LBON1 LBON0
-+ CODE3 CODE2 CODE1 CODE0 DIVRST LOCKED CALFAIL CALLOW CALDONE AUTO DACHOLD RANGEFAIL SEARCH ctrl
++ CODE3 CODE2 CODE1 CODE0 DIVRST LOCKED CALFAIL CALLOW CALDONE AUTO DACHOLD RANGEFAIL SEARCH ctrl_amp
 Vauto AUTO 0 0
 Vq0 Q0 0 0
 Vq1 Q1 0 0
@@ -132,6 +131,15 @@ Vpb0 PB0 0 0
 .control
 set num_threads=1
 option method=trap
+
+* STEP CONTROL
+* ngspice lowers trtol from 7 to 1 for the whole circuit once XSPICE devices
+* are present, and then rejects time points in the start-up below the 8 ps
+* maximum step. The analog default is restored, and the maximum step still
+* bounds every point. Only the measured vectors are kept, because a run holds
+* some 300000 points.
+set xtrtol=7
+save v(CP) v(CN) v(EP) v(VB) v(VDCO) v(VDD) v(CODE3) v(CODE2) v(CODE1) v(CODE0) v(CALDONE) v(DACHOLD) i(Vdco)
 
 * BANDS
 * Coarse codes whose middle fine code sits nearest 4.896 GHz (band A) and

@@ -3,7 +3,7 @@
 
 module amp_cal #(
   parameter int START_WAIT = 16,       // oscillator start-up at full bias, 107 ns
-  parameter int WAIT = 32,             // five times the 20 ns base filter and 18 ns detector
+  parameter int WAIT = 32,             // five times the 18 ns base filter and 24 ns detector fall, 208 ns
   parameter int STEP = 16              // cycles per code step
 ) (
   input  logic       clk,

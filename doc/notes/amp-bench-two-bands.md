@@ -42,7 +42,7 @@ The detector still trips low at slow (0.756 and 0.771 V) and was not changed. Th
 ## What failed on the way
 
 - Started from `uic` with initial conditions on the DAC nodes, the first run showed no oscillation at full scale (1.6 nV of swing and 0.53 mA at 68 ns, typ). VB and the hold capacitor were near 0 V at the first time point, and the hold capacitor was still at 0.07 V at 68 ns, charging from the tracking replica. An unknown logic output maps to a high DACHOLD, so the empty capacitor also sat on VB until the first clock edge. The run now starts from the DC solution with only the tank kicked.
-- The band choice was first taken from a straight line through the code-15 range ends of dco_tune. After calibration the bands sat lower: coarse 29 and 21 gave 4.848 and 4.647 GHz at slow (codes 8 and 11), and coarse 21 and 12 gave 4.844 and 4.643 GHz at typ (codes 6 and 8), 40 to 110 MHz below the line. At fast, coarse 11 and 3 gave 4.863 and 4.700 GHz (codes 4 and 5). The bench now uses 31 and 23 at slow, 23 and 15 at typ, and 12 and 3 at fast. These follow from the runs above, and only fast band B has been run as it stands.
+- The band choice was first taken from a straight line through the code-15 range ends of dco_tune. After calibration the bands sat lower: coarse 29 and 21 gave 4.848 and 4.647 GHz at slow (codes 8 and 11), and coarse 21 and 12 gave 4.844 and 4.643 GHz at typ (codes 6 and 8), 40 to 110 MHz below the line. At fast, coarse 11 and 3 gave 4.863 and 4.700 GHz (codes 4 and 5). The bench now uses 31 and 23 at slow, 23 and 15 at typ, and 12 and 3 at fast. These follow from the runs above. All three corners have since been run with them, and those figures are in the note "amp_cal testbench: time a step".
 
 ## Run time
 
@@ -66,4 +66,4 @@ The changes kept:
 - The second calibration skips the start-up wait.
 - The maximum step is 8 ps (26 steps a cycle).
 
-The slow run took about 37 minutes of one core for 2.95 us of simulated time, the typ run about 38 minutes for 2.6 us and the fast run about 35 minutes for 1.9 us (wall time of the single-thread runs on the shared machine). The logic's settling wait of 32 cycles was sized for the old 20 ns filter and could be shortened to about 8 cycles with the 13 ns filter, which saves 320 ns a run. A ctrl variant without the sixteen bank drivers would save roughly a tenth of the time a step.
+The slow run took about 37 minutes of one core for 2.95 us of simulated time, the typ run about 38 minutes for 2.6 us and the fast run about 35 minutes for 1.9 us (wall time of the single-thread runs on the shared machine). The settling wait, the bank drivers of the logic and the step control were revisited later, as described in "amp_cal testbench: time a step".

@@ -1,0 +1,72 @@
+# amp_cal testbench: time a step
+
+A run of amp_cal is about 2.4 us of simulated time at typ (reset, start-up wait, settling wait, six codes in band A and eight in band B, and 150 ns of narrow filter after each calibration). At the 8 ps maximum step that is at least 300000 time points, so the time a run takes is the time a point takes, and that is set by how many Newton iterations each point needs and how many devices each iteration loads.
+
+## Profile
+
+We ran scratch copies of the deck at typ for the first 150 ns (reset and start-up wait, code 15) and read ngspice's own counters. Its transient time is elapsed time. Every run shared the machine with three to nine other ngspice runs, so the times are 1.5 to 2 times those of a run alone, and they compare only within the table.
+
+| Deck | Accepted points | Rejected points | Iterations | Transient time | Per point |
+|---|---|---|---|---|---|
+| Deck as it was | 22501 | 6310 | 112515 | 113.3 s | 5.0 ms |
+| Bank drivers of the logic removed, measured vectors only | 22495 | 6308 | 112435 | 93.5 s | 4.2 ms |
+| Deck as it was, trtol 7, measured vectors only | 19016 | 0 | 76046 | 60.4 s | 3.2 ms |
+| Bank drivers removed, trtol 7, measured vectors only | 19016 | 0 | 76046 | 54.1 s | 2.8 ms |
+| Same, all vectors kept | 19016 | 0 | 76046 | 50.9 s | 2.7 ms |
+| Logic, bridges and its drivers replaced by sources | 19005 | 0 | 78923 | 48.4 s | 2.5 ms |
+
+The whole typ run was then made twice at the same time, by hand from the decks that `signoff sim` writes, so that both saw the same load.
+
+| Whole typ run, 2.42 us | Accepted points | Rejected points | Iterations | Transient time | Per point |
+|---|---|---|---|---|---|
+| Deck as it was | 311955 | 8798 | 1071456 | 967 s | 3.1 ms |
+| Deck as it is | 306668 | 3 | 1018924 | 761 s | 2.5 ms |
+
+- ngspice lowers the truncation tolerance trtol from 7 to 1 for the whole circuit as soon as an XSPICE device is present ("Reducing trtol to 1 for xspice 'A' devices" in the log). `set xtrtol=7` restores the analog default. The maximum step of 8 ps is unchanged, and every point now sits on it (127 points a ns with the reference edges). Note that the rejected points of trtol 1 gather in the start-up of the first 150 ns, so the short profile overstates the gain. Over the whole run it saves 5 % of the iterations.
+- The sixteen kit inverters that carried the logic's bank outputs drove nothing, because the bank lines are held by two kit inverters through resistors. They were 32 of 171 MOS devices. The testbench now includes its own copy of the control section (`benches/ctrl_amp.inc`), in which the bank outputs end in the digital domain. The DAC code, DACHOLD, DIVRST and SEARCH still leave through kit inverters.
+- Keeping only the measured vectors makes no measurable difference to the time, but a whole run would otherwise hold some 300000 points of about 1000 vectors, so it is kept.
+- What is left of the logic (co-simulation, bridges and seven kit inverters) costs about a tenth. The rest is the analog blocks, loaded 3.3 times a point on average. The divider stage and the output buffer load the tank and stay.
+
+## Settling wait
+
+The wait of 32 cycles after code 0 is five times the base filter and detector time constants. We measured both in the deck at typ, after the step from code 15 to code 0 in band A. VB falls by 181 mV with 17.7 ns (fit with a 4.6 ns delay), and the detector output then falls with 24 ns. Both are slower than the small-signal figures of the blocks (13 ns and 18 ns), which do not describe this step. Five times 17.7 ns plus 24 ns is 208 ns, or 31.3 cycles, so the wait stays at 32 cycles. The detector output reached 1/e^5 of its step 134 ns after the code changed.
+
+The 150 ns of narrow filter after DACHOLD was kept as well, because VB still moves by 1.5 to 3.8 mV within it.
+
+## Results
+
+Schematic, `signoff sim signoff/tidra.toml amp_cal --corner X --samples 0`, with the bands of the testbench as it stands (23 and 15 at typ, 31 and 23 at slow, 12 and 3 at fast). The typ run before the changes is the same testbench with the sixteen bank drivers and trtol 1.
+
+| Figure | Typ A before | Typ A after | Typ B before | Typ B after | Slow A after | Slow B after | Fast A after | Fast B after |
+|---|---|---|---|---|---|---|---|---|
+| `cal_code` | 6 | 6 | 8 | 8 | 8 | 11 | 4 | 5 |
+| `f_cal_ghz` | 4.8954 | 4.8954 | 4.7098 | 4.7103 | 4.8769 | 4.6718 | 4.8850 | 4.7004 |
+| `amp_pk_v` | 0.8891 | 0.8890 | 0.8914 | 0.8913 | 0.7903 | 0.7978 | 0.8438 | 0.7921 |
+| `vc_over_rail_v` | 0.4387 | 0.4386 | 0.4400 | 0.4400 | 0.3884 | 0.3917 | 0.4179 | 0.3926 |
+| `vce_pk_v` | 1.0238 | 1.0238 | 1.0042 | 1.0042 | 0.9746 | 0.9469 | 1.0338 | 1.0111 |
+| `vb_settle_mv` | -3.68 | -3.68 | -2.67 | -2.67 | -0.48 | +2.58 | -3.11 | -3.19 |
+
+| Figure | Typ before | Typ after | Slow after | Fast after |
+|---|---|---|---|---|
+| `amp_fullscale_pk_v` | 1.2961 | 1.2980 | 1.1163 | 1.3795 |
+| `vce_fullscale_pk_v` | 1.0785 | 1.0791 | 1.0236 | 1.1103 |
+| `current_saving_pct` | 32.70 | 32.71 | 24.01 | 42.58 |
+
+Fast band B agrees with the earlier run in the same band (0.792 V, code 5, 4.700 GHz). At typ the full-scale amplitude moved by 0.15 % and every other figure by less than 0.03 %. The deck as it was, run by hand at slow, gave the same figures within 0.02 % (amplitudes 0.7902 and 0.7979 V, saving 24.00 %).
+
+The slow run misses the current saving row, 24.0 % against at least 25 %. The earlier 26.4 % at slow came from bands 29 and 21 and from the DAC before its noise filters, and which of the two moved it has not been run. The detector trips closer to the 0.8 V target at slow in these bands (0.790 and 0.798 V, against 0.756 and 0.771 V before).
+
+## Run time
+
+CPU time of the ngspice process, single thread, with the machine's load at 6 to 8 on its 8 cores. The points of the fast and slow `signoff sim` runs are estimated from their span at 127 points a ns. The two slow runs did not run side by side.
+
+| Run | Span | Points | CPU |
+|---|---|---|---|
+| Typ, deck as it was, by hand beside the next run | 2.42 us | 311955 | 15.5 min |
+| Typ, deck as it is, by hand | 2.42 us | 306668 | 12.1 min |
+| Typ, `signoff sim` | 2.42 us | 306668 | 12.4 min |
+| Fast, `signoff sim` | 1.88 us | about 239000 | 11.1 min |
+| Slow, deck as it was, by hand | 2.95 us | 374620 | 17.8 min |
+| Slow, `signoff sim` | 2.95 us | about 375000 | 14.1 min |
+
+A point takes 2.3 to 2.8 ms of CPU under this load. The 10 minute budget of a run is therefore still missed on the shared machine, by 10 to 40 %. A run alone is commonly 1.5 to 2 times faster, which would bring every corner under it, but that was not measured. The span follows from the calibration itself (16 cycles of start-up in band A, then in each band 32 cycles of settling, 16 a code and 150 ns of narrow filter), and the time a point is mostly the MOS devices of the banks, the DAC, the divider stage and the comparator.
