@@ -45,4 +45,9 @@ Vpb0 PB0 0 {bias0 * vdd}
 * The series MIM nodes of the banks and the bridge nodes of the logic have no DC
 * path, and the DC solution fails without one.
 .option rshunt=1e9
+* The logic's outputs are unknown in the DC solution, where the DAC sees code 0.
+* The bias code lines are held at the preset code there instead, because the
+* DAC's replica and hold capacitor take microseconds to follow a code change and
+* the DCO would drift by tens of fine steps through the run.
+.ic v(CODE3)={bias3*vdd} v(CODE2)={bias2*vdd} v(CODE1)={bias1*vdd} v(CODE0)={bias0*vdd}
 .ic v(xt.cp)={0.9 + 0.05} v(xt.cn)={0.9 - 0.05}

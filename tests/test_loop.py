@@ -130,3 +130,18 @@ def test_edge_gain_gives_the_rise_time_back():
 def test_edge_gain_needs_a_rise_time():
     with pytest.raises(loop.measure.MeasureError):
         loop.edge_gain(0.0, 4.8e9)
+
+
+def test_presets_leave_room_for_the_corrections():
+    assert set(loop.PRESETS) == {"typ", "slow", "fast"}
+    for codes in loop.PRESETS.values():
+        assert 0 <= codes.coarse <= 31
+        assert 0 <= codes.bias <= 15
+        assert 24 <= codes.fine <= 127 - 24
+
+
+def test_whole_loop_deck_starts_at_the_preset_bias_code():
+    text = (loop.spice.ROOT / "benches/loop_full.sp").read_text().lower()
+    starts = [line for line in text.splitlines() if line.startswith(".ic")]
+    for bit in range(4):
+        assert any(f"v(code{bit})={{bias{bit}*vdd}}" in line for line in starts)

@@ -22,15 +22,15 @@ class Codes:
 
 
 # REGISTER PRESETS
-# Codes near 4.8 GHz in the whole-loop deck, at its time step and with its loads.
-# At typ the bias code is the one amp_cal freezes there, preset because a
-# calibration run would cost 16 to 25 CPU-minutes. At slow, calibration ends at
-# full scale (cal_fail), and at fast it freezes at code 5. The coarse codes
-# follow dco_tune's bands at each corner, one band up for the 0.5 % warp below.
+# Codes near 4.8 GHz in the whole-loop deck, at its time step and with its loads,
+# read from short runs of benches/loop_dco.sp at each corner. The bias code is
+# the one amp_cal freezes at the corner (full scale at slow, where calibration
+# ends in cal_fail), preset because a calibration run would cost 16 to 25
+# CPU-minutes. A higher coarse code switches more units off.
 PRESETS = {
-    "typ": Codes(18, 48, 9),
-    "slow": Codes(6, 48, 15),
-    "fast": Codes(29, 48, 5),
+    "typ": Codes(19, 32, 9),
+    "slow": Codes(28, 56, 15),
+    "fast": Codes(8, 32, 5),
 }
 
 # STARTING ERRORS
@@ -51,14 +51,12 @@ FINE_STEP_CODES = 16           # spread of the two codes that give the fine LSB
 MODEL_SEED = 1
 
 # RUN LENGTHS
-# The logic's outputs are unknown in the DC solution, which then holds the bias
-# DAC at full scale. The reset pin is released once VB has settled from there
-# to the preset code (five 20 ns filter time constants), because the DCO pulls
-# by about 18 MHz between the two codes.
-T_RELEASE = 100e-9
+# The DC solution is solved at the preset bias code (benches/loop_full.sp), so
+# the release waits only for the DCO's amplitude to build up from its kick.
+T_RELEASE = 50e-9
 LOCK_HOLD_CYCLES = 64
-MAX_LOOP_CYCLES = 180           # the model flags lock near cycle 75 from these errors; the cap bounds the CPU time
-BEHAVIOURAL_MAX_CYCLES = 260   # the lock flag rose near cycle 160 in the behavioural settle at typ
+MAX_LOOP_CYCLES = 200           # flag at cycle 108 and hold to 174 at typ; the cap bounds the CPU time
+BEHAVIOURAL_MAX_CYCLES = 200   # the lock flag rises near cycle 72 at every corner
 PRESET_HOLD_EDGES = 1          # placed edges whose TDC word the logic drops
 # The loop runs at 26 steps a DCO cycle to fit its CPU budget. Trapezoidal
 # integration then reads the tank about 0.5 % low in frequency, a warp that is

@@ -32,33 +32,52 @@ The behavioural DCO (`benches/behavioural/dco.sp`) reads its bank codes from the
 | `correction_lsb` | Mean fine code over the last three cycles of the phase step less the preset, positive toward the step |
 | `phase_step_error_pct`, `freq_step_error_pct` | Largest difference of the model's correction from the transistors', over the window, in percent of the transistors' correction at its end |
 
-The transistor correction is the phase error less the open-loop error, which is the pre-run's divider edges read against the same reference edges. The pre-run therefore carries the DCO's own drift after start-up (about 4 MHz over the window at typ) into both terms. The model runs the bit-true filter copy around the noiseless plant, from the transistor run's first error, with its DCO at the pre-run's frequency over the window, and its correction is taken against its own straight open-loop line.
+The transistor correction is the phase error less the open-loop error, which is the pre-run's divider edges read against the same reference edges. The pre-run therefore carries the DCO's own drift after start-up into both terms. The model runs the bit-true filter copy around the noiseless plant, from the transistor run's first error, with its DCO at the pre-run's frequency over the window, and its correction is taken against its own straight open-loop line.
+
+## Presets
+
+The presets are read from short runs of `benches/loop_dco.sp` at the whole-loop time step, so they carry the 0.5 % warp of trapezoidal integration. Each run is 10 ns and costs about 4 s of CPU. The bias code is the one `amp_cal` freezes at the corner, full scale at slow.
+
+| Corner | Coarse, fine, bias | DCO at the presets (pre-run) | Reference |
+|---|---|---|---|
+| typ | 19, 32, 9 | 4.8004 GHz | 150.03 MHz |
+| slow | 28, 56, 15 | 4.8011 GHz | 150.05 MHz |
+| fast | 8, 32, 5 | 4.8045 GHz | 150.15 MHz |
 
 ## Results
 
-Schematic, from the second `signoff sim signoff/tidra.toml loop --corner typ` (tree at ddf3ee9 with the working changes of that time, logic with the start-up sequencer and the fractional tracking gains). Slow and fast have not been run.
+Schematic, from `signoff sim signoff/tidra.toml loop --corner X` with the presets above, the DC solution at the preset bias code and the release at 50 ns (`loop-bias-settling.md`).
 
-| Figure | Typ | Limit |
-|---|---|---|
-| `settle_locked` | 0 (flag set at cycle 160, held 19 edges before the 180-cycle cap) | 1 |
-| `miscounts` | 0 of 18 divider periods | 0 |
-| `correction_lsb` | 5.00 | at least 1 |
-| `phase_step_error_pct` | 30.45 | 20 |
-| `freq_step_error_pct` | 34.06 | 20 |
-| Fine LSB, DCO at presets | 240.4 kHz, 4.7819 GHz | |
-| TDC deck sign threshold, mean vernier step | 0.97 ps, 13.02 ps | |
-| Phase step, first error and last | 42.2 ps, −1.6 ps | |
-| Frequency step | 19.1 fine LSB, DIV from −3.1 ps to 25.1 ps (57.7 ps with the codes held) | |
+| Figure | Typ | Slow | Fast | Limit |
+|---|---|---|---|---|
+| `settle_locked` | 1 | 1 | 1 | 1 |
+| `miscounts` | 0 of 18 | 0 of 18 | 0 of 18 | 0 |
+| `correction_lsb` | 5.00 | 5.33 | 2.00 | at least 1 |
+| `phase_step_error_pct` | 31.53 | 38.34 | 29.05 | 20 |
+| `freq_step_error_pct` | 40.76 | 51.99 | 33.62 | 20 |
+| Fine LSB | 238.9 kHz | 269.0 kHz | 215.6 kHz | |
+| TDC deck sign threshold, mean vernier step | 0.97 ps, 13.02 ps | 1.50 ps, 17.71 ps | 0.69 ps, 9.90 ps | |
+| Behavioural settle, cycles with the hold | 137 | 138 | 137 | |
+| Behavioural wander in the hold window | 7.31 ps | 9.47 ps | 6.17 ps | |
 
-| Run | CPU |
-|---|---|
-| `fine_40`, `fine_56` | 8.8 s, 8.3 s |
-| `tdc` (model's TDC deck) | 270.8 s |
-| `pre_run` | 701.0 s |
-| `pre_run_behavioural`, `settle` | 33.3 s, 742.5 s |
-| `phase_step`, `freq_step` | 732.2 s, 727.5 s |
-| In all | 3224 s (53.7 min) against 20 min |
+The model agreement is still missed at every corner, for the causes in `loop-model-agreement.md`.
 
-The whole deck ran at 25 to 30 ms a time step while six to seven other ngspice runs shared the eight cores, about twice the 12.5 ms a step measured on the first loop with the machine to itself. The behavioural deck is not much cheaper a step (16 ms), because the TDC, the rails, the output buffer and the co-simulated logic remain. The first `loop` run at typ ran past its 40-minute time-out in its frequency-step run and gave no figure.
+## CPU time
 
-After this run the behavioural settle was given 260 cycles and a divider edge fitted to the transistor divider's rise time (`loop-behavioural-edge.md`). Neither has been run in a whole `loop` run yet.
+Each whole-deck run steps at the 8 ps maximum throughout, about 18000 steps for a run to 13 cycles after the release, at 12 to 17 ms a step. The runs were made while two to seven other ngspice runs shared the eight cores.
+
+| Run | Typ | Slow | Fast |
+|---|---|---|---|
+| Two fine runs | 8.7 s | 12.9 s | 9.9 s |
+| `tdc` (model's TDC deck) | 129.5 s | 128.2 s | 103.9 s |
+| `pre_run` | 222.3 s | 216.9 s | 268.1 s |
+| `pre_run_behavioural`, `settle` | 13.0 s, 217.1 s | 11.2 s, 199.6 s | 12.7 s, 237.4 s |
+| `phase_step`, `freq_step` | 226.2 s, 271.2 s | 233.4 s, 229.7 s | 300.9 s, 264.9 s |
+| In all | 1088 s (18.1 min) | 1032 s (17.2 min) | 1198 s (20.0 min) |
+
+The earlier typ run took 3224 s. The release at 50 ns instead of 100 ns takes about a quarter off each whole-deck run, and the behavioural settle now locks near cycle 72 instead of 160, because its DIV edge has the transistor divider's rise time. The rest of the difference is the load on the machine.
+
+The budget is 10 minutes a corner, which four whole-deck runs of 18000 steps cannot meet at 12 ms a step. Two cuts are left, neither tried yet:
+
+- A release at 20 ns takes about 3700 steps off each of the three runs. The DCO is flat from 5 ns at fast, but moves by 0.34 MHz after 20 ns at typ and by 1.55 MHz after 30 ns at slow (`loop-bias-settling.md`), which the model's constant frequency over the window does not follow.
+- The two step runs could start from a state saved at the end of the pre-run's release instead of from the DC solution, if the co-simulated logic can be restored with it.

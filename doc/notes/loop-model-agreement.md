@@ -24,3 +24,5 @@ Not made yet, attempt 1 of 3 for both rows.
 
 - The open-loop trajectory should come from a run with the same reference edges and the loop open. That costs a third whole-deck run of about 12 CPU-minutes, or a pre-run whose reference is already placed from a first short pre-run.
 - The model's TDC thresholds should be measured with STOP driven by `retime`, as the loop drives it.
+
+With the presets of `loop-bench.md` and the DC solution at the preset bias code, the rows read 31.53 % and 40.76 % at typ, 38.34 % and 51.99 % at slow and 29.05 % and 33.62 % at fast. Neither fix above was in these runs. The whole settle of `loop_full` at typ agrees with the model within 16.62 %.
