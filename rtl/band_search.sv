@@ -2,8 +2,9 @@
 `timescale 1ns/1ps
 
 // Each trial holds the divider in reset while the new codes settle, releases it
-// on a reference edge and reads the sign arbiter M reference cycles later. The
-// sign is 1 when the divider is late, that is when the DCO is slower than the
+// and reads the sign arbiter M reference cycles later. The top moves the release
+// to the falling edge that follows, so a count spans M - 1/2 periods. The sign
+// is 1 when the divider is late, that is when the DCO is slower than the
 // target. The TDC word of REF edge k is taken on the falling edge after it, so
 // the sign of the M-th edge is read on the (M + 1)-th rising edge.
 
@@ -45,7 +46,7 @@ module band_search #(
   search_state_t state;
   trial_kind_t   kind;
   logic [2:0]    bit_index;
-  logic [6:0]    count;
+  logic [7:0]    count;
   logic [4:0]    band;
   logic [2:0]    segment;
   logic [1:0]    moves;
@@ -60,21 +61,23 @@ module band_search #(
   // wraps within a count. The counts allow for a target beyond either end of
   // the range, whose distance from the trials no longer halves. The fine
   // trials count 16, 32 and 32 cycles, because after calibration the target
-  // can lie more than a band from the first trial. The end checks count 64,
+  // can lie more than a band from the first trial. The end checks count 128,
   // so that a mismatch of the replica release path moves range_fail least.
-  logic [6:0] cycles_m;
+  // A target more than about 75 fine LSB beyond an end then wraps, which only
+  // a reference far outside its range can give.
+  logic [7:0] cycles_m;
   always_comb
     case (kind)
       COARSE_SAR:
         case (bit_index)
-          3'd4:    cycles_m = 7'd2;
-          3'd3:    cycles_m = 7'd4;
-          3'd0:    cycles_m = 7'd16;
-          default: cycles_m = 7'd8;
+          3'd4:    cycles_m = 8'd2;
+          3'd3:    cycles_m = 8'd4;
+          3'd0:    cycles_m = 8'd16;
+          default: cycles_m = 8'd8;
         endcase
-      FINE_SAR:   cycles_m = bit_index == 3'd2 ? 7'd16 : 7'd32;
-      MARGIN:     cycles_m = 7'd32;
-      default:    cycles_m = 7'd64;
+      FINE_SAR:   cycles_m = bit_index == 3'd2 ? 8'd16 : 8'd32;
+      MARGIN:     cycles_m = 8'd32;
+      default:    cycles_m = 8'd128;
     endcase
 
   // TRIAL CODES
@@ -128,7 +131,7 @@ module band_search #(
       range_fail <= 1'b0;
     end else begin
       done  <= 1'b0;
-      count <= count + 7'd1;
+      count <= count + 8'd1;
 
       case (state)
         IDLE:
@@ -154,7 +157,7 @@ module band_search #(
           end
 
         HOLD:
-          if (count == 7'(HOLD_CYCLES - 1)) begin
+          if (count == 8'(HOLD_CYCLES - 1)) begin
             state <= COUNT;
             count <= '0;
           end
@@ -274,7 +277,7 @@ module band_search #(
         searching <= 1'b1;
       else if (done)
         searching <= 1'b0;
-      div_rst <= !((state == HOLD && count == 7'(HOLD_CYCLES - 1)) || (state == COUNT && !read));
+      div_rst <= !((state == HOLD && count == 8'(HOLD_CYCLES - 1)) || (state == COUNT && !read));
     end
 
 endmodule

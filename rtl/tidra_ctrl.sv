@@ -133,8 +133,20 @@ module tidra_ctrl (
 
   assign range_fail = reg_auto && search_range_fail;
 
-  // Only one of the two flops changes on any edge, so the gate cannot glitch.
-  assign div_rst = reg_auto ? search_div_rst && !divider_run : !rst_sync_n;
+  // During search the divider leaves reset on the falling reference edge, half
+  // a period after the rising edge that the count is read against. Its first
+  // edge comes 14 to 16 DCO cycles later, so only the circuit delay is left for
+  // the START replica. The late flop holds the reset while SEARCH changes.
+  logic search_rst_late;
+
+  always_ff @(negedge clk or negedge rst_sync_n)
+    if (!rst_sync_n)
+      search_rst_late <= 1'b1;
+    else
+      search_rst_late <= search_div_rst;
+
+  // Only one of the flops changes on any edge, so the gate cannot glitch.
+  assign div_rst = reg_auto ? (search ? search_rst_late : search_div_rst) && !divider_run : !rst_sync_n;
 
   // LOOP FILTER
   logic       handover;

@@ -116,9 +116,49 @@ def test_read_paths_takes_delay_differences_and_checks_the_period():
     assert paths["div_vdd_s_per_v"] == pytest.approx(-4e-12 / blocks.PUSH_VOLTS)
     assert paths["div_clock_s_per_v"] == pytest.approx(2e-12 / blocks.PUSH_VOLTS)
     assert paths["ref_clock_s_per_v"] == pytest.approx(-1e-12 / blocks.PUSH_VOLTS)
-    assert paths["release_s"] == pytest.approx(9.3e-9 - blocks.DIVIDE_PERIOD)
+    assert "release_s" not in paths
     with pytest.raises(measure.MeasureError):
         blocks.read_paths(dict(base, div2_nominal=10e-9 + blocks.DIVIDE_PERIOD / 2))
+
+
+def release_figures(latencies=(3.57e-9, 3.52e-9, 3.68e-9, 3.62e-9), logic=0.475e-9, replica=0.3e-9):
+    found = {"rise": 1.0e-9, "start_track": 1.2e-9, "start_search": 1.2e-9 + replica}
+    for index, latency in enumerate(latencies):
+        fall = 2.0e-9 + index * 50e-12
+        found.update({f"fall{index}": fall, f"rst{index}": fall + logic, f"div{index}": fall + latency})
+    return found
+
+
+def test_read_release_takes_the_mean_latency_and_the_replica_difference():
+    release = blocks.read_release(release_figures())
+    mean = 3.5975e-9
+    assert release["release_s"] == pytest.approx(mean - blocks.RELEASE_CYCLES * blocks.PATH_PERIOD)
+    assert release["release_cycles"] == blocks.RELEASE_CYCLES
+    assert release["replica_s"] == pytest.approx(0.3e-9)
+    assert release["release_logic_s"] == pytest.approx(0.475e-9)
+    assert release["start_track_s"] == pytest.approx(0.2e-9)
+    # the count pairs the DIV edge with half a period, 16 DCO cycles at 4.8 GHz
+    assert release["residual_s"] == pytest.approx(mean - 16 / 4.8e9 - 0.3e-9)
+
+
+def test_read_release_residual_follows_the_sign_of_the_mismatch():
+    short = blocks.read_release(release_figures(replica=0.1e-9))["residual_s"]
+    long = blocks.read_release(release_figures(replica=0.5e-9))["residual_s"]
+    assert short > 0 > long
+    assert short - long == pytest.approx(0.4e-9)
+
+
+def test_read_release_fails_on_missing_or_broken_figures():
+    found = release_figures()
+    del found["div2"]
+    with pytest.raises(spice.SimulationError):
+        blocks.read_release(found)
+    with pytest.raises(measure.MeasureError):
+        blocks.read_release(release_figures(latencies=(3.5e-9, 3.5e-9, 3.5e-9, 3.5e-9 + 2 * blocks.PATH_PERIOD)))
+    with pytest.raises(measure.MeasureError):
+        blocks.read_release(release_figures(replica=-20e-12))
+    with pytest.raises(spice.SimulationError):
+        blocks.read_release(release_figures(logic=math.nan))
 
 
 def test_rejection_is_the_least_inside_the_band():

@@ -114,7 +114,7 @@ def released_plant(**changes):
 @pytest.mark.parametrize("lag, code", [(39e-12, 3), (-39e-12, -3)])
 def test_plant_wraps_after_the_reference_is_placed_on_an_early_divider(lag, code):
     # first DIV edge 14.3 DCO cycles after release, as the transistor divider at fast
-    parameters, plant = released_plant(release_s=-3.69e-9)
+    parameters, plant = released_plant(release_s=-3.69e-9, release_cycles=32)
     plant.ref_offset_s = parameters.release_s - lag
     word, _ = plant.cycle(16, 64, 15, 0, 0)
     assert model.tdc_error(word) == code
@@ -123,20 +123,65 @@ def test_plant_wraps_after_the_reference_is_placed_on_an_early_divider(lag, code
 
 def test_plant_wraps_the_search_sign_after_the_replica_delay():
     period = 1 / 150e6
-    parameters, plant = released_plant(release_s=-3.0e-9, replica_s=period - 3.0e-9 - 22e-12)
+    parameters, plant = released_plant(release_s=-3.0e-9, release_cycles=32, replica_s=period - 3.0e-9 - 22e-12)
     word, _ = plant.cycle(16, 64, 15, 0, 1)
     assert model.tdc_error(word) == 2
-    parameters, plant = released_plant(release_s=-3.0e-9, replica_s=period - 3.0e-9 + 22e-12)
+    parameters, plant = released_plant(release_s=-3.0e-9, release_cycles=32, replica_s=period - 3.0e-9 + 22e-12)
     word, _ = plant.cycle(16, 64, 15, 0, 1)
     assert model.tdc_error(word) == -2
 
 
+def test_plant_search_released_on_the_falling_edge_reads_only_the_circuit_delay():
+    # release 16 DCO cycles and 264 ps after the falling edge, START replica 240 ps
+    parameters, plant = quiet_plant(code_delay_s=0.0, release_s=264e-12, release_cycles=16, replica_s=240e-12)
+    plant.offset_hz = 32 * 150e6 - plant.dco_hz(16, 64, 0.0)
+    plant.lock_in(16, 64)
+    plant.cycle(16, 64, 15, 1, 1)
+    plant.cycle(16, 64, 15, 1, 1, div_rst_late=0)
+    for _ in range(4):
+        plant.cycle(16, 64, 15, 0, 1)
+    assert plant.error == pytest.approx(24e-12, abs=1e-15)
+
+
+def test_plant_search_count_scales_with_the_dco_period():
+    # a DCO 0.1 % slow reads late by the half-period count, M - 1/2 periods
+    parameters, plant = quiet_plant(code_delay_s=0.0, release_s=0.0, release_cycles=16, replica_s=0.0)
+    plant.offset_hz = 32 * 150e6 * 0.999 - plant.dco_hz(16, 64, 0.0)
+    plant.lock_in(16, 64)
+    plant.cycle(16, 64, 15, 1, 1)
+    plant.cycle(16, 64, 15, 1, 1, div_rst_late=0)
+    cycles = 4
+    for _ in range(cycles):
+        plant.cycle(16, 64, 15, 0, 1)
+    period = 1 / 150e6
+    assert plant.error == pytest.approx((cycles - 0.5) * period * (1 / 0.999 - 1), rel=1e-6)
+
+
+def test_plant_rising_release_keeps_the_loop_offset():
+    parameters, plant = quiet_plant(code_delay_s=0.0, release_s=100e-12, release_cycles=28)
+    plant.offset_hz = 32 * 150e6 - plant.dco_hz(16, 64, 0.0)
+    plant.lock_in(16, 64)
+    plant.cycle(16, 64, 15, 1, 0)
+    plant.cycle(16, 64, 15, 0, 0)
+    plant.cycle(16, 64, 15, 0, 0)
+    assert plant.error == pytest.approx(parameters.release_offset_s(32 * 150e6), abs=1e-15)
+    assert parameters.release_offset_s(32 * 150e6) == pytest.approx(100e-12 - 4 / 4.8e9)
+
+
+def test_plant_reset_from_the_falling_edge_stops_the_divider():
+    parameters, plant = quiet_plant(code_delay_s=0.0)
+    plant.lock_in(16, 64)
+    plant.cycle(16, 64, 15, 0, 1, div_rst_late=1)
+    word, _ = plant.cycle(16, 64, 15, 1, 1)
+    assert model.tdc_error(word) == 5
+
+
 def test_plant_reads_the_nearest_divider_edge_either_side_of_half_a_period():
     period = 1 / 150e6
-    _, plant = released_plant(release_s=-(period / 2 - 50e-12))
+    _, plant = released_plant(release_s=-(period / 2 - 50e-12), release_cycles=32)
     plant.cycle(16, 64, 15, 0, 0)
     assert plant.error == pytest.approx(-(period / 2 - 50e-12), abs=1e-15)
-    _, plant = released_plant(release_s=-(period / 2 + 50e-12))
+    _, plant = released_plant(release_s=-(period / 2 + 50e-12), release_cycles=32)
     plant.cycle(16, 64, 15, 0, 0)
     assert plant.error == pytest.approx(period / 2 - 50e-12, abs=1e-15)
 

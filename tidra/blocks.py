@@ -433,11 +433,96 @@ def read_paths(found):
         raise measurement.MeasureError(f"divider period {period * 1e9:.3f} ns is not 32 input cycles")
     return {"div_vdd_s_per_v": (values["div_vdd"] - values["div_nominal"]) / PUSH_VOLTS,
             "div_clock_s_per_v": (values["div_clock"] - values["div_nominal"]) / PUSH_VOLTS,
-            "ref_clock_s_per_v": (values["ref_clock"] - values["ref_nominal"]) / PUSH_VOLTS,
-            "release_s": values["div_nominal"] - values["rst_nominal"] - DIVIDE_PERIOD}
+            "ref_clock_s_per_v": (values["ref_clock"] - values["ref_nominal"]) / PUSH_VOLTS}
 
 
 DIVIDE_PERIOD = model.DIVIDE * PATH_PERIOD
+
+
+# RELEASE PATH AND START REPLICA
+# The divider leaves reset on a falling REFB edge through the logic's kit cells
+# (clock buffer, clock inverter, flop, two inverters), as the search releases it.
+# The first DIV edge follows the first DCO edge after the release by whole DCO
+# cycles, so its latency moves by up to one DCO period with the DCO phase. Four
+# releases a quarter period apart give the mean. The three CML stages start three
+# DCO cycles before the first 600 MHz edge, and the retime waits one 600 MHz period
+# more, so the latency holds 11 whole DCO cycles plus half a cycle of phase on
+# average. The flop is cleared at the start, so the DC solution has one state.
+# Both START replicas are loaded by a TDC and read at the rising REFB edge.
+
+RELEASE_PHASES = 4
+RELEASE_CYCLES = 11.5
+
+
+def release_deck(env, amplitude):
+    edges = [(0, 1.2), (0.3, 1.2), (0.4, 0), (1.0, 0), (1.1, 1.2), (2.2, 1.2), (2.3, 0)]
+    pwl = " ".join(f"{{{time}n+shift}} {level}" if time else f"0 {level}" for time, level in edges)
+    body = [".param shift=0", "Vdd vdd 0 {vdd}", f"Vclk vclk 0 {CLOCK_RAIL}", "Vlogic vlogic 0 {vdd}",
+            "Ib0 vdd ib0 50u", "Ib1 vdd ib1 50u", "Ib2 vdd ib2 50u",
+            f"Vckp sp 0 sin(0.9 {amplitude / 2:.4f} 4.8e9)", f"Vckn sn 0 sin(0.9 {-amplitude / 2:.4f} 4.8e9)",
+            "Rckp sp ckp 100", "Rckn sn ckn 100",
+            f"Vref ref_source 0 pwl({pwl})", "Rref ref_source ref_pad 50",
+            "Xref vclk 0 ref_pad refb ref_buffer",
+            "Xrefck refck refb vlogic 0 sg13g2_buf_1",
+            "Xclockb clockb refck vlogic 0 sg13g2_inv_1",
+            "Vd d_source 0 pwl(0 1.2 1.5n 1.2 1.6n 0)", "Xd d d_b vlogic 0 sg13g2_inv_1",
+            "Xdb d_b d_source vlogic 0 sg13g2_inv_1",
+            "Vclear clear_source 0 pwl(0 0 0.1n 0 0.2n 1.2)", "Xclear clear_b clear_source vlogic 0 sg13g2_inv_1",
+            "Xclearb clear clear_b vlogic 0 sg13g2_inv_1",
+            "Xflop hold hold_b clockb d clear vlogic 0 sg13g2_dfrbp_1",
+            "Xnot hold_n hold vlogic 0 sg13g2_inv_1", "Xdrive rst hold_n vlogic 0 sg13g2_inv_1",
+            "Xdiv vdd vclk 0 ckp ckn rst ib0 ib1 ib2 div divider",
+            "Xtdc vclk 0 vlogic refb div q0 q1 q2 q3 q4 q5 q6 q7 q8 tdc"]
+    control = []
+    for index in range(RELEASE_PHASES):
+        control += [f"alterparam shift = {index * PATH_PERIOD / RELEASE_PHASES:.4e}", "reset",
+                    f"tran 2p 7.5n 0 {PATH_STEP:.3e}",
+                    f"meas tran fall{index} when v(refb)={CLOCK_RAIL / 2} fall=2",
+                    f"meas tran rst{index} when v(rst)=0.6 fall=1 from=2n",
+                    f"meas tran div{index} when v(div)={CLOCK_RAIL / 2} rise=1 from=2.5n"]
+        control += echo_figures([f"fall{index}", f"rst{index}", f"div{index}"])
+        control += ["destroy all"]
+    return body, control
+
+
+def replica_deck(env):
+    body = ["Vdd vdd 0 {vdd}", f"Vclk vclk 0 {CLOCK_RAIL}", "Vlogic vlogic 0 {vdd}", "Vstop stop 0 0",
+            "Vref ref_source 0 pulse(0 1.2 0.3n 100p 100p 1.5n 3n)", "Rref ref_source ref_pad 50",
+            "Xref vclk 0 ref_pad refb ref_buffer",
+            "Xrefck refck refb vlogic 0 sg13g2_buf_1",
+            "Vsearch search_source 0 0", "Xsearchb search_b search_source vlogic 0 sg13g2_inv_1",
+            "Xsearch search search_b vlogic 0 sg13g2_inv_1",
+            "Xrep_search vclk 0 vlogic refb search_b start_search start_replica",
+            "Xrep_track vclk 0 vlogic refb search start_track start_replica",
+            "Xtdc vclk 0 vlogic start_search stop q0 q1 q2 q3 q4 q5 q6 q7 q8 tdc",
+            "Xtdc_track vclk 0 vlogic start_track stop r0 r1 r2 r3 r4 r5 r6 r7 r8 tdc"]
+    control = [f"tran 2p 1.5n 0 {PATH_STEP:.3e}",
+               f"meas tran rise when v(refb)={CLOCK_RAIL / 2} rise=1",
+               f"meas tran start_search when v(start_search)={CLOCK_RAIL / 2} rise=1",
+               f"meas tran start_track when v(start_track)={CLOCK_RAIL / 2} rise=1"]
+    control += echo_figures(["rise", "start_search", "start_track"])
+    return body, control
+
+
+def read_release(found):
+    """Release latency less its counted DCO cycles, the START replica's extra delay, and the residual."""
+    names = [f"{kind}{index}" for index in range(RELEASE_PHASES) for kind in ("fall", "rst", "div")]
+    names += ["rise", "start_search", "start_track"]
+    values = dict(zip(names, need(found, names, "release")))
+    latency = [values[f"div{index}"] - values[f"fall{index}"] for index in range(RELEASE_PHASES)]
+    logic = [values[f"rst{index}"] - values[f"fall{index}"] for index in range(RELEASE_PHASES)]
+    if not all(0 < value < DIVIDE_PERIOD for value in latency) or not all(0 < value < 2e-9 for value in logic):
+        raise measurement.MeasureError(f"release latencies {latency} or logic delays {logic} are out of range")
+    if max(latency) - min(latency) > 1.5 * PATH_PERIOD:
+        raise measurement.MeasureError(f"release latencies {latency} spread over more than one DCO period")
+    replica = values["start_search"] - values["start_track"]
+    if not 0 < replica < 2e-9:
+        raise measurement.MeasureError(f"START replica adds {replica * 1e12:.0f} ps")
+    release = sum(latency) / len(latency) - RELEASE_CYCLES * PATH_PERIOD
+    return {"release_s": release, "release_cycles": RELEASE_CYCLES, "replica_s": replica,
+            "release_logic_s": sum(logic) / len(logic),
+            "start_track_s": values["start_track"] - values["rise"],
+            "residual_s": release + (RELEASE_CYCLES - model.DIVIDE / 2) * PATH_PERIOD - replica}
 
 
 # TDC THRESHOLDS
@@ -735,11 +820,20 @@ def measure(env, parts=PARTS, report=None):
                                            body, control))
         for name, value in read_paths(found).items():
             setattr(parameters, name, value)
-        parameters.replica_s = 0.0
+        body, control = release_deck(env, amplitude)
+        found = spice.figures(env.simulate("release", "Tidra model: divider release from the logic", body, control))
+        body, control = replica_deck(env)
+        found.update(spice.figures(env.simulate("replica", "Tidra model: START replica", body, control)))
+        release = read_release(found)
+        for name in ("release_s", "release_cycles", "replica_s"):
+            setattr(parameters, name, release[name])
         report.update(div_vdd_ps_per_mv=parameters.div_vdd_s_per_v * 1e9,
                       div_clock_ps_per_mv=parameters.div_clock_s_per_v * 1e9,
                       ref_clock_ps_per_mv=parameters.ref_clock_s_per_v * 1e9,
-                      release_ps=parameters.release_s * 1e12)
+                      release_ps=parameters.release_s * 1e12, replica_ps=parameters.replica_s * 1e12,
+                      release_logic_ps=release["release_logic_s"] * 1e12,
+                      start_track_ps=release["start_track_s"] * 1e12,
+                      replica_residual_ps=release["residual_s"] * 1e12)
 
     if "tdc" in parts:
         body, control = tdc_deck(env)

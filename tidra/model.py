@@ -55,8 +55,9 @@ class Parameters:
     lead_s: list = field(default_factory=lambda: [15e-12, 30e-12, 45e-12, 60e-12])
     lag_s: list = field(default_factory=lambda: [-15e-12, -30e-12, -45e-12, -60e-12])
     hysteresis_s: float = 0.0
-    release_s: float = 0.8e-9              # first DIV edge after release, less 32 DCO cycles
-    replica_s: float = 0.8e-9              # START replica during search
+    release_s: float = 0.8e-9              # first DIV edge after the releasing REF edge, less release_cycles
+    release_cycles: float = 16.0           # DCO cycles within the release latency
+    replica_s: float = 0.8e-9              # START replica during search, over its delay in tracking
 
     # noise
     tdc_noise_s: float = 0.3e-12           # rms at the arbiter, every decision
@@ -121,6 +122,10 @@ class Parameters:
         for table in (self.ldo_psr, self.clock_ldo_psr, self.dac_supply):
             if len(table) < 1 or any(len(row) != 3 for row in table):
                 raise ValueError("parameters: a supply path needs rows of frequency, gain and phase")
+
+    def release_offset_s(self, dco_hz):
+        """First DIV edge after the releasing REF edge, less one divider period at this DCO frequency."""
+        return self.release_s + (self.release_cycles - DIVIDE) / dco_hz
 
     @property
     def fine_lsb_hz(self):
@@ -276,11 +281,12 @@ class Plant:
         p = self.p
         return _lerp(p.amplitude_v, self.bias_code) * (1 + p.amplitude_band_slope * (coarse - 16))
 
-    def cycle(self, coarse, fine, dac, div_rst, search, hold=False):
+    def cycle(self, coarse, fine, dac, div_rst, search, hold=False, div_rst_late=None):
         """Codes the logic presents just after a REF rising edge; returns (tdc word, comparator bit) of that edge.
 
         The word is the one the logic captures on the following falling edge. The
         codes then act on the DCO from code_delay_s after the edge to the next edge.
+        div_rst_late is the divider reset from the falling edge on, where it differs.
         """
         p = self.p
         draws = self._draw() if self.noise else (0.0, 0.0, 0.0, 0.0, 0.0)
@@ -336,14 +342,17 @@ class Plant:
 
         if not self.oscillating and t + self.period >= self.start_s:
             self.oscillating = True
-        if div_rst:
+        late = div_rst if div_rst_late is None else div_rst_late
+        if late:
             self.counting = False
             self.released_at = None
             self.phase = 0.0
-        elif not self.counting:
+        elif div_rst or not self.counting:
+            # A release on the falling edge moves every DIV edge by half a period.
+            shift = self.period / 2 if div_rst else 0.0
             self.counting = True
-            self.released_at = t
-            self.phase = -p.release_s * new
+            self.released_at = t + shift
+            self.phase = DIVIDE - p.release_cycles - (p.release_s + shift) * new
         if self.counting and self.oscillating:
             self.phase += advance
             while self.phase >= DIVIDE:

@@ -99,11 +99,19 @@ class Loop:
             "fine": 16 * popcount(int(dut.therm.value)) + int(dut.bin.value),
             "dac": int(dut.dac.value),
             "div_rst": int(dut.div_rst.value),
+            "div_rst_late": self.late_reset(),
             "search": int(dut.search.value),
             "dachold": int(dut.dachold.value),
             "locked": int(dut.locked.value),
         }
         return self.codes
+
+    def late_reset(self):
+        """Divider reset from the coming falling edge on, where the search releases it."""
+        dut = self.dut
+        if not (int(dut.reg_auto.value) and int(dut.search.value)):
+            return int(dut.div_rst.value)
+        return int(dut.search_div_rst.value) and not int(dut.divider_run.value)
 
     async def cycle(self):
         """One reference edge: the codes it produced go to the plant, whose word the logic takes."""
@@ -111,7 +119,8 @@ class Loop:
         await Timer(1, unit="ns")
         codes = self.read()
         word, comparator = self.plant.cycle(codes["coarse"], codes["fine"], codes["dac"], codes["div_rst"],
-                                            codes["search"], hold=bool(codes["dachold"]))
+                                            codes["search"], hold=bool(codes["dachold"]),
+                                            div_rst_late=codes["div_rst_late"])
         self.dut.tdc_q.value = word
         self.dut.cmp.value = comparator
         self.word = word

@@ -8,7 +8,7 @@ from pathlib import Path
 HERE = Path(__file__).resolve().parent
 ROOT = HERE.parents[1]
 sys.path.insert(0, str(ROOT))
-BUILD = ROOT / "build" / "cocotb"
+BUILD = Path(os.environ.get("TIDRA_COCOTB_BUILD", ROOT / "build" / "cocotb"))
 
 # BENCHES
 # Each entry is a top level, its test module and the cases that module must log.

@@ -38,10 +38,15 @@ async def cold_start(dut, case, params, f_ref, mode, seed):
     await loop.start(auto=1, mode=mode)
     steps = []
     cycles = None
+    cal_coarse = None
     for _ in range(limit_cycles(params, f_ref)):
         codes = await loop.cycle()
         if not steps or steps[-1] != loop.step():
             steps.append(loop.step())
+        # The comparator is read in the band of the coarse search, and a fine search
+        # that moves one band afterwards keeps the calibrated code.
+        if loop.step() == 2:
+            cal_coarse = codes["coarse"]
         if codes["locked"]:
             cycles = loop.cycles
             break
@@ -56,11 +61,11 @@ async def cold_start(dut, case, params, f_ref, mode, seed):
                    cal_fail=int(dut.cal_fail.value), cal_low=int(dut.cal_low.value),
                    range_fail=int(dut.range_fail.value))
     order = [0, 1, 3, 4, 5] if mode else [0, 1, 2, 3, 4, 5]
-    expected_code = 15 if mode else trip_code(params, int(dut.coarse.value))
+    expected_code = 15 if mode else trip_code(params, int(dut.coarse.value) if cal_coarse is None else cal_coarse)
     passed = (steps == order and drops == 0 and loop.hold_error_ps <= HOLD_ERROR_PS and loop.unknown == 0
               and codes["dac"] == expected_code and codes["dachold"] == 1 and not figures["range_fail"]
               and not figures["cal_fail"])
-    return record(case, passed, expected_code=expected_code, **figures), figures["lock_us"], loop
+    return record(case, passed, expected_code=expected_code, cal_coarse=cal_coarse, **figures), figures["lock_us"], loop
 
 
 # COLD STARTS
@@ -264,7 +269,7 @@ async def preset_start(dut):
     lsb = fine_lsb_hz(loop.plant, coarse)
     loop.plant.offset_hz = model.DIVIDE * 150e6 - (loop.plant.dco_hz(coarse, fine, 0.0) + PRESET_FREQUENCY_LSB * lsb)
     # The reference edges are placed against the released divider, so that it lags by the phase error.
-    loop.plant.ref_offset_s = params.release_s - PRESET_PHASE_S
+    loop.plant.ref_offset_s = params.release_offset_s(model.DIVIDE * 150e6) - PRESET_PHASE_S
     await loop.start(auto=0, mode=0, run_cal=0, loop_en=1, track=1, coarse=coarse, fine=fine, bias=PRESET_BIAS)
     cycles = await loop.until_locked(PRESET_LOCK_CYCLES)
     drops = await loop.hold(PRESET_HOLD_CYCLES) if cycles else None

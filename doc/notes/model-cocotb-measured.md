@@ -29,7 +29,7 @@ In the other direction, the defaults with only the fast `release_s` fail 16 case
 
 The plant wrapped the divider phase at 16 DCO cycles first and added the reference shift, the path delays and the replica afterwards. `preset_start` places the reference at `release_s` - 39 ps to make the divider lag by 39 ps. With `release_s` = -3.69 ns the plant first wrapped the phase to +2.98 ns and then added 3.73 ns, so the first word read 6.7 ns. `Plant.cycle` now adds every shift first and wraps the total to the DIV edge nearest START, as the arbiter pairs them. The tests `test_plant_wraps_after_the_reference_is_placed_on_an_early_divider` and `test_plant_wraps_the_search_sign_after_the_replica_delay` in `tests/test_model.py` fail on the old plant and pass on the new one. With the fix, `preset_start` passes at fast (lock after 73 cycles, 4.4 ps in hold), and the defaults give the figures recorded in `rtl-cocotb-bench.md` (7.77 µs, 5.24 µs, 18.8 ps) with no failure.
 
-## Design fault, open
+## Design fault, as it was found
 
 During a count the DIV edge lies 2.98 ns after REF, 0.35 ns short of the arbiter's wrap at half a reference period (3.33 ns at 150 MHz). A slow DCO moves the edge later. It does not cross zero, it moves away from the wrap toward the early side instead, so the count reads "fast". The quiet plant at the fast parameters, started at the settled codes and counting M cycles after release, reads the signs below (1 means slow):
 
@@ -51,3 +51,21 @@ The fix needed is the replica release path on START, with a delay equal to the d
 | +500 | 10 | | | 3339 |
 
 The replica must therefore track the divider to well under 0.25 ns over the corners and the reference range. A 0.25 ns mismatch reads like a 0.23 % frequency error in a count of 16, some 40 fine LSB. Releasing the divider on the falling reference edge without a replica is not enough. We modelled that as `release_s` + T/2 at 150 MHz (-0.35 ns) with `replica_s` = 0, and 8 cases still failed.
+
+## Design fault, fixed
+
+Released on the rising edge, the first DIV edge comes 14 to 16 DCO cycles after the REF edge because the divider counts only 11 cycles from reset to its first edge, and the logic and divider delays add the rest. During search the divider is now released on the falling reference edge, which takes half a period out exactly, and the START replica (`start_replica`) matches what is left to within -165 to +166 ps. The release path, the replica and the residual at each corner are in `tdc-start-replica.md`. In the model, `release_s` is now the latency less `release_cycles` DCO cycles (11.5, which scale with the DCO period), read from the falling REFB edge through the kit cells of the logic, and `replica_s` is the replica's search delay less its tracking delay. The harness passes the reset level from the falling edge on (`div_rst_late`), and the plant moves a release made there by half a period.
+
+The `release` and `replica` decks were run through `tidra.blocks` at each corner with the block netlists of the last `model` runs and `start_replica` added. Their three figures replaced those in each corner's `model_parameters.json`, and `make cocotb` was run on the result, with the band search end checks at 128 cycles:
+
+| Figure | Fast | Typ | Slow | Defaults |
+|---|---|---|---|---|
+| Failures of 17 | 0 | 0 | 1 | 0 |
+| `lock_us` | 7.30 | 8.40 | 9.17 | 8.16 |
+| `lock_fallback_us` | 6.80 | 6.72 | 7.42 | 6.20 |
+| `handover_error_ps` | 12.8 | 13.9 | 18.8 | 17.6 |
+| `preset_start`, cycles to lock | 74 | 74 | 75 | |
+
+The failure at slow is `cold_start_calibrated_150`, which locks but freezes bias code 14 where the trip lies at 13. The same kind of failure met `cold_start_calibrated_153` at typ and `cold_start_calibrated_147` at fast in runs with other replica delays. In each case the amplitude at the expected code lies only 0.08 to 0.27 % above the trip. `amp_cal` steps the code every 16 cycles (107 ns), and the VB filter (20 ns) and the detector (30 ns) leave about 7 % of a code step unsettled by then, so a trip that close to a code is read one code late. This does not involve the release path.
+
+The test now takes the expected trip code in the band where the comparator was read (the coarse code during calibration). A fine search that moves one band afterwards keeps the calibrated code, as the sequencer intends. In one run at typ, calibration ran in band 21 and the loop locked in band 22 with the code of band 21, which the old expectation counted as a failure.
