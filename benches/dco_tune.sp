@@ -87,9 +87,11 @@ save cp cn
 * TIMING
 let t_max = 4p
 let t_start = 6n
+let t_settle_on = 0.5n
 let t_settle = 1.5n
-let t_settle_low = 3n
-let t_carry = 5n
+let t_carry_3 = 2.5n
+let t_carry_7 = 3n
+let t_carry_15 = 5n
 let t_window = 1.25n
 let t_fine_start = 4n
 let t_fine_window = 3.6n
@@ -101,14 +103,15 @@ set t_max_s = $&t_max
 * One continuous run, paused at each control change. Every band is read at fine
 * 0, then every band again at fine 127, both times from band 0 up, so that each
 * window follows a one-band change in the same direction and the settling error
-* is common to both ends of every overlap. A window opens t_settle after its
-* change and counts five cycles. In the lower half of the bands the DCO is weaker
-* at code 15 and settles more slowly (one overlap at typ read 10 % low after
-* 1.5 ns), so windows there open t_settle_low after the change. A carry that
-* turns off three or more coarse units, and the return to band 0, disturb the
-* tank for a few ns, so the window after one opens t_carry after the change. Reading the fine bank off and on
-* within each band failed, because near the bottom of the range at slow the
-* frequency rings by about 5 LSB for 4 ns after the whole fine bank switches.
+* is common to both ends of every overlap. A window counts four cycles. Coarse
+* units that turn off disturb the tank until their plates have settled, so the
+* window opens 0.5 ns after a change that only turns units on, and later as more
+* units turn off (1, 3, 7, and 15 or more, the last also at the return to band
+* 0). With the previous band settled, every window then reads within 4 fine LSB
+* of its reading 4 ns after the change at typ and slow. Reading the fine bank
+* off and on within each band failed, because near the bottom of the range at
+* slow the frequency rings by about 5 LSB for 4 ns after the whole fine bank
+* switches.
 let band_of = vector(64)*0
 let fine_of = vector(64)*0
 let window_open = vector(64)*0
@@ -120,10 +123,7 @@ while win lt 64
   let band = win % 32
   let band_of[$ws] = band
   let fine_of[$ws] = 127*(win gt 31)
-  let settle = t_settle
-  if band gt 15.5
-    let settle = t_settle_low
-  end
+  let settle = t_settle_on
   if win gt 0
     let previous = (win - 1) % 32
     let units_off = 0
@@ -134,8 +134,17 @@ while win lt 64
       end
       let k = k + 1
     end
+    if units_off gt 0.5
+      let settle = t_settle
+    end
     if units_off gt 2.5
-      let settle = t_carry
+      let settle = t_carry_3
+    end
+    if units_off gt 6.5
+      let settle = t_carry_7
+    end
+    if units_off gt 14.5
+      let settle = t_carry_15
     end
     let t_event[$ws] = t_now
     let t_now = t_now + settle
@@ -189,12 +198,21 @@ while win lt 64
     set next_s = $&next
     stop when time > $next_s
   end
+  setplot tran1
   resume
 end
 
 * READ THE BANDS
 * Results are written straight into the constants plot, because a plot name read
 * back through a variable fails after the run has been paused.
+* The cycles are timed by trig and targ, because a measured time keeps only
+* seven digits (0.1 ps at 200 ns, about 1.7 fine LSB over four cycles). A
+* window whose last crossing falls after the next change is not read, because
+* the change kicks the phase of that crossing.
+* The sweep resumes with its own plot current and is reset before it is read.
+* Resumed from the constants plot, it sometimes left a corrupt vector list in
+* the transient plot, and the first new vector there crashed ngspice.
+reset
 setplot const
 let f_band0 = vector(32)*0
 let f_band127 = vector(32)*0
@@ -215,9 +233,11 @@ while win lt 64
   let tail = abs(vd)*(time gt $tail_s)*(time lt $close_s)
   let fr = 0
   if vecmax(tail) gt 0.1
-    meas tran t_first when vd=0 rise=1 from=$open_s
-    meas tran t_last when vd=0 rise=6 from=$open_s
-    let fr = 5/(t_last - t_first)
+    meas tran t_cycles trig vd val=0 rise=1 td=$open_s targ vd val=0 rise=5 td=$open_s
+    meas tran t_last when vd=0 rise=5 from=$open_s
+    if t_last lt t_close
+      let fr = 4/t_cycles
+    end
   end
   if high gt 63
     let const.f_band127[$bs] = fr
@@ -309,11 +329,12 @@ else
 end
 
 * FINE CODES AND CODE MEMORY AT THE PRESET BAND
-* Steps are read at each binary carry and at the first, middle and last
-* thermometer transitions. Every thermometer cell is sixteen of the same units,
-* so the transitions differ only by the band's slope, and the first is the
-* largest. Any other step repeats the binary step of the same low bits, because
-* the cells add linearly (codes 2 to 3 repeat 0 to 1).
+* Steps are read at each binary carry and at the first and last thermometer
+* transitions. Every thermometer cell is sixteen of the same units, so the
+* transitions differ only by the band's slope, and the middle one lies between
+* the other two (it was never the largest or the smallest at any corner). Any
+* other step repeats the binary step of the same low bits, because the cells
+* add linearly (codes 2 to 3 repeat 0 to 1).
 * Each code gets its own run from the operating point with the same timing, so
 * the settling of the bias filter after start-up is the same in every run and
 * drops out of the steps. Every run starts with reset, and the controls are
@@ -321,9 +342,9 @@ end
 * on its last time point with a timestep too small in the core HBT.
 * The last two runs read code 64 one reference cycle after a change from 48 and
 * from 80, which turns one 16-unit cell on or off.
-compose start_codes values 0 1 2 3 4 7 8 15 16 63 64 111 112 48 80
-compose final_codes values 0 1 2 3 4 7 8 15 16 63 64 111 112 64 64
-let runs = 15
+compose start_codes values 0 1 2 3 4 7 8 15 16 111 112 48 80
+compose final_codes values 0 1 2 3 4 7 8 15 16 111 112 64 64
+let runs = 13
 let f_fine = vector(runs)*0
 let idx = 0
 while idx lt runs
@@ -399,13 +420,18 @@ while idx lt runs
     let code_now = final_codes[$is]
     let pass = pass + 1
   end
+  if switching gt 0.5
+    reset
+  end
   let vd = v(cp) - v(cn)
   let tail = abs(vd)*(time gt $tail_s)*(time lt $close_s)
   let fr = 0
   if vecmax(tail) gt 0.1
-    meas tran t_first when vd=0 rise=1 from=$open_s
+    meas tran t_cycles trig vd val=0 rise=1 td=$open_s targ vd val=0 rise=17 td=$open_s
     meas tran t_last when vd=0 rise=17 from=$open_s
-    let fr = 16/(t_last - t_first)
+    if t_last lt t_close
+      let fr = 16/t_cycles
+    end
   end
   let const.f_fine[$is] = fr
   setplot const
@@ -419,7 +445,7 @@ let fine_step_khz = -1e9
 let fine_step_min_khz = 1e9
 let steps_read = 0
 let idx = 1
-while idx lt 13
+while idx lt 11
   set is = $&idx
   let low = idx - 1
   set ls = $&low
@@ -440,7 +466,7 @@ while idx lt 13
   end
   let idx = idx + 1
 end
-if steps_read eq 8
+if steps_read eq 7
   print fine_step_khz fine_step_min_khz
 end
 
@@ -459,10 +485,10 @@ end
 * CODE MEMORY
 * Code 64 read one reference cycle after a change from 48 and from 80, as a
 * share of the fine LSB of the preset band.
-if f_fine[13]*f_fine[14]*fine_lsb gt 0
-  let memory_from_below_ghz = f_fine[13]/1e9
-  let memory_from_above_ghz = f_fine[14]/1e9
-  let code_memory_pct = 100*abs(f_fine[13] - f_fine[14])/fine_lsb
+if f_fine[11]*f_fine[12]*fine_lsb gt 0
+  let memory_from_below_ghz = f_fine[11]/1e9
+  let memory_from_above_ghz = f_fine[12]/1e9
+  let code_memory_pct = 100*abs(f_fine[11] - f_fine[12])/fine_lsb
   print memory_from_below_ghz memory_from_above_ghz code_memory_pct
 end
 .endc

@@ -23,3 +23,18 @@ The first pair of every run is a conditioning pair 50 ps beyond the end of the r
 - With pairs every 1.6 ns and START high for 1 ns the fourth vernier stages never precharged. The line cells pass a rising edge in about 0.125 ns a stage and a falling edge in about 0.3 ns at typ, so a low pulse shrinks by about 0.7 ns over four stages, and more at slow. A STOP pulse held 0.15 ns longer moved the outer lag threshold at slow below -75 ps for the same reason. At 1.9 ns a pair the outer stages at slow still remembered the previous pair: the lag stage 4 threshold read 0.7 ps lower after a pair above it than after one below, and the hysteresis figure was 1.07 ps, while the inner thresholds agreed within 0.1 ps. The lines had not settled from the last falling edge. The chip has 3.3 ns between edges, and at 2.4 ns a pair the figure at slow fell to 0.30 ps (run: `signoff sim signoff/tidra.toml tdc --corner slow`), so the testbench uses 2.4 ns.
 - The flop needs its clock high while its output stage switches, because the output inverter couples STOP back onto the dynamic node. With 0.15 ns clock pulses STOP reached only 0.77 V, so the pulses are now 0.35 ns and 0.3 ns wide.
 - `compose v values` reads a list with negative numbers as one expression (`1 -1` is 0), and a `set` variable keeps only about 1 kB. Offsets are therefore written element by element into vectors made before the transient. An element assignment made while the transient plot is current reaches the vector in the constants plot, while a whole-vector `let` there creates a new vector that `destroy all` removes.
+
+## Run time
+
+Every run is a string of pairs at the 5 ps step, so the CPU time follows the number of pairs. The transient takes about 220 time points a ns (200 from the step limit, the rest at the edges), at about 5 ms a point. The table is from the deck as `signoff` writes it at typ, rerun by hand with `rusage` after each transient and one other ngspice run on the machine.
+
+| Run | Pairs | Simulated | Time points | CPU |
+|---|---|---|---|---|
+| Skew and clock arrival at 0.9 V | 2 | 5.3 ns | 1158 | 8.6 s |
+| Ascending sweep | 14 | 34.1 ns | 7518 | 40.4 s |
+| Ascending pairs | 19 | 46.1 ns | 10170 | 53.4 s |
+| Ascending pairs again (three thresholds not bracketed) | 7 | 17.3 ns | 3832 | 21.9 s |
+| Descending pairs and timing pairs | 12 | 30.8 ns | 6765 | 38.3 s |
+| Skew and lock point at 0.86 V and 0.94 V (four runs) | 8 | 21.2 ns | 4656 | 28.6 s |
+
+The whole bench took 177 s of CPU at typ (62 pairs), 155 s at slow (55 pairs, no second ascending run) and 220 s at fast (68 pairs, six thresholds in the second ascending run) in `signoff sim signoff/tidra.toml tdc --corner X -j 1`, with the load average of the eight cores between 1 and 7. The budget is 6 CPU-minutes. Every run feeds the next one, and each pair is either a reading or the conditioning pair that sets the prior decision, so no run can be dropped without losing a figure. The second ascending run is the only optional part, and placing the first pairs further apart would save it at the cost of a larger interpolation error in the hysteresis figure.
