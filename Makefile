@@ -28,7 +28,8 @@ loop: deps rtl
 
 # CROSSINGS
 # Each block's shortest bench at the corner crossings that the specification's
-# ranges allow, outside CI. A failed run is recorded, not hidden.
+# ranges allow, outside CI. A failed run is recorded, not hidden. Mismatch
+# samples stay with the typical corner in CI, so the crossings run none.
 CROSSING_ALL := dco_tune amp_cal tdc divider buffer ldo bias
 CROSSING_BENCHES ?= $(CROSSING_ALL)
 CROSSING_CORNERS := slow_cold,fast_hot_low,slow_fast_passives,fast_slow_passives
@@ -36,7 +37,7 @@ CROSSING_CORNERS := slow_cold,fast_hot_low,slow_fast_passives,fast_slow_passives
 crossings: deps rtl
 	@mkdir -p build/crossings
 	@for bench in $(CROSSING_BENCHES); do \
-	  signoff sim crossings/tidra.toml $$bench --corner $(CROSSING_CORNERS) -j 4 \
+	  signoff sim crossings/tidra.toml $$bench --corner $(CROSSING_CORNERS) --samples 0 -j 4 \
 	    --out build/crossings/$$bench > build/crossings/$$bench.log 2>&1; \
 	  echo $$? > build/crossings/$$bench.status; \
 	done

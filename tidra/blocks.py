@@ -447,7 +447,9 @@ DIVIDE_PERIOD = model.DIVIDE * PATH_PERIOD
 # releases a quarter period apart give the mean. The three CML stages start three
 # DCO cycles before the first 600 MHz edge, and the retime waits one 600 MHz period
 # more, so the latency holds 11 whole DCO cycles plus half a cycle of phase on
-# average. The flop is cleared at the start, so the DC solution has one state.
+# average. The flop is cleared at the start and drives the reset from its inverted
+# output, so the divider is held in the DC solution. A divider released there
+# meets a balanced clock, and the DC solution fails to converge.
 # Both START replicas are loaded by a TDC and read at the rising REFB edge.
 
 RELEASE_PHASES = 4
@@ -465,12 +467,12 @@ def release_deck(env, amplitude):
             "Xref vclk 0 ref_pad refb ref_buffer",
             "Xrefck refck refb vlogic 0 sg13g2_buf_1",
             "Xclockb clockb refck vlogic 0 sg13g2_inv_1",
-            "Vd d_source 0 pwl(0 1.2 1.5n 1.2 1.6n 0)", "Xd d d_b vlogic 0 sg13g2_inv_1",
+            "Vd d_source 0 pwl(0 0 1.5n 0 1.6n {vdd})", "Xd d d_b vlogic 0 sg13g2_inv_1",
             "Xdb d_b d_source vlogic 0 sg13g2_inv_1",
-            "Vclear clear_source 0 pwl(0 0 0.1n 0 0.2n 1.2)", "Xclear clear_b clear_source vlogic 0 sg13g2_inv_1",
+            "Vclear clear_source 0 pwl(0 0 0.1n 0 0.2n {vdd})", "Xclear clear_b clear_source vlogic 0 sg13g2_inv_1",
             "Xclearb clear clear_b vlogic 0 sg13g2_inv_1",
             "Xflop hold hold_b clockb d clear vlogic 0 sg13g2_dfrbp_1",
-            "Xnot hold_n hold vlogic 0 sg13g2_inv_1", "Xdrive rst hold_n vlogic 0 sg13g2_inv_1",
+            "Xnot hold_n hold_b vlogic 0 sg13g2_inv_1", "Xdrive rst hold_n vlogic 0 sg13g2_inv_1",
             "Xdiv vdd vclk 0 ckp ckn rst ib0 ib1 ib2 div divider",
             "Xtdc vclk 0 vlogic refb div q0 q1 q2 q3 q4 q5 q6 q7 q8 tdc"]
     control = []

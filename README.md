@@ -69,6 +69,7 @@ device. The levels `dco`, `divider`, `tdc` and `tidra` only connect blocks and a
 | `cml_div2` x3, `cml2cmos`, `tspc_div4`, `retime` | 1.2 V, clock rail | Divide by 32. The converter switches at the differential crossing on the clock rail |
 | `ref_buffer`, `vernier_stage`, `sense_arbiter` | clock rail | Reference buffer with the retime flop's output stage, vernier cells, StrongARM arbiters whose latch is buffered from the regeneration nodes |
 | `cml_buffer` | 1.2 V | AC-coupled output stage into 150 fF a side |
+| `start_replica` | clock rail, 1.2 V | Copy of the logic's release path on START, selected by `search`. It is measured alone and carried by the model, but the top level (`spice/tidra.sp`) does not instance it yet, so the whole-loop decks run without it |
 
 The logic in `rtl/` runs at the reference rate. `sequencer` starts the DCO at full scale, runs
 `band_search` (successive approximation on the coarse code and the three fine MSBs by frequency count),
@@ -93,7 +94,7 @@ one LSB and arms the unlock rule only in tracking.
 | `dac` | Bias code |
 | `dachold` | Bias code frozen, narrows the DAC filter |
 | `div_rst` | Divider reset, released on a reference edge |
-| `search` | Band search is counting (selects the release replica on START once it is built) |
+| `search` | Band search is counting. The divider is then released on the falling reference edge, and `start_replica` delays START by a copy of the release path |
 | `locked`, `cal_fail`, `cal_low`, `cal_done`, `range_fail` | Flags |
 
 ## Running it
@@ -136,9 +137,9 @@ cell list, so they simulate the corner's netlists themselves.
   TDC, rails and DAC, and runs the whole transistor loop for ten reference cycles started in lock, once after
   a phase step of 3.5 TDC LSB and once after a frequency step of 15 largest fine steps. The model runs the
   same windows, and both corrections are compared after the open-loop phase trajectory is subtracted.
-- `loop_full` runs the whole transistor loop at typ from preset codes (coarse 18, fine 48, bias 9) with the
-  DCO two fine LSB slow and the divider three TDC steps late, until the lock flag rises and then 65 cycles
-  more, at most 230 reference cycles. It prints `locked`, `power_mw`, `wander_pp_ps` over the hold window and
+- `loop_full` runs the whole transistor loop at typ from preset codes (coarse 19, fine 32, bias 9, the DAC
+  starting from the preset code) with the DCO two fine LSB slow and the divider three TDC steps late, until
+  the lock flag rises and then 65 cycles more, at most 200 reference cycles. It prints `locked`, `power_mw`, `wander_pp_ps` over the hold window and
   the model's error on the same settle.
 
 The whole-loop decks run at most 8 ps a step, 26 steps a DCO cycle, to fit their CPU budget. Trapezoidal

@@ -36,7 +36,7 @@ A 5 mV step on VB moves the frequency by 2.4 MHz at 4.8 GHz (about 490 MHz/V, ab
 
 ## Bench CPU time
 
-The bench reads 86 windows of 30 cycles at 50 steps a cycle, with the first divider stage and the output buffer as the load. One corner takes about 7.5 min of CPU against a 3 min budget. Sixteen kit drivers for the bank controls would have added about half again, so two kit inverters hold the logic levels and each control line picks one through a resistor that is altered between windows. Reading fewer fine codes, or the coarse bands in separate shorter runs on several workers, are the ways left to shorten it.
+The bench reads 86 windows of 30 cycles at 50 steps a cycle, with the first divider stage and the output buffer as the load. One corner takes about 7.5 min of CPU against a 3 min budget. Sixteen kit drivers for the bank controls would have added about half again, so two kit inverters hold the logic levels and each control line picks one through a resistor that is altered between windows. Reading fewer fine codes, or the coarse bands in separate shorter runs on several workers, were the ways left to shorten it. The bench has since been cut to about 73000 time points a corner (see `dco-tune-bench.md`).
 
 ## Open items
 

@@ -42,7 +42,7 @@ The coarse step in fine LSB moves with the corner because the fine bank sits on 
 | `coarse_step_max_lsb` | 100.0 | 105.4 | 87.2 | |
 | Coarse steps of the upper 16 bands | 88.9 to 93.7 | 96.1 to 105.4 | 68.9 to 82.4 | |
 
-At typ and fast the steps of the upper bands are smooth and rise with the band, as the emitter tap weakens toward the top of the range. The extremes at typ and slow come from the lower bands, where the DCO is weaker at code 15 and the 1.25 ns windows read it before it has settled (see `dco-tune-bench.md`). Against the 72 to 96 LSB of the first cut, the steps of the upper bands now span 69 to 105 LSB over the corners, so the unit-cell banks did not narrow the spread, and the logic must keep measuring the step.
+At typ and fast the steps of the upper bands are smooth and rise with the band, as the emitter tap weakens toward the top of the range. The extremes at typ and slow came from the lower bands, where a five-cycle window no longer fitted in its 1.25 ns slot and its last crossing fell after the next control change. With windows of four cycles and settling waits sized by the units a change turns off, the upper and lower bands read 87.6 to 94.2 LSB at typ, 90.2 to 98.8 LSB at slow and 69.1 to 87.0 LSB at fast (see `dco-tune-bench.md`). Against the 72 to 96 LSB of the first cut, the steps now span 69 to 99 LSB over the corners, so the unit-cell banks did not narrow the spread, and the logic must keep measuring the step.
 
 ## Fine step at slow
 
