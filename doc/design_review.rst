@@ -41,28 +41,30 @@ design and what has not. Figures are from the schematic unless a row says model.
      - Serious
      - The fine unit is MIM on the emitter tap, so both banks follow the MIM corner.
      - ``dco_tune`` prints each fine step and each coarse overlap at every corner. Fine steps 240 to 284 kHz,
-       met. The least overlap reads 7.7 % at slow in the lower bands (listed, see ``dco-tune-bench``).
+       met. The least overlap is 22.9 % at slow, met, once each window fits its slot and waits for the units a
+       change turns off (``dco-tune-bench``).
    * - R5
      - CI did not fit 120 minutes on two cores.
      - Serious
      - Per-bench CPU budgets, each fault on the shortest bench that shows it.
-     - The README records the CPU time of every bench from the last whole CI run. ``amp_cal``, ``loop`` and
-       ``dco_tune`` are over their budgets (listed).
+     - The README records the CPU time of every bench from the ``.ci/run`` of 9b6d649: 65.4 minutes on 8 cores. ``amp_cal`` and
+       ``loop`` are over their budgets (listed).
    * - R6
      - The divider's release latency biases band search by 5.6 to 13.5 MHz.
      - Serious
      - ``band_search`` raises ``SEARCH`` while it counts, a fine result within 26 LSB of an end moves one band,
-       and the acquisition gear pulls in ±83 LSB. The replica of the release path that ``SEARCH`` selects is
-       not built. The divider bench prints the release latency at every corner.
-     - cocotb ``band_top_targets`` (fine 120 to 145) passes at the model's default parameters and fails at the
-       measured ones (listed). Replica listed as ``release_replica``.
+       and the acquisition gear pulls in ±83 LSB. During search the divider is released on the falling
+       reference edge, which removes half a period exactly, and ``start_replica`` copies the logic's release
+       path onto START (residual -165 to +166 ps). The top level does not instance the replica yet.
+     - cocotb ``band_top_targets`` passes at the measured parameters of every corner (model). The top-level
+       instance is listed as ``release_replica``.
    * - R7
      - No exit at coarse codes 0 and 31.
      - Serious
      - The end segment is accepted at coarse 0 and 31, ``range_fail`` is set beyond it, and band moves are
        limited to two.
-     - RTL bench and cocotb cases at both ends, inside and beyond. RTL bench passes; cocotb passes at the
-       default parameters and fails at the measured ones (listed).
+     - RTL bench and cocotb cases at both ends, inside and beyond. Both pass, cocotb at the measured
+       parameters of every corner (model).
    * - R8
      - Calibration read code 0 while the bases still held code 15.
      - Serious
@@ -74,7 +76,8 @@ design and what has not. Figures are from the schematic unless a row says model.
      - Serious
      - In tracking, an integrator near an end steps the coarse code and shifts by the band step, which is
        refined after each hand-over (R19).
-     - RTL bench drift case (passes). cocotb ``drift_handover`` with the corner's measured band steps (listed).
+     - RTL bench drift case (passes). cocotb ``drift_handover`` with the corner's measured band steps passes at
+       every corner (model).
    * - R10
      - A gate-dominant LDO rejects only 12 to 20 dB near 0.4 MHz.
      - Serious
@@ -85,13 +88,12 @@ design and what has not. Figures are from the schematic unless a row says model.
      - Band search takes 316 cycles, not the planned 1.5 µs.
      - Moderate
      - The counts are now 2 to 16 cycles for the coarse code and 16 to 64 for the fine code and end checks.
-     - ``model.lock_us`` from cocotb cold starts: 7.8 µs at the default parameters; not printed at the
-       measured ones (listed).
+     - ``model.lock_us`` from cocotb cold starts at the measured parameters: 7.3 to 9.3 µs, met (model).
    * - R12
      - A 2 mV Vbe step is a 10.5 % current step at -40 °C.
      - Moderate
      - The amplitude window is checked at the fast corner.
-     - ``amp_cal`` at fast: 0.826 and 0.792 V in the two bands, met.
+     - ``amp_cal`` at fast: 0.844 and 0.792 V in the two bands, met.
    * - R13
      - ``vce_peak`` is judged at the calibrated code while code 15 runs at every start.
      - Moderate
@@ -117,19 +119,22 @@ design and what has not. Figures are from the schematic unless a row says model.
      - A band step measured to 16 LSB by the search makes each hand-over 14 LSB wrong.
      - Serious
      - The hand-over starts from 84 LSB and refines the step from the integrator (R19).
-     - ``dco_tune`` prints the coarse steps (69 to 105 fine LSB over corners). cocotb drift case (listed).
+     - ``dco_tune`` prints the coarse steps (69 to 99 fine LSB over corners). cocotb drift case passes at the
+       measured steps of every corner (model).
    * - C5
      - Comparing phase error edge by edge lets a model with half the loop gain pass.
      - Serious
      - The comparison subtracts the open-loop phase trajectory and compares the corrections.
-     - ``model_phase_step``, ``model_freq_step``, ``model_agreement_typical``. 30 and 34 % at typ (listed).
+     - ``model_agreement_typical`` 16.6 %, met. ``model_phase_step`` 29 to 38 % and ``model_freq_step`` 34 to
+       52 % over the corners (listed).
    * - R14
      - The sign decision has about 11 ps of hysteresis, so the locked loop wanders 12 ps.
      - Serious
      - The arbiter's regeneration nodes drive one inverter each before the latch, and every internal node is
        reset in precharge (``tdc-arbiter-memory``).
      - ``tdc.hysteresis_ps`` (project row, 1 ps): 0.04 / 0.30 / 0.06 ps, met. ``loop_full.wander_pp_ps``
-       (project row, 4 ps) has no figure yet, because the loop did not lock in its window (listed).
+       (project row, 4 ps) reads 9.6 ps at typ, because VB steps when HOLD rises after the release and the
+       inner integral follows its decay through the hold window (listed, ``loop-lock-wander``).
    * - R15
      - The bang-bang gain puts the bandwidth far above 3 MHz.
      - Serious
@@ -151,14 +156,14 @@ design and what has not. Figures are from the schematic unless a row says model.
      - Off fine plates float.
      - Serious
      - Every fine unit holds its off plates at the DCO rail through two PMOS keepers.
-     - ``dco_tune.code_memory_pct`` (project row, 10 %): 0 / 5.2 / 0 %, met.
+     - ``dco_tune.code_memory_pct`` (project row, 10 %): 0.6 / 3.2 / 1.2 %, met.
    * - R19
      - The coarse step is not the fixed 98 of the hand-over.
      - Serious
      - The step starts at 84 LSB, is refined 128 tracking cycles after each hand-over, and the hand-over fires
        only inside the overlap.
      - RTL bench refinement case (passes); cocotb drift case with measured steps, ``handover_error`` (project
-       row, 40 ps), listed.
+       row, 40 ps): 13.9 / 18.8 / 12.8 ps, met (model).
    * - R20
      - The DCO pulls 490 MHz/V on VB, and VB follows the supply.
      - Serious
@@ -200,8 +205,8 @@ design and what has not. Figures are from the schematic unless a row says model.
      - CI takes 78.5 minutes.
      - Serious
      - ``loop_full`` starts from a preset bias code.
-     - The README's CPU table from the last whole CI run. ``amp_cal`` still takes about 35 minutes a run
-       (listed as ``amp_cal_cpu_time``).
+     - The README's CPU table from the ``.ci/run`` of 9b6d649. ``loop_full`` took 37.8 minutes and ``amp_cal`` 11.5 to 16.1
+       minutes a run (listed under ``cpu_budgets``).
    * - R27
      - The divide-ratio row averages two periods.
      - Moderate
@@ -229,7 +234,7 @@ design and what has not. Figures are from the schematic unless a row says model.
      - The sequencer runs the coarse search at full scale, calibrates in the band found, then runs the fine
        search.
      - ``amp_cal`` calibrates in the bands that hold 4.704 and 4.896 GHz at each corner, met. cocotb cold
-       starts at 147 and 153 MHz (listed).
+       starts at 147 and 153 MHz pass at the measured parameters of every corner (model).
    * - R32
      - The drawn-cell rows first allowed 10 % and 20 % code-step deviations.
      - Moderate
@@ -239,9 +244,10 @@ design and what has not. Figures are from the schematic unless a row says model.
      - The CPU budgets did not add up.
      - Moderate
      - The model bench runs its own short decks.
-     - ``model`` takes 9.4 to 10.3 CPU-min a corner.
+     - ``model`` takes 5.0 to 5.6 minutes a corner, ``dco_tune`` 3.1 to 4.2 and ``tdc`` 2.8 to 3.1 in the ``.ci/run`` of 9b6d649.
+       ``amp_cal`` and ``loop`` are still over their budgets (listed).
    * - R34
      - A four-LSB frequency step never leaves the inner TDC code.
      - Moderate
      - The frequency step is 15 fine LSB or more, the phase step 3.5 TDC LSB.
-     - ``loop``: outer codes act in the window at typ.
+     - ``loop``: outer codes act in the window at every corner (correction 5.0 / 5.3 / 2.0 LSB).

@@ -49,3 +49,40 @@ def test_garbled_values_fail(tmp_path):
 
 def test_missing_values_fail(tmp_path):
     assert results.main([str(CASES / "config.toml"), str(tmp_path), str(tmp_path / "doc.md"), "--run", "x"]) == 1
+
+
+SHARED_CONFIG = """
+[[spec]]
+name = "jitter"
+figure = "model.jitter_ps"
+max = 2.0
+about = "Integrated jitter"
+
+[[spec]]
+name = "jitter_stretch"
+figure = "model.jitter_ps"
+max = 1.5
+stretch = true
+about = "Integrated jitter"
+"""
+
+
+def shared_statuses(tmp_path, first, second):
+    (tmp_path / "config.toml").write_text(SHARED_CONFIG)
+    (tmp_path / "values.csv").write_text("row,where,value\njitter,typ,1.6\njitter_stretch,typ,1.6\n")
+    (tmp_path / "table.md").write_text(
+        "| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |\n|---|---|---|---|---|---|---|---|\n"
+        f"| Integrated jitter | at most 2 | 1.6 | ps | typ | 1.6 | 1.6 | {first} |\n"
+        f"| Integrated jitter | at most 1.5 | 1.6 | ps | typ | 1.6 | 1.6 | {second} |\n")
+    lines = results.table(tmp_path / "config.toml", tmp_path / "values.csv", tmp_path / "table.md", "a test run")
+    return {line.split("|")[1].strip(): line.split("|")[7].strip() for line in lines[4:]}
+
+
+def test_rows_sharing_a_description_keep_their_own_status(tmp_path):
+    found = shared_statuses(tmp_path, "met on the schematic", "missed on the schematic (stretch)")
+    assert found == {"jitter": "met on the schematic", "jitter_stretch": "missed on the schematic (stretch)"}
+
+
+def test_shared_description_follows_table_order(tmp_path):
+    found = shared_statuses(tmp_path, "missed on the schematic", "met on the schematic")
+    assert found == {"jitter": "missed on the schematic", "jitter_stretch": "met on the schematic (stretch)"}

@@ -29,7 +29,7 @@ def limit_text(row):
 
 
 def source_of(bench):
-    return {"model": "model", "logic": "RTL in Icarus"}.get(bench, "schematic")
+    return {"model": "model", "logic": "RTL in Icarus", "flow": "OpenROAD flow"}.get(bench, "schematic")
 
 
 def read_values(path):
@@ -43,13 +43,14 @@ def read_values(path):
 
 
 def read_status(path):
+    """Statuses by row description, in table order, because two rows may share one description."""
     status = {}
     lines = Path(path).read_text().splitlines()
     for line in lines[2:]:
         cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
         if len(cells) != 8:
             raise ValueError(f"{path}: unreadable line {line!r}")
-        status[cells[0]] = cells[7]
+        status.setdefault(cells[0], []).append(cells[7])
     return status
 
 
@@ -72,8 +73,9 @@ def table(config, values_path, status_path, run):
         by_corner = [figure([value for where, value in found if where == corner]) for corner in CORNERS]
         others = sorted({where for where, _ in found} - set(CORNERS))
         other = "; ".join(f"{where} {figure([v for w, v in found if w == where])}" for where in others)
-        state = status.get(row.get("about", ""), "not run")
-        if row.get("stretch"):
+        shared = status.get(row.get("about", ""), [])
+        state = shared.pop(0) if shared else "not run"
+        if row.get("stretch") and "(stretch)" not in state:
             state += " (stretch)"
         lines.append(f"| {row['name']} | {limit_text(row)} | " + " | ".join(by_corner)
                      + f" | {other} | {state} | {bench} | {source_of(bench)} |")

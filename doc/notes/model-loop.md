@@ -63,7 +63,7 @@ The loop figures come from the time-domain model in lock, with fixed seeds and f
 
 ## Results
 
-The last runs of `signoff sim signoff/tidra.toml model --corner X` gave the figures below, from the model with parameters from the schematic decks. The cocotb cases all failed in these runs, so the lock times are missing.
+The `.ci/run` of 9b6d649 gave the figures below, from the model with parameters from the schematic decks at each corner (the hysteresis, fine LSB and coarse step rows come from earlier single runs of the bench). Every cocotb case passes at the measured parameters, since the divider is released on the falling reference edge during search and the model carries the START replica (`tdc-start-replica`).
 
 | Figure | Typ | Slow | Fast | Limit |
 |---|---|---|---|---|
@@ -71,14 +71,17 @@ The last runs of `signoff sim signoff/tidra.toml model --corner X` gave the figu
 | `dj_supply_ps` | 12.8 | 28.6 | 18.7 | 3.0 |
 | `bw_mhz` | 2.998 | 2.474 | 1.508 | 0.8 to 3.0 |
 | `peaking_db` | 1.16 | 6.80 | 1.21 | 2.0 |
-| `logic_failures` | 16 | 16 | 16 | 0 |
+| `logic_failures` | 0 | 0 | 0 | 0 |
+| `lock_us` | 8.40 | 9.27 | 7.30 | 20 |
+| `lock_fallback_us` | 6.74 | 7.30 | 6.80 | 20 |
+| `handover_error_ps` | 13.9 | 18.8 | 12.8 | 40 |
 | `fine_lsb_khz` | 252.0 | 238.1 | 291.9 | |
 | `coarse_step_min_lsb` | 90.1 | 93.2 | 76.4 | |
 | `tdc_hysteresis_ps` | 0.56 | 2.25 | 0 | |
 | `edge_noise_fs` | 33 | 52 | 24 | |
-| CPU, decks, model and cocotb | 10.1 min | 9.4 min | 10.3 min | 10 min |
+| Run time, decks, model and cocotb | 5.4 min | 5.0 min | 5.6 min | 10 min |
 
-The typ bandwidth at 153 MHz sits 2 kHz under its bound. The TDC deck takes about half of the CPU time.
+The typ bandwidth at 153 MHz sits 2 kHz under its bound. The TDC deck takes about a third of the run time.
 
 ## Limits of the model
 

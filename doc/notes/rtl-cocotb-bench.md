@@ -24,12 +24,9 @@ The results file holds `failures`, `lock_us` and `lock_fallback_us` (worst cold 
 
 | Figure | Value |
 |---|---|
-| Worst cold start, calibrated | 7.77 µs (147 MHz) |
-| Worst cold start, fallback | 5.24 µs (147 MHz) |
-| Largest phase error at a hand-over | 18.8 ps |
-| Band step after the drift case | 91 LSB, against 89.7 to 93.8 LSB in the bands crossed |
-| `preset_start` | lock after 75 cycles |
-| Failures | 1 of 17 cases, `filter_copy_bit_true` |
-| CPU time | 19.3 s |
+| Worst cold start, calibrated | 8.16 µs |
+| Worst cold start, fallback | 6.20 µs |
+| Largest phase error at a hand-over | 17.6 ps |
+| Failures | 0 |
 
-These come from `make cocotb` with `Parameters()` written to JSON (model, not a corner's block measurements). The filter copy in `tidra/model.py` still follows an earlier cut of `pi_filter`, and its first mismatch is on the second edge, so that case stays failed until the copy follows the file (see `rtl-tracking-filter.md`).
+These come from `make cocotb` with `Parameters()` written to JSON (model, not a corner's block measurements), after the falling-edge release in search. The figures at each corner's measured parameters are in `model-loop.md`.
