@@ -352,7 +352,7 @@ class Plant:
             shift = self.period / 2 if div_rst else 0.0
             self.counting = True
             self.released_at = t + shift
-            self.phase = DIVIDE - p.release_cycles - (p.release_s + shift) * new
+            self.phase = -(p.release_offset_s(new) + shift) * new
         if self.counting and self.oscillating:
             self.phase += advance
             while self.phase >= DIVIDE:
