@@ -48,6 +48,10 @@ The remainder to match holds the 5 DCO cycles, which do not move with the proces
 
 A residual of 165 ps reads as 7.5 fine LSB in a count of 64 and 3.8 LSB in a count of 128. The cocotb range cases place the target 6 LSB inside an end, so the end checks of `band_search` now count 128 (see `rtl-band-search.md`). With replica delays set by hand in the fast and slow parameter files, the end checks at 64 failed `range_bottom_inside` at fast from about -150 ps of residual and `range_top_inside` at slow from about +160 ps.
 
+## What failed on the way
+
+- The first release deck cleared its flop at the start, so its Q output released the divider in the DC solution. With the sine clock balanced at t = 0 the CML latches had no defined state, and the operating point failed at typ and slow in `signoff sim signoff/tidra.toml model`. The flop is still cleared, but the reset now comes from its inverted output, so the divider is held in the DC solution and the data input rises before the release edge. The model bench then ran at typ and slow, and at every corner in the `.ci/run` of 9b6d649.
+
 ## Open points
 
 - `spice/tidra.sp` still drives START from REFB, and its port list has no SEARCH. The loop decks are therefore unchanged.
