@@ -20,4 +20,13 @@ The hold window opens while the integrator is still about one fine LSB from the 
 
 ## Fix
 
-Not made, attempt 1 for this row. The step at HOLD belongs to `bias_dac` (the tracking replica sits 5.5 mV below VB at code 9) or to the logic (HOLD raised before the divider's release when the code is fixed from reset). Once the step is gone the loop locks from the preset errors as the behavioural settle does, near cycle 72. Running the hold window later would cost about 10 s of CPU a cycle and would need more than 100 further cycles at the present walk.
+Attempt 1 for this row was the run above. The step at HOLD belongs to `bias_dac` (the tracking replica sits off VB, by 5.5 mV at code 9) or to the logic (HOLD raised before the divider's release when the code is fixed from reset). Once the step is gone the loop locks from the preset errors as the behavioural settle does, near cycle 72. Running the hold window later would cost about 10 s of CPU a cycle and would need more than 100 further cycles at the present walk.
+
+The step is now removed in `bias_dac` (see "Bias DAC: full scale, supply rejection, noise and the hold filter", Hold filter). The hold switch closes over tens of microseconds, and the tracking replica is trimmed, so VB stays within 0.4 mV of its level when HOLD rises at codes 0, 8 and 15 at all three corners (hand-run DAC decks, schematic). `loop_full` has not been rerun with the new DAC yet.
+
+
+## With the present DAC
+
+`signoff sim` of `loop_full` at typ (schematic, `start_replica` in the top level, the present `bias_dac`, presets as above) set the lock flag near cycle 72 and held it to cycle 136, with 4.71 ps peak-to-peak over the hold window (limit 4 ps). The same deck with the earlier DAC, run the same day, set the flag near cycle 110 and gave 9.03 ps.
+
+The run of -2 words after HOLD is gone, and 121 of the 145 words are -1. The phase now walks from -0.5 ps at cycle 8 to -17.5 ps at cycle 88, about 0.2 ps a cycle, inside the inner code. An outer code at cycle 96 drops the fine code to 26 for one cycle and brings the phase back to -13.8 ps, where it stays within 0.3 ps to the end of the run. The hold window opens at cycle 73, so it holds the last 2.3 ps of the walk and the outer correction. A hold window that opened after the outer correction would read about 0.3 ps. This is attempt 2 for the row, and it is still missed.
