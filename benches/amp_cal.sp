@@ -90,7 +90,7 @@ Rlb0 DRV_LOW BON0 10
 * two calibrations.
 xctrl VDD 0 REFCK RST_N Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 CMP MODE RUNCAL LOOPEN TRACK
 + PC4 PC3 PC2 PC1 PC0 PF6 PF5 PF4 PF3 PF2 PF1 PF0 PB3 PB2 PB1 PB0
-+ CODE3 CODE2 CODE1 CODE0 DIVRST LOCKED CALFAIL CALLOW CALDONE AUTO DACHOLD RANGEFAIL SEARCH ctrl_amp
++ CODE3 CODE2 CODE1 CODE0 DIVRST LOCKED CALFAIL CALLOW CALDONE AUTO DACHOLD RANGEFAIL ctrl_amp
 Vauto AUTO 0 0
 Vq0 Q0 0 0
 Vq1 Q1 0 0
@@ -186,8 +186,11 @@ echo vce_fullscale_pk_v = $&vce_fullscale_pk_v
 * CALIBRATION, BAND A
 * The run pauses when CALDONE rises. DACHOLD rises with it and the hold
 * capacitor joins VB, which then settles with the narrow filter before the
-* figures are read over the last 10 ns.
+* figures are read over the last 10 ns. The read comes at 0.6 of the narrow
+* time constant, so vb_rest_mv gives what VB still has to move, taken from its
+* slope over the last 40 ns as the tail of one exponential.
 let t_settle = 150e-9
+let t_narrow = 0.24e-6
 delete all
 stop when v(CALDONE) > 0.6
 resume
@@ -217,6 +220,9 @@ let cal_code = 8*(code_bit3 gt 0.6) + 4*(code_bit2 gt 0.6) + 2*(code_bit1 gt 0.6
 meas tran vb_hold find v(VB) at=$&t_done_a
 meas tran vb_read find v(VB) at=$&t_code
 let vb_settle_mv = 1000*(vb_read - vb_hold)
+let t_early = t_code - 40e-9
+meas tran vb_early find v(VB) at=$&t_early
+let vb_rest_mv = 1000*(vb_read - vb_early)/(exp(40e-9/t_narrow) - 1)
 let current_saving_pct = 100*(1 - i_dco_cal/i_dco_fullscale)
 echo amp_pk_v = $&amp_pk_v
 echo vc_over_rail_v = $&vc_over_rail_v
@@ -224,6 +230,7 @@ echo vce_pk_v = $&vce_pk_v
 echo cal_code = $&cal_code
 echo f_cal_ghz = $&f_cal_ghz
 echo vb_settle_mv = $&vb_settle_mv
+echo vb_rest_mv = $&vb_rest_mv
 echo current_saving_pct = $&current_saving_pct
 
 * SECOND BAND
@@ -281,12 +288,16 @@ let cal_code = 8*(code_bit3 gt 0.6) + 4*(code_bit2 gt 0.6) + 2*(code_bit1 gt 0.6
 meas tran vb_hold find v(VB) at=$&t_done_b
 meas tran vb_read find v(VB) at=$&t_code
 let vb_settle_mv = 1000*(vb_read - vb_hold)
+let t_early = t_code - 40e-9
+meas tran vb_early find v(VB) at=$&t_early
+let vb_rest_mv = 1000*(vb_read - vb_early)/(exp(40e-9/t_narrow) - 1)
 echo amp_pk_v = $&amp_pk_v
 echo vc_over_rail_v = $&vc_over_rail_v
 echo vce_pk_v = $&vce_pk_v
 echo cal_code = $&cal_code
 echo f_cal_ghz = $&f_cal_ghz
 echo vb_settle_mv = $&vb_settle_mv
+echo vb_rest_mv = $&vb_rest_mv
 rusage totaltime
 .endc
 .end

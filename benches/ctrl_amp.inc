@@ -1,7 +1,7 @@
 .subckt ctrl_amp VDDL VSS CLK RST_N Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 CMP MODE RUNCAL
 + LOOPEN TRACK PC4 PC3 PC2 PC1 PC0 PF6 PF5 PF4 PF3 PF2 PF1 PF0 PB3 PB2 PB1 PB0
 + CODE3 CODE2 CODE1 CODE0 DIVRST LOCKED CALFAIL CALLOW CALDONE AUTO DACHOLD
-+ RANGEFAIL SEARCH
++ RANGEFAIL
 
 * INPUT BRIDGES
 * Equal thresholds avoid the unknown state that adc_bridge gives between them.
@@ -29,30 +29,29 @@ actrl [ d_clk d_rst_n d_q8 d_q7 d_q6 d_q5 d_q4 d_q3 d_q2 d_q1 d_q0 d_cmp
 * OUTPUT BRIDGES
 * The amplitude bench holds its bank lines with its own two drivers, so the
 * logic's bank outputs end here in the digital domain and cost no kit
-* inverters. The DAC code, the filter hold, the divider reset and the search
-* select are inverted once more, as the kit inverters below turn them back.
+* inverters. So does the search select, which nothing in the bench reads. The
+* DAC code, the filter hold and the divider reset are inverted once more, as the
+* kit inverters below turn them back.
 ainvert3 d_dac3 d_ndac3 ctrl_not
 ainvert2 d_dac2 d_ndac2 ctrl_not
 ainvert1 d_dac1 d_ndac1 ctrl_not
 ainvert0 d_dac0 d_ndac0 ctrl_not
 ainvert_hold d_dachold d_ndachold ctrl_not
 ainvert_rst d_div_rst d_ndiv_rst ctrl_not
-ainvert_search d_search d_nsearch ctrl_not
 .model ctrl_not d_inverter rise_delay=1e-12 fall_delay=1e-12
-abridge_out [ d_ndac3 d_ndac2 d_ndac1 d_ndac0 d_ndiv_rst d_ndachold d_nsearch ]
-+ [ v_ndac3 v_ndac2 v_ndac1 v_ndac0 v_ndiv_rst v_ndachold v_nsearch ] ctrl_out
+abridge_out [ d_ndac3 d_ndac2 d_ndac1 d_ndac0 d_ndiv_rst d_ndachold ]
++ [ v_ndac3 v_ndac2 v_ndac1 v_ndac0 v_ndiv_rst v_ndachold ] ctrl_out
 * Outputs are unknown until the first clock edge, and a mid-rail level on the kit
 * inverters stops the DC solution from converging, so unknown maps to 0.
 .model ctrl_out dac_bridge out_low=0 out_high={vdd} out_undef=0 t_rise=20p t_fall=20p
 
-* DAC, FILTER HOLD, DIVIDER RESET AND SEARCH DRIVERS
+* DAC, FILTER HOLD AND DIVIDER RESET DRIVERS
 xcode3 CODE3 v_ndac3 VDDL VSS sg13g2_inv_1
 xcode2 CODE2 v_ndac2 VDDL VSS sg13g2_inv_1
 xcode1 CODE1 v_ndac1 VDDL VSS sg13g2_inv_1
 xcode0 CODE0 v_ndac0 VDDL VSS sg13g2_inv_1
 xdachold DACHOLD v_ndachold VDDL VSS sg13g2_inv_1
 xdivrst DIVRST v_ndiv_rst VDDL VSS sg13g2_inv_1
-xsearch SEARCH v_nsearch VDDL VSS sg13g2_inv_1
 
 * FLAGS
 * The flags reach no analog block, only the testbench.

@@ -15,7 +15,7 @@ We ran scratch copies of the deck at typ for the first 150 ns (reset and start-u
 | Same, all vectors kept | 19016 | 0 | 76046 | 50.9 s | 2.7 ms |
 | Logic, bridges and its drivers replaced by sources | 19005 | 0 | 78923 | 48.4 s | 2.5 ms |
 
-The whole typ run was then made twice at the same time, by hand from the decks that `signoff sim` writes, so that both saw the same load.
+The whole typ run was then made twice at the same time, from the decks that `signoff sim` writes, outside `signoff`, so that both saw the same load.
 
 | Whole typ run, 2.42 us | Accepted points | Rejected points | Iterations | Transient time | Per point |
 |---|---|---|---|---|---|
@@ -52,7 +52,7 @@ Schematic, `signoff sim signoff/tidra.toml amp_cal --corner X --samples 0`, with
 | `vce_fullscale_pk_v` | 1.0785 | 1.0791 | 1.0236 | 1.1103 |
 | `current_saving_pct` | 32.70 | 32.71 | 24.01 | 42.58 |
 
-Fast band B agrees with the earlier run in the same band (0.792 V, code 5, 4.700 GHz). At typ the full-scale amplitude moved by 0.15 % and every other figure by less than 0.03 %. The deck as it was, run by hand at slow, gave the same figures within 0.02 % (amplitudes 0.7902 and 0.7979 V, saving 24.00 %).
+Fast band B agrees with the earlier run in the same band (0.792 V, code 5, 4.700 GHz). At typ the full-scale amplitude moved by 0.15 % and every other figure by less than 0.03 %. The deck as it was, run outside `signoff` at slow, gave the same figures within 0.02 % (amplitudes 0.7902 and 0.7979 V, saving 24.00 %).
 
 The slow run misses the current saving row, 24.0 % against at least 25 %. The earlier 26.4 % at slow came from bands 29 and 21 and from the DAC before its noise filters, and which of the two moved it has not been run. The detector trips closer to the 0.8 V target at slow in these bands (0.790 and 0.798 V, against 0.756 and 0.771 V before).
 
@@ -62,11 +62,27 @@ CPU time of the ngspice process, single thread, with the machine's load at 6 to 
 
 | Run | Span | Points | CPU |
 |---|---|---|---|
-| Typ, deck as it was, by hand beside the next run | 2.42 us | 311955 | 15.5 min |
-| Typ, deck as it is, by hand | 2.42 us | 306668 | 12.1 min |
+| Typ, deck as it was, outside `signoff` beside the next run | 2.42 us | 311955 | 15.5 min |
+| Typ, deck as it is, outside `signoff` | 2.42 us | 306668 | 12.1 min |
 | Typ, `signoff sim` | 2.42 us | 306668 | 12.4 min |
 | Fast, `signoff sim` | 1.88 us | about 239000 | 11.1 min |
-| Slow, deck as it was, by hand | 2.95 us | 374620 | 17.8 min |
+| Slow, deck as it was, outside `signoff` | 2.95 us | 374620 | 17.8 min |
 | Slow, `signoff sim` | 2.95 us | about 375000 | 14.1 min |
 
 A point takes 2.3 to 2.8 ms of CPU under this load. The 10 minute budget of a run is therefore still missed on the shared machine, by 10 to 40 %. A run alone is commonly 1.5 to 2 times faster, which would bring every corner under it, but that was not measured. The span follows from the calibration itself (16 cycles of start-up in band A, then in each band 32 cycles of settling, 16 a code and 150 ns of narrow filter), and the time a point is mostly the MOS devices of the banks, the DAC, the divider stage and the comparator.
+
+## Solver and idle drivers
+
+We profiled the first 150 ns again at typ, with the SPARSE and the KLU solver side by side on the shared machine. Each run took 19017 points and 76049 iterations (4.0 a point).
+
+| Solver | Transient time | Device load | Matrix factor |
+|---|---|---|---|
+| SPARSE | 49.3 s | 43.3 s | 2.8 s |
+| KLU | 48.0 s | 42.6 s | 2.3 s |
+
+The device load is 88 % of the time, so the solver is not worth a change. The search select of the logic drove a kit inverter that nothing in the testbench reads, and it now ends in the digital domain like the bank outputs. That is 2 of about 170 MOS devices.
+
+With the span pinned at one point every 8 ps, only a shorter span can bring the run under 10 minutes, and about 60 % of the span is the 16-cycle code steps. A shorter step needs a faster comparator first, because at typ the comparator already takes up to 99 ns to rise for 8 mV of overdrive (note "Peak detector matching and trip level"). The bias DAC with its supply loop adds devices to every point, and its effect on the time a point has not been profiled.
+
+The last runs (`signoff sim`, CPU time of each ngspice process read every 10 s, three amp_cal runs side by side with a machine load of 6 to 8) took 10.8 min at typ, 10.0 min at fast and about 17.3 min at slow, and 10.3 to 11.8 min for five of the six mismatch samples. Sample 5 took 16.8 min, because band B ramped to code 15.
+

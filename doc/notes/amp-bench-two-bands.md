@@ -15,6 +15,7 @@ Band A is the coarse band that holds 4.896 GHz after calibration at the corner a
 | `amp_pk_v`, `vc_over_rail_v`, `vce_pk_v` | Differential peak, collector above VDCO, collector-emitter peak after calibration, printed once a band |
 | `cal_code`, `f_cal_ghz` | Frozen code and the frequency in the reading window, once a band |
 | `vb_settle_mv` | Move of VB from HOLD rising to the end of the reading window |
+| `vb_rest_mv` | Move of VB still to come after the reading window, from its slope over the last 40 ns and the 0.24 us narrow time constant |
 | `amp_fullscale_pk_v`, `vce_fullscale_pk_v` | Band A at code 15 |
 | `current_saving_pct` | Core current of band A at the calibrated code against code 15 |
 

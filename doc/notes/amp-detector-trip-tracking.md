@@ -20,3 +20,5 @@ The resistor spread came from the gate-offset divider, which was first drawn in 
 - The divider is drawn in rppd (176 um and 16 um, 0.5 um wide), and the detector devices were doubled to 1 um2 with 40 fF coupling capacitors.
 
 The stand-in sweep with the final detector gives trip amplitudes of 0.79 V at typ, 0.73 V at slow and 0.73 V at fast (schematic). In benches/amp_cal.sp at typ the detector output crossed VREF between code 12 (0.77 V) and code 13 (0.83 V), at about 0.79 V. Five mismatch samples at typ gave trip amplitudes between 0.76 and 0.87 V. The remaining spread comes from the detector pair, whose area is held down by the load it may put on the emitters.
+
+The pair, the replica and the offset divider were later resized and the gate offset lowered, as described in the note "Peak detector matching and trip level".
