@@ -204,7 +204,19 @@ module tidra_ctrl_tb;
   int trip_code = 16;                    // negative trips always, above 15 never
   int trip_cases[4] = '{7, 15, -1, 16};
 
-  always @* cmp = trip_code < 0 || (trip_code <= 15 && dac >= trip_code);
+  int trip_delay = 0;                    // cycles the comparator needs at the trip code itself
+  int dac_age = 0;
+  logic [3:0] dac_seen = '0;
+
+  always @(posedge clk)
+    if (dac != dac_seen) begin
+      dac_seen <= dac;
+      dac_age  <= 0;
+    end else
+      dac_age <= dac_age + 1;
+
+  always @* cmp = trip_code < 0 || (trip_code <= 15 &&
+                  (dac > trip_code || (dac == trip_code && dac_age >= trip_delay)));
 
   // HAND-OVER MONITOR
   bit watching = 1'b0;
@@ -546,6 +558,15 @@ module tidra_ctrl_tb;
       cycles(100);
       check(trip_cases[n] > 15 || dac == (trip_cases[n] < 0 ? 0 : trip_cases[n]), "code frozen after calibration");
     end
+
+    // Marginal trip, read only after the full wait
+    trip_code = 7;
+    trip_delay = 20;
+    restart();
+    cycles(450);
+    $display("info: marginal trip at %0d gives code %0d", trip_code, dac);
+    check(cal_done && dac == 4'd7 && !cal_fail && !cal_low, "marginal trip read at its own code");
+    trip_delay = 0;
 
     // Fallback and preset bias
     trip_code = 3;

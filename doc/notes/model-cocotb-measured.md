@@ -40,7 +40,7 @@ During a count the DIV edge lies 2.98 ns after REF, 0.35 ns short of the arbiter
 
 A DCO that is slow by one to several bands therefore reads as fast. The search walks away from the target (coarse 23 in `drift_handover`, where the settled code is 6, and coarse 26 in `band_top_targets`, whose targets lie in band 16), the acquisition gear never settles, and the sequencer goes back to COARSE. That accounts for every cold start, both calibration cases, the four range cases, `band_top_targets`, `unlock_relock` and `drift_handover`. The 2 to 3 ns hand-over errors and the 60400 dropped cycles of `drift_handover` come from a loop that never locked, not from the hand-over logic.
 
-The fix needed is the replica release path on START, with a delay equal to the divider's release latency (2.98 ns at fast, 2.6 to 3.3 ns over the corners), and a reading of that replica in the `paths` deck so that `replica_s` is measured rather than set to 0. The table below gives the cocotb results on the model with the fixed plant and the fast parameters, with `replica_s` set by hand to the latency plus an offset.
+The fix needed is the replica release path on START, with a delay equal to the divider's release latency (2.98 ns at fast, 2.6 to 3.3 ns over the corners), and a reading of that replica in the `paths` deck so that `replica_s` is measured rather than set to 0. The table below gives the cocotb results on the model with the fixed plant and the fast parameters, with `replica_s` set directly to the latency plus an offset.
 
 | Replica minus latency (ps) | Failures | `lock_us` | `lock_fallback_us` | `handover_error_ps` |
 |---|---|---|---|---|
@@ -69,3 +69,19 @@ The `release` and `replica` decks were run through `tidra.blocks` at each corner
 The failure at slow is `cold_start_calibrated_150`, which locks but freezes bias code 14 where the trip lies at 13. The same kind of failure met `cold_start_calibrated_153` at typ and `cold_start_calibrated_147` at fast in runs with other replica delays. In each case the amplitude at the expected code lies only 0.08 to 0.27 % above the trip. `amp_cal` steps the code every 16 cycles (107 ns), and the VB filter (20 ns) and the detector (30 ns) leave about 7 % of a code step unsettled by then, so a trip that close to a code is read one code late. This does not involve the release path.
 
 The test now takes the expected trip code in the band where the comparator was read (the coarse code during calibration). A fine search that moves one band afterwards keeps the calibrated code, as the sequencer intends. In one run at typ, calibration ran in band 21 and the loop locked in band 22 with the code of band 21, which the old expectation counted as a failure.
+
+## Late trip, fixed in the logic
+
+With the TDC deck driven as the top level drives it and the bias DAC's supply loop, the model bench failed one case at every corner: `cold_start_calibrated_153` at typ, `_150` at slow and `_147` at fast, each freezing the code one above the trip with the amplitude 0.06 to 0.34 % above it. This is the late read described above, and it would leave the same extra code step in the chip whenever the trip lies that close.
+
+`amp_cal` now confirms a trip. When the comparator trips at a code above 1, the code goes back by one and the comparator is read again after the full 32-cycle wait (five filter and detector time constants). The lower code is kept if it trips there, and the code that tripped otherwise. A calibration takes 32 cycles (213 ns) longer.
+
+With the parameter files of the last `signoff sim signoff/tidra.toml model` run at each corner, `make cocotb` gave:
+
+| | Typ | Slow | Fast |
+|---|---|---|---|
+| Failures of 17, logic before | 1 | 1 | 1 |
+| Failures of 17, confirming read | 0 | 0 | 0 |
+| `lock_us`, confirming read | 9.07 | 11.26 | 7.35 |
+
+The Icarus bench has a case for it, a comparator that trips at code 7 only after 20 cycles there. The logic before the fix freezes code 8 in that case.
