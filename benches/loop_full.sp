@@ -10,7 +10,7 @@ Rref REFSRC REF 50
 * PLL
 xt VDD 0 EN REF OUTP OUTN REFCK DIVRST CMP Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8
 + CON4 CON3 CON2 CON1 CON0 TON6 TON5 TON4 TON3 TON2 TON1 TON0 BON3 BON2 BON1 BON0
-+ CODE3 CODE2 CODE1 CODE0 DACHOLD tidra
++ CODE3 CODE2 CODE1 CODE0 DACHOLD SEARCH tidra
 Cout_p OUTP 0 150f
 Cout_n OUTN 0 150f
 
@@ -51,3 +51,7 @@ Vpb0 PB0 0 {bias0 * vdd}
 * the DCO would drift by tens of fine steps through the run.
 .ic v(CODE3)={bias3*vdd} v(CODE2)={bias2*vdd} v(CODE1)={bias1*vdd} v(CODE0)={bias0*vdd}
 .ic v(xt.cp)={0.9 + 0.05} v(xt.cn)={0.9 - 0.05}
+* With start_replica in the top level the DC solution failed at slow in every
+* stepping method. A hint on SEARCH and the replica, at the levels the unknown
+* logic outputs give them, lets dynamic gmin stepping converge again.
+.nodeset v(search)={vdd} v(xt.start)=0 v(xt.xstart.mid)=0.9 v(xt.xstart.copy)=0

@@ -53,6 +53,48 @@ def test_reference_edges_skip_a_divider_edge_too_close_to_release():
     assert after[0] + 50e-12 == pytest.approx(div[1] - lead, abs=1e-15)
 
 
+def test_reference_edges_continue_the_divider_past_a_short_pre_run():
+    period = loop.NOMINAL_PERIOD
+    release = loop.FIRST_RISE + 4 * period
+    div = np.array([release + 2.0e-9])
+    lead = loop.PHASE_ERROR_LSB * loop.TDC_LSB_S
+    pre = loop.PreRun(4.79e9, release + 0.2e-9, release, div, 50e-12)
+    rises = loop.reference_edges(pre, period, 5, lead)
+    after = rises[rises > release + 1e-15]
+    assert after[0] + 50e-12 == pytest.approx(div[0] + 32 / 4.79e9 - lead, abs=1e-15)
+
+
+def test_start_lag_reads_the_last_three_edges():
+    rises = loop.FIRST_RISE + loop.NOMINAL_PERIOD * np.arange(8)
+    starts = rises + np.array([373, 377, 379, 380, 380, 378, 381, 382]) * 1e-12
+    assert loop.start_lag(rises, starts) == pytest.approx(381e-12, abs=1e-16)
+    assert loop.start_lag(rises, starts[:-1]) == pytest.approx(380e-12, abs=1e-16)
+
+
+def test_start_lag_fails_without_its_edges():
+    rises = loop.FIRST_RISE + loop.NOMINAL_PERIOD * np.arange(8)
+    with pytest.raises(loop.spice.SimulationError):
+        loop.start_lag(rises, rises[:5] + 380e-12)
+    with pytest.raises(loop.spice.SimulationError):
+        loop.start_lag(rises, rises - 20e-12)
+
+
+def test_window_frequency_from_the_open_run():
+    period = 32 / 4.801e9
+    first = 70e-9
+    edges = first + 40e-12 + period * np.arange(-3, 12)
+    assert loop.window_frequency(edges, first, 10) == pytest.approx(4.801e9, rel=1e-9)
+    slower = np.concatenate([edges[:8], edges[8:] + 10e-12])
+    assert loop.window_frequency(slower, first, 10) < 4.801e9
+
+
+def test_window_frequency_needs_the_whole_window():
+    period = 32 / 4.8e9
+    edges = 70e-9 + period * np.arange(8)
+    with pytest.raises(loop.measure.MeasureError):
+        loop.window_frequency(edges, 70e-9, 10)
+
+
 def test_code_bits_are_binary_and_little_endian():
     assert loop.code_bits("fine", 0b1000101, 7) == {
         "fine0": 1, "fine1": 0, "fine2": 1, "fine3": 0, "fine4": 0, "fine5": 0, "fine6": 1}
@@ -145,3 +187,13 @@ def test_whole_loop_deck_starts_at_the_preset_bias_code():
     starts = [line for line in text.splitlines() if line.startswith(".ic")]
     for bit in range(4):
         assert any(f"v(code{bit})={{bias{bit}*vdd}}" in line for line in starts)
+
+
+def test_whole_decks_restore_trtol_and_the_behavioural_settle_does_not():
+    env = loop.Environment.__new__(loop.Environment)
+    env.header, env.netlist = loop.Path("header.spice"), loop.Path("cells.spice")
+    whole = env.deck("title", "loop_full.sp", {"track": 1}, ["tran 1p 10n"])
+    behavioural = env.deck("title", "loop_full.sp", {"track": 1}, ["tran 1p 10n"], behavioural=loop.BEHAVIOURAL)
+    assert whole.index("set xtrtol=7") < whole.index("tran 1p 10n")
+    assert "xtrtol" not in behavioural
+    assert "benches/behavioural/dco.sp" in behavioural and "benches/behavioural/dco.sp" not in whole

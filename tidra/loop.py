@@ -55,8 +55,8 @@ MODEL_SEED = 1
 # the release waits only for the DCO's amplitude to build up from its kick.
 T_RELEASE = 50e-9
 LOCK_HOLD_CYCLES = 64
-MAX_LOOP_CYCLES = 200           # flag at cycle 108 and hold to 174 at typ; the cap bounds the CPU time
-BEHAVIOURAL_MAX_CYCLES = 200   # the lock flag rises near cycle 72 at every corner
+MAX_LOOP_CYCLES = 200           # flag near cycle 72 and hold to 136 at typ; the cap bounds the CPU time
+BEHAVIOURAL_MAX_CYCLES = 260   # the lock flag has risen between cycles 72 and 162
 PRESET_HOLD_EDGES = 1          # placed edges whose TDC word the logic drops
 # The loop runs at 26 steps a DCO cycle to fit its CPU budget. Trapezoidal
 # integration then reads the tank about 0.5 % low in frequency, a warp that is
@@ -67,7 +67,9 @@ BEHAVIOURAL_RELEASE = 20e-9    # no tank to start, and the rails settle in the D
 BEHAVIOURAL_HZ_PER_V = 1e10
 FINE_RUN_START = 6e-9
 FINE_RUN_WINDOW = 4e-9
-PRE_RUN_AFTER_RELEASE = 25e-9
+# The divider leaves reset two reference edges after the reset pin, and the
+# pre-run ends after its second edge.
+PRE_RUN_AFTER_RELEASE = 20e-9
 REF_EDGE = 100e-12
 LEVELS = ("dco", "divider", "tdc", "tidra")
 BEHAVIOURAL = ("dco", "divider")
@@ -102,7 +104,13 @@ class Environment:
                   f'.model ctrl_cosim d_cosim simulation="ivlng" sim_args=["./ctrl_cosim.vvp"] delay=300p']
         lines += [f".param {name}={value if isinstance(value, int) else float(value)!r}"
                   for name, value in parameters.items()]
-        lines += [*extra, spice.include(spice.ROOT / "benches" / body), ".control", *control, ".endc", ".end"]
+        # ngspice lowers trtol to 1 for the whole circuit once an XSPICE device is
+        # present. The whole deck gets the analog default back, and its maximum step
+        # still holds. The behavioural settle keeps trtol 1, because with 7 it
+        # stopped on a time step too small in the bias cell at typ.
+        tolerance = [] if behavioural else ["set xtrtol=7"]
+        lines += [*extra, spice.include(spice.ROOT / "benches" / body), ".control", *tolerance, *control,
+                  ".endc", ".end"]
         return "\n".join(lines) + "\n"
 
     def simulate(self, name, title, body, parameters, control, extra=(), behavioural=()):
@@ -158,7 +166,7 @@ def reference_source(rises, last_period, vdd):
     return [f"Vref REFSRC 0 PWL(0 0 {body})"]
 
 
-SAVED = "v(xt.refb) v(xt.div) v(xt.cp) v(xt.cn) v(locked) v(divrst) i(vvdd)"
+SAVED = "v(xt.start) v(xt.div) v(xt.cp) v(xt.cn) v(locked) v(divrst) i(vvdd)"
 NOMINAL_PERIOD = DIVIDE / 4.8e9
 FIRST_RISE = 2e-9
 
@@ -169,8 +177,23 @@ class PreRun:
     released: float
     release_rise: float
     div_edges: np.ndarray
-    buffer_delay: float
+    start_delay: float         # reference source to the TDC's START pin
     div_rise: float = 0.0      # 10 to 90 % of the clock rail
+
+
+def start_lag(rises, starts):
+    """Delay from the reference source to START, the median over the last three edges.
+
+    The divider's load on the clock rail moves START by a few picoseconds, so the delay is read at the last
+    edges, where the divider runs as in the windows. The run may end before the last edge reaches START.
+    """
+    rises, starts = np.asarray(rises, dtype=float), np.asarray(starts, dtype=float)
+    if not rises.size - 1 <= starts.size <= rises.size or starts.size < 3:
+        raise spice.SimulationError(f"{starts.size} START edges for {rises.size} reference edges")
+    lags = starts[-3:] - rises[starts.size - 3:starts.size]
+    if not np.all((lags > 0) & (lags < NOMINAL_PERIOD / 2)):
+        raise spice.SimulationError("a START edge is not within half a period after its reference edge")
+    return float(np.median(lags))
 
 
 def pre_run(env, codes, after_release=PRE_RUN_AFTER_RELEASE, behavioural=(), fit=None):
@@ -195,8 +218,7 @@ def pre_run(env, codes, after_release=PRE_RUN_AFTER_RELEASE, behavioural=(), fit
     div_edges = div_edges[div_edges > released[0]]
     if div_edges.size < 2:
         raise spice.SimulationError("the divider gave fewer than two edges after release in the pre-run")
-    buffered = measure.edge_times(t, wave["v(xt.refb)"], CLOCK_THRESHOLD)
-    buffer_delay = float(np.median(buffered[:3] - rises[:3]))
+    start_delay = start_lag(rises, measure.edge_times(t, wave["v(xt.start)"], CLOCK_THRESHOLD))
     if behavioural:
         f_dco = DIVIDE / float(np.mean(np.diff(div_edges)))
     else:
@@ -206,7 +228,12 @@ def pre_run(env, codes, after_release=PRE_RUN_AFTER_RELEASE, behavioural=(), fit
     after = t > released[0]
     div_rise = float(np.median(measure.rise_times(t[after], wave["v(xt.div)"][after], 0.2 * CLOCK_THRESHOLD,
                                                   1.8 * CLOCK_THRESHOLD)))
-    return PreRun(f_dco, float(released[0]), float(release_rise), div_edges, buffer_delay, div_rise)
+    return PreRun(f_dco, float(released[0]), float(release_rise), div_edges, start_delay, div_rise)
+
+
+def divider_ahead(pre, count):
+    """The pre-run's divider edges, continued for `count` periods at its DCO frequency."""
+    return np.concatenate([pre.div_edges, pre.div_edges[-1] + DIVIDE / pre.f_dco * np.arange(1, count + 1)])
 
 
 def reference_edges(pre, ref_period, cycles, lead):
@@ -214,15 +241,15 @@ def reference_edges(pre, ref_period, cycles, lead):
     count = int(round((pre.release_rise - FIRST_RISE) / NOMINAL_PERIOD)) + 1
     rises = list(FIRST_RISE + NOMINAL_PERIOD * np.arange(count))
     earliest = pre.release_rise + NOMINAL_PERIOD / 2 + 0.5e-9
-    first = next(edge for edge in pre.div_edges if edge - lead - pre.buffer_delay > earliest)
-    start = first - lead - pre.buffer_delay
+    first = next(edge for edge in divider_ahead(pre, 2) if edge - lead - pre.start_delay > earliest)
+    start = first - lead - pre.start_delay
     rises += list(start + ref_period * np.arange(cycles))
     return np.array(rises)
 
 
-def closed_loop(env, name, title, codes, rises, ref_period, until_lock, behavioural=(), fit=None):
+def closed_loop(env, name, title, codes, rises, ref_period, until_lock, behavioural=(), fit=None, loop_enable=1):
     """Closed loop to the last edge given or, with until_lock, until the lock flag rises and then for the
-    hold window, never past the last edge."""
+    hold window, never past the last edge. With loop_enable 0 the codes stay at the presets."""
     stop = rises[-1] + ref_period / 2
     step = BEHAVIOURAL_MAX_STEP if behavioural else MAX_STEP
     control = [f"save {SAVED}"]
@@ -243,7 +270,7 @@ def closed_loop(env, name, title, codes, rises, ref_period, until_lock, behaviou
     else:
         control += [f"tran 1p {stop:.6e} 0 {step:.3e}"]
     control += ["set wr_singlescale", "set wr_vecnames", f"wrdata {name}.txt {SAVED}", "rusage tranpoints"]
-    parameters = loop_parameters(codes, 1)
+    parameters = loop_parameters(codes, loop_enable)
     parameters.update(fit or {})
     env.simulate(name, title, "loop_full.sp", parameters, control, reference_source(rises, ref_period, env.vdd),
                  behavioural)
@@ -256,7 +283,7 @@ def closed_loop(env, name, title, codes, rises, ref_period, until_lock, behaviou
 def analyse(env, wave, ref_period, first_placed):
     """Phase errors from the first reference edge placed against the divider, lock, wander and power."""
     t = wave["time"]
-    ref_edges = measure.edge_times(t, wave["v(xt.refb)"], CLOCK_THRESHOLD)
+    ref_edges = measure.edge_times(t, wave["v(xt.start)"], CLOCK_THRESHOLD)
     div_edges = measure.edge_times(t, wave["v(xt.div)"], CLOCK_THRESHOLD)
     edge_times, errors = measure.phase_errors(ref_edges[ref_edges >= first_placed], div_edges)
     held = measure.held_cycles(ref_edges, t, wave["v(locked)"], 0.5 * env.vdd)
@@ -451,31 +478,46 @@ def bias_dac_ports():
     raise spice.SimulationError("spice/bias_dac.sp holds no bias_dac subcircuit")
 
 
-def step_run(env, name, title, codes, pre, ref_period, lead):
+def open_run(env, name, codes, rises, ref_period):
+    """The loop held open at the preset codes under the given reference edges: its divider edges."""
+    wave, _ = closed_loop(env, name, "Tidra whole loop on transistors, open, under the step's reference edges",
+                          codes, rises, ref_period, until_lock=False, loop_enable=0)
+    return measure.edge_times(wave["time"], wave["v(xt.div)"], CLOCK_THRESHOLD)
+
+
+def step_run(env, name, title, codes, rises, ref_period, release_rise, open_div):
     """Transistor loop started in lock, from the divider's release for STEP_CYCLES placed edges.
 
-    Returns the phase errors, the open-loop errors that the pre-run's divider edges give against the same
-    reference edges, the fine codes and the DCO count of each divider period.
+    Returns the phase errors, the open-loop errors that the divider edges of the open run (open_div) give
+    against the same reference edges, the fine codes and the DCO count of each divider period.
     """
-    rises = reference_edges(pre, ref_period, STEP_CYCLES + 1, lead)
     wave, rows = closed_loop(env, name, title, codes, rises, ref_period, until_lock=False)
     t = wave["time"]
-    first_placed = rises[rises > pre.release_rise][0]
-    ref_edges = measure.edge_times(t, wave["v(xt.refb)"], CLOCK_THRESHOLD)
+    first_placed = rises[rises > release_rise][0]
+    ref_edges = measure.edge_times(t, wave["v(xt.start)"], CLOCK_THRESHOLD)
     div_edges = measure.edge_times(t, wave["v(xt.div)"], CLOCK_THRESHOLD)
     edge_times, errors = measure.phase_errors(ref_edges[ref_edges >= first_placed], div_edges)
     if edge_times.size < STEP_CYCLES:
         raise spice.SimulationError(f"{name}: only {edge_times.size} reference edges have a divider edge")
     edge_times, errors = edge_times[:STEP_CYCLES], errors[:STEP_CYCLES]
-    held_times, open_loop = measure.phase_errors(edge_times, pre.div_edges)
+    held_times, open_loop = measure.phase_errors(edge_times, open_div)
     if held_times.size != STEP_CYCLES:
-        raise spice.SimulationError(f"{name}: the pre-run's divider edges do not cover the window")
+        raise spice.SimulationError(f"{name}: the open run's divider edges do not cover the window")
     fine = trace_at(rows, edge_times, "fine")
     dco_edges = measure.edge_times(t, wave["v(xt.cp)"] - wave["v(xt.cn)"], 0.0)
     window = div_edges[(div_edges >= first_placed - ref_period / 2) & (div_edges <= edge_times[-1] + ref_period / 2)]
     counts = measure.cycle_counts(dco_edges, window)
     write_trajectory(env.folder / f"{name}.csv", edge_times, errors, rows)
     return errors, open_loop, fine, counts
+
+
+def window_frequency(div_edges, first_placed, cycles):
+    """DCO frequency from the divider edges of an open run over the step window."""
+    edges = np.asarray(div_edges, dtype=float)
+    edges = edges[edges > first_placed - NOMINAL_PERIOD / 2][:cycles + 1]
+    if edges.size < cycles + 1:
+        raise measure.MeasureError(f"the open run gives {edges.size} divider edges in a window of {cycles + 1}")
+    return DIVIDE / float(np.mean(np.diff(edges)))
 
 
 def edge_gain(rise, f_dco):
@@ -501,12 +543,10 @@ def loop():
     fine_lsb = fine_step(env, codes)
     tdc = tdc_thresholds(env)
     tdc_lsb = (tdc["lead_s"][3] - tdc["lead_s"][0]) / 3
-    pre = pre_run(env, codes, (STEP_CYCLES + 3) * NOMINAL_PERIOD)
-    f_window = DIVIDE / float(np.mean(np.diff(pre.div_edges)))
+    pre = pre_run(env, codes)
     latency_cycles = (pre.div_edges[0] - pre.released) * pre.f_dco
     print(f"fine_lsb_khz = {fine_lsb / 1e3:.2f}")
     print(f"preset_f_dco_ghz = {pre.f_dco / 1e9:.6f}")
-    print(f"window_f_dco_ghz = {f_window / 1e9:.6f}")
     print(f"release_latency_ns = {(pre.div_edges[0] - pre.released) * 1e9:.4f}")
     print(f"tdc_lsb_ps = {tdc_lsb * 1e12:.2f}")
     print(f"div_rise_ps = {pre.div_rise * 1e12:.2f}")
@@ -534,12 +574,20 @@ def loop():
     print(f"tdc_sign_ps = {lock_point * 1e12:.2f}")
 
     # TRANSISTOR RUNS STARTED IN LOCK
-    phase_period = DIVIDE / f_window
-    phase = step_run(env, "phase_step", "Tidra whole loop on transistors, phase step from lock", codes, pre,
-                     phase_period, lock_point + PHASE_STEP_LSB * tdc_lsb)
+    # The open-loop trajectory comes from a run with the loop open under the phase
+    # step's own reference edges, because the divider edges move with the timing of
+    # the reference edges near them.
+    phase_period = DIVIDE / pre.f_dco
+    phase_rises = reference_edges(pre, phase_period, STEP_CYCLES + 1, lock_point + PHASE_STEP_LSB * tdc_lsb)
+    phase_open = open_run(env, "phase_open", codes, phase_rises, phase_period)
+    f_window = window_frequency(phase_open, phase_rises[phase_rises > pre.release_rise][0], STEP_CYCLES)
+    print(f"window_f_dco_ghz = {f_window / 1e9:.6f}")
+    phase = step_run(env, "phase_step", "Tidra whole loop on transistors, phase step from lock", codes,
+                     phase_rises, phase_period, pre.release_rise, phase_open)
     freq_period = DIVIDE / (f_window + FREQ_STEP_HZ)
-    freq = step_run(env, "freq_step", "Tidra whole loop on transistors, frequency step from lock", codes, pre,
-                    freq_period, lock_point)
+    freq_rises = reference_edges(pre, freq_period, STEP_CYCLES + 1, lock_point)
+    freq = step_run(env, "freq_step", "Tidra whole loop on transistors, frequency step from lock", codes,
+                    freq_rises, freq_period, pre.release_rise, phase_open)
     counts = np.concatenate([phase[3], freq[3]])
     correction = float(np.mean(phase[2][-3:]) - codes.fine)
 

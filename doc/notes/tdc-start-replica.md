@@ -46,14 +46,20 @@ The remainder to match holds the 5 DCO cycles, which do not move with the proces
 | Residual, latency less 16 cycles less replica (ps) | -165 | -32 | +166 |
 | OUT after REFB in tracking (ps) | 190 | 234 | 286 |
 
-A residual of 165 ps reads as 7.5 fine LSB in a count of 64 and 3.8 LSB in a count of 128. The cocotb range cases place the target 6 LSB inside an end, so the end checks of `band_search` now count 128 (see `rtl-band-search.md`). With replica delays set by hand in the fast and slow parameter files, the end checks at 64 failed `range_bottom_inside` at fast from about -150 ps of residual and `range_top_inside` at slow from about +160 ps.
+A residual of 165 ps reads as 7.5 fine LSB in a count of 64 and 3.8 LSB in a count of 128. The cocotb range cases place the target 6 LSB inside an end, so the end checks of `band_search` now count 128 (see `rtl-band-search.md`). With replica delays set directly in the fast and slow parameter files, the end checks at 64 failed `range_bottom_inside` at fast from about -150 ps of residual and `range_top_inside` at slow from about +160 ps.
 
 ## What failed on the way
 
 - The first release deck cleared its flop at the start, so its Q output released the divider in the DC solution. With the sine clock balanced at t = 0 the CML latches had no defined state, and the operating point failed at typ and slow in `signoff sim signoff/tidra.toml model`. The flop is still cleared, but the reset now comes from its inverted output, so the divider is held in the DC solution and the data input rises before the release edge. The model bench then ran at typ and slow, and at every corner in the `.ci/run` of 9b6d649.
 
+## In the top level
+
+`spice/tidra.sp` places `start_replica` between REFB and the TDC's START pin. SEARCH comes from the logic through a kit inverter on the logic supply, and VDDL is the logic supply. The whole-loop decks connect the logic's SEARCH output to the new port of `tidra`.
+
+In tracking, START now comes about 234 ps after REFB at typ, so the lock point moves by that much against REF. The whole-loop benches read the phase error at the TDC pins (START and DIV) and place the reference edges from the delay of the reference source to START, which the pre-run measures at its last three edges (about 380 ps at typ, schematic). The divider's load on the clock rail moves that delay by about 3 ps between the edges before and after the release.
+
 ## Open points
 
-- `spice/tidra.sp` still drives START from REFB, and its port list has no SEARCH. The loop decks are therefore unchanged.
-- In tracking, START comes 190 to 290 ps later than REFB, which moves the lock point by that much against REF. The TDC bench drives START from `ref_buffer` alone, so its thresholds do not include the select gate.
+- The `loop` and `loop_full` benches of `signoff/tidra.toml` do not list `start_replica` among their cells, so their netlist lacks the subcircuit and both benches stop at the first deck. The runs in the loop notes were made with a copy of the configuration that adds it to both lists and differs in nothing else.
+- The TDC bench drives START from `ref_buffer` alone, so its thresholds do not include the select gate.
 - The release deck adds about 75 CPU-s a corner to the model bench.
