@@ -10,12 +10,18 @@ Vlogic vddl 0 {vdd}
 Vlogic_tdc vddl_tdc 0 {vdd}
 
 * START PATH
-* The PWL sources of both paths are rewritten by the control section.
+* The PWL sources of both paths are rewritten by the control section. START
+* comes through start_replica in tracking, with SEARCH held low by a kit
+* inverter as at the top.
 Vref ref_source 0 pwl(0 0 20n 0)
 Rref ref_source ref_pad 50
-Xbuffer vclk 0 ref_pad start ref_buffer
-Xlogic_clock logic_clock start vddl 0 sg13g2_buf_1
-Cw_refb start 0 5f $ wire estimate, reference to TDC and logic
+Xbuffer vclk 0 ref_pad refb ref_buffer
+Xlogic_clock logic_clock refb vddl 0 sg13g2_buf_1
+Cw_refb refb 0 5f $ wire estimate, reference to replica and logic
+Vsearch search_source 0 {vdd}
+Xsearch search search_source vddl 0 sg13g2_inv_1
+Xreplica vclk 0 vddl refb search start start_replica
+Cw_start start 0 2f $ wire estimate, replica beside the TDC
 
 * STOP PATH
 * Kit inverters stand in for tspc_div4 on D and for cml2cmos on CK. The reset
@@ -461,7 +467,7 @@ while job lt 10
   end
   if q_read = 1
     set nps = "$&np"
-    meas tran tc when v(start)=0.45 fall=$nps
+    meas tran tc when v(refb)=0.45 fall=$nps
     meas tran q0t when v(q0)=0.6 rise=1 from=$tlasts
     meas tran q1t when v(q1)=0.6 rise=1 from=$tlasts
     meas tran q2t when v(q2)=0.6 rise=1 from=$tlasts
@@ -880,7 +886,8 @@ echo "threshold_m4_ps = $&v"
 * LOCK POINT AGAINST VCLK
 * The sign threshold at VCLK 0.86 V and 0.94 V, with the TDC and both paths
 * on the moved rail. Referred to the pins it is the arbiter's own
-* sensitivity, referred to the sources it adds ref_buffer and retime.
+* sensitivity, referred to the sources it adds ref_buffer, start_replica and
+* retime.
 if lock_missing = 0
   let lock_supply_ps_per_mv = (lock_pin[1] - lock_pin[0])*1e12/80
   let lock_path_supply_ps_per_mv = (lock_src[1] - lock_src[0])*1e12/80

@@ -77,7 +77,8 @@ def tdc_figures(**changes):
     found = {"threshold0": 2e-12, "threshold1": 16e-12, "threshold4": 58e-12, "threshold5": -12e-12,
              "threshold8": -54e-12, "sign_after_high": -1e-12, "sign_after_low": 5e-12,
              "low_after_high": -3.2e-12, "high_after_high": -3e-12, "low_after_low": 3e-12, "high_after_low": 3.2e-12,
-             "sign_rail": -0.5e-12, "low_rail": -2.6e-12, "high_rail": -2.4e-12}
+             "lock_after_high": 140e-12, "lock_rail": 139.5e-12, "sign_rail": -0.5e-12,
+             "low_rail": -2.6e-12, "high_rail": -2.4e-12}
     for bit in blocks.TDC_SEARCHED:
         found[f"edge_lo{bit}"] = found[f"threshold{bit}"] - 0.5e-12
         found[f"edge_hi{bit}"] = found[f"threshold{bit}"] + 0.5e-12
@@ -91,18 +92,32 @@ def test_read_tdc_places_the_inner_thresholds_evenly_and_signs_the_hysteresis():
     assert tdc["lag_s"] == pytest.approx([-12e-12, -26e-12, -40e-12, -54e-12])
     assert tdc["hysteresis_s"] == pytest.approx(6e-12)
     assert tdc["sign_centre_s"] == pytest.approx(2e-12)
-    assert tdc["lock_clock_s_per_v"] == pytest.approx(0.5e-12 / blocks.PUSH_VOLTS)
+    assert tdc["lock_clock_s_per_v"] == pytest.approx(-0.5e-12 / blocks.PUSH_VOLTS)
     swapped = blocks.read_tdc(tdc_figures(sign_after_high=5e-12, sign_after_low=-1e-12))
     assert swapped["hysteresis_s"] == pytest.approx(-6e-12)
+    assert swapped["sign_centre_s"] == pytest.approx(2e-12)
+
+
+def test_read_tdc_takes_the_rail_shift_against_refb_not_the_pins():
+    tdc = blocks.read_tdc(tdc_figures(lock_rail=141e-12, sign_rail=-3e-12))
+    assert tdc["lock_clock_s_per_v"] == pytest.approx(1e-12 / blocks.PUSH_VOLTS)
 
 
 def test_read_tdc_fails_on_a_threshold_at_the_search_edge_or_missing():
     with pytest.raises(measure.MeasureError):
         blocks.read_tdc(tdc_figures(edge_hi4=blocks.TDC_BRACKET))
     with pytest.raises(measure.MeasureError):
-        blocks.read_tdc(tdc_figures(low_after_low=-12e-12))
+        blocks.read_tdc(tdc_figures(edge_lo5=-blocks.TDC_BRACKET))
+    with pytest.raises(measure.MeasureError):
+        blocks.read_tdc(tdc_figures(low_after_low=-blocks.SIGN_BRACKET))
+    with pytest.raises(measure.MeasureError):
+        blocks.read_tdc(tdc_figures(high_rail=blocks.SIGN_BRACKET))
     found = tdc_figures()
     del found["threshold5"]
+    with pytest.raises(spice.SimulationError):
+        blocks.read_tdc(found)
+    found = tdc_figures()
+    del found["lock_rail"]
     with pytest.raises(spice.SimulationError):
         blocks.read_tdc(found)
     with pytest.raises(spice.SimulationError):
@@ -209,3 +224,124 @@ def test_rest_value_interpolates_inside_and_continues_past_the_rest_windows():
                "again3": {"t": 30.0, "f": 130.0}, "vdd": {"t": 25.0}, "vb": {"t": 35.0}}
     assert blocks.rest_value(windows, "vdd", "f") == pytest.approx(120.0)
     assert blocks.rest_value(windows, "vb", "f") == pytest.approx(140.0)
+
+
+def read_times(control):
+    return [float(line.split("at=")[1]) for line in control if "find v(q0) at=" in line]
+
+
+def test_tdc_deck_reads_the_sign_when_the_logic_captures_the_test_pair():
+    _, control = blocks.tdc_deck(None)
+    search, *signs = read_times(control)
+    assert search == pytest.approx(blocks.TDC_SEARCH_EDGE + blocks.TDC_SEARCH_READ, abs=1e-12)
+    assert signs == pytest.approx([blocks.TDC_FIRST + 1.5 * blocks.TDC_PERIOD] * 3, abs=1e-12)
+    assert blocks.TDC_PERIOD == pytest.approx(6.667e-9, rel=1e-3)
+
+
+def test_reference_pwl_holds_each_pair_high_for_half_a_period():
+    text = blocks.reference_pwl([0.5e-9, 7.2e-9]).strip("[] ")
+    values = [float(word) for word in text.split()]
+    times, levels = values[0::2], values[1::2]
+    assert all(later > earlier for earlier, later in zip(times, times[1:]))
+    rises = [times[index] for index in range(1, len(times)) if levels[index] > levels[index - 1]]
+    falls = [times[index] for index in range(1, len(times)) if levels[index] < levels[index - 1]]
+    assert rises == pytest.approx([0.6e-9, 7.3e-9])
+    assert np.array(falls) - np.array(rises) == pytest.approx([blocks.TDC_PERIOD / 2] * 2)
+
+
+def evaluate_lets(lines, values):
+    for line in lines:
+        if line.startswith("let "):
+            name, expression = line[4:].split(" = ")
+            values[name] = eval(expression, {}, values)
+    return values
+
+
+def test_stop_alters_put_the_test_pair_at_x_after_its_start_edge():
+    quarter = blocks.TDC_PERIOD / 4
+    lines = blocks.stop_alters("mid + 1e-11", "")
+    values = evaluate_lets(lines, {"mid": 5e-12, "x": -7e-12})
+    assert values["e0"] == pytest.approx(blocks.TDC_FIRST + 15e-12)
+    assert values["e1"] == pytest.approx(blocks.TDC_FIRST + blocks.TDC_PERIOD - 7e-12)
+    edges = sorted(values[f"c{index}"] for index in range(len(blocks.clock_edges("mid"))))
+    assert edges[0] == pytest.approx(values["e0"])
+    assert max(np.diff(edges)) == pytest.approx(quarter, abs=30e-12)
+    assert min(np.diff(edges)) == pytest.approx(quarter, abs=30e-12)
+    search = evaluate_lets(blocks.stop_alters(None, ""), {"x": 3e-12})
+    assert search["c1"] == pytest.approx(blocks.TDC_SEARCH_EDGE + 3e-12)
+    assert search["c0"] > 0.3e-9
+
+
+def test_clock_edges_raise_stop_for_half_a_period_of_the_test_pair():
+    for prior in (None, "mid"):
+        edges = blocks.clock_edges(prior)
+        test = [(quarters, level) for pair, quarters, level in edges if pair == 1]
+        assert test == [(-1, 0), (0, 1), (1, 1), (2, 0)]
+    assert [level for pair, _, level in blocks.clock_edges("mid") if pair == 0] == [1, 1, 0]
+
+
+def test_stop_alters_move_d_only_after_a_clock_edge():
+    lines = blocks.stop_alters("0", "")
+    values = evaluate_lets(lines, {"x": 0.0})
+    edges = [values[f"c{index}"] for index in range(7)]
+    moves = sorted(value for name, value in values.items() if name.startswith("d") and name.endswith("a"))
+    assert len(moves) == 3
+    for move in moves:
+        since = [move - edge for edge in edges if edge < move]
+        assert min(since) == pytest.approx(250e-12)
+
+
+def test_line_levels_refuse_codes_outside_their_range():
+    for coarse, fine, code in ((32, 0, 9), (-1, 0, 9), (16, 128, 9), (16, 0, 16), (16, 0, -1), (16, 0, 9.0)):
+        with pytest.raises(ValueError):
+            blocks.line_levels(coarse, fine, code)
+
+
+def test_bank_codes_connect_the_units_that_dco_pn_connects():
+    assert blocks.bank_codes(13, 64) == (18, 63)
+    assert blocks.bank_codes(4, 64) == (27, 63)
+    levels = blocks.line_levels(*blocks.bank_codes(13, 64), 9)
+    # dco_pn drives a line high for each connected unit: coarse 13 is 0b01101
+    assert [levels[f"con{bit}"] for bit in range(5)] == [True, False, True, True, False]
+    assert sum(levels[f"ton{bit}"] for bit in range(7)) == 4
+    assert not any(levels[f"bon{bit}"] for bit in range(4))
+    with pytest.raises(ValueError):
+        blocks.bank_codes(32, 64)
+    with pytest.raises(ValueError):
+        blocks.bank_codes(13, -1)
+
+
+DAC_CELL = ".subckt bias_dac VDD VSS IB CODE3 CODE2 CODE1 CODE0 VB HOLD\n"
+
+
+@pytest.mark.parametrize("deck", [blocks.rails_deck, blocks.noise_deck])
+def test_supply_decks_hold_the_given_bias_code(deck):
+    _, control = deck(None, DAC_CELL, 18, 63, 9)
+    assert control[:40] == blocks.line_alters(blocks.line_levels(18, 63, 9))
+    assert "alter Rhcode0 = 10" in control and "alter Rhcode3 = 10" in control
+    assert "alter Rhcode1 = 1000000000.0" in control and "alter Rhcode2 = 1000000000.0" in control
+    _, full_scale = deck(None, DAC_CELL, 18, 63, 15)
+    assert full_scale != control
+
+
+def test_locked_pushing_keeps_the_sign_and_the_unit():
+    assert blocks.locked_pushing({"pushing_mhz_per_v": 344.0}) == pytest.approx(344e6, rel=1e-12)
+    assert blocks.locked_pushing({"pushing_mhz_per_v": -48.5}) == pytest.approx(-48.5e6, rel=1e-12)
+    for estimate in ({}, {"pushing_mhz_per_v": float("nan")}, {"pushing_mhz_per_v": 0.0},
+                     {"pushing_mhz_per_v": "344"}, None):
+        with pytest.raises(measure.MeasureError):
+            blocks.locked_pushing(estimate)
+
+
+@pytest.mark.parametrize("parts", [("rails",), ("noise",), ("dco", "rails", "noise")])
+def test_measure_refuses_supply_paths_without_the_calibrated_code(parts):
+    with pytest.raises(ValueError, match="phase_noise"):
+        blocks.measure(None, parts=parts)
+
+
+def test_path_phase_reads_the_measured_row():
+    table = [[1e5, 0.01, -3.0], [5e5, 0.012, -170.5], [2e7, 0.2, 95.0]]
+    assert blocks.path_phase(table, 5e5) == -170.5
+    assert blocks.path_phase(table, 2e7) == 95.0
+    with pytest.raises(ValueError):
+        blocks.path_phase(table, 1e6)

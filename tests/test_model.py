@@ -362,3 +362,40 @@ def test_worst_bandwidth_is_the_one_nearest_either_bound():
     assert model.worst_bandwidth([3.4, 1.0]) == 3.4
     with pytest.raises(ValueError):
         model.worst_bandwidth([])
+
+
+def test_settled_codes_use_the_fine_step_of_the_band():
+    parameters = model.Parameters()
+    parameters.band_hz = [4.2e9 + code * 24e6 for code in range(32)]
+    parameters.fine_hz = [code * 240e3 for code in range(128)]
+    parameters.fine_band = 0
+    scale = (parameters.band_hz[20] / parameters.band_hz[0]) ** 3
+    target = parameters.band_hz[20] + 64 * 240e3 * scale
+    coarse, fine = model.settled_codes(parameters, target / model.DIVIDE)
+    assert (coarse, fine) == (20, 64)
+    plant = model.Plant(parameters, target / model.DIVIDE, seed=1, noise=False)
+    assert plant.dco_hz(coarse, fine, 0.0) == pytest.approx(target, abs=1e3)
+    with pytest.raises(ValueError):
+        model.settled_codes(parameters, 3.9e9 / model.DIVIDE)
+
+
+def test_parameters_refuse_a_supply_code_outside_the_dac():
+    assert model.Parameters.from_json(model.Parameters(supply_code=9).to_json()).supply_code == 9
+    for code in (16, -1, 9.0, True, None):
+        with pytest.raises(ValueError, match="supply code"):
+            model.Parameters(supply_code=code).check()
+
+
+def test_vb_supply_gain_is_the_pushing_times_the_dac_gain():
+    parameters = model.Parameters(push_vdco_hz_per_v=0.0, push_vdd_hz_per_v=0.0, push_vb_hz_per_v=344e6,
+                                  dac_supply=[[1e5, 0.01, 180.0], [2e7, 0.01, 180.0]])
+    plant = model.Plant(parameters, 150e6, 1, noise=False)
+    plant.supply_tone = (0.01, 5e5)
+    rail = plant._gains()[0]
+    assert rail.real == pytest.approx(-3.44e6, rel=1e-6)
+    assert abs(rail.imag) < 1e-3 * abs(rail.real)
+    flipped = model.Parameters(push_vdco_hz_per_v=0.0, push_vdd_hz_per_v=0.0, push_vb_hz_per_v=-344e6,
+                               dac_supply=[[1e5, 0.01, 180.0], [2e7, 0.01, 180.0]])
+    plant = model.Plant(flipped, 150e6, 1, noise=False)
+    plant.supply_tone = (0.01, 5e5)
+    assert plant._gains()[0].real == pytest.approx(3.44e6, rel=1e-6)

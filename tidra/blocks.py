@@ -5,13 +5,13 @@ from pathlib import Path
 
 import numpy as np
 
-from tidra import measure as measurement, model, spice
+from tidra import measure as measurement, model, phase_noise, spice
 
 LEVELS = ("dco", "divider", "tdc")
 SUPPLY_POINTS_HZ = (1e5, 2e5, 5e5, 1e6, 2e6, 5e6, 1e7, 2e7)
 CLOCK_RAIL = 0.9
 DCO_RAIL = 0.9
-PARTS = ("dco", "banks", "bias", "rails", "noise", "paths", "tdc", "power_up")
+PARTS = ("dco", "banks", "bias", "rails", "noise", "paths", "tdc", "power_up", "phase_noise")
 
 
 class Environment:
@@ -81,6 +81,9 @@ DAC_LINES = [f"code{bit}" for bit in range(4)]
 
 
 def line_levels(coarse, fine, dac):
+    for name, value, top in (("coarse", coarse, 31), ("fine", fine, 127), ("bias", dac, 15)):
+        if not isinstance(value, (int, np.integer)) or not 0 <= value <= top:
+            raise ValueError(f"{name} code {value!r} is outside 0 to {top}")
     therm = (1 << (fine >> 4)) - 1
     levels = {}
     for bit in range(5):
@@ -92,6 +95,13 @@ def line_levels(coarse, fine, dac):
     for bit in range(4):
         levels[f"code{bit}"] = bool((dac >> bit) & 1)
     return levels
+
+
+def bank_codes(coarse_units, fine_units):
+    """Bank codes of line_levels for a count of connected coarse and fine units, as dco_pn gives them."""
+    if not 0 <= coarse_units <= 31 or not 0 <= fine_units <= 127:
+        raise ValueError(f"no bank holds {coarse_units} coarse and {fine_units} fine units")
+    return 31 - coarse_units, 127 - fine_units
 
 
 def line_drivers(lines):
@@ -346,9 +356,9 @@ def rails_body(env, netlist_text, ac):
     return body
 
 
-def rails_deck(env, netlist_text):
+def rails_deck(env, netlist_text, coarse, fine, code):
     body = rails_body(env, netlist_text, ac=True)
-    control = line_alters(line_levels(MIDDLE_BAND, 0, 15)) + ["op", "let idco = -i(vdd)"]
+    control = line_alters(line_levels(coarse, fine, code)) + ["op", "let idco = -i(vdd)"]
     control += ["ac dec 10 1e5 2e7"]
     names = []
     for index, frequency in enumerate(SUPPLY_POINTS_HZ):
@@ -376,12 +386,20 @@ def rejection_db(table, low=1e5, high=5e6):
     return min(-20 * math.log10(row[1]) for row in table if low <= row[0] <= high)
 
 
+def path_phase(table, frequency):
+    """Phase in degrees of a supply path at one of its measured frequencies."""
+    for row in table:
+        if math.isclose(row[0], frequency, rel_tol=1e-6):
+            return row[2]
+    raise ValueError(f"the path has no row at {frequency:.4g} Hz")
+
+
 # NOISE ON THE RAILS AND ON VB
 # KLU gives wrong .noise results, so this deck runs on the sparse solver.
 
-def noise_deck(env, netlist_text):
+def noise_deck(env, netlist_text, coarse, fine, code):
     body = rails_body(env, netlist_text, ac=True)
-    control = line_alters(line_levels(MIDDLE_BAND, 0, 15))
+    control = line_alters(line_levels(coarse, fine, code))
     names = []
     for node in ("vdco", "vb"):
         control += [f"noise v({node}) vdd lin 1 1e6 1e6", "setplot noise1", f"let {node}_noise = onoise_spectrum",
@@ -528,46 +546,125 @@ def read_release(found):
 
 
 # TDC THRESHOLDS
-# Both pins are driven through a ref_buffer, as START and STOP are in the chip.
-# Every run is one edge pair, with STOP placed x after START at the sources.
-# Each run costs about 300 time steps of the whole TDC, so only the sign and
-# the first and last vernier thresholds on each side are searched, and the two
-# inner ones are placed evenly between them. A second pair, one period after a
-# first pair far to one side, then reads the sign threshold after each decision.
+# START comes from ref_buffer through start_replica in tracking, and STOP from
+# retime, as in the chip. Kit inverters stand in for tspc_div4 on D and for
+# cml2cmos on CK. Thresholds are STOP minus START at the pins, crossings at half
+# the rail, and the search is centred on the skew of the two paths.
+# A search run is one pair, read 2.4 ns after its edges, and only the sign and
+# the first and last vernier thresholds each side are searched. The two inner
+# ones are placed evenly between them. The sign is then read after each decision
+# with a deciding pair one reference period ahead and Q read half a period after
+# the test pair, when the logic captures it. At slow the sign arbiter needs more
+# than 1.6 ns near its threshold to reach Q, so an earlier read keeps the old
+# bit and shows as hysteresis.
 
 TDC_BRACKET = 100e-12
 TDC_SEARCHED = (0, 1, 4, 5, 8)
 TDC_RESOLUTION = 2e-12
 TDC_STEP = 10e-12
-TDC_SAMPLE = 1.9e-9
-SIGN_BRACKET = 12e-12
-PAIR_PERIOD = 3.333e-9
+TDC_PERIOD = 1 / 150e6
+TDC_FIRST = 0.5e-9
+TDC_SEARCH_EDGE = 2.2e-9               # leaves one clock edge after the flop reset
+TDC_SEARCH_READ = 2.4e-9
+SIGN_BRACKET = 4e-12
+SIGN_RESOLUTION = 0.3e-12              # stops at 0.25 ps
+SIGN_PRIOR = 40e-12
 
 
 def tdc_body():
     return ["Vclk vclk 0 0.9", "Vlogic vddl 0 {vdd}",
-            "Vstart start_source 0 pwl(0 0 0.3n 0 0.4n 1.2 20n 1.2)", "Rstart start_source start_pad 50",
-            "Xstart vclk 0 start_pad start ref_buffer",
-            "Vstop stop_source 0 pwl(0 0 0.3n 0 0.4n 1.2 20n 1.2)", "Rstop stop_source stop_pad 50",
-            "Xstop vclk 0 stop_pad stop ref_buffer",
-            "Xcapture capture start vddl 0 sg13g2_buf_1",
+            "Vref ref_source 0 pwl(0 0 20n 0)", "Rref ref_source ref_pad 50",
+            "Xbuffer vclk 0 ref_pad refb ref_buffer",
+            "Xrefck refck refb vddl 0 sg13g2_buf_1",
+            "Cw_refb refb 0 5f  $ wire estimate, reference to replica and logic",
+            "Vsearch search_source 0 {vdd}", "Xsearch search search_source vddl 0 sg13g2_inv_1",
+            "Xreplica vclk 0 vddl refb search start start_replica",
+            "Cw_start start 0 2f  $ wire estimate, replica beside the TDC",
+            "Vdiv div_source 0 pwl(0 0 20n 0)", "Rdiv div_source div_in 50",
+            "Xdiv1 div_b div_in vclk 0 sg13g2_inv_1", "Xdiv2 div150 div_b vclk 0 sg13g2_inv_1",
+            "Vck ck_source 0 pwl(0 0 20n 0)", "Rck ck_source ck_in 50",
+            "Xck1 ck_b ck_in vclk 0 sg13g2_inv_1", "Xck2 ck600 ck_b vclk 0 sg13g2_inv_2",
+            "Cwck ck600 0 5f  $ wire estimate",
+            "Vrst rst_source 0 pwl(0 0.9 0.1n 0.9 0.15n 0)", "Rrst rst_source rst 50",
+            "Xretime vclk 0 div150 ck600 rst stop retime",
+            "Cw_div stop 0 5f  $ wire estimate, divider to TDC",
             "Xtdc vclk 0 vddl start stop q0 q1 q2 q3 q4 q5 q6 q7 q8 tdc",
             *[f"Xload{bit} load{bit} q{bit} vddl 0 sg13g2_inv_1" for bit in range(9)]]
 
 
-def pulse_pwl(times, period=PAIR_PERIOD):
+def reference_pwl(starts):
+    """START source of one run, each pair high for half a reference period."""
     points = ["0 0"]
-    for start in times:
+    for start in starts:
         points += [f"{start:.5e} 0", f"{start + 100e-12:.5e} 1.2",
-                   f"{start + period / 2:.5e} 1.2", f"{start + period / 2 + 100e-12:.5e} 0"]
-    return "[ " + " ".join(points + ["20e-9 0"]) + " ]"
+                   f"{start + TDC_PERIOD / 2:.5e} 1.2", f"{start + TDC_PERIOD / 2 + 100e-12:.5e} 0"]
+    return "[ " + " ".join(points + ["30e-9 0"]) + " ]"
+
+
+def clock_edges(prior):
+    """Flop clock edges of a run as (pair, quarter periods from its STOP edge, STOP level after the edge)."""
+    edges = [(0, k, int(k < 2)) for k in range(3)] if prior else []
+    return edges + [(1, k, int(0 <= k < 2)) for k in (-1, 0, 1, 2)]
+
+
+def stop_alters(prior, indent="  "):
+    """Flop clock and D sources for a test pair at x, after a deciding pair at the offset expression prior.
+
+    The clock runs at 600 MHz with half a period high, as in the chip, and its
+    edges are taken from each pair's STOP edge. Its dynamic node floats while the
+    clock is low and droops at 125 C, so a longer gap moves the STOP edge (by
+    38 ps at slow with the clock low for 1.6 ns).
+    """
+    quarter = TDC_PERIOD / 4
+    edges = clock_edges(prior)
+    lines = [f"let e1 = {TDC_FIRST + TDC_PERIOD:.5e} + x"]
+    if prior:
+        lines = [f"let e0 = {TDC_FIRST:.5e} + ({prior})"] + lines
+    else:
+        lines = [f"let e1 = {TDC_SEARCH_EDGE:.5e} + x"]
+    level = edges[0][2]
+    ck, div = ["0 0"], [f"0 {0.9 if level else 0}"]
+    for count, (pair, quarters, after) in enumerate(edges):
+        lines += [f"let c{count} = e{pair} + {quarters * quarter:.5e}"]
+        for part, shift in enumerate((0, 50e-12, quarter / 2, quarter / 2 + 50e-12)):
+            lines += [f"let c{count}_{part} = c{count} + {shift:.4e}", f'set c{count}_{part}s = "$&c{count}_{part}"']
+            ck.append(f"$c{count}_{part}s {0.9 if part in (1, 2) else 0}")
+        if count and after != level:
+            # D follows the divider output, which moves just after a clock edge
+            previous = count - 1
+            lines += [f"let d{count}a = c{previous} + 250e-12", f"let d{count}b = c{previous} + 300e-12",
+                      f'set d{count}as = "$&d{count}a"', f'set d{count}bs = "$&d{count}b"']
+            div += [f"$d{count}as {0.9 if level else 0}", f"$d{count}bs {0.9 if after else 0}"]
+            level = after
+    lines += [f"alter @vck[pwl] = [ {' '.join(ck)} 30e-9 0 ]",
+              f"alter @vdiv[pwl] = [ {' '.join(div)} 30e-9 {0.9 if level else 0} ]"]
+    return [indent + line for line in lines]
+
+
+def edge_reads(rail, edge, indent="  "):
+    """Crossings of the test pair's edges, kept as strings past the destroy."""
+    half = f"{rail / 2:.4f}"
+    lines = [f"meas tran t_refb when v(refb)={half} rise={edge}", f"meas tran t_start when v(start)={half} rise={edge}",
+             f"meas tran t_stop when v(stop)={half} rise={edge}",
+             "let pin = t_stop - t_start - x", "let via = t_stop - t_refb - x",
+             'set pins = "$&pin"', 'set vias = "$&via"']
+    return [indent + line for line in lines]
+
+
+def skew_run(rail):
+    """One search pair at x = 0, giving the skew of the two paths at the pins."""
+    return ["let x = 0", *stop_alters(None, ""),
+            f"tran 20p {TDC_SEARCH_EDGE + 1e-9:.4e} 0 {TDC_STEP:.1e}", *edge_reads(rail, 1, ""), "destroy all"]
 
 
 def tdc_deck(env):
-    """Bisection of the searched thresholds in one ngspice run, then the sign after each decision."""
-    control = [f"let lo = vector(9)*0 - {TDC_BRACKET:.3e}", f"let hi = vector(9)*0 + {TDC_BRACKET:.3e}",
-               "let res = vector(9)*0 + 1e12", "let qv = vector(9)", "let runs = 0", "let busy = 1",
-               f"alter @vstart[pwl] = {pulse_pwl([0.3e-9])}"]
+    """Bisection of the searched thresholds, then the sign threshold after each decision and with the rail up."""
+    search_read = TDC_SEARCH_EDGE + TDC_SEARCH_READ
+    control = [f"alter @vref[pwl] = {reference_pwl([TDC_SEARCH_EDGE])}", *skew_run(0.9),
+               "let centre = -($pins)", *echo_figures(["centre"]),
+               f"let lo = vector(9)*0 + centre - {TDC_BRACKET:.3e}", f"let hi = vector(9)*0 + centre + {TDC_BRACKET:.3e}",
+               "let res = vector(9)*0 + 1e12", "let qv = vector(9)", "let skew = vector(9)*0",
+               "let runs = 1", "let busy = 1"]
     control += [f"let res[{bit}] = {TDC_RESOLUTION:.1e}" for bit in TDC_SEARCHED]
     control += ["while busy gt 0",
                 "  let wmax = 0", "  let x = 0", "  let j = 0",
@@ -576,46 +673,55 @@ def tdc_deck(env):
                 "      let wmax = (hi[$js] - lo[$js])/res[$js]", "      let x = (hi[$js] + lo[$js])/2", "    end",
                 "    let j = j + 1", "  end",
                 "  if wmax lt 1", "    let busy = 0", "  end",
-                "  if busy gt 0",
-                "    let t1 = 0.3e-9 + x", "    let t2 = t1 + 100e-12", '    set t1s = "$&t1"', '    set t2s = "$&t2"',
-                "    alter @vstop[pwl] = [ 0 0 $t1s 0 $t2s 1.2 20e-9 1.2 ]",
-                f"    tran 20p {TDC_SAMPLE + 0.05e-9:.3e} 0 {TDC_STEP:.1e}"]
+                "  if busy gt 0", '    set xs = "$&x"']
+    control += stop_alters(None, "    ")
+    control += [f"    tran 20p {search_read + 0.05e-9:.4e} 0 {TDC_STEP:.1e}"]
     for bit in range(9):
-        control += [f"    meas tran r{bit} find v(q{bit}) at={TDC_SAMPLE:.3e}", f'    set q{bit}s = "$&r{bit}"']
-    control += ["    destroy all"]
+        control += [f"    meas tran r{bit} find v(q{bit}) at={search_read:.4e}", f'    set q{bit}s = "$&r{bit}"']
+    control += edge_reads(0.9, 1, "    ")
+    control += ["    destroy all", "    let x = $xs"]
     control += [f"    let qv[{bit}] = $q{bit}s" for bit in range(9)]
     control += ["    let j = 0", "    while j lt 9", '      set js = "$&j"',
                 "      let above = qv[$js] gt 0.6", "      if j gt 4", "        let above = qv[$js] lt 0.6", "      end",
-                "      if above", "        if x lt hi[$js]", "          let hi[$js] = x", "        end",
-                "      else", "        if x gt lo[$js]", "          let lo[$js] = x", "        end", "      end",
+                "      if above", "        if x lt hi[$js]", "          let hi[$js] = x", "          let skew[$js] = $pins",
+                "        end",
+                "      else", "        if x gt lo[$js]", "          let lo[$js] = x", "          let skew[$js] = $pins",
+                "        end", "      end",
                 "      let j = j + 1", "    end", "    let runs = runs + 1",
                 "  end", "end",
                 "let thr = (lo + hi)/2"]
     names = []
     for bit in TDC_SEARCHED:
-        control += [f"let threshold{bit} = thr[{bit}]", f"let edge_lo{bit} = lo[{bit}]", f"let edge_hi{bit} = hi[{bit}]"]
+        control += [f"let threshold{bit} = thr[{bit}] + skew[{bit}]", f"let edge_lo{bit} = lo[{bit}] - centre",
+                    f"let edge_hi{bit} = hi[{bit}] - centre"]
         names += [f"threshold{bit}", f"edge_lo{bit}", f"edge_hi{bit}"]
     control += echo_figures(names)
 
-    # sign after each decision, and after a high one with the clock rail raised
-    for label, first, rail in (("after_high", 40e-12, 0.9), ("after_low", -40e-12, 0.9),
-                               ("rail", 40e-12, 0.9 + PUSH_VOLTS)):
-        control += [f"alter vclk = {rail}",
-                    f"let a = thr[0] - {SIGN_BRACKET:.3e}", f"let b = thr[0] + {SIGN_BRACKET:.3e}",
-                    f"alter @vstart[pwl] = {pulse_pwl([0.3e-9, 0.3e-9 + PAIR_PERIOD])}",
-                    "while b - a gt 0.25e-12", "  let x = (a + b)/2",
-                    f"  let t1 = {0.3e-9 + first:.5e}", "  let t2 = t1 + 100e-12",
-                    f"  let t3 = t1 + {PAIR_PERIOD / 2:.5e}", "  let t4 = t3 + 100e-12",
-                    f"  let t5 = {0.3e-9 + PAIR_PERIOD:.5e} + x", "  let t6 = t5 + 100e-12",
-                    '  set s1 = "$&t1"', '  set s2 = "$&t2"', '  set s3 = "$&t3"', '  set s4 = "$&t4"',
-                    '  set s5 = "$&t5"', '  set s6 = "$&t6"',
-                    "  alter @vstop[pwl] = [ 0 0 $s1 0 $s2 1.2 $s3 1.2 $s4 0 $s5 0 $s6 1.2 20e-9 1.2 ]",
-                    f"  tran 20p {PAIR_PERIOD + TDC_SAMPLE + 0.05e-9:.4e} 0 {TDC_STEP:.1e}",
-                    f"  meas tran rs find v(q0) at={PAIR_PERIOD + TDC_SAMPLE:.4e}", '  set rss = "$&rs"',
-                    "  destroy all", "  let runs = runs + 1",
+    # SIGN AFTER EACH DECISION
+    # With the rail up both paths move, so its search is centred on the new skew.
+    test_read = TDC_FIRST + TDC_PERIOD + TDC_PERIOD / 2
+    for label, prior, rail in (("after_high", SIGN_PRIOR, 0.9), ("after_low", -SIGN_PRIOR, 0.9),
+                               ("rail", SIGN_PRIOR, 0.9 + PUSH_VOLTS)):
+        control += [f"alter vclk = {rail}", "let mid = thr[0]"]
+        if rail != 0.9:
+            control += [f"alter @vref[pwl] = {reference_pwl([TDC_SEARCH_EDGE])}", *skew_run(rail),
+                        "let runs = runs + 1", "let mid = thr[0] - ($pins) - centre"]
+        control += [f"alter @vref[pwl] = {reference_pwl([TDC_FIRST, TDC_FIRST + TDC_PERIOD])}",
+                    f"let a = mid - {SIGN_BRACKET:.3e}", f"let b = mid + {SIGN_BRACKET:.3e}",
+                    "let pin_last = 0", "let via_last = 0",
+                    f"while b - a gt {SIGN_RESOLUTION:.3e}", "  let x = (a + b)/2", '  set xs = "$&x"',
+                    '  set as = "$&a"', '  set bs = "$&b"']
+        control += stop_alters(f"mid + {prior:.4e}")
+        control += [f"  tran 20p {test_read + 0.05e-9:.4e} 0 {TDC_STEP:.1e}",
+                    f"  meas tran rs find v(q0) at={test_read:.4e}", '  set rss = "$&rs"']
+        control += edge_reads(rail, 2)
+        control += ["  destroy all", "  let runs = runs + 1", "  let x = $xs", "  let a = $as", "  let b = $bs",
+                    "  let pin_last = $pins", "  let via_last = $vias",
                     "  if $rss gt 0.6", "    let b = x", "  else", "    let a = x", "  end", "end",
-                    f"let sign_{label} = (a + b)/2", f"let low_{label} = a - thr[0]", f"let high_{label} = b - thr[0]"]
-        control += echo_figures([f"sign_{label}", f"low_{label}", f"high_{label}"])
+                    f"let sign_{label} = (a + b)/2 + pin_last", f"let lock_{label} = (a + b)/2 + via_last",
+                    f"let low_{label} = a - mid", f"let high_{label} = b - mid"]
+        control += echo_figures([f"sign_{label}", f"lock_{label}", f"low_{label}", f"high_{label}"])
+    control += ["alter vclk = 0.9"]
     control += echo_figures(["runs"])
     return tdc_body(), control
 
@@ -631,12 +737,14 @@ def read_tdc(found):
         low, high = need(found, [f"low_{label}", f"high_{label}"], "tdc")
         if low <= -SIGN_BRACKET + 1e-13 or high >= SIGN_BRACKET - 1e-13:
             raise measurement.MeasureError(f"the sign threshold {label.replace('_', ' ')} lies outside its search")
-    after_high, after_low, rail = need(found, ["sign_after_high", "sign_after_low", "sign_rail"], "tdc")
+    after_high, after_low = need(found, ["sign_after_high", "sign_after_low"], "tdc")
+    lock_high, lock_rail = need(found, ["lock_after_high", "lock_rail"], "tdc")
     lead = list(np.linspace(thresholds[1], thresholds[4], 4))
     lag = list(np.linspace(thresholds[5], thresholds[8], 4))
+    # The rail moves the replica as well as the arbiter, so the shift is read against REFB.
     return {"sign_s": thresholds[0], "lead_s": lead, "lag_s": lag,
             "hysteresis_s": after_low - after_high, "sign_centre_s": (after_low + after_high) / 2,
-            "lock_clock_s_per_v": (rail - after_high) / PUSH_VOLTS}
+            "lock_clock_s_per_v": (lock_rail - lock_high) / PUSH_VOLTS}
 
 
 # EDGE NOISE OF A REFERENCE BUFFER
@@ -723,15 +831,29 @@ def power_up_deck(env, dco_current):
 
 # MEASUREMENT AT A CORNER
 
+def locked_pushing(estimate):
+    """Pushing on VB, Hz/V, from a dco_pn estimate at the calibrated code."""
+    value = estimate.get("pushing_mhz_per_v") if isinstance(estimate, dict) else None
+    if not isinstance(value, (int, float)) or not math.isfinite(value) or value == 0:
+        raise measurement.MeasureError(f"the phase noise estimate gives no pushing on VB ({value!r})")
+    return value * 1e6
+
+
 def measure(env, parts=PARTS, report=None):
     """Parameters of the corner from the short decks; figures for printing go into report."""
     unknown = set(parts) - set(PARTS)
     if unknown:
         raise ValueError(f"unknown parts {sorted(unknown)}")
+    # The supply and VB noise paths are read at the code that calibration freezes,
+    # which only the phase noise part finds.
+    if {"rails", "noise"} & set(parts) and "phase_noise" not in parts:
+        raise ValueError("rails and noise need the phase_noise part for the calibrated bias code")
     report = {} if report is None else report
     netlist_text = env.netlist.read_text()
     parameters = model.Parameters(corner=env.corner, source=f"block decks at {env.corner}")
     windows, dco_current = None, 4e-3
+    full_scale_push = parameters.push_vb_hz_per_v
+    supply = None
 
     if "dco" in parts:
         body, control, starts = dco_deck(env, netlist_text)
@@ -748,6 +870,7 @@ def measure(env, parts=PARTS, report=None):
         again = windows["again"]
         parameters.push_vdco_hz_per_v = push_vdco
         parameters.push_vb_hz_per_v = push_vb
+        full_scale_push = push_vb
         parameters.push_vdd_hz_per_v = push_vdd
         parameters.dco_start_s = start_s
         dco_current = windows["base"]["i"]
@@ -779,25 +902,47 @@ def measure(env, parts=PARTS, report=None):
                                            body, control))
         vb = need(found, [f"vb{code}" for code in range(16)], "bias")
         current = need(found, [f"i{code}" for code in range(16)], "bias")
-        parameters.bias_hz = [parameters.push_vb_hz_per_v * (value - vb[15]) for value in vb]
+        # The pull across codes keeps the pushing of the code 15 window, as the full-scale
+        # search sees it. The pushing changes sign below code 15, so the pull is an estimate.
+        parameters.bias_hz = [full_scale_push * (value - vb[15]) for value in vb]
         if windows is not None:
             # The amplitude follows the core current, an estimate until the detector is read per code.
             parameters.amplitude_v = [windows["base"]["amp"] * value / current[15] for value in current]
         report.update(vb_code15_v=vb[15], vb_code0_v=vb[0],
                       bias_pull_mhz_per_code=(parameters.bias_hz[15] - parameters.bias_hz[0]) / 15e6)
 
+    if "phase_noise" in parts:
+        # The dco_pn estimate at the calibrated code, without the full-scale case of its fast
+        # corner. Only its core part is taken, since VB noise enters the model on its own path.
+        bench = phase_noise.Bench()
+        band = phase_noise.BAND_NEAR_4G8[bench.corner]
+        try:
+            code = phase_noise.calibrated_code(bench, band, phase_noise.FINE_UNITS)
+            estimate = phase_noise.estimate(bench, band, phase_noise.FINE_UNITS, code)
+        finally:
+            env.cpu["dco_pn"] = bench.cpu
+        parameters.dco_pn_1mhz_dbc = estimate["core_dbc"]
+        parameters.push_vb_hz_per_v = locked_pushing(estimate)
+        parameters.supply_code = code
+        supply = (*bank_codes(band, phase_noise.FINE_UNITS), code)
+        report.update(dco_pn_core_dbc=estimate["core_dbc"], dco_pn_total_dbc=estimate["pn_dbc"],
+                      dco_pn_vb_dbc=estimate["vb_dbc"], dco_pn_bias_code=code, dco_pn_f_ghz=estimate["f_ghz"],
+                      supply_code=code, supply_band=supply[0],
+                      push_vb_locked_mhz_per_v=parameters.push_vb_hz_per_v / 1e6)
+
     if "rails" in parts:
-        body, control = rails_deck(env, netlist_text)
+        body, control = rails_deck(env, netlist_text, *supply)
         found = spice.figures(env.simulate("rails", "Tidra model: supply paths from VDD", body, control))
         paths = read_rails(found)
         parameters.ldo_psr = paths["vdco"]
         parameters.clock_ldo_psr = paths["vclk"]
         parameters.dac_supply = paths["vb"]
         report.update(ldo_dco_psr_db=rejection_db(paths["vdco"]), ldo_clock_psr_db=rejection_db(paths["vclk"]),
-                      dac_supply_db=-rejection_db(paths["vb"], 1e5, 2e7))
+                      dac_supply_locked_db=-rejection_db(paths["vb"], 1e5, 2e7),
+                      dac_supply_locked_deg_500k=path_phase(paths["vb"], 5e5))
 
     if "noise" in parts:
-        body, control = noise_deck(env, netlist_text)
+        body, control = noise_deck(env, netlist_text, *supply)
         found = spice.figures(env.simulate("noise", "Tidra model: rail and VB noise", body, control,
                                            options=[".option sparse"]))
         ldo_noise, dac_noise = need(found, ["vdco_noise", "vb_noise"], "noise")

@@ -69,6 +69,7 @@ class Parameters:
     # supply paths
     push_vdco_hz_per_v: float = 60e6
     push_vb_hz_per_v: float = -490e6
+    supply_code: int = 15                  # bias code of push_vb_hz_per_v, dac_supply and dac_noise_v
     push_vdd_hz_per_v: float = 2e6
     ldo_psr: list = field(default_factory=lambda: [[1e5, 0.031, 0.0], [1e6, 0.045, 60.0], [5e6, 0.049, 80.0],
                                                    [2e7, 0.088, 90.0]])
@@ -119,6 +120,9 @@ class Parameters:
         if not (np.all(np.diff(self.lead_s) > 0) and np.all(np.diff(self.lag_s) < 0)
                 and self.lag_s[0] < self.sign_s < self.lead_s[0]):
             raise ValueError("parameters: TDC thresholds are out of order")
+        if not isinstance(self.supply_code, int) or isinstance(self.supply_code, bool) \
+                or not 0 <= self.supply_code <= 15:
+            raise ValueError(f"parameters: supply code {self.supply_code!r} is not a bias code")
         for table in (self.ldo_psr, self.clock_ldo_psr, self.dac_supply):
             if len(table) < 1 or any(len(row) != 3 for row in table):
                 raise ValueError("parameters: a supply path needs rows of frequency, gain and phase")
@@ -534,7 +538,9 @@ def settled_codes(parameters, f_ref_hz):
     target = DIVIDE * f_ref_hz
     best = None
     for coarse in range(32):
-        fine = (target - parameters.band_hz[coarse]) / parameters.fine_lsb_hz
+        # the fine step goes as f^3, as in Plant.dco_hz
+        scale = (parameters.band_hz[coarse] / parameters.band_hz[parameters.fine_band]) ** 3
+        fine = (target - parameters.band_hz[coarse]) / (parameters.fine_lsb_hz * scale)
         if 16 <= fine <= 111:
             margin = min(fine, 127 - fine)
             if best is None or margin > best[2]:
@@ -755,8 +761,7 @@ def bench():
     parameters.to_json(parameters_path)
     for name, value in report.items():
         print(f"{name} = {value:.6g}")
-    # The core's phase noise is not read by these decks yet; the plan's core figure stands in.
-    print(f"dco_pn_assumed_dbc = {parameters.dco_pn_1mhz_dbc:.1f}")
+    print(f"dco_pn_1mhz_dbc = {parameters.dco_pn_1mhz_dbc:.2f}")
     for name, cpu in env.cpu.items():
         print(f"cpu_deck_{name}_s = {cpu:.1f}")
 

@@ -18,7 +18,7 @@ The frequency is the band's entry plus the fine entry, scaled by the cube of the
 |---|---|---|
 | Reference buffer edge | `ref_noise_s` | time on REF |
 | STOP stage and arbiter | `tdc_noise_s` | time at the TDC |
-| DCO core | `dco_pn_1mhz_dbc` | white FM, c = L(1 MHz) x (1 MHz / f0)^2 |
+| DCO core | `dco_pn_1mhz_dbc`, the core part of the `dco_pn` estimate | white FM, c = L(1 MHz) x (1 MHz / f0)^2 |
 | DCO rail | `ldo_noise_v` at 1 MHz | V through `push_vdco_hz_per_v` |
 | VB | `dac_noise_v` at 1 MHz | V through `push_vb_hz_per_v` |
 
@@ -42,16 +42,17 @@ A supply sine reaches the loop by five paths, each with its own gain and phase. 
 
 | Deck | What it gives |
 |---|---|
-| `dco` | One transient with ten windows of 4.2 ns at bias code 15: bands 0, 16 and 31 at fine 0, band 16 at fine 127, and the rail and VDD steps and a bias code step from 15 to 13 for the pushing, each read against the rest windows around it. The bias DAC has its own supply here, so the VDD step gives the direct pushing alone |
+| `dco` | One transient with ten windows of 4.2 ns at bias code 15: bands 0, 16 and 31 at fine 0, band 16 at fine 127, and the rail and VDD steps and a bias code step from 15 to 13, each read against the rest windows around it. The pushing of that code step sets only the pull across the bias codes. The bias DAC has its own supply here, so the VDD step gives the direct pushing alone |
 | `banks` | Differential capacitance of every coarse and fine cell at 4.8 GHz in AC |
 | `bias` | VB and core current at each bias code, DC |
-| `rails` | Complex gain from VDD to the DCO rail, the clock rail and VB, 100 kHz to 20 MHz |
-| `noise`, `edge_noise` | Rail and VB noise at 1 MHz, and one reference-buffer edge's timing noise |
+| `rails` | Complex gain from VDD to the DCO rail, the clock rail and VB, 100 kHz to 20 MHz, at the calibrated bias code and the band of the `dco_pn` decks |
+| `noise`, `edge_noise` | Rail and VB noise at 1 MHz at the same code and band, and one reference-buffer edge's timing noise |
 | `paths` | DIV and REF edge delays against VDD and the clock rail, and the divider's release latency |
-| `tdc` | Sign, first and last vernier thresholds each side within +-100 ps, the sign after each decision, and the sign with the clock rail 50 mV up |
+| `tdc` | Sign, first and last vernier thresholds each side within +-100 ps of the path skew, the sign after each decision, and the sign with the clock rail 50 mV up |
 | `power_up` | Bias and both LDOs from 0 V |
+| `dco_pn` decks | The phase noise estimate of the `dco_pn` testbench at its calibrated bias code (`dco-phase-noise`, section "Method"), without the full-scale case that testbench adds at fast. They run before `rails` and `noise`, and their pushing on VB at that code is `push_vb_hz_per_v` |
 
-The band table is a quadratic in 1/f^2 through the three band windows, spread over the codes by the cell capacitances, and the fine table scales the band 16 fine span by each code's share of the fine capacitance. The two inner vernier thresholds each side are placed evenly between the first and the last, because a threshold search costs about 300 time steps of the whole TDC.
+The band table is a quadratic in 1/f^2 through the three band windows, spread over the codes by the cell capacitances, and the fine table scales the band 16 fine span by each code's share of the fine capacitance. The `tdc` deck drives START from `ref_buffer` through `start_replica` in tracking (SEARCH low from a kit inverter) and STOP from `retime`, as at the top, and gives every threshold as STOP minus START at the pins. The flop's clock runs at 600 MHz around each pair, because its dynamic node droops at 125 °C while the clock is low, and a clock held low for 1.6 ns moved the STOP edge by 38 ps at slow (`tdc-bench-search`, section "Open point: the flop clock between pairs"). The thresholds are searched with one pair a run, read 2.4 ns after the edges. The sign is then read after a +1 and after a -1, with the deciding pair one reference period ahead and Q read half a period after the test pair, when the logic captures it (see `model-peaking-hysteresis`). The clock rail run reads the sign threshold against REFB, so `lock_clock_s_per_v` holds the replica's delay as well as the arbiter's. The two inner vernier thresholds each side are placed evenly between the first and the last, because every search run is a 4.7 ns transient of the whole TDC.
 
 The loop figures come from the time-domain model in lock, with fixed seeds and fixed cycle counts:
 
@@ -63,29 +64,40 @@ The loop figures come from the time-domain model in lock, with fixed seeds and f
 
 ## Results
 
-The `.ci/run` of 9b6d649 gave the figures below, from the model with parameters from the schematic decks at each corner (the hysteresis, fine LSB and coarse step rows come from earlier single runs of the bench). Every cocotb case passes at the measured parameters, since the divider is released on the falling reference edge during search and the model carries the START replica (`tdc-start-replica`).
+The figures below are from `signoff sim signoff/tidra.toml model --corner X`, run with the TDC deck and the phase noise decks described above, the supply paths at the calibrated bias code and the bias DAC and `amp_cal` as they stood at the time of the runs. The CPU times were taken with one or two other model runs and other work on the machine (load 5 to 7 on 8 cores), so a run alone takes about half to two thirds of them.
 
 | Figure | Typ | Slow | Fast | Limit |
 |---|---|---|---|---|
-| `jitter_ps` (model estimate) | 0.37 | 0.75 | 0.54 | 2.0 |
-| `dj_supply_ps` | 12.8 | 28.6 | 18.7 | 3.0 |
-| `bw_mhz` | 2.998 | 2.474 | 1.508 | 0.8 to 3.0 |
-| `peaking_db` | 1.16 | 6.80 | 1.21 | 2.0 |
+| `jitter_ps` (model estimate) | 0.37 | 0.22 | 0.69 | 2.0 |
+| `dj_supply_ps` | 1.48 | 8.06 | 8.41 | 3.0 |
+| `bw_mhz` | 2.442 | 3.468 | 1.295 | 0.8 to 3.0 |
+| `peaking_db` | 0.95 | 0.62 | 1.35 | 2.0 |
 | `logic_failures` | 0 | 0 | 0 | 0 |
-| `lock_us` | 8.40 | 9.27 | 7.30 | 20 |
-| `lock_fallback_us` | 6.74 | 7.30 | 6.80 | 20 |
-| `handover_error_ps` | 13.9 | 18.8 | 12.8 | 40 |
-| `fine_lsb_khz` | 252.0 | 238.1 | 291.9 | |
-| `coarse_step_min_lsb` | 90.1 | 93.2 | 76.4 | |
-| `tdc_hysteresis_ps` | 0.56 | 2.25 | 0 | |
+| `lock_us` | 9.08 | 11.22 | 7.59 | 20 |
+| `lock_fallback_us` | 7.40 | 7.04 | 6.66 | 20 |
+| `handover_error_ps` | 22.2 | 27.9 | 15.6 | 40 |
+| `supply_code`, `supply_band` | 6, 18 | 10, 27 | 5, 6 | |
+| `tdc_sign_ps` | -5.25 | -6.15 | -4.02 | |
+| `tdc_lead1_ps`, `tdc_lag1_ps` | 5.24, -19.43 | 5.30, -22.72 | 3.62, -14.80 | |
+| `tdc_hysteresis_ps` | 0.00 | -0.01 | 0.00 | |
+| `tdc_lock_clock_ps_per_mv` | -0.69 | -0.82 | -0.54 | |
+| `dco_pn_1mhz_dbc` (core part) | -107.1 | -108.8 | -106.4 | |
+| `fine_lsb_khz` | 250.5 | 236.4 | 292.2 | |
 | `edge_noise_fs` | 33 | 52 | 24 | |
-| Run time, decks, model and cocotb | 5.4 min | 5.0 min | 5.6 min | 10 min |
+| CPU, `tdc` deck | 216 s | 218 s | 221 s | |
+| CPU, phase noise decks | 111 s | 117 s | 116 s | |
+| CPU, whole run | 9.4 min | 8.8 min | 10.1 min | 10 min |
 
-The typ bandwidth at 153 MHz sits 2 kHz under its bound. The TDC deck takes about a third of the run time.
+- The supply figures and the paths behind them are in "Supply jitter above 3 ps from the bias DAC's supply gain" (Supply paths at the calibrated bias code).
+- The fast run took 10.1 CPU-min, against 9.0 CPU-min for the run before. Moving the supply decks to the calibrated code added no run, and `rails` and `noise` took 4.8 s together. The unchanged decks took 5 to 20 % more this time (the `tdc` deck 221 s against 192 s), so the excess is the load on the machine. A fast run alone has not been timed.
+- Every cocotb case passes at every corner with the confirming read of `amp_cal`. Before it, one `cold_start_calibrated` case a corner froze the bias code one above the expected one (`model-cocotb-measured`).
+- With the hysteresis gone, the slow bandwidth rose from 2.47 MHz to 3.20 to 3.47 MHz, above the row's 3 MHz. The arbiter's timing noise at slow is 52 fs, so the bang-bang gain is set mostly by the DCO's own noise. The filter's inner weights are the place to trim it.
+- The first slow run of this version stopped with "no band holds 4.7040 GHz with room for the fine code". `settled_codes` divided by the fine step of band 16, while the step goes as f^3, so at band 23 it placed the target outside the window of fine codes 16 to 111. It now uses the band's own step, as the plant does.
 
 ## Limits of the model
 
-- The core's phase noise is not measured by this bench yet, so `dco_pn_1mhz_dbc` stays at -111 dBc/Hz, the plan's core figure.
+- The core's phase noise is the `dco_pn` estimate at the calibrated bias code, in the band nearest 4.8 GHz at fine code 64, and is taken as white FM at every code.
+- The TDC thresholds are referred to the pins, while the plant's reference edge is REFB. The replica's tracking delay (190 to 290 ps from fast to slow, `start_track_ps`) therefore moves only the lock point in the model, and it is missing from the search count, where the chip compares DIV with REFB plus that delay plus the replica. With the typ parameters of the model bench and every threshold moved by that delay (233.7 ps), so that the plant counts against START as the chip does, `make cocotb` failed 13 of 17 cases (every cold start, both calibration cases, `range_bottom_inside`, `band_top_targets`, `unlock_relock`, `preset_start` and `drift_handover`). The search residual is then -266 ps at typ, beyond the ±250 ps that `model-cocotb-measured` found the search to stand, so the replica's sizing must take the tracking delay into account before the plant is moved to START.
 - The amplitude at each bias code is the amplitude at code 15 scaled by the core current from the DC sweep, and the detector trip is the design's 0.76 V.
 - The start-up time of the DCO is read after a 2 mA, 80 ps kick, so a start from device noise is not covered.
 - The output buffer's delay against VDD is not a path of the model.

@@ -26,7 +26,7 @@ The first pair of every run is a conditioning pair 50 ps beyond the end of the r
 
 ## Run time
 
-Every run is a string of pairs at the 5 ps step, so the CPU time follows the number of pairs. The transient takes about 220 time points a ns (200 from the step limit, the rest at the edges), at about 5 ms a point. The table is from the deck as `signoff` writes it at typ, rerun by hand with `rusage` after each transient and one other ngspice run on the machine.
+Every run is a string of pairs at the 5 ps step, so the CPU time follows the number of pairs. The transient takes about 220 time points a ns (200 from the step limit, the rest at the edges), at about 5 ms a point. The table is from the deck as `signoff` writes it at typ, rerun outside `signoff` with `rusage` after each transient and one other ngspice run on the machine.
 
 | Run | Pairs | Simulated | Time points | CPU |
 |---|---|---|---|---|
@@ -38,3 +38,7 @@ Every run is a string of pairs at the 5 ps step, so the CPU time follows the num
 | Skew and lock point at 0.86 V and 0.94 V (four runs) | 8 | 21.2 ns | 4656 | 28.6 s |
 
 The whole bench took 177 s of CPU at typ (62 pairs), 155 s at slow (55 pairs, no second ascending run) and 220 s at fast (68 pairs, six thresholds in the second ascending run) in `signoff sim signoff/tidra.toml tdc --corner X -j 1`, with the load average of the eight cores between 1 and 7. The budget is 6 CPU-minutes. Every run feeds the next one, and each pair is either a reading or the conditioning pair that sets the prior decision, so no run can be dropped without losing a figure. The second ascending run is the only optional part, and placing the first pairs further apart would save it at the cost of a larger interpolation error in the hysteresis figure.
+
+## Open point: the flop clock between pairs
+
+The testbench clocks `retime` only at the two STOP edges of each pair, so the flop's clock stays low for about 1.5 ns between pairs, against 0.83 ns at 600 MHz in the chip. The flop's output node floats while the clock is low and droops at 125 °C. In hand runs of the model's TDC deck at slow (netlists of the last slow model run), a clock held low for 1.6 ns before the STOP edge let that node fall to 0.66 V, and STOP reached the pins 38 ps earlier than with a 600 MHz clock. With 3 ns gaps the node fell to 0.5 V, STOP sat at 65 mV ahead of its edge, and the sign threshold at the pins moved by 25 ps. Every pair of a train sees the same gap, so the steps and the hysteresis of this testbench keep their meaning, but its thresholds at slow may sit a few picoseconds from the chip's. The model's deck now runs the flop clock at 600 MHz around each pair.

@@ -24,3 +24,15 @@ The arbiter fix for the decision memory (tdc-arbiter-memory.md) put two more pre
 Thresholds are START leads at the pins. The first row is from the earlier testbench at typ. The second is from the sweep of a hand run of the new testbench (same netlists and kit corner, 10 ps steps), and the third from `signoff sim signoff/tidra.toml tdc --corner typ`.
 
 With the chip drivers the sign flips when START lags STOP by about 5 ps. The two first steps (sign to +1 and -1 to sign) stay equal within 0.3 ps, so the code around lock has no missing or doubled step.
+
+## START through the replica
+
+At the top START now comes from REFB through `start_replica`, which in tracking passes an AND-OR-INVERT select and the same output stage as `retime`. The testbench drives START the same way, with SEARCH held low by a kit inverter on the logic supply and 2 fF of wire between the replica and the TDC. The logic clock buffer and the 5 fF of reference wire now load REFB, and the capture edge for the Q timing is the falling REFB edge, from which the logic clock comes.
+
+| Corner (schematic) | Sign | +1 | -1 | +4 | -4 | Largest step | Smallest step | Hysteresis |
+|---|---|---|---|---|---|---|---|---|
+| typ | -5.23 ps | 4.60 ps | -18.49 ps | 41.20 ps | -55.27 ps | 13.27 ps | 9.83 ps | 0.02 ps |
+| slow | -6.14 ps | 5.68 ps | -22.05 ps | 49.24 ps | -65.82 ps | 15.91 ps | 11.82 ps | 0.02 ps |
+| fast | -3.98 ps | 3.61 ps | -14.81 ps | 33.05 ps | -44.33 ps | 10.82 ps | 7.60 ps | 0.07 ps |
+
+The figures are from `signoff sim signoff/tidra.toml tdc --corner X`, and every TDC row is met at every corner. The sign threshold barely moved at typ (-5.0 ps before), but the first step above it shrank from 11.4 ps to 9.8 ps and the one below it grew to 13.3 ps, so the two first steps now differ by 3.4 ps at typ and 4.1 ps at slow. The model's TDC deck, driven the same way, agrees with these thresholds within 1 ps at every corner.
