@@ -17,7 +17,7 @@ Both columns come from a DC sweep in the `bias` testbench, on a second cell whos
 ## What failed
 
 - The first start-up circuit was a PMOS that pulled `pg` down while a weak NMOS load held its sense node low. At -40 °C the cell settled at VREF = 0.37 V with the start-up device still half on. With the NMOS load made weaker, the same kind of state appeared at 27 °C (VREF = 0.05 V). The PMOS can only pull `pg` to one threshold above its gate, so a small core current lifts the sense node, weakens the pull-down, and the two settle together at a low current.
-- The next circuit (sense node into a 0.3/40 µm NMOS, inverter, NMOS pull-down) let go at about 1.2 µA, a tenth of the branch current. Powered from zero supply with a 200 ns ramp at fast, that cell settled at VREF = 0.142 V (the power-up part of the `bias` testbench, run by hand on that cell).
+- The next circuit (sense node into a 0.3/40 µm NMOS, inverter, NMOS pull-down) let go at about 1.2 µA, a tenth of the branch current. Powered from zero supply with a 200 ns ramp at fast, that cell settled at VREF = 0.142 V (the power-up part of the `bias` testbench, run outside `signoff` on that cell).
 - With the release moved to half the branch current, the same power-up at fast settled at VREF = 0.341 V, above the release point (same run, with equal R2A and R2B). Below the diodes' knee (about 75 % of the branch current at -40 °C) both branches are plain resistors, so equal R2A and R2B hold `a` and `b` equal at any current. The amplifier's own offset then picks the state. The same sweep showed `a` only 0.02 mV above `b` at fast.
 - A 4.5 mV systematic offset in the amplifier, whose PMOS loads ran at a different current density from the mirror line, lowered the PTAT term and changed with the supply (15 mV/V at VREF).
 

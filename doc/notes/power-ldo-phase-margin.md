@@ -83,7 +83,7 @@ The corners that the specification's ranges allow beyond typ, slow and fast (`cr
 | slow_fast_passives | 10.7 MHz | -46 ° | 42.2 ° | 48.1 ° |
 | fast_slow_passives | 24.8 MHz | -23 ° | 55.7 ° (8 mA) | 66.3 ° |
 
-These come from the crossings run (`make crossings`) on the second cut and from the testbench's AC part run by hand at each corner, which also split the loop gain at `x`, `pg` and VOUT. Between slow and slow_fast_passives, which share transistors and temperature, the driver and pass stages differ by 1.4 ° at 0.5 mA and the feedback lead by 1.4 °, while the amplifier stage lags 6 ° more. Between fast and fast_hot_low the amplifier stage lags 17 ° more. The cause is the following.
+These come from the crossings run (`make crossings`) on the second cut and from the testbench's AC part run outside `signoff` at each corner, which also split the loop gain at `x`, `pg` and VOUT. Between slow and slow_fast_passives, which share transistors and temperature, the driver and pass stages differ by 1.4 ° at 0.5 mA and the feedback lead by 1.4 °, while the amplifier stage lags 6 ° more. Between fast and fast_hot_low the amplifier stage lags 17 ° more. The cause is the following.
 
 - The lag zero is made of rppd and MIM alone. Estimated from the kit's sheet resistance and MIM corners, it lies near 9.4 MHz at typ and moves up to about 11.4 MHz with bcs passives at 125 °C (234 against 260 Ω/sq, MIM 10 % low, rppd 2 % high from its temperature coefficient), and down to about 7.7 MHz with wcs.
 - The light-load crossover is set by the transistors. The driver and pass devices run near weak inversion at 0.5 mA, where g_m/I falls as the temperature rises, and the 9 kΩ sink on `n5` draws less current when hot (`n5` at 0.23 V at fast_hot_low against 0.32 V at fast). The crossover at 0.5 mA therefore falls 2.6 times from fast (-40 °C, 1.26 V) to fast_hot_low (125 °C, 1.14 V).
@@ -92,7 +92,7 @@ These come from the crossings run (`make crossings`) on the second cut and from 
 
 ## Attempts at the crossings
 
-The scans below come from the testbench's AC part (operating point, rejection and phase margin, without the transient) run by hand on variant cells at all seven corners. Tail currents are at typ.
+The scans below come from the testbench's AC part (operating point, rejection and phase margin, without the transient) run outside `signoff` on variant cells at all seven corners. Tail currents are at typ.
 
 | variant | tail | R_Z | `lag`, DCO and clock | least DCO margin | least clock margin | rejection, DCO (typ, slow, fast) |
 | --- | --- | --- | --- | --- | --- | --- |
@@ -109,6 +109,6 @@ The scans below come from the testbench's AC part (operating point, rejection an
 
 The kept cell holds at least 53.5 ° on both rails at all seven corners. The cost is about 40 µA more quiescent current per instance and 2800 µm² more MIM on the DCO-rail instance and 6600 µm² on the clock rail.
 
-As a cross-check on the second cut, a 10 % load step at the lightest load of each rail (0.5 mA and 0.1 mA, 1 ns edge) was run by hand. After the undershoot the rail rebounded past its final value by 4.6, 12.3 and 0.8 % of the undershoot on the DCO rail and 0.3, 8.0 and 0 % on the clock rail (typ, slow, fast), which fits margins of 50 ° and more. This check has not been repeated on the kept cell.
+As a cross-check on the second cut, a 10 % load step at the lightest load of each rail (0.5 mA and 0.1 mA, 1 ns edge) was run outside `signoff`. After the undershoot the rail rebounded past its final value by 4.6, 12.3 and 0.8 % of the undershoot on the DCO rail and 0.3, 8.0 and 0 % on the clock rail (typ, slow, fast), which fits margins of 50 ° and more. This check has not been repeated on the kept cell.
 
 The ripple row is held at 5 mV. The pulses repeat every clock cycle, so their ripple moves each edge nearly alike, and 5 mV (about 0.5 % of the rail) keeps gate delays on the rail within about 0.5 % until the paths' own supply sensitivity is measured.

@@ -33,7 +33,7 @@ The crossing figures come from `signoff sim crossings/tidra.toml ldo --corner X`
 ## Why the loop cannot reach 40 dB
 
 - With a current-sink load the output impedance without feedback is the pass device's output resistance (about 600 Ω at 4 mA and 0.24 to 0.3 V across it), so ripple reaches VOUT at about 0 dB before feedback. Residual gate tracking error of the driver (4 % at typical, 5 % at slow) raises that to +6 to +7 dB. Rejection is therefore about loop gain minus 6 dB, before the feed-forward.
-- Loop gain at 4 mA is 51, 43 and 22 dB at 100 kHz, 1 MHz and 5 MHz at typ (46, 37 and 16 dB at slow), with the crossover at 39 MHz (23 MHz at slow). These come from the testbench's loop-gain copy, run by hand at 4 mA on the cell of attempt 3. With 200 pF at the output, 46 dB of loop gain at 5 MHz would need a crossover near 1 GHz, far above the poles of a driver of about 1 mA.
+- Loop gain at 4 mA is 51, 43 and 22 dB at 100 kHz, 1 MHz and 5 MHz at typ (46, 37 and 16 dB at slow), with the crossover at 39 MHz (23 MHz at slow). These come from the testbench's loop-gain copy, run outside `signoff` at 4 mA on the cell of attempt 3. With 200 pF at the output, 46 dB of loop gain at 5 MHz would need a crossover near 1 GHz, far above the poles of a driver of about 1 mA.
 - The phase margin sets the rest. The crossover moves from 9 MHz at 0.5 mA (slow) to 101 MHz at 8 mA (fast), so a higher flat gain or a smaller lag capacitor puts the light-load crossover back onto the lag zero. In the scans of attempt 3, each dB won at 5 MHz that way cost 2 to 4 ° at 0.5 mA.
 - On the first cut, at slow and 5 MHz, the pass gate moved 1.054 times the supply with a lag of 0.86 °. With 43 mS of pass device transconductance, that lag alone put 0.69 mS of ripple current into the output capacitor, whose admittance is about 6 mS. Reaching 40 dB there would need the gate to follow within about 0.1 ° and 0.2 %.
 - The bias cell's VREF rejected only 41 to 43 dB at 100 kHz and 37 dB at 1 MHz in the first-cut runs, and the divider gain of 1.5 carries that to VOUT. At slow the least rejection now lies between 0.7 and 5 MHz, where VREF ripple is a large part of the error.
@@ -88,7 +88,7 @@ The phase-margin note describes the new compensation: a faster amplifier mirror 
 | | slow | 43.0 ° | 51.1 ° | 50.8 ° |
 | | fast | 44.2 ° | 50.5 ° | 51.2 ° |
 
-The kept column comes from `signoff sim` on the committed cell. The other columns come from the same testbench run by hand (as `signoff` runs it) on variant cells. The first column is the cell after the 16/0.5 µm amplifier mirror, the 36/0.28 µm XP5 and an 18 kΩ sink, with the first cut's lag network and lead capacitor. The larger branches (600 µm and 15 µm, 400 µm and 16 µm) gave 29.5 to 32.7 dB at typ and fast but only 22.7 to 23.6 dB at slow.
+The kept column comes from `signoff sim` on the committed cell. The other columns come from the same testbench run outside `signoff` (as `signoff` runs it) on variant cells. The first column is the cell after the 16/0.5 µm amplifier mirror, the 36/0.28 µm XP5 and an 18 kΩ sink, with the first cut's lag network and lead capacitor. The larger branches (600 µm and 15 µm, 400 µm and 16 µm) gave 29.5 to 32.7 dB at typ and fast but only 22.7 to 23.6 dB at slow.
 
 A first scan of this attempt read the divider ratio from the supply run, where the feed-forward branch itself drives `fb`, and showed the branch taking the typical margin to 22.6 °. That reading was wrong. The testbench now reads the ratio from a current driven into the output with the supply quiet.
 

@@ -31,6 +31,6 @@ Note that the model plant takes the sign from the divider phase wrapped at 16 DC
 
 ## End checks of 128 cycles
 
-With the falling-edge release and the START replica, the residual between the release path and the replica reads -165 to +166 ps over the corners (schematic). At 64 cycles, 165 ps is 7.5 fine LSB, more than the 6 LSB by which the cocotb range cases place a target inside an end, and `range_bottom_inside` failed at fast and `range_top_inside` at slow with replica delays set by hand 150 to 160 ps away from the release path. The end checks now count 128, where that residual is 3.8 LSB. A target more than about 75 LSB beyond an end then wraps and reads as inside, against 150 LSB at 64. Only a reference well outside 147 to 153 MHz can place the target there, because the range reaches 115 to 135 LSB beyond the reference range at its tightest corners (`dco_tune` at slow and fast).
+With the falling-edge release and the START replica, the residual between the release path and the replica reads -165 to +166 ps over the corners (schematic). At 64 cycles, 165 ps is 7.5 fine LSB, more than the 6 LSB by which the cocotb range cases place a target inside an end, and `range_bottom_inside` failed at fast and `range_top_inside` at slow with replica delays set directly 150 to 160 ps away from the release path. The end checks now count 128, where that residual is 3.8 LSB. A target more than about 75 LSB beyond an end then wraps and reads as inside, against 150 LSB at 64. Only a reference well outside 147 to 153 MHz can place the target there, because the range reaches 115 to 135 LSB beyond the reference range at its tightest corners (`dco_tune` at slow and fast).
 
 The note above about the model plant's wrap no longer applies. The plant now adds every shift before it wraps (see `model-cocotb-measured.md`).
