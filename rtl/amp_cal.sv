@@ -17,12 +17,11 @@ module amp_cal #(
 );
 
   typedef enum logic [2:0] {
-    IDLE    = 3'd0,
-    START   = 3'd1,
-    SETTLE  = 3'd2,
-    RAMP    = 3'd3,
-    DONE    = 3'd4,
-    CONFIRM = 3'd5
+    IDLE   = 3'd0,
+    START  = 3'd1,
+    SETTLE = 3'd2,
+    RAMP   = 3'd3,
+    DONE   = 3'd4
   } cal_state_t;
 
   localparam int CW = $clog2(START_WAIT > WAIT ? START_WAIT : WAIT) + 1;
@@ -82,14 +81,7 @@ module amp_cal #(
         RAMP:
           if (count == CW'(STEP - 1)) begin
             count <= '0;
-            // A trip within a few percent of a step of the code below is read
-            // one step late, because the filter and detector have not settled
-            // after 16 cycles. The code below is therefore read again after the
-            // full wait.
-            if (tripped && code > 4'd1) begin
-              current <= CONFIRM;
-              code    <= code - 4'd1;
-            end else if (tripped) begin
+            if (tripped) begin
               current <= DONE;
             end else if (code == 4'd15) begin
               current  <= DONE;
@@ -97,13 +89,6 @@ module amp_cal #(
             end else begin
               code <= code + 4'd1;
             end
-          end
-        CONFIRM:
-          if (count == CW'(WAIT - 1)) begin
-            count   <= '0;
-            current <= DONE;
-            if (!tripped)
-              code <= code + 4'd1;
           end
         default:
           count <= count;

@@ -16,7 +16,7 @@ logic-bench:
 	@cd $(RTL_BUILD) && vvp -n tidra_ctrl_tb.vvp > tidra_ctrl_tb.log 2>&1; \
 	  status=$$?; \
 	  if grep -q '^failures = 0$$' tidra_ctrl_tb.log && grep -q '^unknown_outputs = 0$$' tidra_ctrl_tb.log; then \
-	    grep -E '^(failures|unknown_outputs) = ' tidra_ctrl_tb.log; \
+	    grep -E '^(failures|unknown_outputs|known_misses) = ' tidra_ctrl_tb.log; \
 	  else \
 	    cat tidra_ctrl_tb.log; \
 	  fi; \

@@ -70,18 +70,12 @@ The failure at slow is `cold_start_calibrated_150`, which locks but freezes bias
 
 The test now takes the expected trip code in the band where the comparator was read (the coarse code during calibration). A fine search that moves one band afterwards keeps the calibrated code, as the sequencer intends. In one run at typ, calibration ran in band 21 and the loop locked in band 22 with the code of band 21, which the old expectation counted as a failure.
 
-## Late trip, fixed in the logic
+## Late trip, a confirming read that was not kept
 
-With the TDC deck driven as the top level drives it and the bias DAC's supply loop, the model bench failed one case at every corner: `cold_start_calibrated_153` at typ, `_150` at slow and `_147` at fast, each freezing the code one above the trip with the amplitude 0.06 to 0.34 % above it. This is the late read described above, and it would leave the same extra code step in the chip whenever the trip lies that close.
+With the TDC deck driven as the top level drives it and the bias DAC's supply loop, the model bench fails one case at every corner: `cold_start_calibrated_153` at typ, `_150` at slow and `_147` at fast, each freezing the code one above the trip with the amplitude 0.06 to 0.34 % above it. This is the late read described above, and the chip would take the same extra code step whenever the trip lies that close.
 
-`amp_cal` now confirms a trip. When the comparator trips at a code above 1, the code goes back by one and the comparator is read again after the full 32-cycle wait (five filter and detector time constants). The lower code is kept if it trips there, and the code that tripped otherwise. A calibration takes 32 cycles (213 ns) longer.
+We tried a confirming read in `amp_cal` (attempt 2 for `logic_closed_loop`). When the comparator tripped at a code above 1, the code went back by one and the comparator was read again after the full 32-cycle wait, keeping the lower code if it tripped there. With the parameter files of the last `signoff sim signoff/tidra.toml model` run at each corner, `make cocotb` then passed every case (17 of 17 at typ, slow and fast), against one failure a corner before.
 
-With the parameter files of the last `signoff sim signoff/tidra.toml model` run at each corner, `make cocotb` gave:
+On transistors it failed. In the `amp_cal` runs of a `.ci/run` on a fresh clone of fac5efd, which was stopped once these runs had ended, the calibrated amplitude fell to 0.710 and 0.751 V at typ and 0.643 and 0.635 V at fast, below the 0.68 V limit, against 0.817 and 0.808 V and 0.763 and 0.730 V with the logic as it is (`signoff sim signoff/tidra.toml amp_cal` at each corner on the circuits of 872d18f). At fast the ramp tripped at code 3, went back to 2, and still read a trip there after 32 cycles. The peak detector falls much more slowly than it rises, so a read after a step down still sees the higher code. The confirming read was taken out again, and the row stays open.
 
-| | Typ | Slow | Fast |
-|---|---|---|---|
-| Failures of 17, logic before | 1 | 1 | 1 |
-| Failures of 17, confirming read | 0 | 0 | 0 |
-| `lock_us`, confirming read | 9.07 | 11.26 | 7.35 |
-
-The Icarus bench has a case for it, a comparator that trips at code 7 only after 20 cycles there. The logic before the fix freezes code 8 in that case.
+A fix must read the lower code from below, for example with a longer wait at each code step, or make the detector fall as fast as it rises. The Icarus bench keeps the case that shows the late read (a comparator that trips at code 7 only after 20 cycles there), printed as a known miss until the logic meets it.
