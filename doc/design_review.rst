@@ -5,7 +5,7 @@ The architecture was reviewed before design work by readers who took no part in 
 A second reading of the architecture added cases C1 to C5. The first transistor loop was then read as a design
 review (R14 to R29), and the revised plan once more (R30 to R34). Each row gives the failing case, its severity,
 what the design does about it, and the test or run that covers it. The status says what has run on the current
-design and what has not. Figures are from the schematic unless a row says model.
+design and what has not, with figures from the ``.ci/run`` of 9c61127. Figures are from the schematic unless a row says model.
 
 .. list-table::
    :header-rows: 1
@@ -21,43 +21,44 @@ design and what has not. Figures are from the schematic unless a row says model.
      - Serious
      - Replaced by R15: the tracking gains are fractional. The TDC word of reference edge k is captured on the
        following falling edge and moves the fine code at edge k + 1.
-     - ``model.bw_mhz`` and ``model.peaking_db`` at every corner and at 147, 150 and 153 MHz. Bandwidth met
-       (2.47 to 3.0 MHz, model); peaking missed at slow (listed).
+     - ``model.bw_mhz`` and ``model.peaking_db`` at every corner and at 147, 150 and 153 MHz. Peaking met
+       (0.6 to 1.4 dB, model). Bandwidth 2.44 / 3.47 / 1.30 MHz, missed at slow since the sign threshold is
+       read at the chip's timing (listed).
    * - R2
      - Supply ripple on a starved-cell lock point and on the clock paths adds 1.3 to 1.6 ps pp.
      - Serious
      - The lock point is the sign arbiter on the undelayed edges. ``ref_buffer``, the TDC, ``cml2cmos``,
        ``tspc_div4`` and ``retime`` sit on the second LDO instance.
      - ``tdc`` prints the lock point's clock-rail sensitivity, and ``model.dj_supply_ps`` adds every path with
-       its own gain and phase. The row is missed (12.8 to 28.6 ps pp, model), mostly through VB (listed).
+       its own gain and phase, with VB read at the calibrated code. Met at typ (1.48 ps pp), missed at slow
+       and fast (8.06 and 8.41 ps pp, model, listed).
    * - R3
      - Two-tap dither leaves 3 to 5 ps steps, so the TDC stays bang-bang and LSB²/12 does not hold.
      - Serious
      - No dither. The TDC is a bang-bang detector in lock by design.
      - ``model.jitter_ps`` from the time-domain model with the measured thresholds, the ΣΔ, the latency and
-       seeded noise: 0.37 to 0.75 ps rms (model estimate), met.
+       seeded noise: 0.22 to 0.69 ps rms (model estimate), met.
    * - R4
      - A fine unit of switch capacitance against a MIM coarse LSB moves the ratio with the corner.
      - Serious
      - The fine unit is MIM on the emitter tap, so both banks follow the MIM corner.
-     - ``dco_tune`` prints each fine step and each coarse overlap at every corner. Fine steps 240 to 284 kHz,
-       met. The least overlap is 22.9 % at slow, met, once each window fits its slot and waits for the units a
+     - ``dco_tune`` prints each fine step and each coarse overlap at every corner. Fine steps up to 284 kHz,
+       met. The least overlap is 23.0 % at slow, met, once each window fits its slot and waits for the units a
        change turns off (``dco-tune-bench``).
    * - R5
      - CI did not fit 120 minutes on two cores.
      - Serious
      - Per-bench CPU budgets, each fault on the shortest bench that shows it.
-     - The README records the CPU time of every bench from the ``.ci/run`` of 9b6d649: 65.4 minutes on 8 cores. ``amp_cal`` and
-       ``loop`` are over their budgets (listed).
+     - The README records the CPU time of every bench from the last whole ``.ci/run``. The run is over its
+       60-minute aim, and ``amp_cal`` and ``loop`` are over their budgets (listed).
    * - R6
      - The divider's release latency biases band search by 5.6 to 13.5 MHz.
      - Serious
      - ``band_search`` raises ``SEARCH`` while it counts, a fine result within 26 LSB of an end moves one band,
        and the acquisition gear pulls in ±83 LSB. During search the divider is released on the falling
        reference edge, which removes half a period exactly, and ``start_replica`` copies the logic's release
-       path onto START (residual -165 to +166 ps). The top level does not instance the replica yet.
-     - cocotb ``band_top_targets`` passes at the measured parameters of every corner (model). The top-level
-       instance is listed as ``release_replica``.
+       path onto START (residual -165 to +166 ps). The top level instances it between REFB and START.
+     - cocotb ``band_top_targets`` passes at the measured parameters of every corner (model).
    * - R7
      - No exit at coarse codes 0 and 31.
      - Serious
@@ -88,17 +89,17 @@ design and what has not. Figures are from the schematic unless a row says model.
      - Band search takes 316 cycles, not the planned 1.5 µs.
      - Moderate
      - The counts are now 2 to 16 cycles for the coarse code and 16 to 64 for the fine code and end checks.
-     - ``model.lock_us`` from cocotb cold starts at the measured parameters: 7.3 to 9.3 µs, met (model).
+     - ``model.lock_us`` from cocotb cold starts at the measured parameters: 7.6 to 11.2 µs, met (model).
    * - R12
      - A 2 mV Vbe step is a 10.5 % current step at -40 °C.
      - Moderate
      - The amplitude window is checked at the fast corner.
-     - ``amp_cal`` at fast: 0.844 and 0.792 V in the two bands, met.
+     - ``amp_cal`` at fast: 0.763 and 0.730 V in the two bands, met.
    * - R13
      - ``vce_peak`` is judged at the calibrated code while code 15 runs at every start.
      - Moderate
      - The full-scale code is sized for the fast corner too.
-     - ``amp_cal`` prints the full-scale collector-emitter peak: 1.106 V at fast.
+     - ``amp_cal`` prints the full-scale collector-emitter peak: 1.114 V at fast.
    * - C1
      - A coarse hand-over from fine code 15 lands at 113, inside the other outer segment, and toggles back.
      - Serious
@@ -125,27 +126,28 @@ design and what has not. Figures are from the schematic unless a row says model.
      - Comparing phase error edge by edge lets a model with half the loop gain pass.
      - Serious
      - The comparison subtracts the open-loop phase trajectory and compares the corrections.
-     - ``model_agreement_typical`` 16.6 %, met. ``model_phase_step`` 29 to 38 % and ``model_freq_step`` 34 to
-       52 % over the corners (listed).
+     - ``model_agreement_typical`` and ``model_freq_step`` met. ``model_phase_step`` misses at slow by 0.2 %
+       (listed), once the open-loop trajectory is run under the step's own reference edges.
    * - R14
      - The sign decision has about 11 ps of hysteresis, so the locked loop wanders 12 ps.
      - Serious
      - The arbiter's regeneration nodes drive one inverter each before the latch, and every internal node is
        reset in precharge (``tdc-arbiter-memory``).
-     - ``tdc.hysteresis_ps`` (project row, 1 ps): 0.04 / 0.30 / 0.06 ps, met. ``loop_full.wander_pp_ps``
-       (project row, 4 ps) reads 9.6 ps at typ, because VB steps when HOLD rises after the release and the
-       inner integral follows its decay through the hold window (listed, ``loop-lock-wander``).
+     - ``tdc.hysteresis_ps`` (project row, 1 ps): met at every corner. ``loop_full.wander_pp_ps`` (project
+       row, 4 ps) reads 4.7 ps at typ, down from 9.6 ps once VB no longer steps when HOLD rises. What is left
+       is a slow walk inside the inner TDC code (listed, ``loop-lock-wander``).
    * - R15
      - The bang-bang gain puts the bandwidth far above 3 MHz.
      - Serious
      - 1/8 LSB a sign and 1/512 integral for the inner codes through the ΣΔ, heavier outer weights.
-     - ``model.bw_mhz`` 2.47 to 3.0 MHz (model), met. Peaking at slow follows the arbiter's residual hysteresis
-       in the model (listed).
+     - ``model.bw_mhz`` 2.44 / 3.47 / 1.30 MHz (model). The earlier 2.25 ps of hysteresis at slow was an
+       artefact of the model's TDC deck and had held the slow bandwidth down. The inner weights must now
+       bring it under 3 MHz (listed).
    * - R16
      - The TDC was characterised with a STOP driver the chip does not have.
      - Serious
-     - START and STOP have equal output stages, and the bench drives them through ``ref_buffer`` and
-       ``retime`` at 5 ps steps.
+     - START and STOP have equal output stages. The bench and the model's TDC deck drive START through
+       ``ref_buffer`` and ``start_replica`` and STOP through ``retime``, as the top level does, at 5 ps steps.
      - Project rows ``tdc_step_min`` and ``tdc_thresholds_missing`` at every corner.
    * - R17
      - The TDC step row could not fail on a dead line.
@@ -156,20 +158,21 @@ design and what has not. Figures are from the schematic unless a row says model.
      - Off fine plates float.
      - Serious
      - Every fine unit holds its off plates at the DCO rail through two PMOS keepers.
-     - ``dco_tune.code_memory_pct`` (project row, 10 %): 0.6 / 3.2 / 1.2 %, met.
+     - ``dco_tune.code_memory_pct`` (project row, 10 %): 1.1 / 3.2 / 0.6 %, met.
    * - R19
      - The coarse step is not the fixed 98 of the hand-over.
      - Serious
      - The step starts at 84 LSB, is refined 128 tracking cycles after each hand-over, and the hand-over fires
        only inside the overlap.
      - RTL bench refinement case (passes); cocotb drift case with measured steps, ``handover_error`` (project
-       row, 40 ps): 13.9 / 18.8 / 12.8 ps, met (model).
+       row, 40 ps): 22.2 / 27.9 / 15.6 ps, met (model).
    * - R20
      - The DCO pulls 490 MHz/V on VB, and VB follows the supply.
      - Serious
      - Calibration runs in the band found, before the fine search. The DAC mirror is cascoded.
-     - ``bias_dac`` prints VDD to VB: -22.2 dB at code 8 and -14.9 dB at code 15 at typ, short of what the
-       supply-jitter row needs (listed as ``dac_supply_rejection``).
+     - A supply loop on the output cascode, active while HOLD is high, takes VB/VDD to -35.9 / -29.3 /
+       -41.5 dB at the calibrated code in the model's rail deck. Under mismatch it moves VB after HOLD
+       (listed as ``dac_hold_mismatch``).
    * - R21
      - The divider edge follows the 1.2 V supply.
      - Serious
@@ -199,14 +202,13 @@ design and what has not. Figures are from the schematic unless a row says model.
      - Full scale misses the amplitude target at slow.
      - Serious
      - More full-scale DAC current (a 50 µA floor).
-     - ``amp_cal``: full scale 1.115 V at slow, calibrated amplitude met at every corner; collector-emitter peak
-       at full scale 1.106 V at fast.
+     - ``amp_cal``: full scale 1.034 V at slow, calibrated amplitude met at every corner; collector-emitter peak
+       at full scale 1.114 V at fast. Two of six mismatch samples end below the window (listed).
    * - R26
      - CI takes 78.5 minutes.
      - Serious
      - ``loop_full`` starts from a preset bias code.
-     - The README's CPU table from the ``.ci/run`` of 9b6d649. ``loop_full`` took 37.8 minutes and ``amp_cal`` 11.5 to 16.1
-       minutes a run (listed under ``cpu_budgets``).
+     - The README's CPU table from the last whole ``.ci/run`` (listed under ``cpu_budgets``).
    * - R27
      - The divide-ratio row averages two periods.
      - Moderate
@@ -226,15 +228,17 @@ design and what has not. Figures are from the schematic unless a row says model.
      - Noise on VB sets the phase noise.
      - Serious
      - The DAC filter is wide while calibration ramps and adds 150 pF when the code is frozen (``DACHOLD``).
-     - ``dco_pn`` counts the VB noise through the measured pushing: -106.2 / -109.2 / -104.4 dBc/Hz
-       (estimate), missed at fast (listed). VB noise is 8.6 nV/√Hz at 1 MHz.
+     - ``dco_pn`` counts the VB noise through the measured pushing: -105.8 dBc/Hz at fast (estimate), missed
+       by 0.2 dB (listed). VB noise is 6.3 to 8.7 nV/√Hz at 1 MHz.
    * - R31
      - Calibration in a band other than the final one misses the window.
      - Serious
      - The sequencer runs the coarse search at full scale, calibrates in the band found, then runs the fine
        search.
-     - ``amp_cal`` calibrates in the bands that hold 4.704 and 4.896 GHz at each corner, met. cocotb cold
-       starts at 147 and 153 MHz pass at the measured parameters of every corner (model).
+     - ``amp_cal`` calibrates in the bands that hold 4.704 and 4.896 GHz at each corner, met. Of the cocotb
+       cold starts at the measured parameters, one calibrated case a corner freezes the code one above a
+       trip that lies within 0.34 % of a code, because each code is read before it settles (listed under
+       ``logic_closed_loop``, model).
    * - R32
      - The drawn-cell rows first allowed 10 % and 20 % code-step deviations.
      - Moderate
@@ -244,10 +248,10 @@ design and what has not. Figures are from the schematic unless a row says model.
      - The CPU budgets did not add up.
      - Moderate
      - The model bench runs its own short decks.
-     - ``model`` takes 5.0 to 5.6 minutes a corner, ``dco_tune`` 3.1 to 4.2 and ``tdc`` 2.8 to 3.1 in the ``.ci/run`` of 9b6d649.
-       ``amp_cal`` and ``loop`` are still over their budgets (listed).
+     - The README gives each bench's time in the last whole ``.ci/run``. ``amp_cal`` and ``loop`` are still
+       over their budgets (listed).
    * - R34
      - A four-LSB frequency step never leaves the inner TDC code.
      - Moderate
      - The frequency step is 15 fine LSB or more, the phase step 3.5 TDC LSB.
-     - ``loop``: outer codes act in the window at every corner (correction 5.0 / 5.3 / 2.0 LSB).
+     - ``loop``: outer codes act in the window at every corner (correction 5.0 / 5.0 / 2.0 LSB).
