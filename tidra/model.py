@@ -235,9 +235,7 @@ class Plant:
         p = self.p
         bias = _lerp(p.bias_hz, self.bias_code) - p.bias_hz[p.bias_reference]
         drift = p.drift_hz_per_k * self.drift_k_per_s * t
-        # A fine unit pulls the tank by a fixed share of its capacitance, so its step goes as f^3.
-        scale = (p.band_hz[coarse] / p.band_hz[p.fine_band]) ** 3
-        return p.band_hz[coarse] + p.fine_hz[fine] * scale + bias + drift + self.offset_hz
+        return p.band_hz[coarse] + p.fine_hz[fine] * fine_scale(p, coarse) + bias + drift + self.offset_hz
 
     def _gains(self):
         """Supply tone gains: (rail Hz, DIV delay s, REF delay s, lock shift s), each per volt and complex."""
@@ -533,14 +531,20 @@ def therm_bin(fine):
 
 # CLOSED LOOP
 
+def fine_scale(parameters, coarse):
+    """Fine step in a band against the band where the fine step was measured.
+
+    A fine unit pulls the tank by a fixed share of its capacitance, so its step goes as f^3.
+    """
+    return (parameters.band_hz[coarse] / parameters.band_hz[parameters.fine_band]) ** 3
+
+
 def settled_codes(parameters, f_ref_hz):
     """Coarse and fine codes nearest the target with the fine code inside its band's overlap."""
     target = DIVIDE * f_ref_hz
     best = None
     for coarse in range(32):
-        # the fine step goes as f^3, as in Plant.dco_hz
-        scale = (parameters.band_hz[coarse] / parameters.band_hz[parameters.fine_band]) ** 3
-        fine = (target - parameters.band_hz[coarse]) / (parameters.fine_lsb_hz * scale)
+        fine = (target - parameters.band_hz[coarse]) / (parameters.fine_lsb_hz * fine_scale(parameters, coarse))
         if 16 <= fine <= 111:
             margin = min(fine, 127 - fine)
             if best is None or margin > best[2]:
