@@ -89,7 +89,7 @@ design and what has not, with figures from the ``.ci/run`` of 9c61127. Figures a
      - Band search takes 316 cycles, not the planned 1.5 µs.
      - Moderate
      - The counts are now 2 to 16 cycles for the coarse code and 16 to 64 for the fine code and end checks.
-     - ``model.lock_us`` from cocotb cold starts at the measured parameters: 7.6 to 11.2 µs, met (model).
+     - ``model.lock_us`` from cocotb cold starts at the measured parameters: 6.8 to 11.0 µs, met (model).
    * - R12
      - A 2 mV Vbe step is a 10.5 % current step at -40 °C.
      - Moderate
@@ -165,7 +165,7 @@ design and what has not, with figures from the ``.ci/run`` of 9c61127. Figures a
      - The step starts at 84 LSB, is refined 128 tracking cycles after each hand-over, and the hand-over fires
        only inside the overlap.
      - RTL bench refinement case (passes); cocotb drift case with measured steps, ``handover_error`` (project
-       row, 40 ps): 22.2 / 27.9 / 15.6 ps, met (model).
+       row, 40 ps): 22.4 / 27.9 / 15.3 ps, met (model).
    * - R20
      - The DCO pulls 490 MHz/V on VB, and VB follows the supply.
      - Serious

@@ -42,7 +42,7 @@ below the 0.68 V limit, because VB moves after the bias code is frozen in those 
 | Jitter from a 10 mV supply sine, peak-to-peak | 1.48 ps | 8.06 ps | 8.41 ps | model |
 | Closed-loop bandwidth | 2.44 MHz | 3.47 MHz | 1.30 MHz | model |
 | Closed-loop peaking | 0.95 dB | 0.62 dB | 1.35 dB | model |
-| Cold start to lock, calibrated | 9.1 µs | 11.2 µs | 7.6 µs | model |
+| Cold start to lock, calibrated | 8.9 µs | 11.0 µs | 6.8 µs | model |
 | Cold start to lock, fallback | 7.4 µs | 7.0 µs | 6.7 µs | model |
 | Lock from preset codes, 3 TDC LSB late and 2 fine LSB slow | flag at cycle 72, held | | | schematic |
 | Peak-to-peak phase error over the hold window | 4.7 ps | | | schematic |
