@@ -19,9 +19,11 @@ Vrst RST_N 0 pwl(0 0 {t_release} 0 {t_release + 100p} {vdd})
 Vcorner CORNER 0 {coil_q}  $ read by the control section to pick the bands
 
 * REFERENCE
-Vref REFSRC 0 pulse(0 {vdd} 1n 100p 100p {ref_period/2 - 100p} {ref_period})
-Rref REFSRC REF 50
-xrefck REFCK REF VDD 0 sg13g2_inv_1
+* The reference reaches only the clock bridge of the logic, so a sine drives it
+* directly. A pulse would add breakpoints at each of its corners, and a kit
+* inverter would add devices to every time point. The phase puts the rising
+* edges near 4.4 ns plus whole periods, clear of the reset release.
+Vref REFCK 0 sin({vdd/2} {vdd/2} {1/ref_period} 0 0 107.4)
 
 * OSCILLATOR, DAC AND AMPLITUDE SENSING
 xdco VDCO 0 CP CN EP EMN VB CON4 CON3 CON2 CON1 CON0 TON6 TON5 TON4 TON3 TON2 TON1 TON0
@@ -170,11 +172,15 @@ while bit lt 5
 end
 
 * FULL SCALE, BAND A
-* In reset the logic holds code 15 with the wide filter. This is the operating
-* point of fallback mode, so the full-scale figures are read here.
+* In reset the logic holds code 15 with the wide filter from its first clock
+* edge. This is the operating point of fallback mode, so the full-scale figures
+* are read here.
 let t_fs_end = 68e-9
 stop when time > $&t_fs_end
-tran 2p 5u 0 8p
+* The stop time is only a bound. Each calibration runs until CALDONE rises, so
+* the span follows the logic's waits and its dwell a code, and a run that
+* reaches the bound fails on the CALDONE crossing that the readings rest on.
+tran 2p 20u 0 8p
 let vdiff = v(CP) - v(CN)
 let vce = v(CP) - v(EP)
 meas tran amp_fullscale_pk_v max vdiff from=58n to=$&t_fs_end
@@ -195,7 +201,7 @@ delete all
 stop when v(CALDONE) > 0.6
 resume
 delete all
-let t_done_a = time[length(time) - 1]
+meas tran t_done_a when v(CALDONE)=0.6 rise=1
 let t_end = t_done_a + t_settle
 stop when time > $&t_end
 resume
@@ -262,7 +268,7 @@ let t_armed = t_pause + 20e-9
 stop when v(CALDONE) > 0.6 when time > $&t_armed
 resume
 delete all
-let t_done_b = time[length(time) - 1]
+meas tran t_done_b when v(CALDONE)=0.6 rise=1 td=$&t_armed
 let t_end = t_done_b + t_settle
 stop when time > $&t_end
 resume

@@ -345,3 +345,128 @@ def test_path_phase_reads_the_measured_row():
     assert blocks.path_phase(table, 2e7) == 95.0
     with pytest.raises(ValueError):
         blocks.path_phase(table, 1e6)
+
+
+LOG = """Note: Starting dynamic gmin stepping
+
+Initial Transient Solution
+--------------------------
+
+Node                                   Voltage
+----                                   -------
+vdd                                        1.2
+xtdc.xsign.held                       0.457644
+div                                8.88408e-08
+vdd#branch                        -4.04628e-05
+
+Doing analysis at TEMP = 27.000000 and TNOM = 27.000000
+
+Initial Transient Solution
+--------------------------
+
+Node                                   Voltage
+----                                   -------
+vdd                                        1.3
+"""
+
+
+def test_nodesets_take_every_node_of_the_first_solution_and_no_branch():
+    assert blocks.nodesets(LOG) == [".nodeset v(vdd)=1.2", ".nodeset v(xtdc.xsign.held)=0.457644",
+                                    ".nodeset v(div)=8.88408e-08"]
+
+
+def test_nodesets_refuse_a_log_without_a_solution_or_with_a_garbled_one():
+    with pytest.raises(spice.SimulationError):
+        blocks.nodesets("Note: Simulation executed from .control section\n")
+    with pytest.raises(spice.SimulationError):
+        blocks.nodesets(LOG.replace("0.457644", "nan", 1))
+    with pytest.raises(spice.SimulationError):
+        blocks.nodesets(LOG.replace("0.457644", "0.45x", 1))
+
+
+def test_release_deck_runs_only_the_given_phases_and_stops_after_div_rises():
+    _, control = blocks.release_deck(None, 1.2, phases=range(1, blocks.RELEASE_PHASES))
+    shifts = [float(line.split("=")[1]) for line in control if line.startswith("alterparam shift")]
+    assert shifts == pytest.approx([blocks.PATH_PERIOD * index / 4 for index in (1, 2, 3)], rel=1e-3)
+    stops = [line for line in control if line.startswith("stop when")]
+    assert stops == ["stop when v(div) > 0.675 when time > 2.500e-09"] * 3
+    assert control.count("delete all") == 3
+    assert not any(line.startswith("meas tran div0 ") for line in control)
+
+
+def test_tdc_deck_searches_the_sign_over_the_given_bracket():
+    _, narrow = blocks.tdc_deck(None, blocks.SIGN_NARROW)
+    _, wide = blocks.tdc_deck(None)
+    assert narrow.count("let a = mid - 2.000e-12") == 3 and narrow.count("let b = mid + 2.000e-12") == 3
+    assert wide.count("let a = mid - 4.000e-12") == 3
+
+
+def test_sign_outside_names_each_search_at_an_edge_of_its_bracket():
+    found = tdc_figures(low_after_high=1.0e-12, high_after_high=1.25e-12, low_after_low=-1.25e-12,
+                        high_after_low=-1.0e-12, low_rail=0.5e-12, high_rail=0.75e-12)
+    assert blocks.sign_outside(found, blocks.SIGN_NARROW) == []
+    assert blocks.sign_outside(dict(found, high_after_high=blocks.SIGN_NARROW), blocks.SIGN_NARROW) == ["after_high"]
+    assert blocks.sign_outside(dict(found, low_after_low=-blocks.SIGN_NARROW), blocks.SIGN_NARROW) == ["after_low"]
+    rail = dict(found, low_rail=-2.25e-12, high_rail=-2.0e-12)
+    assert blocks.sign_outside(rail, blocks.SIGN_NARROW) == ["rail"]
+    assert blocks.sign_outside(rail, blocks.SIGN_BRACKET) == []
+    with pytest.raises(measure.MeasureError):
+        blocks.read_tdc(rail, blocks.SIGN_NARROW)
+    del found["high_rail"]
+    with pytest.raises(spice.SimulationError):
+        blocks.sign_outside(found, blocks.SIGN_NARROW)
+
+
+class ScriptedDecks:
+    """An Environment stand-in that returns a prepared log for each deck and keeps the decks it ran."""
+
+    def __init__(self, logs, tmp_path):
+        self.logs = logs
+        self.cpu = {}
+        self.runs = []
+        self.corner = "typ"
+        self.netlist = tmp_path / "cells.spice"
+        self.netlist.write_text(".subckt bias_dac VDD VSS IB CODE3 CODE2 CODE1 CODE0 VB HOLD\n.ends\n")
+
+    def simulate(self, name, title, body, control, options=()):
+        self.runs.append((name, list(body)))
+        if name not in self.logs:
+            raise spice.SimulationError(f"{name} was not expected")
+        return self.logs[name]
+
+
+def figure_log(found):
+    return "\n".join(f"{name} = {value!r}" for name, value in found.items()) + "\n"
+
+
+def narrow_sign(**changes):
+    values = dict(low_after_high=-1.25e-12, high_after_high=-1.0e-12, low_after_low=1.0e-12, high_after_low=1.25e-12,
+                  low_rail=-0.25e-12, high_rail=0.0)
+    values.update(changes)
+    return tdc_figures(**values)
+
+
+def test_measure_starts_every_tdc_run_from_the_short_run_and_keeps_the_narrow_sign_search(tmp_path):
+    env = ScriptedDecks({"tdc_start": LOG, "tdc": figure_log(narrow_sign())}, tmp_path)
+    parameters = blocks.measure(env, parts=("tdc",))
+    assert [name for name, _ in env.runs] == ["tdc_start", "tdc"]
+    assert ".nodeset v(xtdc.xsign.held)=0.457644" in env.runs[1][1]
+    assert parameters.sign_s == pytest.approx(2e-12)
+    assert parameters.hysteresis_s == pytest.approx(6e-12)
+
+
+def test_measure_searches_the_sign_again_over_the_wide_bracket_when_the_narrow_one_ends_at_its_edge(tmp_path):
+    edge = narrow_sign(low_rail=-blocks.SIGN_NARROW, high_rail=-1.75e-12)
+    wide = tdc_figures(sign_after_high=-2e-12, sign_after_low=4e-12)
+    env = ScriptedDecks({"tdc_start": LOG, "tdc": figure_log(edge), "tdc_wide": figure_log(wide)}, tmp_path)
+    parameters = blocks.measure(env, parts=("tdc",))
+    assert [name for name, _ in env.runs] == ["tdc_start", "tdc", "tdc_wide"]
+    assert parameters.hysteresis_s == pytest.approx(6e-12)
+    assert parameters.sign_s == pytest.approx(1e-12)
+    outside = dict(wide, high_rail=blocks.SIGN_BRACKET)
+    env = ScriptedDecks({"tdc_start": LOG, "tdc": figure_log(edge), "tdc_wide": figure_log(outside)}, tmp_path)
+    with pytest.raises(measure.MeasureError):
+        blocks.measure(env, parts=("tdc",))
+    env = ScriptedDecks({"tdc_start": "no solution\n", "tdc": figure_log(narrow_sign())}, tmp_path)
+    with pytest.raises(spice.SimulationError):
+        blocks.measure(env, parts=("tdc",))

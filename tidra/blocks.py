@@ -71,6 +71,33 @@ def need(found, names, deck):
     return [found[name] for name in names]
 
 
+def nodesets(text):
+    """.nodeset lines for every node of the first initial transient solution in an ngspice log."""
+    lines = text.splitlines()
+    try:
+        first = lines.index("Initial Transient Solution")
+        header = next(index for index in range(first, len(lines)) if lines[index].split() == ["Node", "Voltage"])
+    except (ValueError, StopIteration):
+        raise spice.SimulationError("the log holds no initial transient solution") from None
+    found = []
+    for row in lines[header + 2:]:
+        words = row.split()
+        if len(words) != 2:
+            break
+        name, value = words
+        try:
+            volts = float(value)
+        except ValueError:
+            volts = math.nan
+        if not math.isfinite(volts):
+            raise spice.SimulationError(f"the operating point of {name} reads {value!r}")
+        if "#" not in name:
+            found.append(f".nodeset v({name})={volts:.9g}")
+    if not found:
+        raise spice.SimulationError("the initial transient solution lists no node")
+    return found
+
+
 # CODE LINES
 # Static bank and DAC lines share two kit inverters through resistors, which are
 # altered between windows. A high bank line connects its capacitor, so a code
@@ -472,9 +499,11 @@ DIVIDE_PERIOD = model.DIVIDE * PATH_PERIOD
 
 RELEASE_PHASES = 4
 RELEASE_CYCLES = 11.5
+RELEASE_FROM = 2.5e-9                  # DIV stays low in reset until after this
+RELEASE_SPAN = 7.5e-9
 
 
-def release_deck(env, amplitude):
+def release_deck(env, amplitude, phases=range(RELEASE_PHASES)):
     edges = [(0, 1.2), (0.3, 1.2), (0.4, 0), (1.0, 0), (1.1, 1.2), (2.2, 1.2), (2.3, 0)]
     pwl = " ".join(f"{{{time}n+shift}} {level}" if time else f"0 {level}" for time, level in edges)
     body = [".param shift=0", "Vdd vdd 0 {vdd}", f"Vclk vclk 0 {CLOCK_RAIL}", "Vlogic vlogic 0 {vdd}",
@@ -493,15 +522,17 @@ def release_deck(env, amplitude):
             "Xnot hold_n hold_b vlogic 0 sg13g2_inv_1", "Xdrive rst hold_n vlogic 0 sg13g2_inv_1",
             "Xdiv vdd vclk 0 ckp ckn rst ib0 ib1 ib2 div divider",
             "Xtdc vclk 0 vlogic refb div q0 q1 q2 q3 q4 q5 q6 q7 q8 tdc"]
+    # Each run stops once DIV has risen, so the span follows the latency.
     control = []
-    for index in range(RELEASE_PHASES):
+    for index in phases:
         control += [f"alterparam shift = {index * PATH_PERIOD / RELEASE_PHASES:.4e}", "reset",
-                    f"tran 2p 7.5n 0 {PATH_STEP:.3e}",
+                    f"stop when v(div) > {0.75 * CLOCK_RAIL} when time > {RELEASE_FROM:.3e}",
+                    f"tran 2p {RELEASE_SPAN:.3e} 0 {PATH_STEP:.3e}",
                     f"meas tran fall{index} when v(refb)={CLOCK_RAIL / 2} fall=2",
                     f"meas tran rst{index} when v(rst)=0.6 fall=1 from=2n",
-                    f"meas tran div{index} when v(div)={CLOCK_RAIL / 2} rise=1 from=2.5n"]
+                    f"meas tran div{index} when v(div)={CLOCK_RAIL / 2} rise=1 from={RELEASE_FROM:.3e}"]
         control += echo_figures([f"fall{index}", f"rst{index}", f"div{index}"])
-        control += ["destroy all"]
+        control += ["delete all", "destroy all"]
     return body, control
 
 
@@ -567,6 +598,7 @@ TDC_FIRST = 0.5e-9
 TDC_SEARCH_EDGE = 2.2e-9               # leaves one clock edge after the flop reset
 TDC_SEARCH_READ = 2.4e-9
 SIGN_BRACKET = 4e-12
+SIGN_NARROW = 2e-12                    # first try, the sign has ended within 1.25 ps of its centre
 SIGN_RESOLUTION = 0.3e-12              # stops at 0.25 ps
 SIGN_PRIOR = 40e-12
 
@@ -657,7 +689,7 @@ def skew_run(rail):
             f"tran 20p {TDC_SEARCH_EDGE + 1e-9:.4e} 0 {TDC_STEP:.1e}", *edge_reads(rail, 1, ""), "destroy all"]
 
 
-def tdc_deck(env):
+def tdc_deck(env, sign_bracket=SIGN_BRACKET):
     """Bisection of the searched thresholds, then the sign threshold after each decision and with the rail up."""
     search_read = TDC_SEARCH_EDGE + TDC_SEARCH_READ
     control = [f"alter @vref[pwl] = {reference_pwl([TDC_SEARCH_EDGE])}", *skew_run(0.9),
@@ -707,7 +739,7 @@ def tdc_deck(env):
             control += [f"alter @vref[pwl] = {reference_pwl([TDC_SEARCH_EDGE])}", *skew_run(rail),
                         "let runs = runs + 1", "let mid = thr[0] - ($pins) - centre"]
         control += [f"alter @vref[pwl] = {reference_pwl([TDC_FIRST, TDC_FIRST + TDC_PERIOD])}",
-                    f"let a = mid - {SIGN_BRACKET:.3e}", f"let b = mid + {SIGN_BRACKET:.3e}",
+                    f"let a = mid - {sign_bracket:.3e}", f"let b = mid + {sign_bracket:.3e}",
                     "let pin_last = 0", "let via_last = 0",
                     f"while b - a gt {SIGN_RESOLUTION:.3e}", "  let x = (a + b)/2", '  set xs = "$&x"',
                     '  set as = "$&a"', '  set bs = "$&b"']
@@ -726,17 +758,26 @@ def tdc_deck(env):
     return tdc_body(), control
 
 
-def read_tdc(found):
+def sign_outside(found, bracket):
+    """Labels of the sign searches that ended at an edge of their bracket."""
+    outside = []
+    for label in ("after_high", "after_low", "rail"):
+        low, high = need(found, [f"low_{label}", f"high_{label}"], "tdc")
+        if low <= -bracket + 1e-13 or high >= bracket - 1e-13:
+            outside.append(label)
+    return outside
+
+
+def read_tdc(found, sign_bracket=SIGN_BRACKET):
     thresholds = {bit: value for bit, value in zip(TDC_SEARCHED, need(found, [f"threshold{bit}" for bit in TDC_SEARCHED],
                                                                         "tdc"))}
     for bit in TDC_SEARCHED:
         low, high = need(found, [f"edge_lo{bit}", f"edge_hi{bit}"], "tdc")
         if low <= -TDC_BRACKET + 1e-13 or high >= TDC_BRACKET - 1e-13:
             raise measurement.MeasureError(f"TDC threshold {bit} lies outside the search of +-{TDC_BRACKET * 1e12:.0f} ps")
-    for label in ("after_high", "after_low", "rail"):
-        low, high = need(found, [f"low_{label}", f"high_{label}"], "tdc")
-        if low <= -SIGN_BRACKET + 1e-13 or high >= SIGN_BRACKET - 1e-13:
-            raise measurement.MeasureError(f"the sign threshold {label.replace('_', ' ')} lies outside its search")
+    outside = sign_outside(found, sign_bracket)
+    if outside:
+        raise measurement.MeasureError(f"the sign threshold {outside[0].replace('_', ' ')} lies outside its search")
     after_high, after_low = need(found, ["sign_after_high", "sign_after_low"], "tdc")
     lock_high, lock_rail = need(found, ["lock_after_high", "lock_rail"], "tdc")
     lead = list(np.linspace(thresholds[1], thresholds[4], 4))
@@ -967,8 +1008,14 @@ def measure(env, parts=PARTS, report=None):
                                            body, control))
         for name, value in read_paths(found).items():
             setattr(parameters, name, value)
-        body, control = release_deck(env, amplitude)
-        found = spice.figures(env.simulate("release", "Tidra model: divider release from the logic", body, control))
+        # The held divider and the TDC reach their operating point only through gmin or
+        # source stepping, so the later phases start from the first one's solution.
+        body, control = release_deck(env, amplitude, phases=[0])
+        text = env.simulate("release", "Tidra model: divider release from the logic", body, control)
+        found = spice.figures(text)
+        body, control = release_deck(env, amplitude, phases=range(1, RELEASE_PHASES))
+        found.update(spice.figures(env.simulate("release_phases", "Tidra model: divider release, later phases",
+                                                body + nodesets(text), control)))
         body, control = replica_deck(env)
         found.update(spice.figures(env.simulate("replica", "Tidra model: START replica", body, control)))
         release = read_release(found)
@@ -983,9 +1030,22 @@ def measure(env, parts=PARTS, report=None):
                       replica_residual_ps=release["residual_s"] * 1e12)
 
     if "tdc" in parts:
-        body, control = tdc_deck(env)
+        # Every search run starts from the same operating point, so one short run finds it
+        # and the others take it as nodesets. The sign is searched over the narrow bracket
+        # first, and the deck runs again over the wide one if a search ends at its edge.
+        body = tdc_body()
+        start = env.simulate("tdc_start", "Tidra model: TDC operating point", body,
+                             [f"tran 20p 20p 0 {TDC_STEP:.1e}"])
+        body += nodesets(start)
+        bracket = SIGN_NARROW
+        _, control = tdc_deck(env, bracket)
         found = spice.figures(env.simulate("tdc", "Tidra model: TDC thresholds", body, control))
-        tdc = read_tdc(found)
+        if sign_outside(found, bracket):
+            bracket = SIGN_BRACKET
+            _, control = tdc_deck(env, bracket)
+            found = spice.figures(env.simulate("tdc_wide", "Tidra model: TDC thresholds, wide sign search",
+                                               body, control))
+        tdc = read_tdc(found, bracket)
         parameters.sign_s = tdc["sign_centre_s"]
         parameters.lead_s = tdc["lead_s"]
         parameters.lag_s = tdc["lag_s"]

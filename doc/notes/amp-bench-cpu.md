@@ -86,3 +86,68 @@ With the span pinned at one point every 8 ps, only a shorter span can bring the 
 
 The last runs (`signoff sim`, CPU time of each ngspice process read every 10 s, three amp_cal runs side by side with a machine load of 6 to 8) took 10.8 min at typ, 10.0 min at fast and about 17.3 min at slow, and 10.3 to 11.8 min for five of the six mismatch samples. Sample 5 took 16.8 min, because band B ramped to code 15.
 
+## Where a step goes at present
+
+We profiled the first 150 ns of the typ deck again, from the deck that `signoff sim` writes, with the two runs side by side on the shared machine (load 4 to 5).
+
+| Deck | Accepted points | Iterations | Transient time | Device load | Per point |
+|---|---|---|---|---|---|
+| Pulse reference through a kit inverter | 19013 | 74700 | 56.4 s | 49.5 s | 2.97 ms |
+| Sine reference on the clock bridge | 18771 | 73766 | 52.4 s | 45.8 s | 2.79 ms |
+
+- The device load is 88 % of a step, and the analog blocks at the 8 ps maximum step are nearly all of it. The `.measure` and `echo` lines were not timed on their own. They run between the transient segments on the 13 saved vectors, and each `stop` condition is one comparison a point.
+- The reference fed only the clock bridge of the logic, through 50 ohms and a kit inverter. Each corner of the pulse was a breakpoint, after which ngspice takes a few short steps, so the pulse added 1.3 % of the points. The reference is now a sine on the bridge, which sets no breakpoint and needs no inverter. Its rising edges are at the same times at typ (4.41 ns plus whole periods) and move by less than 0.1 ns at slow and fast, where the bridge threshold sits off the middle of the supply.
+- The same sine deck took 47.7 s beside another run a little later, so single runs of this length differ by up to 10 % in CPU time on this machine, and the count of points is the firmer measure of the change.
+- What remains of the logic is the co-simulation, its bridges and the six kit inverters of the DAC code, DACHOLD and DIVRST, which the DAC and the divider need as their drivers.
+
+## Span of a run
+
+The span at typ in the run of 9c61127 is 2.21 us. The logic sets 82 % of it, and the testbench the rest.
+
+| Part | Set by | Span at typ |
+|---|---|---|
+| Reset and the first clock edge | testbench | 78 ns |
+| Start-up wait at code 15 | `START_WAIT`, 16 cycles | 107 ns |
+| Settling wait at code 0, band A | `WAIT`, 32 cycles | 213 ns |
+| Codes 1 to 5, band A | `STEP`, 16 cycles each | 533 ns |
+| Narrow filter, band A | testbench | 150 ns |
+| RUNCAL low and the restart | testbench and logic | 16 ns |
+| Settling wait at code 0, band B | `WAIT` | 213 ns |
+| Codes 1 to 7, band B | `STEP` | 747 ns |
+| Narrow filter, band B | testbench | 150 ns |
+
+- The full-scale figures are read in reset, and the reset cannot be shortened. The DC solution has the DAC at code 0 (VB 0.8644 V, the code 0 level of the model bench's bias deck), because the logic's outputs are low until its first clock edge at 4.4 ns. VB then rises through the wide filter and still moves in the reading window. It averaged 0.969 V over 20 to 30 ns and 1.027 V over 58 to 68 ns, and the peak grew from 1.262 V (48 to 58 ns) to 1.273 V (58 to 68 ns). The full-scale figures, and the current saving taken against them, are therefore read before VB has settled at code 15. A profile deck that held code 15 from the DC solution, with the logic replaced by sources, read a peak of 1.290 V over 58 to 68 ns. It is left open here, because a fix moves the figure of the current saving row.
+- The 150 ns of narrow filter after each calibration stay, because VB still moves by 0.05 to 2.2 mV within them (`vb_settle_mv` in the run of 9c61127).
+- The second calibration already starts from code 0 without the start-up wait, two reference cycles after the readings of band A.
+- Each calibration runs until CALDONE rises, so the span follows the waits and the dwell a code of `rtl/amp_cal.sv`. The stop time of the transient was 5 us, which a dwell of 32 cycles a code would exceed at slow (codes 9 and 12 give 5.4 us). It is now a bound of 20 us, which holds both calibrations up to code 15 at a dwell of up to 90 cycles. The readings of each band rest on the measured crossing of CALDONE, so a run that reaches the bound stops with an ngspice error instead of printing figures from the middle of a ramp.
+
+## Results with the sine reference
+
+Schematic, `signoff sim signoff/tidra.toml amp_cal --corner X --samples 0`. The typ run before is the same command on the deck of 9c61127 (its figures equal those of the CI run), and the fast run before is the CI deck of 9c61127 run by hand beside the fast run after.
+
+| Figure | Typ A before | Typ A after | Typ B before | Typ B after | Fast A before | Fast A after | Fast B before | Fast B after |
+|---|---|---|---|---|---|---|---|---|
+| `cal_code` | 5 | 5 | 7 | 7 | 3 | 3 | 4 | 4 |
+| `f_cal_ghz` | 4.88878 | 4.88878 | 4.70312 | 4.70312 | 4.87680 | 4.87662 | 4.69263 | 4.69263 |
+| `amp_pk_v` | 0.817056 | 0.817038 | 0.808016 | 0.807722 | 0.762726 | 0.762746 | 0.729527 | 0.729589 |
+| `vc_over_rail_v` | 0.403153 | 0.403192 | 0.398891 | 0.398696 | 0.377887 | 0.377908 | 0.361678 | 0.361714 |
+| `vce_pk_v` | 1.01231 | 1.01233 | 0.992569 | 0.992521 | 1.02081 | 1.02082 | 1.00230 | 1.00231 |
+| `vb_settle_mv` | 0.1744 | 0.1809 | 0.3217 | 0.3245 | 0.0517 | 0.0504 | 0.0775 | 0.0721 |
+| `vb_rest_mv` | 0.1886 | 0.1875 | 0.2343 | 0.2415 | -0.0022 | 0.0232 | 0.0243 | 0.0397 |
+
+| Figure | Typ before | Typ after | Fast before | Fast after |
+|---|---|---|---|---|
+| `amp_fullscale_pk_v` | 1.27287 | 1.27227 | 1.36556 | 1.36621 |
+| `vce_fullscale_pk_v` | 1.08073 | 1.08076 | 1.11409 | 1.11415 |
+| `current_saving_pct` | 34.378 | 34.364 | 45.659 | 45.625 |
+
+Every amplitude moved by less than 0.05 %, the codes are the same, and VB moved by less than 30 uV. At slow, against the CI run of 9c61127, the codes (9 and 12) are the same, the frequencies moved by at most 0.6 MHz, the amplitudes moved by at most 0.06 % (band B 0.805283 V to 0.805698 V), and the current saving reads 15.64 % against 15.67 %, below its row at slow in both. Changes of this size follow from any change of the point pattern, because each peak is the largest sample in its window at 26 points a cycle, which can sit up to 0.7 % below the true peak in a single cycle.
+
+| Run | CPU |
+|---|---|
+| Fast before and fast after, side by side (load 5 to 6) | 547 s and 540 s |
+| Typ before (load 3 to 7) | 12.7 min |
+| Typ after (load 4 to 5) | 10.4 min |
+| Slow after (load 5 to 7), against 19.6 min in the CI run of 9c61127 (load 8) | 14.8 min |
+
+The gain is about 1 to 2 %, as the count of points predicts. The typ runs did not run side by side, and most of their difference is the load. The 10 minute budget is met at fast and still missed at typ and slow on the shared machine. The six mismatch samples were not run. With a dwell of 32 cycles a code and the same codes, the code steps double and the span at typ grows from 2.21 us to 3.49 us, at slow from 3.17 us to 5.41 us and at fast from 1.68 us to 2.42 us, and the CPU time a run grows with it.

@@ -47,12 +47,12 @@ A supply sine reaches the loop by five paths, each with its own gain and phase. 
 | `bias` | VB and core current at each bias code, DC |
 | `rails` | Complex gain from VDD to the DCO rail, the clock rail and VB, 100 kHz to 20 MHz, at the calibrated bias code and the band of the `dco_pn` decks |
 | `noise`, `edge_noise` | Rail and VB noise at 1 MHz at the same code and band, and one reference-buffer edge's timing noise |
-| `paths` | DIV and REF edge delays against VDD and the clock rail, and the divider's release latency |
+| `paths`, `release`, `replica` | DIV and REF edge delays against VDD and the clock rail, the divider's release latency at four DCO phases, and the START replica's extra delay in search |
 | `tdc` | Sign, first and last vernier thresholds each side within +-100 ps of the path skew, the sign after each decision, and the sign with the clock rail 50 mV up |
 | `power_up` | Bias and both LDOs from 0 V |
 | `dco_pn` decks | The phase noise estimate of the `dco_pn` testbench at its calibrated bias code (`dco-phase-noise`, section "Method"), without the full-scale case that testbench adds at fast. They run before `rails` and `noise`, and their pushing on VB at that code is `push_vb_hz_per_v` |
 
-The band table is a quadratic in 1/f^2 through the three band windows, spread over the codes by the cell capacitances, and the fine table scales the band 16 fine span by each code's share of the fine capacitance. The `tdc` deck drives START from `ref_buffer` through `start_replica` in tracking (SEARCH low from a kit inverter) and STOP from `retime`, as at the top, and gives every threshold as STOP minus START at the pins. The flop's clock runs at 600 MHz around each pair, because its dynamic node droops at 125 °C while the clock is low, and a clock held low for 1.6 ns moved the STOP edge by 38 ps at slow (`tdc-bench-search`, section "Open point: the flop clock between pairs"). The thresholds are searched with one pair a run, read 2.4 ns after the edges. The sign is then read after a +1 and after a -1, with the deciding pair one reference period ahead and Q read half a period after the test pair, when the logic captures it (see `model-peaking-hysteresis`). The clock rail run reads the sign threshold against REFB, so `lock_clock_s_per_v` holds the replica's delay as well as the arbiter's. The two inner vernier thresholds each side are placed evenly between the first and the last, because every search run is a 4.7 ns transient of the whole TDC.
+The band table is a quadratic in 1/f^2 through the three band windows, spread over the codes by the cell capacitances, and the fine table scales the band 16 fine span by each code's share of the fine capacitance. The `tdc` deck drives START from `ref_buffer` through `start_replica` in tracking (SEARCH low from a kit inverter) and STOP from `retime`, as at the top, and gives every threshold as STOP minus START at the pins. The flop's clock runs at 600 MHz around each pair, because its dynamic node droops at 125 °C while the clock is low, and a clock held low for 1.6 ns moved the STOP edge by 38 ps at slow (`tdc-bench-search`, section "Open point: the flop clock between pairs"). The thresholds are searched with one pair a run, read 2.4 ns after the edges. The sign is then read after a +1 and after a -1, with the deciding pair one reference period ahead and Q read half a period after the test pair, when the logic captures it (see `model-peaking-hysteresis`). The clock rail run reads the sign threshold against REFB, so `lock_clock_s_per_v` holds the replica's delay as well as the arbiter's. The two inner vernier thresholds each side are placed evenly between the first and the last, because every search run is a 4.7 ns transient of the whole TDC. The sign searches start over ±2 ps around the sign of the threshold search, and the deck is run again over ±4 ps when one of them ends at an edge. At typ, slow and fast they ended within 1.25 ps of that centre.
 
 The loop figures come from the time-domain model in lock, with fixed seeds and fixed cycle counts:
 
@@ -93,6 +93,30 @@ The figures below are from `signoff sim signoff/tidra.toml model --corner X`, ru
 - Every cocotb case passes at every corner with the confirming read of `amp_cal`. Before it, one `cold_start_calibrated` case a corner froze the bias code one above the expected one (`model-cocotb-measured`).
 - With the hysteresis gone, the slow bandwidth rose from 2.47 MHz to 3.20 to 3.47 MHz, above the row's 3 MHz. The arbiter's timing noise at slow is 52 fs, so the bang-bang gain is set mostly by the DCO's own noise. The filter's inner weights are the place to trim it.
 - The first slow run of this version stopped with "no band holds 4.7040 GHz with room for the fine code". `settled_codes` divided by the fine step of band 16, while the step goes as f^3, so at band 23 it placed the target outside the window of fine codes 16 to 111. It now uses the band's own step, as the plant does.
+
+## Deck run time
+
+In the CI run of 9c61127 the `tdc` and `release` decks took 207 s and 81 s of the 9.1 minutes of the typ run. Most of that went on three things the figures do not need:
+
+- Each of the 42 `tdc` runs solved its own operating point, 309 Newton iterations through dynamic gmin stepping at typ, because the arbiters sit balanced at DC. A transient point takes about 3.1 iterations, so the 42 solutions cost as much as 4000 points.
+- Each of the four `release` runs solved its own operating point. At typ it was reached only through source stepping, after dynamic and true gmin stepping had failed on the balanced latches of the held divider and the TDC, and it took 3477 iterations, against 4801 for the 7.5 ns transient that followed, and the transient went on 1.1 to 1.4 ns past the DIV edge that it measures.
+- The three sign searches bisected from ±4 ps in five runs of 10.5 ns each, and every one of them ended within 1.25 ps of its centre at typ, slow and fast.
+
+The decks now work as follows:
+
+- A 20 ps run of the TDC body (`tdc_start`) gives the operating point of the search runs, and the `tdc` deck takes it as a `.nodeset` line for every node. Every run, the sign and rail runs included, then solves its operating point in a few iterations and without gmin stepping.
+- The first release phase solves its own operating point, and the three later phases run in a deck of their own (`release_phases`) that takes it as nodesets. Every release run stops once DIV has passed 0.675 V after 2.5 ns, so its span is 6.1 ns at typ and 6.4 ns at slow, with 7.5 ns kept as the bound.
+- The sign searches start over ±2 ps and take four runs each. Both brackets halve the same 0.25 ps grid about the centre, so the result is the same whenever the threshold lies inside ±2 ps. The wide search was not needed at any of the three corners.
+
+`signoff sim signoff/tidra.toml model --corner X --samples 0`, schematic. Every entry of `model_parameters.json` and every printed figure except the CPU times are the same as in the CI run of 9c61127, at typ, slow and fast. The runs before shared the machine with seven others and the runs after with three to five, and the unchanged decks took about the same in both at typ and slow and 10 to 15 % less after at fast (`dco` 54.1 s against 55.4 s at typ, `paths` 34.3 s against 31.0 s at slow, `dco` 78.8 s against 68.3 s at fast).
+
+| CPU | Typ before | Typ after | Slow before | Slow after | Fast before | Fast after |
+|---|---|---|---|---|---|---|
+| `tdc`, with `tdc_start` | 206.8 s, 42 runs | 160.2 s, 39 runs | 211.0 s, 43 runs | 158.9 s, 40 runs | 199.6 s, 41 runs | 150.4 s, 38 runs |
+| `release`, with `release_phases` | 80.6 s | 49.7 s | 53.0 s | 41.0 s | 75.6 s | 43.9 s |
+| Whole run, wall time of the single thread | 9.1 min | 7.7 min | 8.7 min | 7.2 min | 9.5 min | 7.8 min |
+
+The `dco_pn` search decks (`tidra/phase_noise.py`, 43 s at typ) and the `paths` deck, whose three runs also go through gmin stepping, were not changed.
 
 ## Limits of the model
 
