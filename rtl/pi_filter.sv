@@ -39,13 +39,15 @@ module pi_filter #(
 
   // GAIN TABLES
   // Weights in 2^-FRAC fine LSB for |e| from 1 to 5. The inner code moves the
-  // fine code by 1/8 LSB and the integrator by 1/512 LSB, because the sign
-  // arbiter acts as a bang-bang detector in lock. The outer codes carry the
-  // integral weights of the acquisition gear, so a frequency error left after
-  // a phase or frequency step is taken up within a few hundred cycles.
+  // fine code by 13/128 LSB and the integrator by 1/1024 LSB, because the sign
+  // arbiter acts as a bang-bang detector in lock. The outer codes take up a
+  // frequency error left after a phase or frequency step within a few hundred
+  // cycles. Their integral weight stops at 3/8 LSB, because codes 4 and 5 come
+  // from phase steps, and a heavier weight there leaves the integrator up to
+  // 1 LSB off, which the inner code then takes hundreds of cycles to remove.
   function automatic int track_prop(input logic [2:0] m);
     case (m)
-      3'd1:    return ONE / 8;
+      3'd1:    return 13 * ONE / 128;
       3'd2:    return 8 * ONE;
       3'd3:    return 16 * ONE;
       3'd4:    return 24 * ONE;
@@ -56,11 +58,11 @@ module pi_filter #(
 
   function automatic int track_integ(input logic [2:0] m);
     case (m)
-      3'd1:    return ONE / 512;
+      3'd1:    return ONE / 1024;
       3'd2:    return 2 * ONE / 8;
       3'd3:    return 3 * ONE / 8;
-      3'd4:    return 4 * ONE / 8;
-      3'd5:    return 5 * ONE / 8;
+      3'd4:    return 3 * ONE / 8;
+      3'd5:    return 3 * ONE / 8;
       default: return 0;
     endcase
   endfunction

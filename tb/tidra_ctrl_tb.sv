@@ -332,7 +332,9 @@ module tidra_ctrl_tb;
     restart();
     cycles(3);
     start_fine = fine_code();
-    hold_error(E_P1, 200);
+    // At 1/1024 LSB a cycle the integrator needs about 2000 cycles to move the
+    // fine code by two LSB, clear of the sigma-delta's own step.
+    hold_error(E_P1, 2200);
     check(fine_code() > start_fine, "fine code rises for e = +1");
     start_fine = fine_code();
     hold_error(E_M3, 40);

@@ -201,12 +201,14 @@ def test_comparator_trips_only_above_the_threshold():
 def test_filter_copy_tracking_gains():
     copy = model.FilterCopy()
     copy.load(10, 64, True)
-    assert copy.step(1) == (10, 64)       # 1/8 LSB through the sigma-delta
-    assert (copy.integ, copy.sd_acc) == ((64 << 10) + 2, 130)
+    assert copy.step(1) == (10, 64)       # 13/128 LSB through the sigma-delta
+    assert (copy.integ, copy.sd_acc) == ((64 << 10) + 1, 105)
     assert copy.step(3) == (10, 80)       # 16 LSB, and 3/8 into the integrator
-    assert copy.integ == (64 << 10) + 386
-    assert copy.step(-5) == (10, 32)      # -32 LSB, and the modulator carries
-    assert (copy.integ, copy.sd_acc) == ((64 << 10) - 254, 262)
+    assert copy.integ == (64 << 10) + 385
+    assert copy.step(-5) == (10, 32)      # -32 LSB, and still 3/8
+    assert (copy.integ, copy.sd_acc) == ((64 << 10) + 1, 491)
+    assert copy.step(-4) == (10, 40)      # -24 LSB, and the modulator carries
+    assert (copy.integ, copy.sd_acc) == ((64 << 10) - 383, 108)
 
 
 def test_filter_copy_acquisition_enters_tracking_after_sixteen_sign_flips():
@@ -246,7 +248,7 @@ def test_filter_copy_hands_over_and_refines_the_band_step():
     copy.integ = (120 << 10) - 1
     coarse, _ = copy.step(1)
     assert coarse == 11 and copy.handover and not copy.tracking
-    assert copy.integ == (120 << 10) + 1 - (84 << 10)
+    assert copy.integ == (120 << 10) - (84 << 10)
     assert copy.landing == 36 and copy.refine_up
     settle_after_handover(copy, 41)       # the loop settled 5 LSB above the landing point
     assert copy.band_step == 84 - 5 and not copy.refine_pending
@@ -305,6 +307,46 @@ def test_lock_in_reads_amplitude_and_phase():
     assert np.angle(value) == pytest.approx(0.3 - np.pi / 2, abs=1e-6)
     with pytest.raises(ValueError):
         model.lock_in([1.0, np.nan, 2.0], frequency, f_ref)
+
+
+def test_tone_gain_reads_a_known_transfer_through_noise_its_twin_shares():
+    rng = np.random.default_rng(11)
+    f_ref = 150e6
+    index = np.arange(1 << 14)
+    frequency = model.coherent(0.7e6, f_ref, index.size)
+    phase = 2 * np.pi * frequency / f_ref * index
+    reference = 0.5e-12 * np.sin(phase)
+    free = np.cumsum(rng.standard_normal(index.size)) * 0.2e-12 + rng.standard_normal(index.size) * 1e-12
+    gain = 1.25 * np.exp(-0.4j)
+    output = free + 0.5e-12 * abs(gain) * np.sin(phase + np.angle(gain))
+    assert model.tone_gain(output, free, reference, frequency, f_ref) == pytest.approx(gain, rel=1e-9)
+    assert model.tone_gain(free - (output - free), free, reference, frequency, f_ref) == pytest.approx(-gain, rel=1e-9)
+    # Read without its twin, the same output is far off.
+    alone = model.lock_in(output, frequency, f_ref) / model.lock_in(reference, frequency, f_ref)
+    assert abs(alone - gain) > 0.1
+
+
+def test_tone_gain_refuses_garbled_input():
+    f_ref = 150e6
+    index = np.arange(4096)
+    frequency = model.coherent(1e6, f_ref, index.size)
+    reference = 0.5e-12 * np.sin(2 * np.pi * frequency / f_ref * index)
+    with pytest.raises(ValueError):
+        model.tone_gain(reference, reference[:-1], reference, frequency, f_ref)
+    with pytest.raises(ValueError):
+        model.tone_gain(np.where(index == 7, np.nan, reference), reference, reference, frequency, f_ref)
+    with pytest.raises(ValueError):
+        model.tone_gain(reference, reference, np.zeros(index.size), frequency, f_ref)
+
+
+def test_tone_run_is_the_twin_of_a_longer_run_with_its_seed():
+    parameters = model.Parameters()
+    frequency = model.coherent(1e6, 150e6, 4096)
+    longer = model.run_locked(parameters, 150e6, 7, 6000, settle=model.SETTLE_CYCLES)["output_s"]
+    own = model.tone_transfer(parameters, 150e6, frequency, 7, cycles=4096)
+    shared = model.tone_transfer(parameters, 150e6, frequency, 7, cycles=4096, free=longer[:4096])
+    assert shared == own
+    assert 0.5 < abs(own) < 1.5
 
 
 def test_integrated_jitter_of_white_noise_follows_its_band():

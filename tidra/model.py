@@ -390,9 +390,9 @@ def _wrap(value, bits):
 
 
 class FilterCopy:
-    # gain tables in 1/8 LSB for |e| of 1 to 5, except the two inner integral weights
+    # gain tables in 1/8 LSB for |e| of 1 to 5, except the finer inner weights set in weights()
     TRACK_PROP = (None, 8 * 8, 16 * 8, 24 * 8, 32 * 8)
-    TRACK_INTEG = (None, 2, 3, 4, 5)
+    TRACK_INTEG = (None, 2, 3, 3, 3)
     ACQ_PROP = (2 * 8, 16 * 8, 24 * 8, 32 * 8, 40 * 8)
     ACQ_INTEG = (None, 2, 3, 4, 5)
 
@@ -443,8 +443,8 @@ class FilterCopy:
         if magnitude > 5 or magnitude == 0:
             return 0, 0
         if self.tracking:
-            prop = one // 8 if magnitude == 1 else self.TRACK_PROP[magnitude - 1] * one // 8
-            integ = one // 512 if magnitude == 1 else self.TRACK_INTEG[magnitude - 1] * one // 8
+            prop = 13 * one // 128 if magnitude == 1 else self.TRACK_PROP[magnitude - 1] * one // 8
+            integ = one // 1024 if magnitude == 1 else self.TRACK_INTEG[magnitude - 1] * one // 8
         else:
             prop = self.ACQ_PROP[magnitude - 1] * one // 8
             integ = one // 32 if magnitude == 1 else self.ACQ_INTEG[magnitude - 1] * one // 8
@@ -612,9 +612,12 @@ def step_response(parameters, kind, size, cycles, f_ref_hz=150e6, seed=1, noise=
 JITTER_CYCLES = 1 << 17
 JITTER_SEGMENT = 1 << 16
 JITTER_BAND_HZ = (10e3, 75e6)
-TONE_CYCLES = 1 << 14
+# A tone run shares its seed with the jitter run, which therefore also serves as its
+# tone-free twin and must be at least as long.
+TONE_CYCLES = 1 << 17
 TONE_S = 0.5e-12
 TONES_HZ = (0.1e6, 0.2e6, 0.4e6, 0.7e6, 1.0e6, 1.4e6, 2.0e6, 2.8e6, 4.0e6, 5.6e6, 8.0e6, 11e6, 16e6)
+SUPPLY_CYCLES = 1 << 14
 SUPPLY_V = 0.01
 SUPPLY_HZ = (0.1e6, 0.2e6, 0.5e6, 1e6, 2e6, 5e6, 10e6, 20e6)
 SETTLE_CYCLES = 2000
@@ -667,19 +670,40 @@ def bandwidth_and_peaking(frequencies, transfer):
     return corner, max(0.0, float(np.max(gain_db)))
 
 
-def tone_transfer(parameters, f_ref, frequency, seed, cycles=TONE_CYCLES, amplitude=TONE_S):
-    """Output over reference phase at one tone, in lock with noise."""
+def tone_gain(output, free, reference, frequency, f_ref):
+    """Complex transfer from reference to output at one tone, read against a tone-free twin run.
+
+    The twin has the same seed, so its noise is taken off the output sample by sample
+    and only the loop's response to the tone, and the decisions it changed, remain.
+    """
+    output, free, reference = (np.asarray(series, dtype=float) for series in (output, free, reference))
+    if not output.size == free.size == reference.size:
+        raise ValueError("the tone run, its twin and the reference differ in length")
+    drive = lock_in(reference, frequency, f_ref)
+    if not abs(drive) > 0:
+        raise ValueError("the reference holds no tone at this frequency")
+    return lock_in(output - free, frequency, f_ref) / drive
+
+
+def tone_transfer(parameters, f_ref, frequency, seed, cycles=TONE_CYCLES, amplitude=TONE_S, free=None):
+    """Output over reference phase at one tone, in lock with noise.
+
+    free is the output of the same run without the tone (seed, settle and length
+    alike), and is run here when not given.
+    """
     def stimulus(plant, cycle):
         if cycle == 0:
             plant.ref_tone = (amplitude, frequency, 0.0)
 
+    if free is None:
+        free = run_locked(parameters, f_ref, seed, cycles, settle=SETTLE_CYCLES)["output_s"]
     record = run_locked(parameters, f_ref, seed, cycles, settle=SETTLE_CYCLES, stimulus=stimulus)
     times = (SETTLE_CYCLES + 1 + np.arange(cycles)) / f_ref
     reference = amplitude * np.sin(2 * np.pi * frequency * times)
-    return lock_in(record["output_s"], frequency, f_ref) / lock_in(reference, frequency, f_ref)
+    return tone_gain(record["output_s"], free, reference, frequency, f_ref)
 
 
-def supply_pp(parameters, f_ref, frequency, seed, cycles=TONE_CYCLES, amplitude=SUPPLY_V):
+def supply_pp(parameters, f_ref, frequency, seed, cycles=SUPPLY_CYCLES, amplitude=SUPPLY_V):
     """Peak-to-peak output time modulation from a supply sine, in lock with noise."""
     def stimulus(plant, cycle):
         if cycle == 0:
@@ -693,10 +717,11 @@ def loop_figures(parameters, f_ref, seed=1):
     """jitter_ps, dj_supply_ps, bw_mhz and peaking_db at one reference frequency, with the parts behind them."""
     record = run_locked(parameters, f_ref, seed, JITTER_CYCLES, settle=SETTLE_CYCLES)
     jitter = integrated_jitter(record["output_s"], f_ref)
+    free = record["output_s"][:TONE_CYCLES]
     tones = sorted({coherent(frequency, f_ref, TONE_CYCLES) for frequency in TONES_HZ})
-    transfer = [tone_transfer(parameters, f_ref, frequency, seed + 1 + index) for index, frequency in enumerate(tones)]
+    transfer = [tone_transfer(parameters, f_ref, frequency, seed, free=free) for frequency in tones]
     bandwidth, peaking = bandwidth_and_peaking(tones, transfer)
-    supplies = [coherent(frequency, f_ref, TONE_CYCLES) for frequency in SUPPLY_HZ]
+    supplies = [coherent(frequency, f_ref, SUPPLY_CYCLES) for frequency in SUPPLY_HZ]
     pp = [supply_pp(parameters, f_ref, frequency, seed + 100 + index) for index, frequency in enumerate(supplies)]
     worst = supplies[int(np.argmax(pp))]
     paths = {name: supply_pp(only_path(parameters, name), f_ref, worst, seed + 100) * 1e12 for name in SUPPLY_PATHS}

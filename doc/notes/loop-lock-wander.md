@@ -30,3 +30,10 @@ The step is now removed in `bias_dac` (see "Bias DAC: full scale, supply rejecti
 `signoff sim` of `loop_full` at typ (schematic, `start_replica` in the top level, the present `bias_dac`, presets as above) set the lock flag near cycle 72 and held it to cycle 136, with 4.71 ps peak-to-peak over the hold window (limit 4 ps). The same deck with the earlier DAC, run the same day, set the flag near cycle 110 and gave 9.03 ps.
 
 The run of -2 words after HOLD is gone, and 121 of the 145 words are -1. The phase now walks from -0.5 ps at cycle 8 to -17.5 ps at cycle 88, about 0.2 ps a cycle, inside the inner code. An outer code at cycle 96 drops the fine code to 26 for one cycle and brings the phase back to -13.8 ps, where it stays within 0.3 ps to the end of the run. The hold window opens at cycle 73, so it holds the last 2.3 ps of the walk and the outer correction. A hold window that opened after the outer correction would read about 0.3 ps. This is attempt 2 for the row, and it is still missed.
+
+## Attempt 3: outer integral weights of at most 3/8 LSB
+
+The walk comes from the integrator, which the outer codes leave off after the preset errors are taken up (see "Loop filter gains, gears and hand-over", section "Overshoot of the integrator from codes 4 and 5"). With the tracking weights now at 13/128 and 1/1024 LSB on the inner code and at most 3/8 LSB of integral on the outer codes, `signoff sim signoff/tidra.toml loop_full --corner typ -j 1` (schematic, same presets and DAC as above) set the lock flag near cycle 72 and held it to cycle 137, with 3.66 ps peak-to-peak over the hold window (limit 4 ps). The model agreed within 2.13 %, and the run took 33 minutes.
+
+The outer codes took up the preset errors by cycle 17, and no outer code followed. The phase then walked inside the inner code from -1.6 ps at cycle 14 to -11.9 ps at cycle 137, about 0.06 ps a cycle against 0.2 ps a cycle above, so the integrator was left about 0.2 LSB off. The row is met in this attempt, but with 0.34 ps of margin, because the hold window still holds part of the walk.
+

@@ -26,7 +26,8 @@ The results file holds `failures`, `lock_us` and `lock_fallback_us` (worst cold 
 |---|---|
 | Worst cold start, calibrated | 8.16 µs |
 | Worst cold start, fallback | 6.20 µs |
-| Largest phase error at a hand-over | 17.6 ps |
+| Largest phase error at a hand-over | 18.8 ps |
+| `preset_start`, cycles to lock | 76 |
 | Failures | 0 |
 
-These come from `make cocotb` with `Parameters()` written to JSON (model, not a corner's block measurements), after the falling-edge release in search. The figures at each corner's measured parameters are in `model-loop.md`.
+These come from `tb/cocotb/run.py` with `Parameters()` written to JSON (model, not a corner's block measurements), with the tracking weights of 13/128 and 1/1024 LSB and outer integral weights of at most 3/8 LSB. The hand-over error was 17.6 ps with the earlier weights. The figures at each corner's measured parameters are in `model-loop.md`.
