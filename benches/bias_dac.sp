@@ -147,9 +147,11 @@ echo code_step_error_mv = $&code_step_error_mv
 alter rce resistance=1e9
 
 * HOLD STEP
-* HOLD rises at 1 us. The step is the largest move of VB in the 60 us after the
-* edge, and the offset is H less VB just before it. The core at rest draws less
-* base current than when it oscillates, so the offset in operation differs.
+* HOLD rises at 1 us. The step is the largest move of VB in the 200 us after the
+* edge, which holds the closing of XSH and the start of the supply loop some
+* 60 us after the edge. The offset is H less VB just before it. The core at rest
+* draws less base current than when it oscillates, so the offset in operation
+* differs.
 alter rlh resistance=1e9
 alter rhe resistance=10
 let code = 0
@@ -167,11 +169,11 @@ while code lt 16
     end
     let bit = bit + 1
   end
-  tran 10n 61u 0 10n
+  tran 10n 201u 0 10n
   meas tran vb_before avg v(vb) from=0.9u to=1u
   meas tran h_before avg v(xdac.h) from=0.9u to=1u
   let move = abs(v(vb) - vb_before)
-  meas tran move_max max move from=1u to=61u
+  meas tran move_max max move from=1u to=201u
   let hold_step = 1000*move_max
   let hold_offset = 1000*(h_before - vb_before)
   echo hold_step_mv_code_$c = $&hold_step

@@ -56,7 +56,7 @@ XCC PC VDD cap_cmim w=81.6u l=81.6u  ; 10 pF, 80 kHz
 * The base resistor drops what the core base current drops across the filter and
 * base resistors, so the mirror holds its ratio as beta moves.
 XQR VR QB QE VSS npn13G2 Nx=1  ; core pair is Nx = 8
-XRX VR QB VSS rppd w=0.5u l=24u  ; 12.4 kohm, 8 x 550 ohm plus 16 x XRF
+XRX VR QB VSS rppd w=0.5u l=19.73u  ; 10.2 kohm, 8 x 275 ohm plus 16 x XRF
 XCX VR QB cap_cmim w=163u l=163u  ; 40 pF, shunts the XRX noise above 320 kHz
 XRE QE VSS VSS rppd w=3u l=7.7u  ; eight core de-Q resistors and L2 halves
 
@@ -71,7 +71,7 @@ XMPT PT PG VDD VDD sg13_lv_pmos w={12*w_p} l={l_p} ng=12  ; copy of XMPO
 XMCT VT PC PT VDD sg13_lv_pmos w={12*w_p} l={l_c} ng=12  ; copy of XMCO
 + as={w_p*6*0.34u} ad={w_p*6*0.38u} ps={2*(6*w_p+6*0.34u)} pd={2*(6*w_p+6*0.38u)}
 XQT VT TB TE VSS npn13G2 Nx=1  ; copy of XQR
-XRTX VT TB VSS rppd w=0.5u l=8.5u  ; 4.4 kohm, base resistors only, so VT sits at VB
+XRTX VT TB VSS rppd w=0.5u l=4.23u  ; 2.2 kohm, base resistors only, so VT sits at VB
 XRTE TE VSS VSS rppd w=3u l=7.3u  ; XRE less 5 %
 
 * BASE FILTER
@@ -99,9 +99,8 @@ XIHP HB HOLD VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u p
 * (XQLS) against a matched stage with its base held (XQLR), and the pair XMLA and
 * XMLB turns the difference into a current at the bias diode of XMCO. The loop
 * sees the ripple as a change of the replica current, so it must not run while
-* a code ramps. With HOLD low, XSLI and XSLC short the two stages, so the pair
-* stays balanced and PCB keeps its level. Switches at PCB itself would kick XMCO
-* at the edge.
+* a code ramps. With HOLD low, XSLI and XSLC short the two stages, so a code
+* step reaches both alike. Switches at PCB itself would kick XMCO at the edge.
 XQLB LB LBB VSS VSS npn13G2 Nx=1  ; bias diode, about 40 uA
 XRLB VDD LB VSS rppd w=0.5u l=18.4u  ; 9.5 kohm
 XRLBB LB LBB VSS rhigh w=0.5u l=180u b=0  ; 500 kohm, the same base drop as XQLS and XQLR
@@ -113,10 +112,34 @@ XQLR LRC LRB VSS VSS npn13G2 Nx=1
 XRLRB LB LRB VSS rhigh w=0.5u l=180u b=0
 XCLR LRB VSS cap_cmim w=115u l=115u
 XRLRC VDD LRC VSS rppd w=0.5u l=18.4u
-XSLI LSB HOLD LRB LSB sg13_lv_pmos w=10u l=0.13u ng=2 as=1.7p ad=1.7p ps=13.4u pd=13.4u  ; well on LSB, no body effect
-XSLC LSC HOLD LRC LSC sg13_lv_pmos w=10u l=0.13u ng=2 as=1.7p ad=1.7p ps=13.4u pd=13.4u
-XMLA PCB LSC LT VSS sg13_lv_nmos w=10u l=1u ng=2 as=1.7p ad=1.7p ps=13.4u pd=13.4u
-XMLB LM LRC LT VSS sg13_lv_nmos w=10u l=1u ng=2 as=1.7p ad=1.7p ps=13.4u pd=13.4u
+XSLI LSB SC LRB LSB sg13_lv_pmos w=10u l=0.13u ng=2 as=1.7p ad=1.7p ps=13.4u pd=13.4u  ; well on LSB, no body effect
+XSLC LSC SC LRC LSC sg13_lv_pmos w=10u l=0.13u ng=2 as=1.7p ad=1.7p ps=13.4u pd=13.4u
+XRSC HOLD SC VSS rhigh w=0.5u l=720u b=0  ; 2 Mohm
+XCSC SC VSS cap_cmim w=81.6u l=81.6u  ; 10 pF, XSLI and XSLC open over a few us some 8 us after HOLD
+XNSC SC HB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; shorts the stages again at once when HOLD falls
+
+* PAIR INPUT COUPLING
+* The kit draws each HBT area with 10 % sigma, so the collectors of the two
+* stages sit tens of millivolts apart, and their base currents differ as well.
+* The pair therefore sees the collectors through XCGA and XCGB, with its gates
+* held at LB while HOLD is low and for some 60 us after it rises. The stages
+* settle from the HOLD edge and from the last code steps meanwhile (more than ten
+* times the 4 us of their base coupling), and the loop then starts at its own DC
+* state. XRPZ and XCPZ are of the same rhigh and MIM as the base resistors and
+* their coupling capacitors, so the delay moves with them over corners.
+XCGA LSC GA cap_cmim w=81.6u l=81.6u  ; 10 pF, 8 kHz with XRGA, under the loop band
+XRGA LB GA VSS rhigh w=0.5u l=720u b=0  ; 2 Mohm, carries no current
+XCGB LRC GB cap_cmim w=81.6u l=81.6u
+XRGB LB GB VSS rhigh w=0.5u l=720u b=0
+XSGA GA PZ LB VDD sg13_lv_pmos w=20u l=0.13u ng=4 as=3.4p ad=3.4p ps=26.8u pd=26.8u  ; about 200 ohm, holds the gates as XSLC lets go
+XSGB GB PZ LB VDD sg13_lv_pmos w=20u l=0.13u ng=4 as=3.4p ad=3.4p ps=26.8u pd=26.8u
+XRPZ HOLD PZ VSS rhigh w=0.5u l=720u b=0  ; 2 Mohm
+XCPZ PZ VSS cap_cmim w=199u l=199u  ; 60 pF, XSGA and XSGB open about 60 us after HOLD
+XNPZ PZ HB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; holds the gates again at once when HOLD falls
+
+* PAIR
+XMLA PCB GA LT VSS sg13_lv_nmos w=10u l=1u ng=2 as=1.7p ad=1.7p ps=13.4u pd=13.4u
+XMLB LM GB LT VSS sg13_lv_nmos w=10u l=1u ng=2 as=1.7p ad=1.7p ps=13.4u pd=13.4u
 XMLT LT IBF VSS VSS sg13_lv_nmos w={2*w_n} l={l_n} ng=2  ; 20 uA
 + as={w_n*2*0.34u} ad={w_n*0.38u} ps={2*(2*w_n+2*0.34u)} pd={2*(w_n+0.38u)}
 XMLM LM LM VDD VDD sg13_lv_pmos w=2u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; XMPB size

@@ -21,8 +21,8 @@ XRQP EP LP VSS rppd w={rdq_w} l={rdq_l}
 XRQN EN LN VSS rppd w={rdq_w} l={rdq_l}
 
 * BASE BIAS
-XRBP VB BP VSS rppd w=1u l=2u  ; 550 ohm from the DAC filter
-XRBN VB BN VSS rppd w=1u l=2u
+XRBP VB BP VSS rppd w=2u l=2u  ; 275 ohm from the DAC filter, low for phase noise
+XRBN VB BN VSS rppd w=2u l=2u
 XCBP BP VSS cap_cmim w=26u l=26u  ; 1 pF, holds the base at AC ground
 XCBN BN VSS cap_cmim w=26u l=26u
 .ends dco_core

@@ -6,7 +6,7 @@ The bias DAC sinks a 50 uA floor and four binary cells of 10, 20, 40 and 80 uA f
 
 The base filter is a 500 ohm rppd with 10 pF on VB (wide), and a 150 pF hold capacitor that a PMOS switch connects to VB while HOLD is high (narrow). While HOLD is low, a second mirror output and a second replica keep the hold capacitor near the VB level, so it is never connected at an old level. The second replica's base resistor models only the core base resistors, because no base current flows into the hold capacitor. The series resistance to VB is the same in both states, so the frozen code gives the same VB after HOLD rises.
 
-While HOLD is high, a supply loop holds the replica current against ripple on VDD. The replica emitter is coupled through 20 pF into a common-emitter HBT stage, which is compared with a matched stage whose base is held. An NMOS pair with a PMOS mirror load turns the difference into a current at PCB, the bias diode of the output cascode XMCO, so the loop moves the cascode gate against the ripple. Every node of the loop that reaches the mirror is referred to VDD, and its input to ground, so the loop adds no supply path of its own. The input coupling sets the low end near 50 kHz, and 10 pF on PCB is the dominant pole. The loop draws about 140 uA from VDD, through the three 9.5 kohm resistors and the 20 uA tail from the sink gate line. Its tightest headroom is across the NMOS pair, 0.11 V at slow and 0.09 V at fast with 1.14 V (code 15), which is where the loop gain at slow is lost. While HOLD is low, two PMOS switches short the bases and the collectors of the two stages, so a code step is not taken for ripple and the pair stays balanced at PCB. At DC the loop carries no signal, and the core current at every code is within 0.1 % of the design without it at all three corners and at fast with 1.14 V.
+While HOLD is high, a supply loop holds the replica current against ripple on VDD. The replica emitter is coupled through 20 pF into a common-emitter HBT stage, which is compared with a matched stage whose base is held. An NMOS pair with a PMOS mirror load turns the difference into a current at PCB, the bias diode of the output cascode XMCO, so the loop moves the cascode gate against the ripple. Every node of the loop that reaches the mirror is referred to VDD, and its input to ground, so the loop adds no supply path of its own. The input coupling sets the low end near 50 kHz, and 10 pF on PCB is the dominant pole. The loop draws about 140 uA from VDD, through the three 9.5 kohm resistors and the 20 uA tail from the sink gate line. Its tightest headroom is across the NMOS pair, 0.11 V at slow and 0.09 V at fast with 1.14 V (code 15), which is where the loop gain at slow is lost. While HOLD is low, two PMOS switches short the bases and the collectors of the two stages, so a code step is not taken for ripple. The pair sees the two collectors through 10 pF, with its gates biased at the bias diode's collector (LB) through 2 Mohm, so the offset of the stages never reaches PCB. Its gates are held at LB while HOLD is low and for about 60 us after HOLD rises, and the stage shorts open over a few microseconds some 8 us after the edge, so the loop starts from its own DC state (see "Hold step under mismatch"). At DC the loop carries no signal, and the core current at every code is within 0.1 % of the design without it at all three corners and at fast with 1.14 V.
 
 XSH closes slowly. When HOLD rises its gate falls at once to about 0.8 V through 6.7 pF and then through 2 Mohm with 20 pF, so the switch passes through its threshold over about 10 to 40 us. The remaining offset between the hold capacitor and VB then reaches VB as a small slow current. The tracking replica's emitter resistor is 5 % below XRE, which centres that offset over codes and corners, because the main output also feeds the core's base current and the copy does not. With HOLD falling, a PMOS pulls the gate up at once.
 
@@ -17,32 +17,32 @@ XSH closes slowly. When HOLD rises its gate falls at once to about 0.8 V through
 | `VB` | Base bias of both core devices |
 | `HOLD` | High once the code is frozen (`DACHOLD` of the logic), selects the narrow filter |
 
-The `bias_dac` testbench loads the DAC with the DCO at a middle band and prints, for every code with HOLD high, the core current, the VDD to VB gain at 1 MHz and its largest value from 100 kHz to 20 MHz (`vb_supply_max_db_code_N`), and the VB noise density at 1 MHz. It also prints both filter corners at code 8, read as the roll-off of the supply path. Two transients follow with the tank damped so that the DCO stays at rest. A step from code 8 to 9 with HOLD low gives `code_step_mv` and `code_step_error_mv`, the error 107 ns (16 reference cycles) after the edge. HOLD rising at codes 0, 8 and 15 gives `hold_offset_mv_code_N`, the hold capacitor less VB before the edge, and `hold_step_mv_code_N`, the largest move of VB in the 60 us after it.
+The `bias_dac` testbench loads the DAC with the DCO at a middle band and prints, for every code with HOLD high, the core current, the VDD to VB gain at 1 MHz and its largest value from 100 kHz to 20 MHz (`vb_supply_max_db_code_N`), and the VB noise density at 1 MHz. It also prints both filter corners at code 8, read as the roll-off of the supply path. Two transients follow with the tank damped so that the DCO stays at rest. A step from code 8 to 9 with HOLD low gives `code_step_mv` and `code_step_error_mv`, the error 107 ns (16 reference cycles) after the edge. HOLD rising at codes 0, 8 and 15 gives `hold_offset_mv_code_N`, the hold capacitor less VB before the edge, and `hold_step_mv_code_N`, the largest move of VB in the 200 us after it, which holds the closing of XSH and the start of the supply loop.
 
 | Figure (schematic, `signoff sim ... bias_dac --corner typ`) | Code 0 | Code 8 | Code 15 |
 |---|---|---|---|
-| Core current | 1.68 mA | 3.81 mA | 5.03 mA |
-| VDD to VB at 1 MHz (`vb_supply_db_code_N`) | -43.9 dB | -44.7 dB | -41.1 dB |
-| Largest, 100 kHz to 20 MHz (`vb_supply_max_db_code_N`) | -41.0 dB | -34.7 dB | -30.2 dB |
-| VB noise at 1 MHz (`vb_noise_nv_code_N`) | 6.8 nV/rtHz | 7.0 nV/rtHz | 7.0 nV/rtHz |
-| Offset of H at rest (`hold_offset_mv_code_N`) | -1.55 mV | -3.61 mV | -3.57 mV |
-| VB move after HOLD (`hold_step_mv_code_N`) | 0.27 mV | 0.29 mV | 0.28 mV |
+| Core current | 1.68 mA | 3.81 mA | 5.04 mA |
+| VDD to VB at 1 MHz (`vb_supply_db_code_N`) | -43.8 dB | -44.5 dB | -41.0 dB |
+| Largest, 100 kHz to 20 MHz (`vb_supply_max_db_code_N`) | -40.7 dB | -34.4 dB | -30.0 dB |
+| VB noise at 1 MHz (`vb_noise_nv_code_N`) | 6.9 nV/rtHz | 7.2 nV/rtHz | 7.2 nV/rtHz |
+| Offset of H at rest (`hold_offset_mv_code_N`) | -1.55 mV | -3.63 mV | -3.61 mV |
+| VB move after HOLD (`hold_step_mv_code_N`) | 0.05 mV | 0.08 mV | 0.08 mV |
 
-The code step is 11.59 mV and is within 0.03 mV of its end 107 ns after the edge. The testbench takes 46 s of CPU at typ. The filter corners are now read from the impedance at VB, because the supply path no longer rolls off as a plain RC: 8.1 MHz wide, and 1.5 MHz narrow against the level at 200 kHz, where the loop has already lowered the replica's impedance. They cannot be compared with the 0.66 and 10.4 MHz read earlier from the supply path.
+The code step is 11.64 mV and is within 0.20 mV of its end 107 ns after the edge. The testbench takes 85 s of CPU at typ (46 s before the hold transients were lengthened to 200 us), measured with other runs on the machine. The filter corners are now read from the impedance at VB, because the supply path no longer rolls off as a plain RC: 8.1 MHz wide, and 1.5 MHz narrow against the level at 200 kHz, where the loop has already lowered the replica's impedance. They cannot be compared with the 0.66 and 10.4 MHz read earlier from the supply path.
 
 At slow and fast the same testbench gives, at codes 0, 8 and 15:
 
 | Figure | slow | fast |
 |---|---|---|
-| Core current | 1.63, 3.78, 4.96 mA | 1.70, 3.78, 4.96 mA |
-| `vb_supply_db_code_N` | -40.6, -36.3, -30.0 dB | -47.9, -50.0, -48.9 dB |
-| `vb_supply_max_db_code_N` | -35.4, -30.6, -22.4 dB | -44.2, -41.1, -40.3 dB |
-| `vb_noise_nv_code_N` | 7.6, 8.5, 8.6 nV/rtHz | 6.3, 6.3, 6.2 nV/rtHz |
-| `hold_offset_mv_code_N` | +3.41, +5.97, +8.63 mV | -2.86, -6.08, -7.30 mV |
-| `hold_step_mv_code_N` | 0.22, 0.24, 0.21 mV | 0.33, 0.36, 0.35 mV |
-| `code_step_error_mv` (step) | -0.52 mV (13.2 mV) | +0.28 mV (10.1 mV) |
+| Core current | 1.63, 3.79, 4.98 mA | 1.70, 3.78, 4.96 mA |
+| `vb_supply_db_code_N` | -40.6, -36.4, -30.3 dB | -47.6, -49.6, -48.5 dB |
+| `vb_supply_max_db_code_N` | -35.3, -30.5, -22.4 dB | -44.1, -40.8, -40.0 dB |
+| `vb_noise_nv_code_N` | 7.7, 8.6, 8.7 nV/rtHz | 6.4, 6.4, 6.4 nV/rtHz |
+| `hold_offset_mv_code_N` | +3.36, +5.86, +8.50 mV | -2.86, -6.08, -7.30 mV |
+| `hold_step_mv_code_N` | 0.07, 0.11, 0.15 mV | 0.08, 0.17, 0.21 mV |
+| `code_step_error_mv` (step) | -0.20 mV (13.1 mV) | +0.49 mV (10.2 mV) |
 
-The calibration step settles more slowly at slow than before (-0.21 mV at 107 ns without the loop). The code step reaches both loop stages as a common-mode step through the 20 pF coupling capacitor, and the pair passes part of it to PCB, which XMCO now sees without the 200 kohm filter. The error is 4 % of the step. At fast it is the same as before (+0.30 mV). A first-stage load 30 % larger gave 5.5 dB more rejection at slow (-34.9 dB at 500 kHz, code 15) but an error of 0.76 mV at slow, so it was not kept.
+The largest code step error is 4.8 % of the step, at fast. With the pair coupled to the collectors directly it was -0.52 mV at slow and +0.28 mV at fast. A first-stage load 30 % larger gave 5.5 dB more rejection at slow (-34.9 dB at 500 kHz, code 15) but an error of 0.76 mV at slow, so it was not kept.
 
 ## Full scale at the slow corner
 
@@ -84,7 +84,7 @@ VDD to VB of the kept version, loaded by the DCO at rest, 50 uA reference, HOLD 
 | fast, 5 | -21.8 dB | -49.7 dB | -41.2 dB (20 MHz) |
 | fast, 15 | -13.6 dB | -48.7 dB | -40.2 dB (20 MHz) |
 
-Above 20 MHz the response stays within 0.4 dB of the design without the loop up to 100 MHz, with no peak. A 10 mV step on VDD moves VB by 0.08 to 0.14 mV at typ and 0.3 to 0.6 mV at slow (code 15) with no ringing, against 2.9 and 3.6 mV before. The model's `rails` deck, with the bias block and the LDOs on VDD, reads `dac_supply_db` -29.0 dB at typ and -24.4 dB at slow, against -9.6 and -10.3 dB. With it, `supply_jitter` in the model falls from 12.8 to 1.97 ps at typ (met) and from 28.6 to 10.99 ps at slow (see "Supply jitter above 3 ps from the bias DAC's supply gain").
+Above 20 MHz the response stays within 0.4 dB of the design without the loop up to 100 MHz, with no peak. Below the loop band, the pair coupling adds a second high-pass corner to that of the input, and VDD to VB peaks at -5.5 dB near 4 kHz (typ, code 15) against -10.6 dB without the loop, and at -6.4 dB near 6 kHz at slow (hand-run AC deck). From 25 kHz up the response is within 0.6 dB of the directly coupled pair. A 10 mV step on VDD moves VB by 0.08 to 0.14 mV at typ and 0.3 to 0.6 mV at slow (code 15) with no ringing, against 2.9 and 3.6 mV before. The model's `rails` deck, with the bias block and the LDOs on VDD, reads `dac_supply_db` -29.0 dB at typ and -24.4 dB at slow, against -9.6 and -10.3 dB. With it, `supply_jitter` in the model falls from 12.8 to 1.97 ps at typ (met) and from 28.6 to 10.99 ps at slow (see "Supply jitter above 3 ps from the bias DAC's supply gain").
 
 ## Noise on VB
 
@@ -98,9 +98,9 @@ This gave 8.6 nV/rtHz at code 8. What is left is mostly the mirror devices' own 
 
 ## Phase noise at the fast corner
 
-`signoff sim signoff/tidra.toml dco_pn --corner fast` (schematic, estimate) with the supply loop gives -105.8 dBc/Hz at code 5 (core part -106.4, VB part -114.8, 6.3 nV/rtHz, 408 MHz/V, 3.1 CPU-min), against -104.4 dBc/Hz before. The VB part gained 2.3 dB from the loop. The core part also reads 1.3 dB lower than the earlier figure, which this change does not explain, since other blocks on the tank were changed in the meantime. The row still misses by 0.2 dB.
+`signoff sim signoff/tidra.toml dco_pn --corner fast` (schematic, estimate) with the supply loop gives -105.8 dBc/Hz at code 5 (core part -106.4, VB part -114.8, 6.3 nV/rtHz, 408 MHz/V, 3.1 CPU-min), against -104.4 dBc/Hz before. The VB part gained 2.3 dB from the loop. The core part also reads 1.3 dB lower than the earlier figure, which this change does not explain, since other blocks on the tank were changed in the meantime. The row still missed by 0.2 dB.
 
-The core's base resistors were then lowered from 550 to 275 ohm in a scratch copy, with the replica's base resistor at 10.2 kohm (8 x 275 ohm plus 16 x XRF) and the tracking replica's at 2.2 kohm. The core current per code stays within 0.31 % at all three corners (DC, hand-run). The same testbench at fast gives -107.1 dBc/Hz (core part -108.0, VB part -114.7, 3.1 CPU-min), so the base resistors are worth 1.6 dB on the core part. The change is not made in `dco_core`, because it also moves the DAC's replica and was measured only at fast and without amp_cal.
+The core's base resistors are now 275 ohm (rppd, 2 um by 2 um) instead of 550 ohm. The replica's base resistor follows them at 10.2 kohm (8 x 275 ohm plus 16 x XRF) and the tracking replica's at 2.2 kohm. Against the 550 ohm design, the core current at every code moves by +0.11 % at most at typ, +0.42 % at slow (code 15) and +0.02 % at fast, and the hold offsets by 0.1 mV at most (`bias_dac` at each corner). The phase noise figures are in the note "DCO phase noise estimate".
 
 ## Hold filter
 
@@ -127,8 +127,82 @@ Now the tracking emitter resistor is trimmed, and XSH closes over tens of micros
 
 The edge kick is the coupling of the HOLD edges into VB and is gone within 50 ns. VB therefore stays within 0.4 mV of its level before the edge at every code and corner. Note that the narrow filter is fully in only some 40 us after HOLD rises, so the whole-loop deck, amp_cal and the model's short runs see the wide filter after HOLD. Its noise and supply figures are read with HOLD held high.
 
-Calibration still settles: a step from code 8 to 9 with HOLD low (11.6 mV on VB) is within 0.03 mV of its final value 107 ns after the edge at typ, against 0.14 mV for the design without the loop.
+Calibration still settles: a step from code 8 to 9 with HOLD low (11.6 mV on VB) is within 0.20 mV of its final value 107 ns after the edge at typ, against 0.14 mV for the design without the loop and 0.03 mV with the pair coupled directly.
 
 The slow amp_cal run was made before the three noise filters were added, which changes no DC level.
 
-The amp_cal testbench now also prints `vb_rest_mv`, the move of VB still to come after the reading window, taken from the VB slope over its last 40 ns as the tail of one exponential with the 0.24 us narrow time constant. With the DAC whose hold switch closes slowly and whose tracking copy is trimmed, `vb_settle_mv` is +0.2 and +0.3 mV at typ, +0.1 mV at fast and +1.0 mV at slow (band A), and `vb_rest_mv` stays below 0.25 mV at typ and fast and 0.71 mV at slow, so the amplitude read 150 ns after HOLD is within about 0.5 % of its settled value at the corners. In the six mismatch samples at typ VB still steps by -0.8 to -11.8 mV after HOLD, and the amplitude follows it (see the note "Peak detector matching and trip level").
+The amp_cal testbench now also prints `vb_rest_mv`, the move of VB still to come after the reading window, taken from the VB slope over its last 40 ns as the tail of one exponential with the 0.24 us narrow time constant. With the DAC whose hold switch closes slowly and whose tracking copy is trimmed, `vb_settle_mv` is +0.2 and +0.3 mV at typ, +0.1 mV at fast and +1.0 mV at slow (band A), and `vb_rest_mv` stays below 0.25 mV at typ and fast and 0.71 mV at slow, so the amplitude read 150 ns after HOLD is within about 0.5 % of its settled value at the corners. In the six mismatch samples at typ VB still stepped by -0.8 to -11.8 mV after HOLD, and the amplitude followed it (see the note "Peak detector matching and trip level"). The cause was in the supply loop and is described below.
+
+## Hold step under mismatch
+
+### What was seen
+
+In the six mismatch samples of `amp_cal` at typ, VB moved by -0.8 to -11.8 mV in the 150 ns after HOLD rose (`vb_settle_mv`), against +0.2 mV without mismatch, and samples 2 and 5 calibrated below 0.68 V.
+
+### Cause
+
+The kit draws the area of every HBT with 10 % sigma whatever its size, so the two 40 uA common-emitter stages of the supply loop differ by about 3.6 mV of base-emitter voltage (one sigma) and their collectors by some 50 mV. While HOLD was low, XSLC shorted the collectors and the pair saw nothing. When HOLD rose, the collectors separated at once. The loop first took this for ripple and moved the replica current, and then, as the 20 pF input coupling relaxed, the pair carried the offset at DC, where the loop has no gain, and moved PCB and the output cascode by tens of millivolts. The base currents differ in the same ratio, so the release of XSLI added a slower step of its own through the 500 kohm base resistors. The NMOS pair's own offset is there in both states of HOLD and gives no step.
+
+We reproduced it in a scratch deck with the `bias_dac` testbench's hold transient (DCO at rest, code 8, typ, schematic). With the kit's mismatch models, seed 2 moved VB by +5.8 mV at 150 ns and +11.7 mV at 40 us, with PCB 46 mV lower, and seed 5 by -3.3 and -9.3 mV. Offsets put in deliberately gave:
+
+| Offset in the scratch copy, 3 sigma | Code 0 | Code 8 | Code 15 |
+|---|---|---|---|
+| 270 ohm in the emitter of XQLS (10.8 mV) | 6.8 mV | 16.8 mV | 21.1 mV |
+| XMLA 11.5 um wide against 10 um (about 5 mV) | 0.26 mV | 0.28 mV | 0.25 mV |
+
+(largest move of VB in the 200 us after HOLD, typ)
+
+### Fix
+
+- The pair sees the collectors through 10 pF (XCGA, XCGB), with its gates biased at LB through 2 Mohm, so the offset of the stages stays on those capacitors.
+- XSGA and XSGB hold the pair gates at LB while HOLD is low and until about 60 us after it rises. Their gate node PZ charges through 2 Mohm into 60 pF. XSLI and XSLC open over a few microseconds about 8 us after the edge, from a second node SC (2 Mohm, 10 pF). In the 60 us the stages settle from the release and from the last code steps, whose remainder decays with the 4 to 5 us of the base coupling (500 kohm against the base input resistance, with 20 pF), and the loop then starts at its own DC state. Both delays use the same rhigh and MIM as the base coupling, so they move with it over corners. An NMOS on each node restores the shorts and the held gates at once when HOLD falls.
+
+With the fix, the same offsets move VB by at most 0.27 mV at every corner:
+
+| Offset, 3 sigma | typ (0, 8, 15) | slow (0, 8, 15) | fast (0, 8, 15) |
+|---|---|---|---|
+| 270 ohm in the emitter of XQLS | 0.05, 0.11, 0.06 mV | 0.06, 0.10, 0.20 mV | 0.08, 0.12, 0.16 mV |
+| 270 ohm in the emitter of XQLR | 0.05, 0.13, 0.17 mV | 0.06, 0.13, 0.12 mV | 0.07, 0.26, 0.26 mV |
+| XMLA 11.5 um wide | 0.05, 0.09, 0.07 mV | 0.06, 0.11, 0.16 mV | 0.08, 0.18, 0.22 mV |
+
+(scratch deck as above, one deck a code, 200 us after HOLD, schematic)
+
+With the kit's mismatch models, seeds 2 and 5 now move VB by 0.08 and 0.11 mV at most in the 150 us after HOLD (code 8, typ), against 11.7 and 9.3 mV before.
+
+The supply loop now runs only from about 60 us after HOLD rises, as the narrow filter does from 10 to 40 us. The `amp_cal` read 150 ns after HOLD and the whole-loop deck therefore see the DAC without its loop, and the supply and noise figures with HOLD held high are those of the running loop.
+
+### Attempts
+
+| Attempt | Change | Result | Kept |
+|---|---|---|---|
+| 1 | Pair gates coupled and biased at LB, no shorts in the stages | Hold step 0.06 mV (seeds 2 and 5), but after a calibration ramp (codes 15, 0, then up to 5) the input stage sat 83 mV below its bias and VB moved by -95 mV within 20 us | no |
+| 2 | As 1 with XSLI kept, gates free at the edge | -10 mV for seed 2, from the base currents | no |
+| 3 | As 2 with the gates held for 60 us | Seeds 2 and 5 within 0.3 mV, but with XSLC removed the code step error was -1.41 mV at typ | no |
+| 4 | As 3 with XSLC back and opening at the edge | 3 sigma stage offset 12 mV at 150 ns with 1 um holding switches, 1.8 mV with 20 um | no |
+| 5 | As 4 with XSLI and XSLC opening slowly | Table above | yes |
+
+After a calibration ramp (codes 15, 0, then one code every 107 ns up to 5, HOLD 107 ns after the last step, DCO at rest, typ) VB rises by +0.8 mV in 150 ns, +7.0 mV in 5 us and +8.4 mV in 150 us. Seeds 2 and 5 give the same within 0.2 mV, so the rise does not come from the loop, which is held then. The design before this change gave +0.9, +6.4 and +6.2 mV (20 us) without mismatch, and +15.2 and +0.2 mV at 20 us for seeds 2 and 5. The rise is the DAC's own settling after the ramp and has not been traced. Note that `vb_rest_mv` in amp_cal assumes the 0.24 us narrow time constant and cannot see it.
+
+### Mismatch samples
+
+`signoff sim signoff/tidra.toml amp_cal --corner typ --samples 5 -j 3` with the fix (schematic, about 12 minutes a run with three runs sharing the machine):
+
+| Run | `amp_pk_v` A, B | `cal_code` A, B | `vb_settle_mv` A, B | `vb_rest_mv` A, B | `amp_fullscale_pk_v` |
+|---|---|---|---|---|---|
+| typ | 0.827, 0.846 V | 5, 7 | +0.24, +0.27 | 0.00, -0.01 | 1.274 V |
+| Sample 1 | 0.893, 0.893 V | 6, 8 | +0.27, +0.46 | 0.18, 0.13 | 1.257 V |
+| Sample 2 | 0.833, 0.846 V | 5, 7 | +0.26, +0.23 | -0.03, 0.23 | 1.261 V |
+| Sample 3 | 0.829, 0.843 V | 5, 7 | +0.24, +0.14 | 0.03, -0.04 | 1.262 V |
+| Sample 4 | 0.851, 0.862 V | 5, 7 | +0.20, +0.13 | -0.12, -0.05 | 1.263 V |
+| Sample 5 | 0.853, 0.770 V | 6, 7 | +0.36, +0.72 | 0.35, 1.48 | 1.177 V |
+
+`amplitude_mismatch` is met, with 0.770 to 0.893 V, and VB now moves by +0.13 to +0.72 mV in the 150 ns after HOLD in every sample. The samples are new draws, because the DAC holds more devices ahead of the detector in the netlist, so they cannot be compared one by one with the CI run. Sample 5 in band B is still settling when it is read (`vb_rest_mv` 1.48 mV), which has not been traced. The collector-over-rail and collector-emitter figures are met (0.380 V least, 1.026 V most), and `cal_current_saving` at typ reads 33.8 %.
+
+At the other corners (`--corner fast,slow --samples 0 -j 2`, about 10 and 15 minutes):
+
+| Corner | `amp_pk_v` A, B | `cal_code` A, B | `vb_settle_mv` A, B | `amp_fullscale_pk_v` | `vce_fullscale_pk_v` |
+|---|---|---|---|---|---|
+| fast | 0.765, 0.736 V | 3, 4 | +0.10, +0.10 | 1.375 V | 1.115 V |
+| slow | 0.820, 0.811 V | 8, 11 | +0.84, +0.88 | 1.020 V | 1.012 V |
+
+Full scale still reaches 0.8 V at slow, and the collector-emitter peak in fallback stays under 1.6 V at fast.

@@ -35,27 +35,35 @@ The two parts are added in power and printed with their sum.
 
 ## Results
 
-From the schematic, `signoff sim signoff/tidra.toml dco_pn --corner X`.
+From the schematic with 275 Ω base resistors, `signoff sim signoff/tidra.toml dco_pn --corner X`.
 
 | Figure | typ | slow | fast | Limit |
 |---|---|---|---|---|
 | `bias_code` | 6 | 10 | 5 | |
-| `f_ghz` | 4.798 | 4.797 | 4.789 | |
-| `pn_1mhz_dbc` | −106.2 | −109.2 | −104.4 (missed) | −106 |
-| `core_dbc` | −107.0 | −109.8 | −105.1 | |
-| `vb_dbc` | −113.8 | −118.1 | −112.5 | |
-| `pushing_mhz_per_v` | 344 | 198 | 406 | |
-| `vb_noise_nv` | 8.4 | 8.9 | 8.3 | |
-| `isf_rms_cp_rad_per_pc` | 0.632 | 0.580 | 0.625 | |
-| `isf_rms_ep_rad_per_pc` | 0.241 | 0.212 | 0.238 | |
-| `cpu_minutes` | 3.65 | 3.55 | 6.12 | 6 |
+| `f_ghz` | 4.794 | 4.794 | 4.784 | |
+| `pn_1mhz_dbc` | −106.5 | −109.3 | −107.1 | −106 |
+| `core_dbc` | −107.1 | −109.9 | −108.0 | |
+| `vb_dbc` | −115.1 | −118.2 | −114.7 | |
+| `pushing_mhz_per_v` | 346 | 200 | 405 | |
+| `vb_noise_nv` | 7.2 | 8.7 | 6.4 | |
+| `isf_rms_cp_rad_per_pc` | 0.630 | 0.585 | 0.583 | |
+| `isf_rms_ep_rad_per_pc` | 0.248 | 0.214 | 0.243 | |
+| `cpu_minutes` | 1.76 | 1.76 | 3.01 | 6 |
 
-At the fast corner, code 15 gives −114.5 dBc/Hz (core −114.6, VB −129.8, pushing −48 MHz/V), so `pn_cal_penalty_db` is 10.1 dB against the 1 dB stretch row. Nearly all of it is in the core part. The calibrated swing is 0.83 V against 1.31 V at code 15 (3.9 dB), and the ISF on CP is 0.62 against 0.45 rad/pC (2.9 dB). The rest comes from the noise currents at the two sets of bias points.
+At the fast corner, code 15 gives −113.8 dBc/Hz (core −113.9, VB −129.4, pushing −74 MHz/V), so `pn_cal_penalty_db` is 6.7 dB against the 1 dB stretch row. Nearly all of it is in the core part. With the first design the figures were −114.5 dBc/Hz at code 15 and a penalty of 10.1 dB, and the calibrated swing was 0.83 V against 1.31 V at code 15 (3.9 dB), with the ISF on CP at 0.62 against 0.45 rad/pC (2.9 dB).
 
 ## Phase noise at the fast corner
 
-The estimate misses −106 dBc/Hz at fast by 1.6 dB (attempt 1 of 3, the design as it stands). The core part dominates at every corner, and within it the low-frequency part (noise at the offset weighted by the mean ISF) is larger than the part folded down from the carrier (964 against 574 (rad/s)²/Hz in a rerun of the typ noise deck on the kicked run's waveform). That part holds the low-frequency noise of the bases and their 550 Ω resistors as the HBTs turn it into collector current, and any flicker noise. We have not split it by device yet. The VB part is 6 to 9 dB below the core part with the DAC's filter in its narrow state.
+The first design missed −106 dBc/Hz at fast by 1.6 dB. The core part dominates at every corner, and within it the low-frequency part (noise at the offset weighted by the mean ISF) is larger than the part folded down from the carrier (964 against 574 (rad/s)²/Hz in a rerun of the typ noise deck on the kicked run's waveform). That part holds the low-frequency noise of the bases and their 550 Ω resistors as the HBTs turn it into collector current, and any flicker noise. We have not split it by device yet. The VB part is 6 to 9 dB below the core part with the DAC's filter in its narrow state.
 
-Ways to gain at fast, not tried yet:
-- A lower base resistance (550 Ω now) lowers the low-frequency part, but the DAC's replica is sized for 550 Ω, so the change must be made with the amplitude calibration.
-- A calibrated amplitude nearer the top of its window (0.92 V against 0.83 V found at fast) gains about 0.9 dB from the swing alone.
+The row is now met at every corner. The attempts at fast, from the schematic:
+
+| Attempt | Design | `pn_1mhz_dbc` at fast | Core, VB part | Kept |
+|---|---|---|---|---|
+| 1 | First design, 550 Ω base resistors | −104.4 | −105.1, −112.5 | no |
+| 2 | Bias DAC with its supply loop | −105.8 | −106.4, −114.8 | no |
+| 3 | 275 Ω base resistors, the DAC's replicas with them | −107.1 | −108.0, −114.7 | yes |
+
+Attempt 3 gains 1.6 dB on the core part at fast, 0.9 dB on the whole at slow (−108.3 before) and nothing at typ (−106.5 before). The lower base resistance also moves the tank a little. In `dco_tune` (code 15) the fast bottom moved from 4.670 to 4.668 GHz and the slow top from 4.925 to 4.924 GHz, so `range_high_margin` at slow lost 1.3 MHz. Fine step (252, 267 and 284 kHz at fast, typ and slow), overlap (32.4, 26.4 and 23.1 %) and code memory (2.4, 0.6 and 3.7 %) stay met. The frequency at each corner's calibrated code fell by 0.02 to 0.03 %.
+
+A calibrated amplitude nearer the top of its window would gain more, about 0.9 dB at fast from the swing alone (0.92 V against 0.83 V).
