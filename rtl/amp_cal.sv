@@ -4,7 +4,7 @@
 module amp_cal #(
   parameter int START_WAIT = 16,       // oscillator start-up at full bias, 107 ns
   parameter int WAIT = 32,             // five times the 18 ns base filter and 24 ns detector fall, 208 ns
-  parameter int STEP = 16              // cycles per code step
+  parameter int STEP = 32              // cycles per code step, settled to 0.5 % of a step when read
 ) (
   input  logic       clk,
   input  logic       rst_n,
@@ -24,7 +24,8 @@ module amp_cal #(
     DONE   = 3'd4
   } cal_state_t;
 
-  localparam int CW = $clog2(START_WAIT > WAIT ? START_WAIT : WAIT) + 1;
+  localparam int WAITS = START_WAIT > WAIT ? START_WAIT : WAIT;
+  localparam int CW = $clog2(WAITS > STEP ? WAITS : STEP) + 1;
 
   cal_state_t       current;
   logic [CW-1:0]    count;

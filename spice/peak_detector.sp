@@ -23,8 +23,8 @@ XCP VOUT VSS cap_cmim w=8.3u l=8.3u          $ 0.1 pF, 17 ns with R_P, the pair 
 * divides the bias node, so VREF is a ratio of like resistors times the bias
 * node voltage and follows the detector over corners.
 XM3 BIAS BIAS VDD VDD sg13_lv_pmos w=20u l=1u ng=20 ad=3.4p as=3.74p pd=6.8u ps=9.48u  $ 2.5 x pair, 15 uA
-XRT BIAS VREF VSS rppd w=1u l=72u b=0        $ trip point, 0.486 of the bias node
-XRR VREF VSS VSS rppd w=1u l=68u b=0
+XRT BIAS VREF VSS rppd w=1u l=70u b=0        $ trip point, half the bias node
+XRR VREF VSS VSS rppd w=1u l=70u b=0
 XCR VREF VSS cap_cmim w=16u l=16u
 
 * GATE OFFSET

@@ -555,10 +555,10 @@ module tidra_ctrl_tb;
         wait_dac(4'd1, 200, taken);
         check(taken == 32, $sformatf("settling wait of %0d cycles", taken));
         wait_dac(4'd2, 200, taken);
-        check(taken == 16, $sformatf("step of %0d cycles", taken));
+        check(taken == 32, $sformatf("step of %0d cycles", taken));
       end
       check(!cal_done, "calibration not done while it runs");
-      cycles(450);
+      cycles(600);
       check(cal_done, "calibration done");
       $display("info: trip at %0d gives code %0d, cal_low %0d, cal_fail %0d", trip_code, dac, cal_low, cal_fail);
       if (trip_code < 0)
@@ -578,7 +578,7 @@ module tidra_ctrl_tb;
     restart();
     cycles(450);
     $display("info: marginal trip at %0d gives code %0d", trip_code, dac);
-    known_miss(cal_done && dac == 4'd7 && !cal_fail && !cal_low, "marginal trip read at its own code");
+    check(cal_done && dac == 4'd7 && !cal_fail && !cal_low, "marginal trip read at its own code");
     trip_delay = 0;
 
     // Fallback and preset bias

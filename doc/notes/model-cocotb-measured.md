@@ -79,3 +79,29 @@ We tried a confirming read in `amp_cal` (attempt 2 for `logic_closed_loop`). Whe
 On transistors it failed. In the `amp_cal` runs of a `.ci/run` on a fresh clone of fac5efd, which was stopped once these runs had ended, the calibrated amplitude fell to 0.710 and 0.751 V at typ and 0.643 and 0.635 V at fast, below the 0.68 V limit, against 0.817 and 0.808 V and 0.763 and 0.730 V with the logic as it is (`signoff sim signoff/tidra.toml amp_cal` at each corner on the circuits of 872d18f). At fast the ramp tripped at code 3, went back to 2, and still read a trip there after 32 cycles. The peak detector falls much more slowly than it rises, so a read after a step down still sees the higher code. The confirming read was taken out again, and the row stays open.
 
 A fix must read the lower code from below, for example with a longer wait at each code step, or make the detector fall as fast as it rises. The Icarus bench keeps the case that shows the late read (a comparator that trips at code 7 only after 20 cycles there), printed as a known miss until the logic meets it.
+
+## Late trip, fixed with a longer code step
+
+`amp_cal` now holds every code for 32 reference cycles (213 ns at 150 MHz), as long as the wait at code 0. This is attempt 3 for `logic_closed_loop`. In the model the code reaches VB through the 20 ns filter and the detector follows with 30 ns. The comparator bit that the ramp reads at the end of a step left the plant three cycles earlier (the cycle in which the plant returns it and the two synchroniser flops), so the two lags have the step less three cycles to settle. Stepped once a reference cycle as the plant steps them, they leave this share of a code step at the read:
+
+| Step (cycles) | 147 MHz | 150 MHz | 153 MHz |
+|---|---|---|---|
+| 16 | 12.1 % | 12.8 % | 13.5 % |
+| 28 | 0.89 % | 1.00 % | 1.12 % |
+| 31 | 0.46 % | 0.52 % | 0.59 % |
+| 32 | 0.37 % | 0.42 % | 0.47 % |
+
+The 7 % given above for the 16-cycle step left out those three cycles. Thirty-two cycles is the shortest step that leaves less than 0.5 % at every reference frequency. The amplitude at the expected code lay 2.3 % (typ), 1.8 % (slow) and 3.8 % (fast) of a code step above the trip in the three cases that failed, so each is now read at its own code. On transistors VB follows a code with 17.7 ns after a 4.6 ns delay and the detector with 24 ns (note "amp_cal testbench: time a step"), which leaves about 0.14 % of a step after 32 cycles. What remains there is the comparator's decision time, 60 to 80 ns for 2 to 3 mV of overdrive, which raises the effective trip by about 0.015 V of amplitude at every code alike.
+
+The cocotb bench on the model, run by hand with the parameter files of the last CI run at each corner, gives:
+
+| Figure | Typ | Slow | Fast |
+|---|---|---|---|
+| Failures of 17 | 0 | 0 | 0 |
+| `lock_us` | 9.59 | 12.58 | 7.46 |
+| `lock_fallback_us` | 7.40 | 7.04 | 6.66 |
+| `handover_error_ps` | 22.0 | 28.4 | 15.5 |
+
+The three cases freeze codes 5, 13 and 4, the trip codes. In the Icarus bench the comparator that trips at code 7 only after 20 cycles now gives code 7, and that case is an ordinary check (`known_misses = 0`). Each calibration now takes 16 cycles more a code, which raised `lock_us` from 8.92, 11.04 and 6.82 us.
+
+On transistors the settled read uncovered a trip at fast below the amplitude window, which the late read had hidden. Measured settled, the detector trips at 0.647 V at fast and 0.711 V at typ (note "Peak detector trip with settled codes"). This also explains attempt 2. The codes it kept gave 0.643 and 0.635 V at fast and 0.710 V at typ, within 0.012 V of the settled trip, where the comparator is marginal. Most of that failure therefore came from the low trip and not from a slow fall of the detector. The detector's VREF was raised to half of the bias node, described in the same note, and `amp_cal` then calibrates to 0.817 and 0.815 V at typ, 0.762 and 0.728 V at fast, and 0.840 and 0.800 V at slow.

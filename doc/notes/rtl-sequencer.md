@@ -11,7 +11,7 @@ With `AUTO` high, `sequencer` takes the loop from the first clock after reset to
 | RELEASE | 4 | Divider released, codes held two cycles | 2 cycles |
 | LOOP | 5 | Acquisition gear, then tracking and the lock flag | loss of lock, or 2048 cycles without tracking |
 
-In fallback (`MODE` high) CAL is skipped and the bias code stays 15. A loss of lock in tracking, or an acquisition that never settles, goes back to COARSE and searches again with the bias code kept. `amp_cal` holds code 0 for 32 cycles (five times the 20 ns base filter and the detector), then steps every 16 cycles until the comparator trips. A trip at code 0 sets `cal_low`, and code 15 without a trip sets `cal_fail` and stays.
+In fallback (`MODE` high) CAL is skipped and the bias code stays 15. A loss of lock in tracking, or an acquisition that never settles, goes back to COARSE and searches again with the bias code kept. `amp_cal` holds code 0 for 32 cycles (five times the 20 ns base filter and the detector), then steps every 32 cycles until the comparator trips. The step is as long as the wait because the comparator must see each code settled, so that a trip just above a code is read at that code and not one later. A trip at code 0 sets `cal_low`, and code 15 without a trip sets `cal_fail` and stays.
 
 With `AUTO` low the register path is unchanged: the presets, `reg_run_cal`, `reg_loop_en` and `reg_track`. The whole-loop transistor run uses it.
 
@@ -32,4 +32,4 @@ In the decks, `AUTO` is tied to a 0 V source and the three outputs are appended 
 
 ## Checks
 
-The Icarus bench `tb/tidra_ctrl_tb.sv` runs the sequencer around its phase-accumulator DCO. It checks the order of the steps in both modes, that the bias code is 15 during the coarse search and that `DACHOLD` stays low until calibration ends, calibration failure and `cal_low`, the search at both ends and beyond them, the margin rule, at most two band moves, a relock after a 40 MHz jump without a second calibration, the acquisition time-out, and unlock only in tracking. Its last run gives `failures = 0` and `unknown_outputs = 0` (`signoff sim signoff/tidra.toml logic`, RTL in Icarus, 9.1 s of CPU).
+The Icarus bench `tb/tidra_ctrl_tb.sv` runs the sequencer around its phase-accumulator DCO. It checks the order of the steps in both modes, that the bias code is 15 during the coarse search and that `DACHOLD` stays low until calibration ends, calibration failure and `cal_low`, a comparator that trips only after 20 cycles at its code, the search at both ends and beyond them, the margin rule, at most two band moves, a relock after a 40 MHz jump without a second calibration, the acquisition time-out, and unlock only in tracking. Its last run gives `failures = 0`, `unknown_outputs = 0` and `known_misses = 0` (`signoff sim signoff/tidra.toml logic`, RTL in Icarus, 2.9 s of CPU).
