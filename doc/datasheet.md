@@ -9,9 +9,9 @@ The figures that miss a limit are listed in `signoff/pending`.
 
 ## Calibrated and fallback operation
 
-In calibrated mode the logic raises the bias code from 0 until the amplitude detector trips, in the band
-that the coarse search found. In fallback mode it holds the full-scale code 15. Where two values are given,
-they are the bands that hold 4.896 and 4.704 GHz.
+In calibrated mode the logic raises the bias code from 0, one code every 32 reference cycles, until the
+amplitude detector trips, in the band that the coarse search found. In fallback mode it holds the
+full-scale code 15. Where two values are given, they are the bands that hold 4.896 and 4.704 GHz.
 
 | Figure | typ | slow | fast | Source |
 |---|---|---|---|---|

@@ -28,7 +28,7 @@ VREF is back at half of the bias node (two 70 um rppd of 1 um width, the same to
 
 ## Results
 
-Schematic, `signoff sim signoff/tidra.toml amp_cal --corner X --samples 0` with the 32-cycle step. The slow run was made outside `signoff` from a copy of the deck that `signoff` writes at slow, with the transient extended from 5 to 7 us, because the two calibrations at slow no longer end within 5 us.
+Schematic, `signoff sim signoff/tidra.toml amp_cal --corner X --samples 0` with the 32-cycle step. The slow run was made outside `signoff` from a copy of the deck that `signoff` writes at slow, with the transient extended from 5 to 7 us, because the two calibrations at slow no longer end within 5 us. The bench now runs each calibration until CALDONE rises, within a 20 us bound (note "amp_cal testbench: time a step").
 
 | Run | `amp_pk_v` A | `amp_pk_v` B | `cal_code` A, B | `amp_fullscale_pk_v` | `current_saving_pct` | Span |
 |---|---|---|---|---|---|---|

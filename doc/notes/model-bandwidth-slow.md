@@ -109,4 +109,4 @@ The jitter, lock time and hand-over rows stay met, and the supply jitter stays m
 
 The loop figures took 65.6, 63.7 and 64.7 s of CPU at slow, fast and typ (`cpu_model_s`), against 21.2, 22.8 and 21.0 s in the CI run. The decks took 466, 515 and 496 s. The whole bench ran 10.6, 9.8 and 9.5 minutes on a machine shared with a `loop_full` run and other work, where the slow run of attempt 2 took 8.2 minutes earlier the same day. The 43 s added a corner therefore bring the bench to its 10-minute budget, and at slow past it under that load. Shorter runs for the tones above 4 MHz, which lie 8 dB or more below the passband at every corner, would save about 12 s a corner and were not made.
 
-A doubled fine step, as the fine-unit fault makes it, raised the bandwidth at typ with 7/64 and 1/512 LSB from 1.70 to 2.15 MHz to 3.94 to 4.24 MHz (model, fine table of the CI run doubled, not the patched deck, lock-in alone). The fault will therefore move the row.
+A doubled fine step, as the fine-unit fault makes it, raised the bandwidth at typ with 7/64 and 1/512 LSB from 1.70 to 2.15 MHz to 3.94 to 4.24 MHz (model, fine table of the CI run doubled, not the patched deck, lock-in alone). With the patch applied to a copy of the design with these weights, `signoff sim signoff/tidra.toml model` read 4.05 MHz at typ and 4.74 MHz at slow (schematic decks, model loop), so the fault moves the row out.
