@@ -139,10 +139,9 @@ design and what has not, with figures from the ``.ci/run`` of 9c61127. Figures a
    * - R15
      - The bang-bang gain puts the bandwidth far above 3 MHz.
      - Serious
-     - 1/8 LSB a sign and 1/512 integral for the inner codes through the ΣΔ, heavier outer weights.
-     - ``model.bw_mhz`` 2.44 / 3.47 / 1.30 MHz (model). The earlier 2.25 ps of hysteresis at slow was an
-       artefact of the model's TDC deck and had held the slow bandwidth down. The inner weights must now
-       bring it under 3 MHz (listed).
+     - 13/128 LSB a sign and 1/1024 integral for the inner codes through the ΣΔ, outer integral weights at
+       most 3/8 LSB. The model reads each tone against its noise-free twin run (``model-bandwidth-slow``).
+     - ``model.bw_mhz`` 1.35 / 2.74 / 0.88 MHz and peaking 0.81 / 0.44 / 1.13 dB, met (model).
    * - R16
      - The TDC was characterised with a STOP driver the chip does not have.
      - Serious
@@ -171,8 +170,8 @@ design and what has not, with figures from the ``.ci/run`` of 9c61127. Figures a
      - Serious
      - Calibration runs in the band found, before the fine search. The DAC mirror is cascoded.
      - A supply loop on the output cascode, active while HOLD is high, takes VB/VDD to -35.9 / -29.3 /
-       -41.5 dB at the calibrated code in the model's rail deck. Under mismatch it moves VB after HOLD
-       (listed as ``dac_hold_mismatch``).
+       -41.5 dB at the calibrated code in the model's rail deck. The loop's pair sees the stage collectors
+       through 10 pF, so stage mismatch no longer moves VB after HOLD (0.27 mV at most in the DAC bench).
    * - R21
      - The divider edge follows the 1.2 V supply.
      - Serious
@@ -202,8 +201,8 @@ design and what has not, with figures from the ``.ci/run`` of 9c61127. Figures a
      - Full scale misses the amplitude target at slow.
      - Serious
      - More full-scale DAC current (a 50 µA floor).
-     - ``amp_cal``: full scale 1.034 V at slow, calibrated amplitude met at every corner; collector-emitter peak
-       at full scale 1.114 V at fast. Two of six mismatch samples end below the window (listed).
+     - ``amp_cal``: full scale 1.019 V at slow, calibrated amplitude met at every corner; collector-emitter peak
+       at full scale 1.114 V at fast. The six mismatch samples calibrate to 0.767 to 0.869 V, met.
    * - R26
      - CI takes 78.5 minutes.
      - Serious
@@ -228,17 +227,16 @@ design and what has not, with figures from the ``.ci/run`` of 9c61127. Figures a
      - Noise on VB sets the phase noise.
      - Serious
      - The DAC filter is wide while calibration ramps and adds 150 pF when the code is frozen (``DACHOLD``).
-     - ``dco_pn`` counts the VB noise through the measured pushing: -105.8 dBc/Hz at fast (estimate), missed
-       by 0.2 dB (listed). VB noise is 6.3 to 8.7 nV/√Hz at 1 MHz.
+     - ``dco_pn`` counts the VB noise through the measured pushing: -106.5 / -109.3 / -107.1 dBc/Hz (estimate),
+       met with 275 ohm base resistors. VB noise is 6.3 to 8.7 nV/√Hz at 1 MHz.
    * - R31
      - Calibration in a band other than the final one misses the window.
      - Serious
      - The sequencer runs the coarse search at full scale, calibrates in the band found, then runs the fine
        search.
-     - ``amp_cal`` calibrates in the bands that hold 4.704 and 4.896 GHz at each corner, met. Of the cocotb
-       cold starts at the measured parameters, one calibrated case a corner freezes the code one above a
-       trip that lies within 0.34 % of a code, because each code is read before it settles (listed under
-       ``logic_closed_loop``, model).
+     - ``amp_cal`` calibrates in the bands that hold 4.704 and 4.896 GHz at each corner, met. ``amp_cal`` holds
+       each code 32 cycles and the detector trips at half its bias node, so ``logic_closed_loop`` is 0 at
+       every corner (model).
    * - R32
      - The drawn-cell rows first allowed 10 % and 20 % code-step deviations.
      - Moderate
