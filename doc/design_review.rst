@@ -134,7 +134,7 @@ design and what has not, with figures from the ``.ci/run`` of 9c61127. Figures a
      - The arbiter's regeneration nodes drive one inverter each before the latch, and every internal node is
        reset in precharge (``tdc-arbiter-memory``).
      - ``tdc.hysteresis_ps`` (project row, 1 ps): met at every corner. ``loop_full.wander_pp_ps`` (project
-       row, 4 ps) reads 4.7 ps at typ, down from 9.6 ps once VB no longer steps when HOLD rises. What is left
+       row, 4 ps) reads 4.15 ps at typ, down from 9.6 ps once VB no longer steps when HOLD rises. What is left
        is a slow walk inside the inner TDC code (listed, ``loop-lock-wander``).
    * - R15
      - The bang-bang gain puts the bandwidth far above 3 MHz.
