@@ -28,6 +28,7 @@ synth-check:
 	@grep -E '^ +[0-9]+ +cells$$' $(RTL_BUILD)/synth_stat.txt | tail -1
 
 # The model bench runs this at each corner with TIDRA_MODEL_PARAMS and
-# TIDRA_COCOTB_RESULTS set, and the run fails without them.
+# TIDRA_COCOTB_RESULTS set, and the run fails without them; TIDRA_COCOTB_BUILD
+# gives each corner its own build folder.
 cocotb: deps
 	$(PYTHON) tb/cocotb/run.py

@@ -1,4 +1,5 @@
 import json
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -441,3 +442,22 @@ def test_vb_supply_gain_is_the_pushing_times_the_dac_gain():
     plant = model.Plant(flipped, 150e6, 1, noise=False)
     plant.supply_tone = (0.01, 5e5)
     assert plant._gains()[0].real == pytest.approx(3.44e6, rel=1e-6)
+
+
+def test_cocotb_runs_of_two_corners_build_in_their_own_folders(tmp_path, monkeypatch):
+    seen = []
+
+    def fake_run(command, cwd, env, stdout, stderr):
+        seen.append(env["TIDRA_COCOTB_BUILD"])
+        results = {"failures": 0, "lock_us": 1.0, "lock_fallback_us": 1.0, "handover_error_ps": 1.0, "cases": {}}
+        Path(env["TIDRA_COCOTB_RESULTS"]).write_text(json.dumps(results))
+
+        class Completed:
+            returncode = 0
+        return Completed()
+
+    monkeypatch.setattr(model.subprocess, "run", fake_run)
+    for corner in ("typ", "slow"):
+        (tmp_path / corner).mkdir()
+        model.run_cocotb(tmp_path / corner / "p.json", tmp_path / corner)
+    assert seen == [str((tmp_path / "typ" / "cocotb").resolve()), str((tmp_path / "slow" / "cocotb").resolve())]

@@ -765,7 +765,10 @@ def run_cocotb(parameters_path, folder):
     results_path = Path(folder) / "cocotb_results.json"
     if results_path.exists():
         results_path.unlink()
-    environment = dict(os.environ, TIDRA_MODEL_PARAMS=str(parameters_path), TIDRA_COCOTB_RESULTS=str(results_path))
+    # Each corner builds and logs in its own folder: the corners run at once, and a
+    # shared build folder let one corner's records and results stand in another's.
+    environment = dict(os.environ, TIDRA_MODEL_PARAMS=str(parameters_path), TIDRA_COCOTB_RESULTS=str(results_path),
+                       TIDRA_COCOTB_BUILD=str((Path(folder) / "cocotb").resolve()))
     with open(Path(folder) / "cocotb.log", "w") as log:
         completed = subprocess.run(["make", "-s", "cocotb"], cwd=Path(__file__).resolve().parent.parent,
                                    env=environment, stdout=log, stderr=subprocess.STDOUT)
