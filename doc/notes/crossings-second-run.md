@@ -8,7 +8,7 @@ Full scale reads 0.573 V (at 68 ns, before VB has settled, see `amp_fullscale_se
 
 ## amp_cal at fast and hot, 1.14 V
 
-Calibration no longer ends at code 0 with a dead oscillator, as it did in the first run. It freezes codes 4 and 5, at 0.630 and 0.610 V, under the 0.68 V floor. Full scale is 1.338 V. The detector's trip falls with temperature, so at 125 °C it stops the ramp early. A trip level that tracks the DCO's swing over temperature (a reference derived from a replica of the detector's own rectifier at the same temperature) is the fix to try.
+Calibration no longer ends at code 0 with a dead oscillator, as it did in the first run. It freezes codes 4 and 5, at 0.630 and 0.610 V, under the 0.68 V floor. Full scale is 1.338 V. The detector appears to trip lower at 125 °C, so it stops the ramp early. Its trip was not read on its own at this crossing. A trip level that tracks the DCO's swing over temperature (a reference derived from a replica of the detector's own rectifier at the same temperature) is the fix to try.
 
 ## tdc at slow and cold
 
