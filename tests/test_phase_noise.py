@@ -160,3 +160,80 @@ def test_isf_recovered_from_synthetic_kicks():
 def test_kicked_run_without_its_columns_fails():
     with pytest.raises(MeasureError):
         phase_noise.isf_from_kicks({"time": np.arange(10.0), "v(cp)": np.zeros(10)}, [("cp", 1.0)])
+
+
+# CALIBRATED CODE FROM TRIP READS
+
+def test_comparator_read_at_half_supply():
+    assert phase_noise.comparator_high(1.19, 1.2)
+    assert not phase_noise.comparator_high(0.55, 1.2)
+    assert phase_noise.comparator_high(0.65, 1.2)
+    with pytest.raises(MeasureError):
+        phase_noise.comparator_high(float("nan"), 1.2)
+    with pytest.raises(MeasureError):
+        phase_noise.comparator_high(0.6, 0.0)
+
+
+def walk(trip_code, start):
+    asked = []
+
+    def tripped(code):
+        asked.append(code)
+        return code >= trip_code
+
+    return phase_noise.lowest_tripping_code(tripped, start), asked
+
+
+@pytest.mark.parametrize("start", [0, 3, 6, 7, 12, 15])
+def test_walk_finds_lowest_tripping_code(start):
+    code, asked = walk(6, start)
+    assert code == 6
+    assert 6 in asked and 5 in asked
+    assert len(asked) == len(set(asked))
+
+
+def test_walk_ends_at_the_ends():
+    assert walk(0, 4)[0] == 0
+    code, asked = walk(16, 9)
+    assert code == phase_noise.FULL_SCALE
+    assert asked[-1] == phase_noise.FULL_SCALE
+    assert walk(16, 15) == (15, [15])
+    with pytest.raises(MeasureError):
+        walk(6, 16)
+    with pytest.raises(MeasureError):
+        walk(6, -1)
+
+
+def test_trip_amplitude_known_answer_in_both_orders():
+    below = {"swing_v": 0.694, "over_v": -11.77e-3}
+    above = {"swing_v": 0.782, "over_v": 3.51e-3}
+    assert phase_noise.trip_amplitude(below, above) == pytest.approx(0.7618, abs=5e-4)
+    assert phase_noise.trip_amplitude(above, below) == pytest.approx(0.7618, abs=5e-4)
+    # Both reads above VREF: the line is carried down to VREF.
+    high = {"swing_v": 0.80, "over_v": 8e-3}
+    assert phase_noise.trip_amplitude(above, high) == pytest.approx(0.782 - 3.51e-3 * 0.018 / 4.49e-3, abs=1e-6)
+
+
+def test_trip_amplitude_rejects_flat_falling_or_garbled_reads():
+    read = {"swing_v": 0.70, "over_v": -5e-3}
+    with pytest.raises(MeasureError):
+        phase_noise.trip_amplitude(read, dict(read))
+    with pytest.raises(MeasureError):
+        phase_noise.trip_amplitude(read, {"swing_v": 0.78, "over_v": -9e-3})
+    with pytest.raises(MeasureError):
+        phase_noise.trip_amplitude(read, {"swing_v": float("nan"), "over_v": 2e-3})
+    with pytest.raises(KeyError):
+        phase_noise.trip_amplitude(read, {"swing_v": 0.78})
+
+
+def test_trip_figures_around_the_code():
+    reads = {5: {"swing_v": 0.694, "over_v": -11.77e-3, "tripped": False},
+             6: {"swing_v": 0.782, "over_v": 3.51e-3, "tripped": True}}
+    figures = phase_noise.trip_figures(reads, 6)
+    assert figures["cal_swing_v"] == 0.782
+    assert figures["cal_over_vref_mv"] == pytest.approx(3.51)
+    assert figures["below_over_vref_mv"] == pytest.approx(-11.77)
+    assert figures["detector_trip_v"] == pytest.approx(0.7618, abs=5e-4)
+    assert "detector_trip_v" not in phase_noise.trip_figures(reads, 5)
+    with pytest.raises(MeasureError):
+        phase_noise.trip_figures(reads, 7)

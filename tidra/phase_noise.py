@@ -124,13 +124,14 @@ def add_dbc(*levels):
 BAND_NEAR_4G8 = {"typ": 13, "slow": 4, "fast": 25}     # coarse units on, from dco_tune
 FINE_UNITS = 64
 FULL_SCALE = 15
-TRIP_V = 0.76                  # differential peak where the detector trips
+START_CODE = {"typ": 6, "slow": 10, "fast": 4}   # codes frozen in the last runs
 OFFSET_HZ = 1e6
 DCO_RAIL = 0.9
 IREF = 50e-6
 PUSH_SHARE = 0.02              # reference current step for the pushing run
-SEARCH_STOP = 20e-9
-SEARCH_STEP = 5e-12
+TRIP_STEP = 5e-12
+TRIP_STOP = 200e-9             # logic dwell of 32 reference cycles less its synchroniser
+TRIP_READ = 2e-9
 SETTLE = 12e-9
 KICK_STEP = 2e-12
 KICK_CHARGE = 10e-15           # about 2 % of the collector's peak charge
@@ -161,11 +162,12 @@ class Bench:
         self.folder = Path(os.environ["SIGNOFF_DIR"])
         self.vdd = float(os.environ["SIGNOFF_VDD"])
         self.corner = os.environ["SIGNOFF_CORNER"]
-        if self.corner not in BAND_NEAR_4G8:
-            raise SystemExit(f"no band is known for corner {self.corner}")
+        if self.corner not in BAND_NEAR_4G8 or self.corner not in START_CODE:
+            raise SystemExit(f"no band or starting code is known for corner {self.corner}")
         self.folder.mkdir(parents=True, exist_ok=True)
         self.netlist_text = self.netlist.read_text()
         self.cpu = 0.0
+        self.trip_reads = {}
 
     def run(self, name, body, control, options=()):
         lines = [f"dco_pn: {name}", *map(spice.include, (self.header, self.netlist, spice.STDCELLS, spice.ROOT / "spice/dco.sp")),
@@ -221,27 +223,93 @@ class Bench:
 
 
 # CALIBRATED CODE
+# The code is the one the logic freezes, the lowest whose comparator output is
+# high after the code has been held. Each trip read runs the DCO, DAC, detector
+# and comparator at one code from the DC solution for 200 ns, about the logic's
+# dwell, and reads the comparator at the end as the synchroniser would. The
+# walk starts at the code last frozen at the corner, and a wrong start costs
+# one more read for each code it is off.
 
-def amplitude(bench, band, fine, code):
-    name = f"search_{code}"
-    control = [f"tran 2p {SEARCH_STOP:.4e} 0 {SEARCH_STEP:.3e}", "let vd = abs(v(cp) - v(cn))",
-               f"meas tran swing max vd from={SEARCH_STOP - 2e-9:.4e}", 'echo "swing_v = $&swing"']
-    text = bench.run(name, bench.body(band, fine, code, hold=False), control)
-    return _figure(text, "swing_v", name)
+def trip_read(bench, band, fine, code):
+    """Swing, detector output over VREF and comparator output at the end of a held code."""
+    name = f"trip_{code}"
+    read_from = TRIP_STOP - TRIP_READ
+    body = bench.body(band, fine, code, hold=False)
+    body += ["Xcmp vdd 0 peak peakref cmp comparator",
+             "Cwpk peak 0 5f  $ wire estimate, detector to comparator", "Cwrf peakref 0 5f"]
+    control = ["save cp cn peak peakref cmp",
+               f"tran 2p {TRIP_STOP:.4e} 0 {TRIP_STEP:.3e}",
+               "let vd = abs(v(cp) - v(cn))", "let over = v(peak) - v(peakref)",
+               f"meas tran swing max vd from={read_from:.4e}",
+               f"meas tran over_vref avg over from={read_from:.4e} to={TRIP_STOP:.4e}",
+               f"meas tran cmp_out avg v(cmp) from={TRIP_STOP - 0.1e-9:.4e} to={TRIP_STOP:.4e}",
+               'echo "swing_v = $&swing"', 'echo "over_v = $&over_vref"', 'echo "cmp_v = $&cmp_out"']
+    text = bench.run(name, body, control)
+    read = {key: _figure(text, key, name) for key in ("swing_v", "over_v", "cmp_v")}
+    read["tripped"] = comparator_high(read["cmp_v"], bench.vdd)
+    return read
+
+
+def comparator_high(level, vdd):
+    """The comparator output as the synchroniser's first flip-flop takes it."""
+    if not (math.isfinite(level) and math.isfinite(vdd)) or vdd <= 0:
+        raise MeasureError(f"comparator output {level} V at VDD {vdd} V cannot be read")
+    return level > vdd / 2
+
+
+def lowest_tripping_code(tripped, start):
+    """Lowest code from 0 to FULL_SCALE at which tripped(code) holds, walking from start.
+
+    FULL_SCALE is returned when no code trips, as the logic's fallback does.
+    The trip is taken as monotonic in the code, as the logic's ramp assumes.
+    """
+    if not 0 <= start <= FULL_SCALE:
+        raise MeasureError(f"starting code {start} is outside 0 to {FULL_SCALE}")
+    code = start
+    if tripped(code):
+        while code > 0 and tripped(code - 1):
+            code -= 1
+        return code
+    while code < FULL_SCALE:
+        code += 1
+        if tripped(code):
+            return code
+    return FULL_SCALE
+
+
+def trip_amplitude(first, second):
+    """Swing at which the detector output reaches VREF, on the line through two trip reads."""
+    points = sorted((read["swing_v"], read["over_v"]) for read in (first, second))
+    (swing_low, over_low), (swing_high, over_high) = points
+    if not all(math.isfinite(value) for value in (swing_low, over_low, swing_high, over_high)):
+        raise MeasureError("a trip read holds a NaN or infinity")
+    if swing_high - swing_low < 1e-3 or over_high <= over_low:
+        raise MeasureError("the two trip reads do not give a rising detector output")
+    return swing_low - over_low * (swing_high - swing_low) / (over_high - over_low)
+
+
+def trip_figures(reads, code):
+    """Figures of the trip reads around the chosen code."""
+    if code not in reads:
+        raise MeasureError(f"code {code} has no trip read")
+    figures = {"cal_swing_v": reads[code]["swing_v"], "cal_over_vref_mv": reads[code]["over_v"] * 1e3,
+               "trip_reads": len(reads)}
+    if code - 1 in reads:
+        figures["below_over_vref_mv"] = reads[code - 1]["over_v"] * 1e3
+        figures["detector_trip_v"] = trip_amplitude(reads[code], reads[code - 1])
+    return figures
 
 
 def calibrated_code(bench, band, fine):
-    """Lowest bias code whose swing reaches the trip level, full scale when none does."""
-    low, high = 0, FULL_SCALE
-    if amplitude(bench, band, fine, high) < TRIP_V:
-        return FULL_SCALE
-    while low < high:
-        middle = (low + high) // 2
-        if amplitude(bench, band, fine, middle) >= TRIP_V:
-            high = middle
-        else:
-            low = middle + 1
-    return low
+    """Code that the logic freezes, with the trip reads made on the way kept in bench.trip_reads."""
+    bench.trip_reads = {}
+
+    def tripped(code):
+        if code not in bench.trip_reads:
+            bench.trip_reads[code] = trip_read(bench, band, fine, code)
+        return bench.trip_reads[code]["tripped"]
+
+    return lowest_tripping_code(tripped, START_CODE[bench.corner])
 
 
 # KICKED RUN, PUSHING RUN
@@ -398,6 +466,7 @@ def main():
     band = BAND_NEAR_4G8[bench.corner]
     try:
         code = calibrated_code(bench, band, FINE_UNITS)
+        trip = trip_figures(bench.trip_reads, code)
         results = {"": estimate(bench, band, FINE_UNITS, code)}
         if bench.corner == "fast":
             results["fullscale_"] = estimate(bench, band, FINE_UNITS, FULL_SCALE)
@@ -405,6 +474,8 @@ def main():
         print(f"dco_pn failed: {error}", file=sys.stderr)
         raise SystemExit(1)
     print(f"bias_code = {code}")
+    for name, value in trip.items():
+        print(f"{name} = {value:.6g}")
     for prefix, values in results.items():
         for name, value in values.items():
             figure = f"{prefix}{name}"

@@ -53,3 +53,15 @@ Sample 3 has the highest trip of the six, so it checks the top of the window aga
 VB at a given code depends on how long the ramp took to reach it. After the longer steps, VB at slow code 9 was 4.2 mV higher than with the 16-cycle step (0.9208 V against 0.9166 V), and the amplitude 0.840 V against 0.816 V. At typ band B code 7 it was 1.3 mV higher (0.815 V against 0.808 V). The DAC therefore has a slow part in its response to the ramp, which has not been looked into.
 
 The corner runs took 13 to 17 CPU-minutes at fast and typ and 25 at slow, and the samples 17 to 29, with the machine shared by four to eight other runs.
+
+## Trip reads in `dco_pn`
+
+`dco_pn` now finds its calibrated code with the detector and comparator themselves, in place of the fixed 0.76 V it used before (note "DCO phase noise estimate"). Each read holds one code from the DC solution for 200 ns at 4.79 GHz, with the comparator on the detector, and the code is the lowest at which the comparator output is high. The table gives the two reads around the chosen code and the amplitude where the line through them reaches VREF. Schematic, `signoff sim signoff/tidra.toml dco_pn --corner X`.
+
+| Corner | Code below: amplitude, over VREF | Chosen code: amplitude, over VREF | Trip | Code, fixed 0.76 V | `amp_cal` codes, CI run of c648336 |
+|---|---|---|---|---|---|
+| Fast | 3: 0.657 V, −7.2 mV | 4: 0.752 V, +10.9 mV | 0.695 V | 5 | 3, 4 |
+| Typ | 5: 0.694 V, −11.8 mV | 6: 0.782 V, +3.5 mV | 0.762 V | 6 | 5, 7 |
+| Slow | 9: 0.735 V, −4.2 mV | 10: 0.803 V, +5.8 mV | 0.764 V | 10 | 8, 11 |
+
+The trips lie 0.01 to 0.02 V below the figures above (0.71, 0.77 and 0.78 V), which were read after a direct step from code 15 in the band near 4.896 GHz. The detector gives 170 to 190 mV per volt of amplitude here at typ and fast and 150 mV/V at slow. The code at 4.79 GHz falls between the codes that `amp_cal` freezes in its two bands at every corner, and at fast it is now one code lower than with the fixed level.
