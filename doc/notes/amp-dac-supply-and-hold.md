@@ -181,7 +181,7 @@ The supply loop now runs only from about 60 us after HOLD rises, as the narrow f
 | 4 | As 3 with XSLC back and opening at the edge | 3 sigma stage offset 12 mV at 150 ns with 1 um holding switches, 1.8 mV with 20 um | no |
 | 5 | As 4 with XSLI and XSLC opening slowly | Table above | yes |
 
-After a calibration ramp (codes 15, 0, then one code every 107 ns up to 5, HOLD 107 ns after the last step, DCO at rest, typ) VB rises by +0.8 mV in 150 ns, +7.0 mV in 5 us and +8.4 mV in 150 us. Seeds 2 and 5 give the same within 0.2 mV, so the rise does not come from the loop, which is held then. The design before this change gave +0.9, +6.4 and +6.2 mV (20 us) without mismatch, and +15.2 and +0.2 mV at 20 us for seeds 2 and 5. The rise is the DAC's own settling after the ramp and has not been traced. Note that `vb_rest_mv` in amp_cal assumes the 0.24 us narrow time constant and cannot see it.
+After a calibration ramp (codes 15, 0, then one code every 107 ns up to 5, HOLD 107 ns after the last step, DCO at rest, typ) VB rises by +0.8 mV in 150 ns, +7.0 mV in 5 us and +8.4 mV in 150 us. Seeds 2 and 5 give the same within 0.2 mV, so the rise does not come from the loop, which is held then. The design before this change gave +0.9, +6.4 and +6.2 mV (20 us) without mismatch, and +15.2 and +0.2 mV at 20 us for seeds 2 and 5. The rise is the DAC's own settling after the ramp and is traced in "Creep after a calibration ramp". Note that `vb_rest_mv` in amp_cal assumes the 0.24 us narrow time constant and cannot see it.
 
 ### Mismatch samples
 
@@ -206,3 +206,102 @@ At the other corners (`--corner fast,slow --samples 0 -j 2`, about 10 and 15 min
 | slow | 0.820, 0.811 V | 8, 11 | +0.84, +0.88 | 1.020 V | 1.012 V |
 
 Full scale still reaches 0.8 V at slow, and the collector-emitter peak in fallback stays under 1.6 V at fast.
+
+## Creep after a calibration ramp
+
+### What was seen
+
+After a calibration ramp VB kept moving for microseconds after HOLD rose, with the DCO at rest. In the scratch deck described below, with codes 15, 0 and then 1 to 5, one every 107 ns, and HOLD 107 ns after the last step (typ), VB rose by 0.95 mV in 150 ns, 7.5 mV in 5 us and 8.9 mV by 150 us. The size and the sign depend on the codes the ramp passed last, so VB at a given code depended on the ramp. At about 490 MHz/V a creep of 6.5 mV is a drift of some 3 MHz after HOLD, which the loop must track.
+
+### Cause
+
+The binary cells are switched off by opening XS0 to XS3. The drain of a cell that is off then falls to ground, and its 4 um sink goes from saturation into deep triode. Its gate charge grows, and the charge is taken from XCG, so IBF falls. A cell switched on gives the charge back and IBF rises. The gate line returns to IB through XRG with a time constant of about 3 us (100 kohm against 20 pF and the sink gates), which is some 15 times the dwell of a calibration step. The kicks of a ramp therefore add up, and what is left on IBF when HOLD rises decays into VB, which moves by about 1.6 mV for each millivolt on IBF.
+
+We traced it in a scratch deck of the DAC alone, with the DCO at rest (tank damped by 25 ohm), the code lines and HOLD from kit inverters, and the ramp of amp_cal at typ in band A (code 15 at the operating point, 0 at 184 ns, then 1 to 5 every 213 ns, HOLD at 1.465 us). Each node is given against a run held at code 5 with the same HOLD edge (schematic, typ, about 21 s of CPU a run with other runs on the machine):
+
+| Node, ramp less held run | At HOLD | 150 ns | 1 us | 5 us | 20 us | 60 us |
+|---|---|---|---|---|---|---|
+| VB | -6.52 mV | -6.01 mV | -4.37 mV | -1.07 mV | -0.24 mV | 0.00 mV |
+| IBF | -3.98 mV | -3.76 mV | -2.85 mV | -0.78 mV | -0.01 mV | 0.00 mV |
+| H | -12.34 mV | -11.56 mV | -11.56 mV | -11.52 mV | -2.77 mV | 0.00 mV |
+| LSC | +297.7 mV | +290.1 mV | +268.6 mV | +173.8 mV | +17.2 mV | 0.0 mV |
+
+- IB moves by 0.06 mV at most, so the reference diode is not involved.
+- The drains of the cells that are off at code 5 (S1, S3) sit at 0 V, and those that are on sit 0.12 V below PG.
+- The hold capacitor lags because the tracking copy carries the same current error, and it drains into VB as XSH closes (0.24 mV left at 20 us).
+- The stages of the supply loop are far from their bias after the ramp and settle with the 10 us of their base coupling, but the pair gates are held until about 60 us, and VB is the same as in the held run from 60 us on.
+
+In amp_cal the code lines are low at the operating point and go to 15 at the first clock edge. The kicks of 0 to 15 and of 15 to 0 then add to those of the ramp, and the same scratch ramp started from code 0 leaves VB 3.85 mV above its level at HOLD, falling by 3.94 mV in the 20 us after it. The CI run of amp_cal at typ therefore read band A with VB some 3.7 mV above where it settles (see "Figures with the steered cells").
+
+### Guesses tested
+
+Each line is one change in the scratch copy of the DAC with the ramp above. The move is the largest of the VB readings at 150 ns, 1, 5, 20, 60 and 150 us after HOLD, against the held run.
+
+| Guess | Change in the scratch copy | Move of VB after HOLD |
+|---|---|---|
+| None | | +6.52 mV |
+| Charge on the sink gate line | XRG 1 kohm instead of 100 kohm (no fix, it lets the reference noise through) | 0.25 mV |
+| Start of the supply loop | Stage shorts and pair gates held for good (XRSC and XRPZ to VSS) | +6.52 mV |
+| Hold switch and hold capacitor | XSH never closes (XRHG to VDD) | +6.52 mV, 0.05 mV left at 20 us against 0.24 mV |
+| Steered cells | Each binary cell steered to VDD while its code bit is low | 0.30 mV |
+
+Leakage through an off switch is not a separate cause, since the off switch leaving its drain at ground is the cause itself. The filter has no DC path of its own to blame, because VB returns exactly to the level of the held run.
+
+### Proposed fix
+
+Each binary cell is steered between PG and VDD instead of being switched off, so every sink stays in saturation and its gate charge no longer changes with the code. Each cell gets an NMOS to VDD of the size of its switch, driven by a local inverter of its code bit of the HOLD inverter's size. The lines below go after XS3 in the subcircuit, with a short comment block above the sinks.
+
+```
+XD0 VDD CN0 S0 VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; as XS0, takes the cell while CODE0 is low
+XD1 VDD CN1 S1 VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; as XS1, takes the cell while CODE1 is low
+XD2 VDD CN2 S2 VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; as XS2, takes the cell while CODE2 is low
+XD3 VDD CN3 S3 VSS sg13_lv_nmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u  ; as XS3, takes the cell while CODE3 is low
+XN0N CN0 CODE0 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; CODE0 inverter, XIHN size
+XN0P CN0 CODE0 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; CODE0 inverter, XIHP size
+```
+
+CODE1 to CODE3 get the same pair of inverter devices (XN1N to XN3P). The cost is the current of the steered cells, (150 - 10 x code) uA from VDD, which is 0.18 mW at code 0 and 0.12 mW at code 5.
+
+### Figures with the steered cells
+
+Scratch deck as above, largest VB reading after HOLD against a run held at the final code (schematic):
+
+| Corner, ramp | Now | Steered |
+|---|---|---|
+| typ, 15, 0, 1 to 5 at 213 ns | +6.52 mV | 0.30 mV |
+| typ, as above from code 0 at the operating point, as in amp_cal | -3.94 mV | 0.23 mV |
+| typ, 15, 0, 1 to 5 at 107 ns | +8.90 mV | 0.56 mV, last step still settling |
+| typ, 15, 0, 1 to 11 at 213 ns | -1.47 mV | 0.21 mV |
+| slow, 15, 0, 1 to 8 at 213 ns | +3.35 mV | 0.95 mV, flat from 1 us (last step settling) |
+| fast, 15, 0, 1 to 3 at 213 ns | +8.11 mV | 0.12 mV |
+
+The `bias_dac` testbench, unchanged, with the steered cells against the same testbench on the present DAC (`signoff sim ... bias_dac` at each corner, schematic). Core current moves by 0.04 % at most, noise by 0.03 %, the filter corners not at all, and the hold offsets and steps by 0.002 mV at most. The other figures move:
+
+| Figure | typ | slow | fast |
+|---|---|---|---|
+| `vb_supply_db_code_0` | -43.75 to -43.19 dB | -40.58 to -40.11 dB | -47.55 to -46.93 dB |
+| `vb_supply_db` at the band A code (5, 8, 3) | -44.96 to -44.78 dB | -36.38 to -36.30 dB | -49.27 to -48.96 dB |
+| `vb_supply_db_code_15` | unchanged | unchanged | unchanged |
+| `vb_supply_max_db`, largest change | +0.45 dB (code 0) | +0.38 dB (code 0) | +0.25 dB (code 1) |
+| `code_step_mv` | 11.64 to 10.98 mV | 13.13 to 12.43 mV | 10.17 to 9.58 mV |
+| `code_step_error_mv` | +0.20 to -0.32 mV | -0.20 to -0.65 mV | +0.49 to -0.18 mV |
+
+A cell steered to VDD has its drain one source-gate voltage below VDD, and a cell on PG has its drain near PG, which also follows VDD. Every code therefore couples the supply through the drain overlap of the sinks into IBF as code 15 does now, which costs up to 0.6 dB at the low codes. The code step read at 2.2 us still held the tail of the kick on IBF. In 20 us scratch runs the step settles to 10.96 mV at typ (10.95 mV steered) and to 12.41 mV at slow (both), and the error 107 ns after the edge against that level is +0.88 mV now and -0.29 mV steered at typ, and +0.52 mV now and -0.63 mV steered at slow. At slow the kick of a cell switched on had made up part of the slower rise of the replica, so the step is slower there with the fix.
+
+`signoff sim signoff/tidra.toml amp_cal --corner typ --samples 0 -j 1` with the steered cells, against the CI run (schematic, 23.7 CPU-min with other runs on the machine):
+
+| Figure | CI, A | Steered, A | CI, B | Steered, B |
+|---|---|---|---|---|
+| `cal_code` | 5 | 5 | 7 | 7 |
+| `amp_pk_v` | 0.825 V | 0.799 V | 0.842 V | 0.811 V |
+| `vc_over_rail_v` | 0.407 V | 0.394 V | 0.416 V | 0.400 V |
+| `vce_pk_v` | 1.014 V | 1.009 V | 0.998 V | 0.993 V |
+| `f_cal_ghz` | 4.888 | 4.886 | 4.703 | 4.701 |
+| `vb_settle_mv` | -0.04 | +0.12 | -0.10 | +0.13 |
+| VB at HOLD | 946.7 mV | 942.9 mV | 973.8 mV | 968.7 mV |
+
+Full scale reads 1.242 V against 1.275 V, and `current_saving_pct` 33.0 % against 33.9 %. The codes hold. The amplitudes are lower by 3 to 4 %, because the CI run read them with VB still offset by the kicks, 3.7 mV high in band A as the scratch ramp from code 0 predicts, and VB would have crept back after HOLD. The settled operating point at a code is the same in both designs.
+
+### Status
+
+The DAC is left as it is. The steered cells remove the creep at every corner tested, but they move the calibrated amplitudes and the full scale of amp_cal at typ, raise VDD to VB by up to 0.6 dB at the low codes, and slow the code step at slow. amp_cal at slow and fast, the mismatch samples, the model and the loop decks have not been run with them. The `bias_dac` testbench also ran past its 2 minute limit at slow and fast with them while the machine was loaded, so the slow and fast figures above come from the same decks rerun by hand from their run folders. Run side by side at slow, the testbench took 108 s of CPU on the present DAC and 124 s with the steered cells, so the fix also needs a longer limit for that testbench.
