@@ -197,3 +197,21 @@ def test_whole_decks_restore_trtol_and_the_behavioural_settle_does_not():
     assert whole.index("set xtrtol=7") < whole.index("tran 1p 10n")
     assert "xtrtol" not in behavioural
     assert "benches/behavioural/dco.sp" in behavioural and "benches/behavioural/dco.sp" not in whole
+
+
+def test_open_run_ends_after_the_last_start_edge():
+    rises = np.array([60e-9, 66.7e-9, 73.4e-9])
+    assert loop.open_end(rises, 0.28e-9) == pytest.approx(73.4e-9 + 0.28e-9 + loop.READ_MARGIN, abs=1e-15)
+
+
+def test_step_run_ends_after_the_trace_row_of_its_last_read_edge():
+    period = 6.67e-9
+    rises = 72.2e-9 + period * np.arange(loop.STEP_CYCLES + 1)
+    end = loop.step_end(rises, period)
+    assert end == pytest.approx(rises[-2] + period / 2 + loop.READ_MARGIN, abs=1e-15)
+    assert rises[-2] + period / 2 < end < rises[-1]
+
+
+def test_step_run_needs_an_unread_edge():
+    with pytest.raises(ValueError):
+        loop.step_end(np.array([72.2e-9]), 6.67e-9)

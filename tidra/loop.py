@@ -70,6 +70,9 @@ FINE_RUN_WINDOW = 4e-9
 # The divider leaves reset two reference edges after the reset pin, and the
 # pre-run ends after its second edge.
 PRE_RUN_AFTER_RELEASE = 20e-9
+# Runs started in lock end this long after the last event they read, the divider
+# edge at START in the open run and the logic's trace row in the step runs.
+READ_MARGIN = 1e-9
 REF_EDGE = 100e-12
 LEVELS = ("dco", "divider", "tdc", "tidra")
 BEHAVIOURAL = ("dco", "divider")
@@ -247,10 +250,13 @@ def reference_edges(pre, ref_period, cycles, lead):
     return np.array(rises)
 
 
-def closed_loop(env, name, title, codes, rises, ref_period, until_lock, behavioural=(), fit=None, loop_enable=1):
+def closed_loop(env, name, title, codes, rises, ref_period, until_lock, behavioural=(), fit=None, loop_enable=1,
+                stop=None):
     """Closed loop to the last edge given or, with until_lock, until the lock flag rises and then for the
-    hold window, never past the last edge. With loop_enable 0 the codes stay at the presets."""
-    stop = rises[-1] + ref_period / 2
+    hold window, never past the last edge. With loop_enable 0 the codes stay at the presets. A stop given
+    ends the run there instead."""
+    if stop is None:
+        stop = rises[-1] + ref_period / 2
     step = BEHAVIOURAL_MAX_STEP if behavioural else MAX_STEP
     control = [f"save {SAVED}"]
     if until_lock:
@@ -478,20 +484,36 @@ def bias_dac_ports():
     raise spice.SimulationError("spice/bias_dac.sp holds no bias_dac subcircuit")
 
 
-def open_run(env, name, codes, rises, ref_period):
+def open_end(rises, start_delay):
+    """End of the open run, READ_MARGIN after START follows the last reference edge."""
+    return float(rises[-1]) + start_delay + READ_MARGIN
+
+
+def step_end(rises, ref_period):
+    """End of a step run, READ_MARGIN after the falling edge of the last reference edge it reads.
+
+    The step runs read one placed edge fewer than the open run, so the last edge of rises is never read.
+    The logic writes the trace row of a clock edge at the falling edge after it.
+    """
+    if len(rises) < 2:
+        raise ValueError("a step run needs an unread edge after the last one read")
+    return float(rises[-2]) + ref_period / 2 + READ_MARGIN
+
+
+def open_run(env, name, codes, rises, ref_period, stop):
     """The loop held open at the preset codes under the given reference edges: its divider edges."""
     wave, _ = closed_loop(env, name, "Tidra whole loop on transistors, open, under the step's reference edges",
-                          codes, rises, ref_period, until_lock=False, loop_enable=0)
+                          codes, rises, ref_period, until_lock=False, loop_enable=0, stop=stop)
     return measure.edge_times(wave["time"], wave["v(xt.div)"], CLOCK_THRESHOLD)
 
 
-def step_run(env, name, title, codes, rises, ref_period, release_rise, open_div):
+def step_run(env, name, title, codes, rises, ref_period, release_rise, open_div, stop):
     """Transistor loop started in lock, from the divider's release for STEP_CYCLES placed edges.
 
     Returns the phase errors, the open-loop errors that the divider edges of the open run (open_div) give
     against the same reference edges, the fine codes and the DCO count of each divider period.
     """
-    wave, rows = closed_loop(env, name, title, codes, rises, ref_period, until_lock=False)
+    wave, rows = closed_loop(env, name, title, codes, rises, ref_period, until_lock=False, stop=stop)
     t = wave["time"]
     first_placed = rises[rises > release_rise][0]
     ref_edges = measure.edge_times(t, wave["v(xt.start)"], CLOCK_THRESHOLD)
@@ -576,18 +598,22 @@ def loop():
     # TRANSISTOR RUNS STARTED IN LOCK
     # The open-loop trajectory comes from a run with the loop open under the phase
     # step's own reference edges, because the divider edges move with the timing of
-    # the reference edges near them.
+    # the reference edges near them. The open run reads one divider edge more than
+    # the step runs, for the DCO frequency over the window.
     phase_period = DIVIDE / pre.f_dco
     phase_rises = reference_edges(pre, phase_period, STEP_CYCLES + 1, lock_point + PHASE_STEP_LSB * tdc_lsb)
-    phase_open = open_run(env, "phase_open", codes, phase_rises, phase_period)
+    phase_open = open_run(env, "phase_open", codes, phase_rises, phase_period,
+                          open_end(phase_rises, pre.start_delay))
     f_window = window_frequency(phase_open, phase_rises[phase_rises > pre.release_rise][0], STEP_CYCLES)
     print(f"window_f_dco_ghz = {f_window / 1e9:.6f}")
     phase = step_run(env, "phase_step", "Tidra whole loop on transistors, phase step from lock", codes,
-                     phase_rises, phase_period, pre.release_rise, phase_open)
+                     phase_rises, phase_period, pre.release_rise, phase_open,
+                     step_end(phase_rises, phase_period))
     freq_period = DIVIDE / (f_window + FREQ_STEP_HZ)
     freq_rises = reference_edges(pre, freq_period, STEP_CYCLES + 1, lock_point)
     freq = step_run(env, "freq_step", "Tidra whole loop on transistors, frequency step from lock", codes,
-                    freq_rises, freq_period, pre.release_rise, phase_open)
+                    freq_rises, freq_period, pre.release_rise, phase_open,
+                    step_end(freq_rises, freq_period))
     counts = np.concatenate([phase[3], freq[3]])
     correction = float(np.mean(phase[2][-3:]) - codes.fine)
 

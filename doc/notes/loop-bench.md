@@ -24,6 +24,7 @@ The behavioural DCO (`benches/behavioural/dco.sp`) reads its bank codes from the
 - The phase step places the first reference edge so that DIV lags START by the TDC deck's sign threshold plus 3.5 mean vernier steps, with the reference at the pre-run's DCO frequency.
 - The frequency step places DIV on the sign threshold, with the reference 15 times 306.2 kHz above the DCO's frequency over the phase step's window (the largest fine step at any corner), so at least 15 fine LSB at every corner. The phase then walks about 6 ps a cycle and reaches the outer codes within the window.
 - The preset codes hold for two reference edges after the release, as the logic drops the first TDC word.
+- The step runs end 1 ns after the falling edge of their tenth placed edge, because the logic writes the trace row of a clock edge at the falling edge after it. The open run ends 1 ns after START follows its eleventh placed edge, which gives the last divider edge of the window frequency.
 
 ## Figures
 
@@ -87,11 +88,27 @@ Scratch copies of the typ decks were run outside `signoff`, reading ngspice's co
 - The maximum steps stay at 8 ps and 100 ps.
 - The behavioural settle keeps trtol 1. With `set xtrtol=7` it stopped on a time step too small in the bias cell's HBT at typ (at 432 ns in the bench, at 106 ns in a hand-run copy with the DC hints of `loop-dc-solution.md`), and the same copy with trtol 1 ran past that point.
 
+The phase-step deck of the CI run of c648336 at typ was run again by hand with a stop at each span boundary, with six to eight other ngspice runs on the eight cores. The spans are times in the deck, whose release falls at 62.0 ns and whose first placed edge at 72.2 ns.
+
+| Span | Points | Transient time | Share |
+|---|---|---|---|
+| DC solution | | 4.0 s | 1 % |
+| 0 to 62 ns, before the release | 7879 | 118.7 s | 43 % |
+| 62 to 72 ns | 1263 | 17.2 s | 6 % |
+| 72 to 133 ns, the ten edges read | 7744 | 119.8 s | 43 % |
+| 133 to 142.1 ns, after the last edge read | 1154 | 16.3 s | 6 % |
+| In all, with the DC solution | 18040 | 276.0 s | 15.1 ms a point |
+
+- The span before the release is the same in the pre-run, the open run and both step runs, about 480 s a corner. It is not shared (see Dead time).
+- The step runs now end 5.7 ns earlier and the open run about 2 ns earlier (Stimulus), which saves about 25 s a corner. No figure depends on the span cut.
+- The behavioural settle with `set xtrtol=3` (hand run of the CI run's typ deck) locked after 138 cycles with 16935 points (1766 rejected) against 27860 at trtol 1, in 228 s against 299 s under another load. Its lock point moved from −10.02 ps to −4.07 ps and its wander from 5.78 ps to 6.84 ps, so the transistor TDC's timing in the settle moved by 6 ps. It was not kept.
+
 ### Dead time
 
 - The pre-run ran to 13 cycles after the release only to give the open-loop trajectory. It now ends after the divider's second edge (75 ns instead of 142 ns at typ, 9563 points instead of 18003, 126 s instead of 240 s), and the open run under the phase step's edges gives the trajectory. Together they cost about 110 s more than the old pre-run, for the agreement in `loop-model-agreement.md`.
 - Every whole-deck run spends 62 ns before the release, of 75 to 142 ns. The DCO's amplitude is settled within 5 ns of the kick at typ (80 ns runs of `benches/loop_dco.sp` at the presets), but its frequency still rises by 0.58 MHz from 5 to 60 ns at typ and by 1.3 MHz from 45 to 115 ns at slow, with a time constant near 25 ns. A larger kick (±0.3 V) made the start worse. A release 20 ns earlier would save about 10 % of a corner but would more than double the drift inside the windows at slow, so it was not made.
-- Each run starts from the DC solution. Starting the open run and the two step runs from a state saved at the release would take out the 62 ns three times. It was not tried.
+- Each run starts from the DC solution. A state saved at the release cannot be reused, because ngspice cannot save or restore the co-simulated logic. A run restarted from node voltages would also start the logic with unknown outputs, which put the banks at code 0 until its first clock edge.
+- The DC solution takes about 4 s a whole-deck run, so a saved operating point or node hints from the pre-run would save at most 16 s a corner. They were not made.
 
 ### Runs
 
@@ -107,5 +124,7 @@ CPU seconds of the runs in Results, with two to three of these runs and three to
 | `phase_step`, `freq_step` | 250.6 s, 294.0 s | 215.7 s, 250.9 s | 309.8 s, 382.7 s |
 | In all | 1682.3 s (28.0 min) | 1333.1 s (22.2 min) | 1936.8 s (32.3 min) |
 
-`loop_full` at typ took 1995 s in all (33.3 min): 131 s of pre-run, 1645 s of settle (124260 points at 13.2 ms), 197 s of TDC deck and 8 s of fine runs. The behavioural settle costs more than before because it keeps trtol 1 and now runs 156 to 234 cycles, and the model's TDC deck takes about 200 s instead of 100 to 130 s. The budget of 10 minutes a corner for `loop` is still missed by a factor of about 2 to 3. What is left is three whole-deck runs of 75 to 142 ns at 13 ms a point, the TDC deck and the behavioural settle. The cuts still open are an earlier release, which moves the DCO inside the windows at slow, and a start state saved at the release, which was not tried.
+With the runs that end after their last read (`signoff sim` of `loop`, schematic, the circuits of c648336), every figure of the CI run came back unchanged at typ, slow and fast: `settle_locked` 1, `miscounts` 0 of 18, `correction_lsb` 4.67, 4.67 and 1.67, `phase_step_error_pct` 12.44, 20.36 and 4.43, `freq_step_error_pct` 12.01, 12.27 and 6.89, and `window_f_dco_ghz` 4.796835, 4.798198 and 4.800052. The open run lost 244, 234 and 252 points and each step run 714 to 717, against 18001 to 18057 points in the CI run. The CPU of these runs (1830.9 s at typ, 1810.0 s at slow, 1635.4 s at fast) is higher than the CI run's (1383.5 s, 1364.3 s, 1587.2 s), because eight to nine other ngspice runs shared the cores, so the cut is counted in points. At the CI run's 13 to 14 ms a point it is about 22 s a corner.
+
+`loop_full` at typ took 1995 s in all (33.3 min): 131 s of pre-run, 1645 s of settle (124260 points at 13.2 ms), 197 s of TDC deck and 8 s of fine runs. The behavioural settle costs more than before because it keeps trtol 1 and now runs 156 to 234 cycles, and the model's TDC deck takes about 200 s instead of 100 to 130 s. The budget of 10 minutes a corner for `loop` is still missed by a factor of about 2 to 3. What is left is three whole-deck runs of 75 to 142 ns at 13 ms a point, the TDC deck and the behavioural settle. The span before the release in the four whole-deck runs is about a third of a corner, the TDC deck about a tenth and the behavioural settle about a quarter. The cut still open is an earlier release, which moves the DCO inside the windows at slow.
 
