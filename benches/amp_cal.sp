@@ -4,7 +4,7 @@ amp_cal: DCO amplitude calibration in two bands with detector, comparator and lo
 .include benches/ctrl_amp.inc
 .model ctrl_cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/ctrl_cosim.vvp"] delay=300p
 
-.param t_release=70n
+.param t_release=3n
 .param ref_period={1/150e6}
 
 * SUPPLIES AND BIAS
@@ -22,8 +22,9 @@ Vcorner CORNER 0 {coil_q}  $ read by the control section to pick the bands
 * The reference reaches only the clock bridge of the logic, so a sine drives it
 * directly. A pulse would add breakpoints at each of its corners, and a kit
 * inverter would add devices to every time point. The phase puts the rising
-* edges near 4.4 ns plus whole periods, clear of the reset release.
-Vref REFCK 0 sin({vdd/2} {vdd/2} {1/ref_period} 0 0 107.4)
+* edges at 0.2 ns plus whole periods, so the logic drives code 15 within the
+* first nanosecond, and the reset release falls between two edges.
+Vref REFCK 0 sin({vdd/2} {vdd/2} {1/ref_period} 0 0 334.7)
 
 * OSCILLATOR, DAC AND AMPLITUDE SENSING
 xdco VDCO 0 CP CN EP EMN VB CON4 CON3 CON2 CON1 CON0 TON6 TON5 TON4 TON3 TON2 TON1 TON0
@@ -127,8 +128,12 @@ Vpb0 PB0 0 0
 * START
 * The run starts from the DC solution with the tank kicked. A start from uic
 * leaves the hold capacitor empty and the DAC bias nodes take longer than the
-* reset window to settle.
+* reset window to settle. The logic's outputs are low in the DC solution, so the
+* DAC code lines are held at code 15 there, which puts VB and the slow nodes of
+* the DAC at their full-scale levels. The lines are free from the first time
+* point and sit at code 0 until the first clock edge.
 .ic v(CP)=0.95 v(CN)=0.85
+.ic v(CODE3)={vdd} v(CODE2)={vdd} v(CODE1)={vdd} v(CODE0)={vdd}
 
 .control
 set num_threads=1
@@ -172,30 +177,42 @@ while bit lt 5
 end
 
 * FULL SCALE, BAND A
-* In reset the logic holds code 15 with the wide filter from its first clock
-* edge. This is the operating point of fallback mode, so the full-scale figures
-* are read here.
-let t_fs_end = 68e-9
-stop when time > $&t_fs_end
-* The stop time is only a bound. Each calibration runs until CALDONE rises, so
-* the span follows the logic's waits and its dwell a code, and a run that
-* reaches the bound fails on the CALDONE crossing that the readings rest on.
-tran 2p 20u 0 8p
+* In its start-up wait the logic holds code 15 with the wide filter and the
+* divider running, which is the operating point of fallback mode. The run pauses
+* when the code drops to 0 and reads the full-scale figures over the 10 ns that
+* end 1 ns before. VB is taken as settled there when its mean moved by less
+* than 0.1 mV from the 10 ns before (vb_fullscale_drift_mv).
+stop when time > 20e-9 when v(CODE3) < 0.6
+* The stop time is only a bound, which holds both calibrations up to code 15
+* (7.0 us at the 32-cycle dwell). Each calibration runs until CALDONE rises, and
+* a run that reaches the bound fails on the CALDONE crossing that the readings
+* rest on.
+tran 2p 8u 0 8p
+meas tran t_fs_drop when v(CODE3)=0.6 fall=1 td=20e-9
+let t_fs_end = t_fs_drop - 1e-9
+let t_fs_start = t_fs_end - 10e-9
+let t_fs_early = t_fs_start - 10e-9
 let vdiff = v(CP) - v(CN)
 let vce = v(CP) - v(EP)
-meas tran amp_fullscale_pk_v max vdiff from=58n to=$&t_fs_end
-meas tran vce_fullscale_pk_v max vce from=58n to=$&t_fs_end
-meas tran i_dco_fullscale avg i(Vdco) from=58n to=$&t_fs_end
+meas tran amp_fullscale_pk_v max vdiff from=$&t_fs_start to=$&t_fs_end
+meas tran vce_fullscale_pk_v max vce from=$&t_fs_start to=$&t_fs_end
+meas tran i_dco_fullscale avg i(Vdco) from=$&t_fs_start to=$&t_fs_end
+meas tran vb_fullscale avg v(VB) from=$&t_fs_start to=$&t_fs_end
+meas tran vb_fullscale_early avg v(VB) from=$&t_fs_early to=$&t_fs_start
+let vb_fullscale_drift_mv = 1000*(vb_fullscale - vb_fullscale_early)
 echo amp_fullscale_pk_v = $&amp_fullscale_pk_v
 echo vce_fullscale_pk_v = $&vce_fullscale_pk_v
+echo vb_fullscale_drift_mv = $&vb_fullscale_drift_mv
 
 * CALIBRATION, BAND A
 * The run pauses when CALDONE rises. DACHOLD rises with it and the hold
-* capacitor joins VB, which then settles with the narrow filter before the
-* figures are read over the last 10 ns. The read comes at 0.6 of the narrow
-* time constant, so vb_rest_mv gives what VB still has to move, taken from its
-* slope over the last 40 ns as the tail of one exponential.
-let t_settle = 150e-9
+* capacitor joins VB, and the figures are read over the 10 ns that end 40 ns
+* later. The code has then been held for 32 cycles, and VB moves by well under
+* a millivolt after HOLD, so the read needs no more of the 0.24 us narrow time
+* constant. vb_rest_mv gives what VB still has to move, taken from its slope
+* over the last 30 ns as the tail of one exponential.
+let t_settle = 40e-9
+let t_slope = 30e-9
 let t_narrow = 0.24e-6
 delete all
 stop when v(CALDONE) > 0.6
@@ -226,9 +243,9 @@ let cal_code = 8*(code_bit3 gt 0.6) + 4*(code_bit2 gt 0.6) + 2*(code_bit1 gt 0.6
 meas tran vb_hold find v(VB) at=$&t_done_a
 meas tran vb_read find v(VB) at=$&t_code
 let vb_settle_mv = 1000*(vb_read - vb_hold)
-let t_early = t_code - 40e-9
+let t_early = t_code - t_slope
 meas tran vb_early find v(VB) at=$&t_early
-let vb_rest_mv = 1000*(vb_read - vb_early)/(exp(40e-9/t_narrow) - 1)
+let vb_rest_mv = 1000*(vb_read - vb_early)/(exp(t_slope/t_narrow) - 1)
 let current_saving_pct = 100*(1 - i_dco_cal/i_dco_fullscale)
 echo amp_pk_v = $&amp_pk_v
 echo vc_over_rail_v = $&vc_over_rail_v
@@ -294,9 +311,9 @@ let cal_code = 8*(code_bit3 gt 0.6) + 4*(code_bit2 gt 0.6) + 2*(code_bit1 gt 0.6
 meas tran vb_hold find v(VB) at=$&t_done_b
 meas tran vb_read find v(VB) at=$&t_code
 let vb_settle_mv = 1000*(vb_read - vb_hold)
-let t_early = t_code - 40e-9
+let t_early = t_code - t_slope
 meas tran vb_early find v(VB) at=$&t_early
-let vb_rest_mv = 1000*(vb_read - vb_early)/(exp(40e-9/t_narrow) - 1)
+let vb_rest_mv = 1000*(vb_read - vb_early)/(exp(t_slope/t_narrow) - 1)
 echo amp_pk_v = $&amp_pk_v
 echo vc_over_rail_v = $&vc_over_rail_v
 echo vce_pk_v = $&vce_pk_v

@@ -116,10 +116,10 @@ The span at typ in the run of 9c61127 is 2.21 us. The logic sets 82 % of it, and
 | Codes 1 to 7, band B | `STEP` | 747 ns |
 | Narrow filter, band B | testbench | 150 ns |
 
-- The full-scale figures are read in reset, and the reset cannot be shortened. The DC solution has the DAC at code 0 (VB 0.8644 V, the code 0 level of the model bench's bias deck), because the logic's outputs are low until its first clock edge at 4.4 ns. VB then rises through the wide filter and still moves in the reading window. It averaged 0.969 V over 20 to 30 ns and 1.027 V over 58 to 68 ns, and the peak grew from 1.262 V (48 to 58 ns) to 1.273 V (58 to 68 ns). The full-scale figures, and the current saving taken against them, are therefore read before VB has settled at code 15. A profile deck that held code 15 from the DC solution, with the logic replaced by sources, read a peak of 1.290 V over 58 to 68 ns. It is left open here, because a fix moves the figure of the current saving row.
-- The 150 ns of narrow filter after each calibration stay, because VB still moves by 0.05 to 2.2 mV within them (`vb_settle_mv` in the run of 9c61127).
+- The full-scale figures are read in reset, and the reset cannot be shortened. The DC solution has the DAC at code 0 (VB 0.8644 V, the code 0 level of the model bench's bias deck), because the logic's outputs are low until its first clock edge at 4.4 ns. VB then rises through the wide filter and still moves in the reading window. It averaged 0.969 V over 20 to 30 ns and 1.027 V over 58 to 68 ns, and the peak grew from 1.262 V (48 to 58 ns) to 1.273 V (58 to 68 ns). The full-scale figures, and the current saving taken against them, are therefore read before VB has settled at code 15. A profile deck that held code 15 from the DC solution, with the logic replaced by sources, read a peak of 1.290 V over 58 to 68 ns. It was left open here, because a fix moves the figure of the current saving row. The section "Full scale after VB has settled" gives the fix.
+- The 150 ns of narrow filter after each calibration stayed, because VB still moved by 0.05 to 2.2 mV within them (`vb_settle_mv` in the run of 9c61127). They are now 40 ns (section "Cuts with the 32-cycle dwell").
 - The second calibration already starts from code 0 without the start-up wait, two reference cycles after the readings of band A.
-- Each calibration runs until CALDONE rises, so the span follows the waits and the dwell a code of `rtl/amp_cal.sv`. The stop time of the transient was 5 us, which a dwell of 32 cycles a code would exceed at slow (codes 9 and 12 give 5.4 us). It is now a bound of 20 us, which holds both calibrations up to code 15 at a dwell of up to 90 cycles. The readings of each band rest on the measured crossing of CALDONE, so a run that reaches the bound stops with an ngspice error instead of printing figures from the middle of a ramp.
+- Each calibration runs until CALDONE rises, so the span follows the waits and the dwell a code of `rtl/amp_cal.sv`. The stop time of the transient was 5 us, which a dwell of 32 cycles a code would exceed at slow (codes 9 and 12 give 5.4 us). It became a bound of 20 us, which holds both calibrations up to code 15 at a dwell of up to 90 cycles, and is now 8 us. The readings of each band rest on the measured crossing of CALDONE, so a run that reaches the bound stops with an ngspice error instead of printing figures from the middle of a ramp.
 
 ## Results with the sine reference
 
@@ -151,3 +151,55 @@ Every amplitude moved by less than 0.05 %, the codes are the same, and VB moved 
 | Slow after (load 5 to 7), against 19.6 min in the CI run of 9c61127 (load 8) | 14.8 min |
 
 The gain is about 1 to 2 %, as the count of points predicts. The typ runs did not run side by side, and most of their difference is the load. The 10 minute budget is met at fast and still missed at typ and slow on the shared machine. The six mismatch samples were not run. With a dwell of 32 cycles a code and the same codes, the code steps double and the span at typ grows from 2.21 us to 3.49 us, at slow from 3.17 us to 5.41 us and at fast from 1.68 us to 2.42 us, and the CPU time a run grows with it.
+
+## Where a run goes with the 32-cycle dwell
+
+We reran the typ deck of the CI run of c648336 outside `signoff`, with ngspice's counters printed after each segment of the transient. The run took 19.1 CPU-min on the shared machine (load 7 to 9), which is about 1.5 to 2 times a run alone.
+
+| Segment | Span | Points | Iterations a point | CPU | Per point |
+|---|---|---|---|---|---|
+| Reset and full-scale read | 68 ns | 8514 | 3.63 | 23 s | 2.71 ms |
+| Band A, start-up wait, settling wait and codes 1 to 5 | 1397 ns | 174620 | 3.33 | 484 s | 2.77 ms |
+| Band A, narrow filter | 150 ns | 18755 | 3.45 | 54 s | 2.89 ms |
+| RUNCAL pause | 13 ns | 1675 | 3.42 | 4 s | 2.49 ms |
+| Band B, settling wait and codes 1 to 7 | 1710 ns | 213788 | 3.21 | 550 s | 2.57 ms |
+| Band B, narrow filter | 150 ns | 18755 | 3.43 | 58 s | 3.07 ms |
+
+- Every segment sits at 125.0 points a ns, which is the 8 ps maximum step, with 3 rejected points in the run. The reference and the logic's events add no points.
+- The device load is 82 to 88 % of each segment, factor and solve 7 %. The analog blocks are nearly all of it.
+- The two ramps are 88 % of the CPU. Their length is 32 reference cycles a code, set by the logic, and the testbench can cut only the reset, the narrow-filter reads and the pause, about 11 % of the span.
+- Over 50 ns of the start-up on a scratch deck, a 2 ps or 8 ps print step gave the same points (6263 and 6261). KLU in place of SPARSE gave 19.4 s against 22.9 s, within what two runs of this length differ on this machine. With the logic, its bridges and the clock removed and the six kit drivers held by sources, the same span took 27.8 s against 31.6 s, so the co-simulation and its bridges are about a tenth of a point. None of these was kept.
+
+## Full scale after VB has settled
+
+The DC solution had the DAC at code 0, because the logic's outputs are low until its first clock edge. VB then rose for tens of nanoseconds, and the full scale was read from 58 to 68 ns while it still moved (1.273 V at typ against 1.290 V with code 15 held from the start).
+
+The DC solution now holds the four DAC code lines at code 15 (`.ic`), which is the logic's reset code, so VB and the slow nodes of the DAC start at their full-scale levels (VB 1.0455 V at typ). The lines are free from the first time point. The reference phase puts the first clock edge at 0.2 ns, so the lines sit at code 0 for about 0.5 ns only. Reset is released at 3 ns, and the full scale is read in the logic's start-up wait, where code 15, the wide filter and a running divider are the operating point of fallback mode. The run pauses when CODE3 falls at the end of that wait and reads over the 10 ns that end 1 ns earlier (110 to 120 ns at typ).
+
+We judge VB settled when its mean over the reading window differs from its mean over the 10 ns before by less than 0.1 mV, printed as `vb_fullscale_drift_mv`. It was -0.010 mV at typ and -0.013 mV at slow (fast in the results below). On a scratch deck at typ with this start, VB moved from 1.0425 V (0 to 10 ns) to 1.0367 V (60 to 70 ns) and 1.0365 V (150 to 160 ns), as the oscillating core draws base current, and the peak settled at 1.2946 V within 0.1 %.
+
+With this start, the calibration in band A ends one code higher at typ and slow (6 against 5, 9 against 8). VB at a given code depends on the DAC's history (pending item `dac_vb_creep`), and the DAC now enters the ramp from a settled code 15 instead of from its code-0 DC solution. The real logic holds code 15 throughout reset, so the new start is the nearer of the two. It adds one code step (213 ns) to band A at typ and slow.
+
+## Cuts with the 32-cycle dwell
+
+- The figures after each calibration are read over 30 to 40 ns after CALDONE instead of 140 to 150 ns. The code has been held for 32 cycles by then, and VB moves only through the DAC's slow creep. In one typ run that read both windows, the band A peak was 0.8568 V at 40 ns and 0.8589 V at 140 ns (VB 0.9508 and 0.9511 V), and the band B peak 0.8075 V and 0.8083 V. The difference is under 0.3 %, far inside the 0.68 to 0.92 V window. `vb_rest_mv` now takes the slope over the last 30 ns.
+- Reset lasts 3 ns instead of 70 ns, since the full scale is read in the start-up wait.
+- The transient's bound is 8 us instead of 20 us. Both calibrations up to code 15 at the 32-cycle dwell take 7.0 us, so a run that never sees CALDONE fails after 8 us of simulated time instead of 20 us.
+
+Together these remove 287 ns of span, 8 % at typ, while the higher code in band A adds 213 ns at typ and slow.
+
+## Results with the settled full scale
+
+Schematic, `signoff sim signoff/tidra.toml amp_cal --corner X --samples 0`, against the CI run of c648336. CPU is that of the ngspice process, with the machine load given. The six mismatch samples were not run.
+
+| Figure | Typ before | Typ after | Slow before | Slow after | Fast before | Fast after |
+|---|---|---|---|---|---|---|
+| `cal_code` A, B | 5, 7 | 6, 7 | 8, 11 | 9, 11 | 3, 4 | 4, 5 |
+| `amp_pk_v` A, B | 0.825, 0.842 | 0.857, 0.807 | 0.818, 0.803 | 0.842, 0.783 | 0.764, 0.734 | 0.800, 0.784 |
+| `amp_fullscale_pk_v` | 1.275 | 1.295 | 1.019 | 1.119 | 1.374 | 1.378 |
+| `vb_fullscale_drift_mv` | | -0.010 | | -0.013 | | -0.001 |
+| `current_saving_pct` | 33.87 | 34.11 | 14.32 | 20.86 | 46.21 | 44.34 |
+| Span | 3.49 us | 3.42 us | 4.98 us | 4.91 us | 2.42 us | 2.57 us |
+| CPU (load) | | 18.4 min (2 to 3) | | 26.7 min (4 to 9) | | 15.6 min (2 to 3) |
+
+Every amplitude, collector-over-rail and collector-emitter row is met at the three corners, and the current saving at fast. At fast both bands also end one code higher, so the span grows. The 10 minute budget is still missed by 1.5 to 2.7 times on the shared machine, because the ramps at 32 cycles a code are nearly all of the run.
