@@ -207,10 +207,12 @@ echo vb_fullscale_drift_mv = $&vb_fullscale_drift_mv
 * CALIBRATION, BAND A
 * The run pauses when CALDONE rises. DACHOLD rises with it and the hold
 * capacitor joins VB, and the figures are read over the 10 ns that end 40 ns
-* later. The code has then been held for 32 cycles, and VB moves by well under
-* a millivolt after HOLD, so the read needs no more of the 0.24 us narrow time
-* constant. vb_rest_mv gives what VB still has to move, taken from its slope
-* over the last 30 ns as the tail of one exponential.
+* later. The code has then been held for 32 cycles, and the peak read at 40 ns
+* and at 140 ns after HOLD differs by under 0.3 %, so the read needs no more of
+* the 0.24 us narrow time constant. The slower settling of the DAC's sink filter
+* line after a ramp (several millivolts over microseconds) is not read here.
+* vb_rest_mv gives what VB still has to move on the narrow time constant, taken
+* from its slope over the last 30 ns as the tail of one exponential.
 let t_settle = 40e-9
 let t_slope = 30e-9
 let t_narrow = 0.24e-6
