@@ -5,7 +5,7 @@ The architecture was reviewed before design work by readers who took no part in 
 A second reading of the architecture added cases C1 to C5. The first transistor loop was then read as a design
 review (R14 to R29), and the revised plan once more (R30 to R34). Each row gives the failing case, its severity,
 what the design does about it, and the test or run that covers it. The status says what has run on the current
-design and what has not, with figures from the ``.ci/run`` of 9c61127. Figures are from the schematic unless a row says model.
+design and what has not, with figures from the ``.ci/run`` of de24b60. Figures are from the schematic unless a row says model.
 
 .. list-table::
    :header-rows: 1
@@ -22,28 +22,27 @@ design and what has not, with figures from the ``.ci/run`` of 9c61127. Figures a
      - Replaced by R15: the tracking gains are fractional. The TDC word of reference edge k is captured on the
        following falling edge and moves the fine code at edge k + 1.
      - ``model.bw_mhz`` and ``model.peaking_db`` at every corner and at 147, 150 and 153 MHz. Peaking met
-       (0.6 to 1.4 dB, model). Bandwidth 2.44 / 3.47 / 1.30 MHz, missed at slow since the sign threshold is
-       read at the chip's timing (listed).
+       (0.44 to 1.18 dB, model). Bandwidth 1.35 / 2.74 / 0.86 MHz, met (model, R15).
    * - R2
      - Supply ripple on a starved-cell lock point and on the clock paths adds 1.3 to 1.6 ps pp.
      - Serious
      - The lock point is the sign arbiter on the undelayed edges. ``ref_buffer``, the TDC, ``cml2cmos``,
        ``tspc_div4`` and ``retime`` sit on the second LDO instance.
      - ``tdc`` prints the lock point's clock-rail sensitivity, and ``model.dj_supply_ps`` adds every path with
-       its own gain and phase, with VB read at the calibrated code. Met at typ (1.48 ps pp), missed at slow
-       and fast (8.06 and 8.41 ps pp, model, listed).
+       its own gain and phase, with VB read at the calibrated code. Met at typ (1.42 ps pp), missed at slow
+       and fast (11.56 and 8.38 ps pp, model, listed).
    * - R3
      - Two-tap dither leaves 3 to 5 ps steps, so the TDC stays bang-bang and LSB²/12 does not hold.
      - Serious
      - No dither. The TDC is a bang-bang detector in lock by design.
      - ``model.jitter_ps`` from the time-domain model with the measured thresholds, the ΣΔ, the latency and
-       seeded noise: 0.22 to 0.69 ps rms (model estimate), met.
+       seeded noise: 0.21 to 0.87 ps rms (model estimate), met.
    * - R4
      - A fine unit of switch capacitance against a MIM coarse LSB moves the ratio with the corner.
      - Serious
      - The fine unit is MIM on the emitter tap, so both banks follow the MIM corner.
-     - ``dco_tune`` prints each fine step and each coarse overlap at every corner. Fine steps up to 284 kHz,
-       met. The least overlap is 23.0 % at slow, met, once each window fits its slot and waits for the units a
+     - ``dco_tune`` prints each fine step and each coarse overlap at every corner. Fine steps up to 285 kHz,
+       met. The least overlap is 23.1 % at slow, met, once each window fits its slot and waits for the units a
        change turns off (``dco-tune-bench``).
    * - R5
      - CI did not fit 120 minutes on two cores.
@@ -94,12 +93,12 @@ design and what has not, with figures from the ``.ci/run`` of 9c61127. Figures a
      - A 2 mV Vbe step is a 10.5 % current step at -40 °C.
      - Moderate
      - The amplitude window is checked at the fast corner.
-     - ``amp_cal`` at fast: 0.763 and 0.730 V in the two bands, met.
+     - ``amp_cal`` at fast: 0.800 and 0.784 V in the two bands, met.
    * - R13
      - ``vce_peak`` is judged at the calibrated code while code 15 runs at every start.
      - Moderate
      - The full-scale code is sized for the fast corner too.
-     - ``amp_cal`` prints the full-scale collector-emitter peak: 1.114 V at fast.
+     - ``amp_cal`` prints the full-scale collector-emitter peak: 1.115 V at fast.
    * - C1
      - A coarse hand-over from fine code 15 lands at 113, inside the other outer segment, and toggles back.
      - Serious
@@ -126,8 +125,8 @@ design and what has not, with figures from the ``.ci/run`` of 9c61127. Figures a
      - Comparing phase error edge by edge lets a model with half the loop gain pass.
      - Serious
      - The comparison subtracts the open-loop phase trajectory and compares the corrections.
-     - ``model_agreement_typical`` and ``model_freq_step`` met. ``model_phase_step`` misses at slow by 0.2 %
-       (listed), once the open-loop trajectory is run under the step's own reference edges.
+     - ``model_agreement_typical`` and ``model_freq_step`` met. ``model_phase_step`` misses at slow by 0.36 points
+       (20.36 %, listed), once the open-loop trajectory is run under the step's own reference edges.
    * - R14
      - The sign decision has about 11 ps of hysteresis, so the locked loop wanders 12 ps.
      - Serious
@@ -141,7 +140,7 @@ design and what has not, with figures from the ``.ci/run`` of 9c61127. Figures a
      - Serious
      - 13/128 LSB a sign and 1/1024 integral for the inner codes through the ΣΔ, outer integral weights at
        most 3/8 LSB. The model reads each tone against its noise-free twin run (``model-bandwidth-slow``).
-     - ``model.bw_mhz`` 1.35 / 2.74 / 0.88 MHz and peaking 0.81 / 0.44 / 1.13 dB, met (model).
+     - ``model.bw_mhz`` 1.35 / 2.74 / 0.86 MHz and peaking 0.81 / 0.44 / 1.18 dB, met (model).
    * - R16
      - The TDC was characterised with a STOP driver the chip does not have.
      - Serious
@@ -157,27 +156,27 @@ design and what has not, with figures from the ``.ci/run`` of 9c61127. Figures a
      - Off fine plates float.
      - Serious
      - Every fine unit holds its off plates at the DCO rail through two PMOS keepers.
-     - ``dco_tune.code_memory_pct`` (project row, 10 %): 1.1 / 3.2 / 0.6 %, met.
+     - ``dco_tune.code_memory_pct`` (project row, 10 %): 0.57 / 3.67 / 2.40 %, met.
    * - R19
      - The coarse step is not the fixed 98 of the hand-over.
      - Serious
      - The step starts at 84 LSB, is refined 128 tracking cycles after each hand-over, and the hand-over fires
        only inside the overlap.
      - RTL bench refinement case (passes); cocotb drift case with measured steps, ``handover_error`` (project
-       row, 40 ps): 22.4 / 27.9 / 15.3 ps, met (model).
+       row, 40 ps): 22.1 / 27.4 / 15.4 ps, met (model).
    * - R20
      - The DCO pulls 490 MHz/V on VB, and VB follows the supply.
      - Serious
      - Calibration runs in the band found, before the fine search. The DAC mirror is cascoded.
-     - A supply loop on the output cascode, active while HOLD is high, takes VB/VDD to -35.9 / -29.3 /
-       -41.5 dB at the calibrated code in the model's rail deck. The loop's pair sees the stage collectors
+     - A supply loop on the output cascode, active while HOLD is high, takes VB/VDD to -35.6 / -29.2 /
+       -41.4 dB at the calibrated code in the model's rail deck. The loop's pair sees the stage collectors
        through 10 pF, so stage mismatch no longer moves VB after HOLD (0.27 mV at most in the DAC bench).
    * - R21
      - The divider edge follows the 1.2 V supply.
      - Serious
      - ``cml2cmos`` is a differential stage on the clock rail that switches at the crossing. The latch tails
        were widened.
-     - ``divider.div_supply_ps_per_mv``: -0.063 / -0.049 / -0.048, about four times less than before. The
+     - ``divider.div_supply_ps_per_mv``: -0.063 / -0.049 / -0.048 ps/mV, about four times less than before. The
        latch tails still sit under saturation at slow (listed as ``div_tail_saturation``).
    * - R22
      - The divider and buffer benches overdrive the blocks at slow.
@@ -201,8 +200,9 @@ design and what has not, with figures from the ``.ci/run`` of 9c61127. Figures a
      - Full scale misses the amplitude target at slow.
      - Serious
      - More full-scale DAC current (a 50 µA floor).
-     - ``amp_cal``: full scale 1.019 V at slow, calibrated amplitude met at every corner; collector-emitter peak
-       at full scale 1.114 V at fast. The six mismatch samples calibrate to 0.767 to 0.869 V, met.
+     - ``amp_cal``: full scale 1.119 V at slow, read once VB has settled in the logic's start-up wait,
+       calibrated amplitude met at every corner; collector-emitter peak at full scale 1.115 V at fast. The six
+       mismatch samples calibrate to 0.760 to 0.882 V, met.
    * - R26
      - CI takes 78.5 minutes.
      - Serious
@@ -227,8 +227,9 @@ design and what has not, with figures from the ``.ci/run`` of 9c61127. Figures a
      - Noise on VB sets the phase noise.
      - Serious
      - The DAC filter is wide while calibration ramps and adds 150 pF when the code is frozen (``DACHOLD``).
-     - ``dco_pn`` counts the VB noise through the measured pushing: -106.5 / -109.3 / -107.1 dBc/Hz (estimate),
-       met with 275 ohm base resistors. VB noise is 6.3 to 8.7 nV/√Hz at 1 MHz.
+     - ``dco_pn`` counts the VB noise through the measured pushing at the code its own detector and
+       comparator freeze: -106.5 / -109.3 / -106.4 dBc/Hz (estimate), met with 275 ohm base resistors. VB noise
+       is 6.5 to 8.7 nV/√Hz at 1 MHz.
    * - R31
      - Calibration in a band other than the final one misses the window.
      - Serious
