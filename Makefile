@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all deps rtl test check signoff loop plots crossings clean
+.PHONY: all deps rtl layout test check signoff loop plots crossings clean
 
 all: rtl
 
@@ -16,7 +16,20 @@ build/.deps:
 test: deps
 	$(PYTHON) -m pytest -q tests
 
-signoff: deps rtl
+# LAYOUT
+# Each drawn cell is one Magic script that writes CELL.mag into build/layout.
+# The .mag files are generated and never committed.
+LAYOUT_CELLS := dco_core dco_coarse_bank dco_fine_bank
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: $(patsubst layout/%.tcl,build/layout/%.mag,$(wildcard $(LAYOUT_CELLS:%=layout/%.tcl)))
+
+build/layout/%.mag: layout/%.tcl
+	@mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../$< > $*.log 2>&1 < /dev/null || { cat $*.log; exit 1; }
+	@test -s $@ || { cat build/layout/$*.log; echo "$@ was not written"; exit 1; }
+
+signoff: deps rtl layout
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 check: test signoff
