@@ -88,8 +88,11 @@ Figures from .ci/run on a fresh clone of de24b60. Where a row has several values
 | handover_error | at most 40 ps | 22.1 | 27.44 | 15.4 |  | met on the schematic | model | model |
 <!-- end of results table -->
 
-The verdict of that run and every row that is not met, with its reason and attempt count, are in
-`signoff/pending`. The figures below the table are read from the logs of single benches in the same run.
+The `.ci/run` of de24b60 ended SIGNOFF OPEN. Of the 53 rows that gate the verdict (specification and project
+rows, stretch rows aside) 43 passed, and each of the ten that failed is on the pending list (`signoff/pending`).
+The list gives every row not met with its reason and attempt count, the missed stretch row `cal_pn_penalty`
+included. All three faults were caught, pytest passed 191 tests, and the whole run took 94 minutes. The
+figures below the table are read from the logs of single benches in the same run.
 
 | Figure | Typ | Slow | Fast | Run | Source |
 |---|---|---|---|---|---|
@@ -107,8 +110,9 @@ The verdict of that run and every row that is not met, with its reason and attem
 ![Lock transient](doc/plots/lock_transient.png)
 
 The plot is the whole transistor run of `loop_full` at typ in the `.ci/run` of de24b60 (schematic): phase
-error at the TDC pins at each reference edge, fine code and lock flag. The lock flag rises and
-holds, and the slow walk through the hold window is the wander of 4.15 ps that is still listed (`loop-lock-wander`).
+error at the TDC pins at each reference edge, fine code and lock flag. The lock flag rises and holds, and
+the slow walk through the hold window is the wander of 4.15 ps that is still listed (note "Wander of the
+whole transistor loop at typ").
 `make loop` redraws it from a new `loop_full` run.
 
 ## Blocks
@@ -204,8 +208,9 @@ cell list, so they simulate the corner's netlists themselves.
   the model's error on the same settle.
 
 The whole-loop decks run at most 8 ps a step, 26 steps a DCO cycle, to fit their CPU budget. Trapezoidal
-integration then reads the tank about 0.5 % low in frequency, the same every cycle, which the loop takes up
-like any other offset.
+integration then reads the tank about 0.5 % low in frequency on the schematic (the short preset runs of the
+whole-loop DCO deck, note "Loop bench at every corner"), the same every cycle, which the loop takes up like
+any other offset.
 
 ## Simulation time
 
@@ -232,9 +237,11 @@ longest run, starts only after the nine `amp_cal` runs have taken most of the co
 the spec rows with two runs at a time, so the `model` fault takes two `model` runs back to back.
 
 - `amp_cal` holds each code for 32 reference cycles, which the logic sets so that a trip is read at its own
-  code, and its two ramps are about 88 % of each run at the 8 ps step floor (`amp-bench-cpu`).
+  code, and its two ramps are about 88 % of each run at the 8 ps step floor (note "amp_cal testbench: time
+  a step").
 - `loop` spends about a third of each corner in the 62 ns before the release, which its pre-run, open run
   and both step runs repeat because ngspice cannot save the co-simulated logic, and about a quarter in the
-  behavioural settle (`loop-bench`).
+  behavioural settle (note "Loop bench at every corner").
 - `model` and `dco_pn` now read the calibrated code from the detector and comparator, two or more 200 ns
-  trip reads of the whole DCO chain a corner, which adds 3 to 4 minutes to each (`dco-phase-noise`).
+  trip reads of the whole DCO chain a corner, which adds 3 to 4 minutes to each (note "DCO phase noise
+  estimate").

@@ -5,7 +5,8 @@ Tidra is a 4.8 GHz integer-N all-digital PLL for an ADC sampling clock on SG13G2
 hand-written schematics (no layout is drawn yet). Each row says whether it is a transistor-level ngspice
 figure (schematic) or a figure of the sampled loop model with parameters measured on the schematic at that
 corner (model). Corners are typ (tt, 1.2 V, 27 °C), slow (ss, 1.14 V, 125 °C) and fast (ff, 1.26 V, -40 °C).
-The figures that miss a limit are listed in `signoff/pending`.
+Every figure that misses a limit is on the pending list, the stretch row for the phase noise of the
+calibrated code against code 15 included.
 
 ## Calibrated and fallback operation
 
@@ -32,6 +33,7 @@ Over six mismatch samples at typ the calibrated amplitude reads 0.760 to 0.882 V
 | Largest fine step | 267 kHz | 285 kHz | 252 kHz | schematic |
 | Least band overlap | 26.4 % | 23.1 % | 32.2 % | schematic |
 | DCO phase noise at 1 MHz, calibrated code (estimate) | -106.5 dBc/Hz | -109.3 dBc/Hz | -106.4 dBc/Hz | schematic |
+| Phase noise at 1 MHz, calibrated code less code 15 (estimate) | | | 7.4 dB | schematic |
 
 ## Loop
 
@@ -39,11 +41,11 @@ Over six mismatch samples at typ the calibrated amplitude reads 0.760 to 0.882 V
 |---|---|---|---|---|
 | Integrated jitter, 10 kHz to 75 MHz, rms (estimate) | 0.45 ps | 0.21 ps | 0.87 ps | model |
 | Jitter from a 10 mV supply sine, peak-to-peak | 1.42 ps | 11.56 ps | 8.38 ps | model |
-| Closed-loop bandwidth | 1.35 MHz | 2.74 MHz | 0.88 MHz | model |
+| Closed-loop bandwidth | 1.35 MHz | 2.74 MHz | 0.86 MHz | model |
 | Closed-loop peaking | 0.81 dB | 0.44 dB | 1.18 dB | model |
 | Cold start to lock, calibrated | 9.8 µs | 11.0 µs | 7.7 µs | model |
 | Cold start to lock, fallback | 6.5 µs | 10.0 µs | 6.8 µs | model |
-| Lock from preset codes, 3 TDC LSB late and 2 fine LSB slow | flag at cycle 72, held | | | schematic |
+| Lock from preset codes, 3 TDC LSB late and 2 fine LSB slow | flag near cycle 72 in the lock plot of that run, held | | | schematic |
 | Peak-to-peak phase error over the hold window | 4.15 ps | | | schematic |
 | Power from 1.2 V in lock | 18.7 mW | | | schematic |
 | TDC largest step | 13.3 ps | 15.9 ps | 10.8 ps | schematic |

@@ -4,7 +4,7 @@ A run of amp_cal is about 2.4 us of simulated time at typ (reset, start-up wait,
 
 ## Profile
 
-We ran scratch copies of the deck at typ for the first 150 ns (reset and start-up wait, code 15) and read ngspice's own counters. Its transient time is elapsed time. Every run shared the machine with three to nine other ngspice runs, so the times are 1.5 to 2 times those of a run alone, and they compare only within the table.
+Scratch copies of the deck at typ ran the first 150 ns (reset and start-up wait, code 15), and the table gives ngspice's own counters. Its transient time is elapsed time. Every run shared the machine with three to nine other ngspice runs, so the times are 1.5 to 2 times those of a run alone, and they compare only within the table.
 
 | Deck | Accepted points | Rejected points | Iterations | Transient time | Per point |
 |---|---|---|---|---|---|
@@ -29,7 +29,7 @@ The whole typ run was then made twice at the same time, from the decks that `sig
 
 ## Settling wait
 
-The wait of 32 cycles after code 0 is five times the base filter and detector time constants. We measured both in the deck at typ, after the step from code 15 to code 0 in band A. VB falls by 181 mV with 17.7 ns (fit with a 4.6 ns delay), and the detector output then falls with 24 ns. Both are slower than the small-signal figures of the blocks (13 ns and 18 ns), which do not describe this step. Five times 17.7 ns plus 24 ns is 208 ns, or 31.3 cycles, so the wait stays at 32 cycles. The detector output reached 1/e^5 of its step 134 ns after the code changed.
+The wait of 32 cycles after code 0 is five times the base filter and detector time constants. Both were fitted to the waveforms of the deck at typ, after the step from code 15 to code 0 in band A. VB falls by 181 mV with 17.7 ns (fit with a 4.6 ns delay), and the detector output then falls with 24 ns. Both are slower than the small-signal figures of the blocks (13 ns and 18 ns), which do not describe this step. Five times 17.7 ns plus 24 ns is 208 ns, or 31.3 cycles, so the wait stays at 32 cycles. The detector output reached 1/e^5 of its step 134 ns after the code changed.
 
 The 150 ns of narrow filter after DACHOLD was kept as well, because VB still moves by 1.5 to 3.8 mV within it.
 
@@ -73,7 +73,7 @@ A point takes 2.3 to 2.8 ms of CPU under this load. The 10 minute budget of a ru
 
 ## Solver and idle drivers
 
-We profiled the first 150 ns again at typ, with the SPARSE and the KLU solver side by side on the shared machine. Each run took 19017 points and 76049 iterations (4.0 a point).
+The first 150 ns at typ was profiled again, with a SPARSE and a KLU run side by side on the shared machine. Each run took 19017 points and 76049 iterations (4.0 a point).
 
 | Solver | Transient time | Device load | Matrix factor |
 |---|---|---|---|
@@ -88,7 +88,7 @@ The last runs (`signoff sim`, CPU time of each ngspice process read every 10 s, 
 
 ## Where a step goes at present
 
-We profiled the first 150 ns of the typ deck again, from the deck that `signoff sim` writes, with the two runs side by side on the shared machine (load 4 to 5).
+The first 150 ns of the typ deck was profiled again from the deck that `signoff sim` writes, with the two runs side by side on the shared machine (load 4 to 5).
 
 | Deck | Accepted points | Iterations | Transient time | Device load | Per point |
 |---|---|---|---|---|---|
@@ -123,7 +123,7 @@ The span at typ in the run of 9c61127 is 2.21 us. The logic sets 82 % of it, and
 
 ## Results with the sine reference
 
-Schematic, `signoff sim signoff/tidra.toml amp_cal --corner X --samples 0`. The typ run before is the same command on the deck of 9c61127 (its figures equal those of the CI run), and the fast run before is the CI deck of 9c61127 run by hand beside the fast run after.
+Schematic, `signoff sim signoff/tidra.toml amp_cal --corner X --samples 0`. The typ run before is the same command on the deck of 9c61127 (its figures equal those of the CI run), and the fast run before is the CI deck of 9c61127, rerun in ngspice outside `signoff` beside the fast run after (its command line is not recorded).
 
 | Figure | Typ A before | Typ A after | Typ B before | Typ B after | Fast A before | Fast A after | Fast B before | Fast B after |
 |---|---|---|---|---|---|---|---|---|
@@ -154,7 +154,7 @@ The gain is about 1 to 2 %, as the count of points predicts. The typ runs did no
 
 ## Where a run goes with the 32-cycle dwell
 
-We reran the typ deck of the CI run of c648336 outside `signoff`, with ngspice's counters printed after each segment of the transient. The run took 19.1 CPU-min on the shared machine (load 7 to 9), which is about 1.5 to 2 times a run alone.
+The typ deck of the CI run of c648336 was rerun outside `signoff`, with ngspice's counters printed after each segment of the transient. The run took 19.1 CPU-min on the shared machine (load 7 to 9), which is about 1.5 to 2 times a run alone.
 
 | Segment | Span | Points | Iterations a point | CPU | Per point |
 |---|---|---|---|---|---|

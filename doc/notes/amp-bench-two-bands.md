@@ -47,7 +47,7 @@ The detector still trips low at slow (0.756 and 0.771 V) and was not changed. Th
 
 ## Run time
 
-We profiled the time a step on 100 ns of the first amp_cal deck at typ (ngspice CPU time, shared machine, from `uic`):
+The time a step was profiled on 100 ns of the first amp_cal deck at typ (ngspice CPU time, shared machine, from `uic`):
 
 | Deck | CPU time | Steps |
 |---|---|---|

@@ -52,13 +52,13 @@ The first DAC put 4.35 mA into the core at code 15 at the slow corner instead of
 - The mirror devices are 144 and 288 um wide at 0.5 um, and the cascodes 0.13 um long, for headroom at code 15.
 - The filter resistor fell from 2 kohm to 500 ohm, so the replica's base resistor fell from 37 to 12.4 kohm. This takes about 50 mV off the replica node at code 15.
 
-The core now draws 5.0 mA at code 15 at every corner (DC, hand-run deck of the DAC loaded by the DCO at each corner's models). In amp_cal at slow the full scale in coarse band 29 (4.85 GHz) is 1.115 V, and calibration ends at code 8 there and at code 11 in band 21 (4.65 GHz).
+The core now draws 5.0 mA at code 15 at every corner (a DC deck of the DAC loaded by the DCO at each corner's models, run outside `signoff`). In amp_cal at slow the full scale in coarse band 29 (4.85 GHz) is 1.115 V, and calibration ends at code 8 there and at code 11 in band 21 (4.65 GHz).
 
 The mirror still compresses at code 15 (5.0 mA against 6.2 mA at the full ratio), because VB needs 1.0 to 1.08 V there and the supply leaves 0.13 to 0.18 V. Most of VB is the core's own emitter drop (about 0.28 V across the 84 ohm de-Q resistor and L2 at 3 mA a side), which the replica copies.
 
 ## Supply rejection
 
-We tried two mirrors before the one kept.
+Two mirrors were tried before the one kept.
 
 - Attempt 1, drain-matched mirror. The input PMOS was given the output's source-drain voltage through a PMOS level shift from the replica node, so the ratio holds in triode and a supply step moves both sides alike. The DC sweep at typ found a second stable state with the replica node at 1.18 V and 7.7 mA in the core at every code from 4 up. With both devices at a few millivolts the input side cannot carry its current, and the output side then runs fully on. Not kept.
 - Attempt 2, cascoded mirror with the cascode bias from a 1 um wide PMOS diode and 0.5 um cascodes. At code 8 the output device took 0.12 V and left 0.07 V to the cascode, which sat in triode, and the gain at 1 MHz stayed at -16.5 dB (typ, HOLD low). Not kept.
@@ -73,7 +73,7 @@ The loop corrects the current at AC and leaves the DC transfer alone. Two versio
 - First version. The pair fed PCB directly, with its tail replacing the 10 uA sink of the bias diode, and the loop ran in both HOLD states. It gave -35 dB at code 15 (typ, 100 kHz), but the loop took a calibration step for ripple and held it back: from code 8 to 9 with HOLD low, VB was still 6.9 mV short 107 ns after the edge, against 0.1 mV for the DAC without the loop. The tail also set the PCB current, so the core current moved by 1 % until its width was trimmed. Not kept.
 - Second version, kept. The active load makes the pair's output zero at balance, so XMB alone sets the bias diode current in both states, and HOLD shorts the two stages while it is low. Switches that took the pair off PCB instead kicked VB by up to 0.85 mV at the HOLD edge, because the pair's currents had to settle again, so the stages are shorted rather than the output.
 
-VDD to VB of the kept version, loaded by the DCO at rest, 50 uA reference, HOLD high (hand-run AC deck, schematic), against the design without the loop:
+VDD to VB of the kept version, loaded by the DCO at rest, 50 uA reference, HOLD high (an AC deck of the DAC run outside `signoff`, schematic, command line not recorded), against the design without the loop:
 
 | Corner, code | 500 kHz before | 500 kHz now | Largest, 100 kHz to 20 MHz, now |
 |---|---|---|---|
@@ -84,7 +84,7 @@ VDD to VB of the kept version, loaded by the DCO at rest, 50 uA reference, HOLD 
 | fast, 5 | -21.8 dB | -49.7 dB | -41.2 dB (20 MHz) |
 | fast, 15 | -13.6 dB | -48.7 dB | -40.2 dB (20 MHz) |
 
-Above 20 MHz the response stays within 0.4 dB of the design without the loop up to 100 MHz, with no peak. Below the loop band, the pair coupling adds a second high-pass corner to that of the input, and VDD to VB peaks at -5.5 dB near 4 kHz (typ, code 15) against -10.6 dB without the loop, and at -6.4 dB near 6 kHz at slow (hand-run AC deck). From 25 kHz up the response is within 0.6 dB of the directly coupled pair. A 10 mV step on VDD moves VB by 0.08 to 0.14 mV at typ and 0.3 to 0.6 mV at slow (code 15) with no ringing, against 2.9 and 3.6 mV before. The model's `rails` deck, with the bias block and the LDOs on VDD, reads `dac_supply_db` -29.0 dB at typ and -24.4 dB at slow, against -9.6 and -10.3 dB. With it, `supply_jitter` in the model falls from 12.8 to 1.97 ps at typ (met) and from 28.6 to 10.99 ps at slow (see "Supply jitter above 3 ps from the bias DAC's supply gain").
+Above 20 MHz the response stays within 0.4 dB of the design without the loop up to 100 MHz, with no peak. Below the loop band, the pair coupling adds a second high-pass corner to that of the input, and VDD to VB peaks at -5.5 dB near 4 kHz (typ, code 15) against -10.6 dB without the loop, and at -6.4 dB near 6 kHz at slow (the same AC deck at slow). From 25 kHz up the response is within 0.6 dB of the directly coupled pair. A 10 mV step on VDD moves VB by 0.08 to 0.14 mV at typ and 0.3 to 0.6 mV at slow (code 15) with no ringing, against 2.9 and 3.6 mV before. The model's `rails` deck, with the bias block and the LDOs on VDD, reads `dac_supply_db` -29.0 dB at typ and -24.4 dB at slow, against -9.6 and -10.3 dB. With it, `supply_jitter` in the model falls from 12.8 to 1.97 ps at typ (met) and from 28.6 to 10.99 ps at slow (see "Supply jitter above 3 ps from the bias DAC's supply gain").
 
 ## Noise on VB
 
@@ -111,7 +111,7 @@ VB moved by -1.5 and +1.5 mV (slow) and by -3.8 and -2.8 mV (typ) in the 150 ns 
 
 The switch then shared the offset between the hold capacitor and VB within nanoseconds, and VB came back with the 0.24 us narrow time constant.
 
-Now the tracking emitter resistor is trimmed, and XSH closes over tens of microseconds, so the offset drains into VB as a current that the DAC absorbs. The step was read in 100 us runs with the tank damped (hand-run, schematic), and the oscillating offset in the 250 ns runs above. The slow part scales with the offset, so it is given for the oscillating offset.
+Now the tracking emitter resistor is trimmed, and XSH closes over tens of microseconds, so the offset drains into VB as a current that the DAC absorbs. The step was read in 100 us transients of the DAC and DCO with the tank damped (run outside `signoff`, schematic), and the oscillating offset in the 250 ns runs above. The slow part scales with the offset, so it is given for the oscillating offset.
 
 | Corner, code | Offset at rest | Offset oscillating | Edge kick | Slow part, oscillating | Settled |
 |---|---|---|---|---|---|
@@ -143,7 +143,7 @@ In the six mismatch samples of `amp_cal` at typ, VB moved by -0.8 to -11.8 mV in
 
 The kit draws the area of every HBT with 10 % sigma whatever its size, so the two 40 uA common-emitter stages of the supply loop differ by about 3.6 mV of base-emitter voltage (one sigma) and their collectors by some 50 mV. While HOLD was low, XSLC shorted the collectors and the pair saw nothing. When HOLD rose, the collectors separated at once. The loop first took this for ripple and moved the replica current, and then, as the 20 pF input coupling relaxed, the pair carried the offset at DC, where the loop has no gain, and moved PCB and the output cascode by tens of millivolts. The base currents differ in the same ratio, so the release of XSLI added a slower step of its own through the 500 kohm base resistors. The NMOS pair's own offset is there in both states of HOLD and gives no step.
 
-We reproduced it in a scratch deck with the `bias_dac` testbench's hold transient (DCO at rest, code 8, typ, schematic). With the kit's mismatch models, seed 2 moved VB by +5.8 mV at 150 ns and +11.7 mV at 40 us, with PCB 46 mV lower, and seed 5 by -3.3 and -9.3 mV. Offsets put in deliberately gave:
+A scratch deck with the `bias_dac` testbench's hold transient (DCO at rest, code 8, typ, schematic) reproduces it. With the kit's mismatch models, seed 2 moved VB by +5.8 mV at 150 ns and +11.7 mV at 40 us, with PCB 46 mV lower, and seed 5 by -3.3 and -9.3 mV. Offsets put in deliberately gave:
 
 | Offset in the scratch copy, 3 sigma | Code 0 | Code 8 | Code 15 |
 |---|---|---|---|
@@ -217,7 +217,7 @@ After a calibration ramp VB kept moving for microseconds after HOLD rose, with t
 
 The binary cells are switched off by opening XS0 to XS3. The drain of a cell that is off then falls to ground, and its 4 um sink goes from saturation into deep triode. Its gate charge grows, and the charge is taken from XCG, so IBF falls. A cell switched on gives the charge back and IBF rises. The gate line returns to IB through XRG with a time constant of about 3 us (100 kohm against 20 pF and the sink gates), which is some 15 times the dwell of a calibration step. The kicks of a ramp therefore add up, and what is left on IBF when HOLD rises decays into VB, which moves by about 1.6 mV for each millivolt on IBF.
 
-We traced it in a scratch deck of the DAC alone, with the DCO at rest (tank damped by 25 ohm), the code lines and HOLD from kit inverters, and the ramp of amp_cal at typ in band A (code 15 at the operating point, 0 at 184 ns, then 1 to 5 every 213 ns, HOLD at 1.465 us). Each node is given against a run held at code 5 with the same HOLD edge (schematic, typ, about 21 s of CPU a run with other runs on the machine):
+It was traced in a scratch deck of the DAC alone, with the DCO at rest (tank damped by 25 ohm), the code lines and HOLD from kit inverters, and the ramp of amp_cal at typ in band A (code 15 at the operating point, 0 at 184 ns, then 1 to 5 every 213 ns, HOLD at 1.465 us). Each node is given against a run held at code 5 with the same HOLD edge (schematic, typ, about 21 s of CPU a run with other runs on the machine):
 
 | Node, ramp less held run | At HOLD | 150 ns | 1 us | 5 us | 20 us | 60 us |
 |---|---|---|---|---|---|---|
@@ -304,4 +304,4 @@ Full scale reads 1.242 V against 1.275 V, and `current_saving_pct` 33.0 % agains
 
 ### Status
 
-The DAC is left as it is. The steered cells remove the creep at every corner tested, but they move the calibrated amplitudes and the full scale of amp_cal at typ, raise VDD to VB by up to 0.6 dB at the low codes, and slow the code step at slow. amp_cal at slow and fast, the mismatch samples, the model and the loop decks have not been run with them. The `bias_dac` testbench also ran past its 2 minute limit at slow and fast with them while the machine was loaded, so the slow and fast figures above come from the same decks rerun by hand from their run folders. Run side by side at slow, the testbench took 108 s of CPU on the present DAC and 124 s with the steered cells, so the fix also needs a longer limit for that testbench.
+The DAC is left as it is. The steered cells remove the creep at every corner tested, but they move the calibrated amplitudes and the full scale of amp_cal at typ, raise VDD to VB by up to 0.6 dB at the low codes, and slow the code step at slow. amp_cal at slow and fast, the mismatch samples, the model and the loop decks have not been run with them. The `bias_dac` testbench also ran past its 2 minute limit at slow and fast with them while the machine was loaded, so the slow and fast figures above come from the same decks rerun in ngspice from their run folders, outside `signoff` and its limit. Run side by side at slow, the testbench took 108 s of CPU on the present DAC and 124 s with the steered cells, so the fix also needs a longer limit for that testbench.

@@ -10,7 +10,7 @@ The comparator trips when the detector output rises above VREF, and VREF is a ta
 
 The 16-cycle step read the comparator before the detector and the comparator had settled, which added about 0.05 V to the effective trip at typ (note "Peak detector matching and trip level"). Attempt 3 of that note lowered VREF from 0.5 to 0.486 of the bias node to make up for this late decision. The longer step removes the late decision, and with it the reason for the lower VREF.
 
-We measured the settled trip in scratch decks built from the `amp_cal` decks of each corner, with the logic removed and the DAC code driven by kit inverters. Each deck starts at code 15, then holds three codes for 200 ns each in band A. The table gives the detector output less VREF at the end of each hold, and the amplitude where it crosses zero.
+The settled trip was read in scratch decks built from the `amp_cal` decks of each corner, with the logic removed and the DAC code driven by kit inverters. Each deck starts at code 15, then holds three codes for 200 ns each in band A. The table gives the detector output less VREF at the end of each hold, and the amplitude where it crosses zero.
 
 | Corner | Amplitude, lowest code | Over VREF | Amplitude, middle code | Over VREF | Amplitude, top code | Over VREF | Zero crossing |
 |---|---|---|---|---|---|---|---|

@@ -1,6 +1,6 @@
 # Corner crossings: first whole run
 
-We ran `make crossings` once on the schematic of commit 9b6d649 (its benches and circuits were those of the runs), with each block's shortest bench at slow and cold, fast and hot at 1.14 V, and with passives against transistors both ways (`doc/crossings.md` holds every figure). The mismatch samples stay with the typical corner in CI, so the crossings run none. Divider, buffer and bias meet every row at every crossing. The failures below are real and none has been mended yet. Their causes are first readings of the logs, not finished analyses.
+`make crossings` ran once on the schematic of commit 9b6d649 (its benches and circuits were those of the runs), with each block's shortest bench at slow and cold, fast and hot at 1.14 V, and with passives against transistors both ways (the generated record "Crossings" holds every figure). The mismatch samples stay with the typical corner in CI, so the crossings run none. Divider, buffer and bias meet every row at every crossing. The failures below are real and none has been mended yet. Their causes are first readings of the logs, not finished analyses.
 
 ## amp_cal at fast and hot, 1.14 V
 

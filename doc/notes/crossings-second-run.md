@@ -1,6 +1,6 @@
 # Corner crossings: second whole run
 
-We ran `make crossings` again on commit a472932, after the detector, the DAC and the DCO base resistors had changed (`doc/crossings.md` holds every figure of this run). As before, each block's shortest bench runs on the schematic at the four crossings, with no mismatch samples. Divider, buffer and bias meet every row at every crossing. The failures below are recorded and not mended.
+`make crossings` ran again on commit a472932, after the detector, the DAC and the DCO base resistors had changed (the generated record "Crossings" holds every figure of this run). As before, each block's shortest bench runs on the schematic at the four crossings, with no mismatch samples. Divider, buffer and bias meet every row at every crossing. The failures below are recorded and not mended.
 
 ## amp_cal at slow and cold
 

@@ -16,7 +16,7 @@ Bias resistors from the switch plates to VSS (rhigh, 20 kΩ) were comparable to 
 - Every cell now has a small pull-down NMOS on one plate, gated with the switch. It grounds both plates through the switch while the cell is on.
 - In a continuous coarse sweep the bands after a carry (codes 3 to 4, 7 to 8, 15 to 16) overlapped 8 to 10 % less than the others, while separate runs from the operating point did not show it. Charge injected when several cells turn off stays on floating plates. Each coarse cell now has a PMOS from each collector to its plate, gated with the switch, which holds an off plate at the collector's DC (the switch then sits at Vgs = −0.9 V) and is off while the cell is on.
 - A keeper with l = 0.5 µm charged the plates too slowly. The 15 to 16 carry then overlapped 1 % at the typical corner and went negative at the slow corner, because the sweep read the band before the plates had settled. The keeper is now l = 0.13 µm (about 0.2 ns). It costs off-state Q (about 35 against 120), which lowers the tank Q by about 3 % with every cell off.
-- Fine plates floated while off, because the emitter DC (about 0.12 V) is too low to turn such a keeper on. They now have keepers from the DCO rail (`dco-fine-plate-bias.md`).
+- Fine plates floated while off, because the emitter DC (about 0.12 V) is too low to turn such a keeper on. They now have keepers from the DCO rail (note "DCO fine bank: off plates and code memory").
 - Every cell showed a fixed off-state parasitic that does not scale with its weight (about 0.2 fF differential in a coarse cell and 0.05 fF in a fine cell). Because of it the 16-unit fine cell was 1.7 % larger than 15 binary units plus one. Each cell's MIM is now enlarged by a fixed trim (`c_trim`), which brings the match within 0.2 % in AC.
 
 ## Bias DAC headroom
@@ -36,7 +36,7 @@ A 5 mV step on VB moves the frequency by 2.4 MHz at 4.8 GHz (about 490 MHz/V, ab
 
 ## Bench CPU time
 
-The bench reads 86 windows of 30 cycles at 50 steps a cycle, with the first divider stage and the output buffer as the load. One corner takes about 7.5 min of CPU against a 3 min budget. Sixteen kit drivers for the bank controls would have added about half again, so two kit inverters hold the logic levels and each control line picks one through a resistor that is altered between windows. Reading fewer fine codes, or the coarse bands in separate shorter runs on several workers, were the ways left to shorten it. The bench has since been cut to about 73000 time points a corner (see `dco-tune-bench.md`).
+The bench reads 86 windows of 30 cycles at 50 steps a cycle, with the first divider stage and the output buffer as the load. One corner takes about 7.5 min of CPU against a 3 min budget. Sixteen kit drivers for the bank controls would have added about half again, so two kit inverters hold the logic levels and each control line picks one through a resistor that is altered between windows. Reading fewer fine codes, or the coarse bands in separate shorter runs on several workers, were the ways left to shorten it. The bench has since been cut to about 73000 time points a corner (see "DCO tuning testbench").
 
 ## Open items
 

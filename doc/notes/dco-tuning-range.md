@@ -38,7 +38,7 @@ The corners move the band ends because most of the fixed tank capacitance is MIM
 
 ### Screening
 
-We screened the core with short transients from the operating point (bias code 15, control lines on sources, 9 ns, ten cycles read from 6.1 ns), which read the slow top and the fast bottom of attempt 2 within 0.02 % of `dco_tune`. For each core, the fine unit was scaled to a first fine step of 292 kHz at the preset band of the worse corner and the coarse unit to 99 fine LSB at the top band at slow, and the table gives the resulting ratio of the slow top to the fast bottom. Both margin rows need at least 4.970/4.633 = 1.0727.
+The cores were screened with short transients from the operating point (bias code 15, control lines on sources, 9 ns, ten cycles read from 6.1 ns), which read the slow top and the fast bottom of attempt 2 within 0.02 % of `dco_tune`. For each core, the fine unit was scaled to a first fine step of 292 kHz at the preset band of the worse corner and the coarse unit to 99 fine LSB at the top band at slow, and the table gives the resulting ratio of the slow top to the fast bottom. Both margin rows need at least 4.970/4.633 = 1.0727.
 
 | Core | Slow top over fast bottom |
 |---|---|
@@ -82,7 +82,7 @@ The core starts at every band. In 20 ns transients at code 15, attempt 3b reache
 
 With 31 coarse steps and 127 fine codes, the slow corner caps the coarse step at about 101 LSB and the fine LSB at about 289 kHz, and the fast corner then gets about three quarters of the slow span in 1/f² because its coarse step in fine LSB and its LSB are both lower. With the attempt 2 core, the fast top sits 1.099 times above the slow top, so the fast tank must span 4.633 to 5.462 GHz, which is 11.5 % more in 1/f² than it spans now. The banks at their limits add about 4 %. No bank sizing at these widths reaches the margins with the attempt 2 core, and the cores that do reach them on paper saturate at full scale, as above.
 
-The smallest code change we found is an eighth 16-unit thermometer cell in the fine bank (codes 0 to 143). The coarse step may then grow to about 111 LSB at 22 % overlap, which adds about 12 % of span, and with the fine LSB at its limit it meets both margins with about 2 % to spare. It costs 16 fine units on the emitters (about 8 fF of off-state capacitance), one more control line, an 8-bit fine code in the band search, the tracking filter and the fine ΣΔ, and a coarse MIM of about 3.7 µm with L1 retuned. One more coarse band adds only 3.2 % of span, so about three would be needed, which takes a sixth coarse bit. Neither change has been simulated.
+The smallest code change found is an eighth 16-unit thermometer cell in the fine bank (codes 0 to 143). The coarse step may then grow to about 111 LSB at 22 % overlap, which adds about 12 % of span, and with the fine LSB at its limit it meets both margins with about 2 % to spare. It costs 16 fine units on the emitters (about 8 fF of off-state capacitance), one more control line, an 8-bit fine code in the band search, the tracking filter and the fine ΣΔ, and a coarse MIM of about 3.7 µm with L1 retuned. One more coarse band adds only 3.2 % of span, so about three would be needed, which takes a sixth coarse bit. Neither change has been simulated.
 
 ## Band steps across corners
 
@@ -96,7 +96,7 @@ The coarse step in fine LSB moves with the corner because the fine bank sits on 
 | `coarse_step_max_lsb` | 100.0 | 105.4 | 87.2 | |
 | Coarse steps of the upper 16 bands | 88.9 to 93.7 | 96.1 to 105.4 | 68.9 to 82.4 | |
 
-At typ and fast the steps of the upper bands are smooth and rise with the band, as the emitter tap weakens toward the top of the range. The extremes at typ and slow came from the lower bands, where a five-cycle window no longer fitted in its 1.25 ns slot and its last crossing fell after the next control change. With windows of four cycles and settling waits sized by the units a change turns off, the upper and lower bands read 87.6 to 94.2 LSB at typ, 90.2 to 98.8 LSB at slow and 69.1 to 87.0 LSB at fast (see `dco-tune-bench.md`). Against the 72 to 96 LSB of the first cut, the steps now span 69 to 99 LSB over the corners, so the unit-cell banks did not narrow the spread, and the logic must keep measuring the step.
+At typ and fast the steps of the upper bands are smooth and rise with the band, as the emitter tap weakens toward the top of the range. The extremes at typ and slow came from the lower bands, where a five-cycle window no longer fitted in its 1.25 ns slot and its last crossing fell after the next control change. With windows of four cycles and settling waits sized by the units a change turns off, the upper and lower bands read 87.6 to 94.2 LSB at typ, 90.2 to 98.8 LSB at slow and 69.1 to 87.0 LSB at fast (see "DCO tuning testbench"). Against the 72 to 96 LSB of the first cut, the steps now span 69 to 99 LSB over the corners, so the unit-cell banks did not narrow the spread, and the logic must keep measuring the step.
 
 ## Fine step at slow
 

@@ -10,4 +10,4 @@ The transistor divider's DIV rises from 10 % to 90 % of the clock rail in 112 ps
 
 ## Fix
 
-The gain of the behavioural divider's tanh is now fitted from the pre-run's rise time, 2 atanh(0.8) x 32 / (2 pi f t_rise), which is 20.9 at typ. With the fitted edge the behavioural settle sets the lock flag near cycle 72 at every corner, against cycle 160 with the 27 ps edge (`loop-bench.md`).
+The gain of the behavioural divider's tanh is now fitted from the pre-run's rise time, 2 atanh(0.8) x 32 / (2 pi f t_rise), which is 20.9 at typ. With the fitted edge the behavioural settle sets the lock flag near cycle 72 at every corner, against cycle 160 with the 27 ps edge (note "Loop bench at every corner").

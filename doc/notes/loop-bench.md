@@ -35,7 +35,7 @@ The behavioural DCO (`benches/behavioural/dco.sp`) reads its bank codes from the
 | `correction_lsb` | Mean fine code over the last three cycles of the phase step less the preset, positive toward the step |
 | `phase_step_error_pct`, `freq_step_error_pct` | Largest difference of the model's correction from the transistors', over the window, in percent of the transistors' correction at its end |
 
-The transistor correction is the phase error less the open-loop error, which is the divider edges of `phase_open` read against the step's own reference edges. The open run carries the DCO's drift after start-up and the pull of the reference edges on the divider edges (`loop-model-agreement.md`) into both terms. The frequency step reuses the phase step's open run, because an open run of its own changed its row by 0.4 % at typ and costs a whole-deck run. The model runs the bit-true filter copy around the noiseless plant, from the transistor run's first error, with its DCO at the open run's frequency over the window, and its correction is taken against its own straight open-loop line.
+The transistor correction is the phase error less the open-loop error, which is the divider edges of `phase_open` read against the step's own reference edges. The open run carries the DCO's drift after start-up and the pull of the reference edges on the divider edges (note "Model against the transistor steps at typ") into both terms. The frequency step reuses the phase step's open run, because an open run of its own changed its row by 0.4 % at typ and costs a whole-deck run. The model runs the bit-true filter copy around the noiseless plant, from the transistor run's first error, with its DCO at the open run's frequency over the window, and its correction is taken against its own straight open-loop line.
 
 ## Presets
 
@@ -51,7 +51,7 @@ The bias DAC that no longer steps VB when HOLD rises moved the DCO at the preset
 
 ## Results
 
-Schematic, from `signoff sim` of `loop` at each corner with the presets above, `start_replica` in the top level, the present `bias_dac`, and the model's TDC deck with START through `start_replica` and STOP from `retime`. The runs used a copy of `signoff/tidra.toml` whose `loop` bench also lists `start_replica` (`tdc-start-replica.md`). The slow run was made before the behavioural cap was raised to 260 cycles, which it did not reach.
+Schematic, from `signoff sim` of `loop` at each corner with the presets above, `start_replica` in the top level, the present `bias_dac`, and the model's TDC deck with START through `start_replica` and STOP from `retime`. The runs used a copy of `signoff/tidra.toml` whose `loop` bench also lists `start_replica` (note "Release path and START replica in band search"). The slow run was made before the behavioural cap was raised to 260 cycles, which it did not reach.
 
 | Figure | Typ | Slow | Fast | Limit |
 |---|---|---|---|---|
@@ -86,9 +86,9 @@ Scratch copies of the typ decks were run outside `signoff`, reading ngspice's co
 - The whole deck already steps at the 8 ps maximum (127 points a ns), so restoring trtol saves only the rejected points and about 1 % of the iterations. Every loop deck now sets it.
 - Device evaluation is 89 to 91 % of the transient time. The whole deck takes 3.8 iterations a point at 3.3 ms each, and the behavioural settle 4.8 iterations a point at 2.2 ms each, because its transistor TDC, reference path, rails, bias, DAC and logic drivers remain.
 - The maximum steps stay at 8 ps and 100 ps.
-- The behavioural settle keeps trtol 1. With `set xtrtol=7` it stopped on a time step too small in the bias cell's HBT at typ (at 432 ns in the bench, at 106 ns in a hand-run copy with the DC hints of `loop-dc-solution.md`), and the same copy with trtol 1 ran past that point.
+- The behavioural settle keeps trtol 1. With `set xtrtol=7` it stopped on a time step too small in the bias cell's HBT at typ (at 432 ns in the bench, at 106 ns in a copy run outside `signoff` with the DC hints of "Whole-loop deck had no DC solution"), and the same copy with trtol 1 ran past that point.
 
-The phase-step deck of the CI run of c648336 at typ was run again by hand with a stop at each span boundary, with six to eight other ngspice runs on the eight cores. The spans are times in the deck, whose release falls at 62.0 ns and whose first placed edge at 72.2 ns.
+The phase-step deck of the CI run of c648336 at typ was rerun in ngspice outside `signoff` with a stop at each span boundary, with six to eight other ngspice runs on the eight cores. The spans are times in the deck, whose release falls at 62.0 ns and whose first placed edge at 72.2 ns.
 
 | Span | Points | Transient time | Share |
 |---|---|---|---|
@@ -101,11 +101,11 @@ The phase-step deck of the CI run of c648336 at typ was run again by hand with a
 
 - The span before the release is the same in the pre-run, the open run and both step runs, about 480 s a corner. It is not shared (see Dead time).
 - The step runs now end 5.7 ns earlier and the open run about 2 ns earlier (Stimulus), which saves about 25 s a corner. No figure depends on the span cut.
-- The behavioural settle with `set xtrtol=3` (hand run of the CI run's typ deck) locked after 138 cycles with 16935 points (1766 rejected) against 27860 at trtol 1, in 228 s against 299 s under another load. Its lock point moved from −10.02 ps to −4.07 ps and its wander from 5.78 ps to 6.84 ps, so the transistor TDC's timing in the settle moved by 6 ps. It was not kept.
+- The behavioural settle with `set xtrtol=3` (the CI run's typ deck rerun outside `signoff`) locked after 138 cycles with 16935 points (1766 rejected) against 27860 at trtol 1, in 228 s against 299 s under another load. Its lock point moved from −10.02 ps to −4.07 ps and its wander from 5.78 ps to 6.84 ps, so the transistor TDC's timing in the settle moved by 6 ps. It was not kept.
 
 ### Dead time
 
-- The pre-run ran to 13 cycles after the release only to give the open-loop trajectory. It now ends after the divider's second edge (75 ns instead of 142 ns at typ, 9563 points instead of 18003, 126 s instead of 240 s), and the open run under the phase step's edges gives the trajectory. Together they cost about 110 s more than the old pre-run, for the agreement in `loop-model-agreement.md`.
+- The pre-run ran to 13 cycles after the release only to give the open-loop trajectory. It now ends after the divider's second edge (75 ns instead of 142 ns at typ, 9563 points instead of 18003, 126 s instead of 240 s), and the open run under the phase step's edges gives the trajectory. Together they cost about 110 s more than the old pre-run, for the agreement in the note "Model against the transistor steps at typ".
 - Every whole-deck run spends 62 ns before the release, of 75 to 142 ns. The DCO's amplitude is settled within 5 ns of the kick at typ (80 ns runs of `benches/loop_dco.sp` at the presets), but its frequency still rises by 0.58 MHz from 5 to 60 ns at typ and by 1.3 MHz from 45 to 115 ns at slow, with a time constant near 25 ns. A larger kick (±0.3 V) made the start worse. A release 20 ns earlier would save about 10 % of a corner but would more than double the drift inside the windows at slow, so it was not made.
 - Each run starts from the DC solution. A state saved at the release cannot be reused, because ngspice cannot save or restore the co-simulated logic. A run restarted from node voltages would also start the logic with unknown outputs, which put the banks at code 0 until its first clock edge.
 - The DC solution takes about 4 s a whole-deck run, so a saved operating point or node hints from the pre-run would save at most 16 s a corner. They were not made.

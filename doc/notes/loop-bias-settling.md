@@ -10,7 +10,7 @@ With that release, `loop_full` at typ still did not set the lock flag within 108
 
 In the DC solution the logic's outputs are unknown, and the DAC sees code 0 on its lines. The logic drives the preset code from the first event on, but the DAC does not follow in 20 ns. Its replica (40 pF across the 12.4 kohm base resistor) settles in about 0.5 us, and the hold capacitor tracks the replica copy with 120 ns. When HOLD rises 16 reference cycles after the release, the hold capacitor still holds part of the step and pulls VB down.
 
-Hand-run whole-loop decks at typ, coarse 19, fine 32, bias 9, loop open, show VB as follows.
+Whole-loop decks at typ, run in ngspice outside `signoff` at coarse 19, fine 32 and bias 9 with the loop open (command lines not recorded), show VB as follows.
 
 | Time | Started from the DC solution | Started at the preset code |
 |---|---|---|
@@ -29,7 +29,7 @@ The 26 mV drop moves the DCO by about 13 MHz (50 fine LSB), and VB takes microse
 
 ## What remains
 
-HOLD still moves VB when it rises, 16 cycles after the release, because the hold capacitor tracks the replica copy (VT), which does not sit exactly at VB. The offset grows with the code. The same hand-run deck, started at the preset code with the loop open, gives:
+HOLD still moves VB when it rises, 16 cycles after the release, because the hold capacitor tracks the replica copy (VT), which does not sit exactly at VB. The offset grows with the code. The same deck, started at the preset code with the loop open, gives:
 
 | Corner, bias code | VB before HOLD | VB 25 ns after | VB 125 ns after |
 |---|---|---|---|
@@ -37,4 +37,4 @@ HOLD still moves VB when it rises, 16 cycles after the release, because the hold
 | slow, 15 | 963.2 mV | 978.7 mV | 973.4 mV |
 | fast, 5 | 1011.8 mV | 1013.1 mV | 1012.6 mV |
 
-At typ the DCO jumps by about 2.7 MHz (11 fine LSB at 490 MHz/V) and VB comes back with about 240 ns. The loop takes the step up with -2 words for about 25 cycles and then walks through the inner code while VB decays, which sets the lock time and the wander in `loop-lock-wander.md`. The step windows of `loop` end before HOLD rises, so they do not see it. This is a property of the design in fixed-code mode, not of the testbench. It can be removed in `bias_dac` (VT equal to VB at every code) or in the logic (HOLD raised before the divider's release when the code is fixed from reset).
+At typ the DCO jumps by about 2.7 MHz (11 fine LSB at 490 MHz/V) and VB comes back with about 240 ns. The loop takes the step up with -2 words for about 25 cycles and then walks through the inner code while VB decays, which sets the lock time and the wander in the note "Wander of the whole transistor loop at typ". The step windows of `loop` end before HOLD rises, so they do not see it. This is a property of the design in fixed-code mode, not of the testbench. It can be removed in `bias_dac` (VT equal to VB at every code) or in the logic (HOLD raised before the divider's release when the code is fixed from reset).

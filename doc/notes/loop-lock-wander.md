@@ -16,13 +16,13 @@
 
 ## Cause
 
-The hold window opens while the integrator is still about one fine LSB from the DCO. VB steps by +5.5 mV when HOLD rises 16 cycles after the release (`loop-bias-settling.md`), and the integrator follows the step down and then back up as VB decays. Between the two vernier thresholds the tracking gear moves the integrator by 1/512 LSB a cycle and the output by 1/8 LSB, so the loop walks across the whole inner code (about 19 ps in the loop) and corrects only with the outer codes, 1/4 LSB each. With the integrator in place the same filter dithers about 3 ps.
+The hold window opens while the integrator is still about one fine LSB from the DCO. VB steps by +5.5 mV when HOLD rises 16 cycles after the release (note "Loop chased the bias DAC after release"), and the integrator follows the step down and then back up as VB decays. Between the two vernier thresholds the tracking gear moves the integrator by 1/512 LSB a cycle and the output by 1/8 LSB, so the loop walks across the whole inner code (about 19 ps in the loop) and corrects only with the outer codes, 1/4 LSB each. With the integrator in place the same filter dithers about 3 ps.
 
 ## Fix
 
 Attempt 1 for this row was the run above. The step at HOLD belongs to `bias_dac` (the tracking replica sits off VB, by 5.5 mV at code 9) or to the logic (HOLD raised before the divider's release when the code is fixed from reset). Once the step is gone the loop locks from the preset errors as the behavioural settle does, near cycle 72. Running the hold window later would cost about 10 s of CPU a cycle and would need more than 100 further cycles at the present walk.
 
-The step is now removed in `bias_dac` (see "Bias DAC: full scale, supply rejection, noise and the hold filter", Hold filter). The hold switch closes over tens of microseconds, and the tracking replica is trimmed, so VB stays within 0.4 mV of its level when HOLD rises at codes 0, 8 and 15 at all three corners (hand-run DAC decks, schematic). `loop_full` has not been rerun with the new DAC yet.
+The step is now removed in `bias_dac` (see "Bias DAC: full scale, supply rejection, noise and the hold filter", Hold filter). The hold switch closes over tens of microseconds, and the tracking replica is trimmed, so VB stays within 0.4 mV of its level when HOLD rises at codes 0, 8 and 15 at all three corners (hold transients of the DAC run outside `signoff`, schematic). `loop_full` has not been rerun with the new DAC yet.
 
 
 ## With the present DAC

@@ -45,7 +45,7 @@ The model now falls behind from the first code change on, by 1.5 ps at cycle 3 a
 
 ## With the TDC deck on the loop's drivers
 
-The model's TDC deck now drives START through `ref_buffer` and `start_replica` and STOP from `retime`, as the top level does (`tdc-start-replica.md`). With attempt 2 kept, the present `bias_dac`, and the presets of `loop-bench.md`, `signoff sim` of `loop` gave (schematic):
+The model's TDC deck now drives START through `ref_buffer` and `start_replica` and STOP from `retime`, as the top level does (note "Release path and START replica in band search"). With attempt 2 kept, the present `bias_dac`, and the presets of the note "Loop bench at every corner", `signoff sim` of `loop` gave (schematic):
 
 | Figure | Typ | Slow | Fast |
 |---|---|---|---|

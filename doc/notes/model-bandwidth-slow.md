@@ -14,7 +14,7 @@ With 1/8 LSB and 1/512 LSB on the inner code, the whole CI run of 9c61127 gave a
 
 ## Attempt 2: the two inner weights
 
-We swept the inner proportional and integral weights of the tracking gear in the model, on the `model_parameters.json` of each corner from that CI run. The loop figures were computed with the bench's own functions, seeds and cycle counts (16384 cycles a tone). With the present weights the sweep gives the CI run's figures exactly at slow and fast. The integral weight can only take whole steps of 2^-10 LSB, so 1/1024 and 1/512 LSB are the choices near the present value. The figures are the worst of 147, 150 and 153 MHz (model).
+The inner proportional and integral weights of the tracking gear were swept in the model, on the `model_parameters.json` of each corner from that CI run. The loop figures were computed with the bench's own functions, seeds and cycle counts (16384 cycles a tone). With the present weights the sweep gives the CI run's figures exactly at slow and fast. The integral weight can only take whole steps of 2^-10 LSB, so 1/1024 and 1/512 LSB are the choices near the present value. The figures are the worst of 147, 150 and 153 MHz (model).
 
 | Proportional | Integral | Bandwidth, slow | Bandwidth, fast | Peaking, fast |
 |---|---|---|---|---|
@@ -51,7 +51,7 @@ The peak at fast lies between 0.2 and 0.4 MHz and comes from the integral path. 
 
 ## Lock from the presets with the lighter integrator
 
-The cocotb run with the parameters of each corner (`tb/cocotb/run.py`, by hand) was repeated with two candidate pairs:
+The cocotb run with the parameters of each corner (`tb/cocotb/run.py` outside the `model` bench, command line not recorded) was repeated with two candidate pairs:
 
 | Weights | Cases failing | `preset_start`, cycles to lock (typ / slow / fast) | Lock time | Hand-over error |
 |---|---|---|---|---|
@@ -81,7 +81,7 @@ The loop figures of one corner took 18.4 s of CPU before and 57.8 s after (typ, 
 
 ## Attempt 3: the inner weights
 
-We swept the inner weights again with the twin reading, at the binding reference frequency of each row (seed 1, outer integral weights as chosen in "Loop filter gains, gears and hand-over", model):
+A second sweep of the inner weights used the twin reading, at the binding reference frequency of each row (seed 1, outer integral weights as chosen in "Loop filter gains, gears and hand-over", model):
 
 | Proportional | Integral | Bandwidth, slow, 153 MHz | Bandwidth, fast, 147 MHz | Peaking, fast, 147 MHz |
 |---|---|---|---|---|
@@ -97,7 +97,7 @@ The lighter integrator made `preset_start` miss its window at fast. The case was
 
 ## Results, attempt 3
 
-We ran `signoff sim signoff/tidra.toml model --corner X -j 1` at each corner with these weights and the twin reading (schematic decks, model loop). The bandwidth and peaking rows are met at every corner:
+`signoff sim signoff/tidra.toml model --corner X -j 1` ran at each corner with these weights and the twin reading (schematic decks, model loop). The bandwidth and peaking rows are met at every corner:
 
 | Corner | Bandwidth, 147 / 150 / 153 MHz | Peaking, worst | Jitter | Supply jitter | Lock time | Fallback | Hand-over error | `preset_start` |
 |---|---|---|---|---|---|---|---|---|

@@ -27,7 +27,7 @@ In the other direction, the defaults with only the fast `release_s` fail 16 case
 
 ## Model fault, fixed
 
-The plant wrapped the divider phase at 16 DCO cycles first and added the reference shift, the path delays and the replica afterwards. `preset_start` places the reference at `release_s` - 39 ps to make the divider lag by 39 ps. With `release_s` = -3.69 ns the plant first wrapped the phase to +2.98 ns and then added 3.73 ns, so the first word read 6.7 ns. `Plant.cycle` now adds every shift first and wraps the total to the DIV edge nearest START, as the arbiter pairs them. The tests `test_plant_wraps_after_the_reference_is_placed_on_an_early_divider` and `test_plant_wraps_the_search_sign_after_the_replica_delay` in `tests/test_model.py` fail on the old plant and pass on the new one. With the fix, `preset_start` passes at fast (lock after 73 cycles, 4.4 ps in hold), and the defaults give the figures recorded in `rtl-cocotb-bench.md` (7.77 µs, 5.24 µs, 18.8 ps) with no failure.
+The plant wrapped the divider phase at 16 DCO cycles first and added the reference shift, the path delays and the replica afterwards. `preset_start` places the reference at `release_s` - 39 ps to make the divider lag by 39 ps. With `release_s` = -3.69 ns the plant first wrapped the phase to +2.98 ns and then added 3.73 ns, so the first word read 6.7 ns. `Plant.cycle` now adds every shift first and wraps the total to the DIV edge nearest START, as the arbiter pairs them. The tests `test_plant_wraps_after_the_reference_is_placed_on_an_early_divider` and `test_plant_wraps_the_search_sign_after_the_replica_delay` in `tests/test_model.py` fail on the old plant and pass on the new one. With the fix, `preset_start` passes at fast (lock after 73 cycles, 4.4 ps in hold), and the defaults give the figures recorded in the note "cocotb bench around the loop model" (7.77 µs, 5.24 µs, 18.8 ps) with no failure.
 
 ## Design fault, as it was found
 
@@ -50,11 +50,11 @@ The fix needed is the replica release path on START, with a delay equal to the d
 | +250 | 1 | 8.89 | 7.27 | 12.0 |
 | +500 | 10 | | | 3339 |
 
-The replica must therefore track the divider to well under 0.25 ns over the corners and the reference range. A 0.25 ns mismatch reads like a 0.23 % frequency error in a count of 16, some 40 fine LSB. Releasing the divider on the falling reference edge without a replica is not enough. We modelled that as `release_s` + T/2 at 150 MHz (-0.35 ns) with `replica_s` = 0, and 8 cases still failed.
+The replica must therefore track the divider to well under 0.25 ns over the corners and the reference range. A 0.25 ns mismatch reads like a 0.23 % frequency error in a count of 16, some 40 fine LSB. Releasing the divider on the falling reference edge without a replica is not enough. With that modelled as `release_s` + T/2 at 150 MHz (-0.35 ns) and `replica_s` = 0, 8 cases still failed.
 
 ## Design fault, fixed
 
-Released on the rising edge, the first DIV edge comes 14 to 16 DCO cycles after the REF edge because the divider counts only 11 cycles from reset to its first edge, and the logic and divider delays add the rest. During search the divider is now released on the falling reference edge, which takes half a period out exactly, and the START replica (`start_replica`) matches what is left to within -165 to +166 ps. The release path, the replica and the residual at each corner are in `tdc-start-replica.md`. In the model, `release_s` is now the latency less `release_cycles` DCO cycles (11.5, which scale with the DCO period), read from the falling REFB edge through the kit cells of the logic, and `replica_s` is the replica's search delay less its tracking delay. The harness passes the reset level from the falling edge on (`div_rst_late`), and the plant moves a release made there by half a period.
+Released on the rising edge, the first DIV edge comes 14 to 16 DCO cycles after the REF edge because the divider counts only 11 cycles from reset to its first edge, and the logic and divider delays add the rest. During search the divider is now released on the falling reference edge, which takes half a period out exactly, and the START replica (`start_replica`) matches what is left to within -165 to +166 ps. The release path, the replica and the residual at each corner are in the note "Release path and START replica in band search". In the model, `release_s` is now the latency less `release_cycles` DCO cycles (11.5, which scale with the DCO period), read from the falling REFB edge through the kit cells of the logic, and `replica_s` is the replica's search delay less its tracking delay. The harness passes the reset level from the falling edge on (`div_rst_late`), and the plant moves a release made there by half a period.
 
 The `release` and `replica` decks were run through `tidra.blocks` at each corner with the block netlists of the last `model` runs and `start_replica` added. Their three figures replaced those in each corner's `model_parameters.json`, and `make cocotb` was run on the result, with the band search end checks at 128 cycles:
 
@@ -74,7 +74,7 @@ The test now takes the expected trip code in the band where the comparator was r
 
 With the TDC deck driven as the top level drives it and the bias DAC's supply loop, the model bench fails one case at every corner: `cold_start_calibrated_153` at typ, `_150` at slow and `_147` at fast, each freezing the code one above the trip with the amplitude 0.06 to 0.34 % above it. This is the late read described above, and the chip would take the same extra code step whenever the trip lies that close.
 
-We tried a confirming read in `amp_cal` (attempt 2 for `logic_closed_loop`). When the comparator tripped at a code above 1, the code went back by one and the comparator was read again after the full 32-cycle wait, keeping the lower code if it tripped there. With the parameter files of the last `signoff sim signoff/tidra.toml model` run at each corner, `make cocotb` then passed every case (17 of 17 at typ, slow and fast), against one failure a corner before.
+Attempt 2 for `logic_closed_loop` was a confirming read in `amp_cal`. When the comparator tripped at a code above 1, the code went back by one and the comparator was read again after the full 32-cycle wait, keeping the lower code if it tripped there. With the parameter files of the last `signoff sim signoff/tidra.toml model` run at each corner, `make cocotb` then passed every case (17 of 17 at typ, slow and fast), against one failure a corner before.
 
 On transistors it failed. In the `amp_cal` runs of a `.ci/run` on a fresh clone of fac5efd, which was stopped once these runs had ended, the calibrated amplitude fell to 0.710 and 0.751 V at typ and 0.643 and 0.635 V at fast, below the 0.68 V limit, against 0.817 and 0.808 V and 0.763 and 0.730 V with the logic as it is (`signoff sim signoff/tidra.toml amp_cal` at each corner on the circuits of 872d18f). At fast the ramp tripped at code 3, went back to 2, and still read a trip there after 32 cycles. The peak detector falls much more slowly than it rises, so a read after a step down still sees the higher code. The confirming read was taken out again, and the row stays open.
 
@@ -93,7 +93,7 @@ A fix must read the lower code from below, for example with a longer wait at eac
 
 The 7 % given above for the 16-cycle step left out those three cycles. Thirty-two cycles is the shortest step that leaves less than 0.5 % at every reference frequency. The amplitude at the expected code lay 2.3 % (typ), 1.8 % (slow) and 3.8 % (fast) of a code step above the trip in the three cases that failed, so each is now read at its own code. On transistors VB follows a code with 17.7 ns after a 4.6 ns delay and the detector with 24 ns (note "amp_cal testbench: time a step"), which leaves about 0.14 % of a step after 32 cycles. What remains there is the comparator's decision time, 60 to 80 ns for 2 to 3 mV of overdrive, which raises the effective trip by about 0.015 V of amplitude at every code alike.
 
-The cocotb bench on the model, run by hand with the parameter files of the last CI run at each corner, gives:
+The cocotb bench on the model, run outside the `model` bench with the parameter files of the last CI run at each corner (command line not recorded), gives:
 
 | Figure | Typ | Slow | Fast |
 |---|---|---|---|

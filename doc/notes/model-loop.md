@@ -50,9 +50,9 @@ A supply sine reaches the loop by five paths, each with its own gain and phase. 
 | `paths`, `release`, `replica` | DIV and REF edge delays against VDD and the clock rail, the divider's release latency at four DCO phases, and the START replica's extra delay in search |
 | `tdc` | Sign, first and last vernier thresholds each side within +-100 ps of the path skew, the sign after each decision, and the sign with the clock rail 50 mV up |
 | `power_up` | Bias and both LDOs from 0 V |
-| `dco_pn` decks | The phase noise estimate of the `dco_pn` testbench at its calibrated bias code (`dco-phase-noise`, section "Method"), without the full-scale case that testbench adds at fast. They run before `rails` and `noise`, and their pushing on VB at that code is `push_vb_hz_per_v` |
+| `dco_pn` decks | The phase noise estimate of the `dco_pn` testbench at its calibrated bias code (note "DCO phase noise estimate", section "Method"), without the full-scale case that testbench adds at fast. They run before `rails` and `noise`, and their pushing on VB at that code is `push_vb_hz_per_v` |
 
-The band table is a quadratic in 1/f^2 through the three band windows, spread over the codes by the cell capacitances, and the fine table scales the band 16 fine span by each code's share of the fine capacitance. The `tdc` deck drives START from `ref_buffer` through `start_replica` in tracking (SEARCH low from a kit inverter) and STOP from `retime`, as at the top, and gives every threshold as STOP minus START at the pins. The flop's clock runs at 600 MHz around each pair, because its dynamic node droops at 125 °C while the clock is low, and a clock held low for 1.6 ns moved the STOP edge by 38 ps at slow (`tdc-bench-search`, section "Open point: the flop clock between pairs"). The thresholds are searched with one pair a run, read 2.4 ns after the edges. The sign is then read after a +1 and after a -1, with the deciding pair one reference period ahead and Q read half a period after the test pair, when the logic captures it (see `model-peaking-hysteresis`). The clock rail run reads the sign threshold against REFB, so `lock_clock_s_per_v` holds the replica's delay as well as the arbiter's. The two inner vernier thresholds each side are placed evenly between the first and the last, because every search run is a 4.7 ns transient of the whole TDC. The sign searches start over ±2 ps around the sign of the threshold search, and the deck is run again over ±4 ps when one of them ends at an edge. At typ, slow and fast they ended within 1.25 ps of that centre.
+The band table is a quadratic in 1/f^2 through the three band windows, spread over the codes by the cell capacitances, and the fine table scales the band 16 fine span by each code's share of the fine capacitance. The `tdc` deck drives START from `ref_buffer` through `start_replica` in tracking (SEARCH low from a kit inverter) and STOP from `retime`, as at the top, and gives every threshold as STOP minus START at the pins. The flop's clock runs at 600 MHz around each pair, because its dynamic node droops at 125 °C while the clock is low, and a clock held low for 1.6 ns moved the STOP edge by 38 ps at slow (note "TDC testbench threshold search", section "Open point: the flop clock between pairs"). The thresholds are searched with one pair a run, read 2.4 ns after the edges. The sign is then read after a +1 and after a -1, with the deciding pair one reference period ahead and Q read half a period after the test pair, when the logic captures it (see "Closed-loop peaking at slow from the sign hysteresis of the model's TDC deck"). The clock rail run reads the sign threshold against REFB, so `lock_clock_s_per_v` holds the replica's delay as well as the arbiter's. The two inner vernier thresholds each side are placed evenly between the first and the last, because every search run is a 4.7 ns transient of the whole TDC. The sign searches start over ±2 ps around the sign of the threshold search, and the deck is run again over ±4 ps when one of them ends at an edge. At typ, slow and fast they ended within 1.25 ps of that centre.
 
 The loop figures come from the time-domain model in lock, with fixed seeds and fixed cycle counts:
 
@@ -90,7 +90,7 @@ The figures below are from `signoff sim signoff/tidra.toml model --corner X`, ru
 
 - The supply figures and the paths behind them are in "Supply jitter above 3 ps from the bias DAC's supply gain" (Supply paths at the calibrated bias code).
 - The fast run took 10.1 CPU-min, against 9.0 CPU-min for the run before. Moving the supply decks to the calibrated code added no run, and `rails` and `noise` took 4.8 s together. The unchanged decks took 5 to 20 % more this time (the `tdc` deck 221 s against 192 s), so the excess is the load on the machine. A fast run alone has not been timed.
-- Every cocotb case passes at every corner with the confirming read of `amp_cal`. Before it, one `cold_start_calibrated` case a corner froze the bias code one above the expected one (`model-cocotb-measured`).
+- Every cocotb case passes at every corner with the confirming read of `amp_cal`. Before it, one `cold_start_calibrated` case a corner froze the bias code one above the expected one (note "Closed-loop cocotb cases at the measured parameters").
 - With the hysteresis gone, the slow bandwidth rose from 2.47 MHz to 3.20 to 3.47 MHz, above the row's 3 MHz. The arbiter's timing noise at slow is 52 fs, so the bang-bang gain is set mostly by the DCO's own noise. The filter's inner weights are the place to trim it.
 - The first slow run of this version stopped with "no band holds 4.7040 GHz with room for the fine code". `settled_codes` divided by the fine step of band 16, while the step goes as f^3, so at band 23 it placed the target outside the window of fine codes 16 to 111. It now uses the band's own step, as the plant does.
 
@@ -121,7 +121,7 @@ The `dco_pn` search decks (`tidra/phase_noise.py`, 43 s at typ) and the `paths` 
 ## Limits of the model
 
 - The core's phase noise is the `dco_pn` estimate at the calibrated bias code, in the band nearest 4.8 GHz at fine code 64, and is taken as white FM at every code.
-- The TDC thresholds are referred to the pins, while the plant's reference edge is REFB. The replica's tracking delay (190 to 290 ps from fast to slow, `start_track_ps`) therefore moves only the lock point in the model, and it is missing from the search count, where the chip compares DIV with REFB plus that delay plus the replica. With the typ parameters of the model bench and every threshold moved by that delay (233.7 ps), so that the plant counts against START as the chip does, `make cocotb` failed 13 of 17 cases (every cold start, both calibration cases, `range_bottom_inside`, `band_top_targets`, `unlock_relock`, `preset_start` and `drift_handover`). The search residual is then -266 ps at typ, beyond the ±250 ps that `model-cocotb-measured` found the search to stand, so the replica's sizing must take the tracking delay into account before the plant is moved to START.
+- The TDC thresholds are referred to the pins, while the plant's reference edge is REFB. The replica's tracking delay (190 to 290 ps from fast to slow, `start_track_ps`) therefore moves only the lock point in the model, and it is missing from the search count, where the chip compares DIV with REFB plus that delay plus the replica. With the typ parameters of the model bench and every threshold moved by that delay (233.7 ps), so that the plant counts against START as the chip does, `make cocotb` failed 13 of 17 cases (every cold start, both calibration cases, `range_bottom_inside`, `band_top_targets`, `unlock_relock`, `preset_start` and `drift_handover`). The search residual is then -266 ps at typ, beyond the ±250 ps that the note "Closed-loop cocotb cases at the measured parameters" found the search to stand, so the replica's sizing must take the tracking delay into account before the plant is moved to START.
 - The amplitude at each bias code is the amplitude at code 15 scaled by the core current from the DC sweep, and the detector trip is the design's 0.76 V.
 - The start-up time of the DCO is read after a 2 mA, 80 ps kick, so a start from device noise is not covered.
 - The output buffer's delay against VDD is not a path of the model.

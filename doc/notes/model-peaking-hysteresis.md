@@ -38,9 +38,9 @@ The arbiter therefore resolves well before the capture edge at slow, with about 
 
 ## Fix, attempt 2
 
-The `tdc` deck of the model now places the deciding pair one reference period ahead of the test pair and reads Q half a reference period after it, when the logic captures it. It also drives START through `start_replica` and STOP through `retime` (see `model-loop`, section "The model bench"). Run outside `signoff` at slow with the same netlists, it gave -8.699 ps after a +1 and -8.708 ps after a -1, so -0.01 ps of hysteresis at a resolution of 0.25 ps.
+The `tdc` deck of the model now places the deciding pair one reference period ahead of the test pair and reads Q half a reference period after it, when the logic captures it. It also drives START through `start_replica` and STOP through `retime` (see "Sampled loop model and the model bench", section "The model bench"). Run outside `signoff` at slow with the same netlists, it gave -8.699 ps after a +1 and -8.708 ps after a -1, so -0.01 ps of hysteresis at a resolution of 0.25 ps.
 
-The model bench with the new deck gave the peaking below (`signoff sim signoff/tidra.toml model --corner X`), so the row is met at every corner. The full set of figures is in `model-loop`, section "Results".
+The model bench with the new deck gave the peaking below (`signoff sim signoff/tidra.toml model --corner X`), so the row is met at every corner. The full set of figures is in the note "Sampled loop model and the model bench", section "Results".
 
 | Corner | Hysteresis | Peaking, 147 / 150 / 153 MHz | Bandwidth, 147 / 150 / 153 MHz |
 |---|---|---|---|

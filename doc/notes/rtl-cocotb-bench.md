@@ -30,4 +30,4 @@ The results file holds `failures`, `lock_us` and `lock_fallback_us` (worst cold 
 | `preset_start`, cycles to lock | 76 |
 | Failures | 0 |
 
-These come from `tb/cocotb/run.py` with `Parameters()` written to JSON (model, not a corner's block measurements), with the tracking weights of 13/128 and 1/1024 LSB and outer integral weights of at most 3/8 LSB. The hand-over error was 17.6 ps with the earlier weights. The figures at each corner's measured parameters are in `model-loop.md`.
+These come from `tb/cocotb/run.py` with `Parameters()` written to JSON (model, not a corner's block measurements), with the tracking weights of 13/128 and 1/1024 LSB and outer integral weights of at most 3/8 LSB. The hand-over error was 17.6 ps with the earlier weights. The figures at each corner's measured parameters are in the note "Sampled loop model and the model bench".

@@ -32,7 +32,7 @@ We raised the outer integral weights to those of the acquisition gear. `preset_s
 
 ### Overshoot of the integrator from codes 4 and 5
 
-With the inner weights at 27/256 and 1/1024 LSB, `preset_start` no longer locked at fast within its 134 cycles. We read the case cycle by cycle in the cocotb bench (seed 61, parameters of the fast corner of the CI run of 9c61127, model):
+With the inner weights at 27/256 and 1/1024 LSB, `preset_start` no longer locked at fast within its 134 cycles. Traced cycle by cycle in the cocotb bench (seed 61, parameters of the fast corner of the CI run of 9c61127, model), the case runs as follows:
 
 | Cycles | Phase error | Code | Integrator | What happens |
 |---|---|---|---|---|
@@ -45,7 +45,7 @@ With the inner weights at 27/256 and 1/1024 LSB, `preset_start` no longer locked
 
 The phase step of 39 ps, not the frequency step, gave the excess. Codes 4 and 5 come from phase errors of 3 TDC steps or more, and at 4/8 and 5/8 LSB they leave the integrator about 1.1 LSB high at fast and 0.6 to 0.9 LSB high at typ and slow. At typ and slow the case passed only because the walk across the inner code took longer than the lock count. The phase there walked from -3 to -22 ps at 0.2 ps a cycle after the lock flag rose, the same walk that `loop_full` shows in its hold window (see "Wander of the whole transistor loop at typ").
 
-We now give codes 3 to 5 of the tracking gear 3/8 LSB. We compared outer weights on a copy of the case in Python (filter copy, plant and lock count, which repeat the cocotb run of seed 61 edge by edge), with the inner weights at 27/256 and 1/1024 LSB and seeds 61 to 72. The figures are cycles to lock, and "none" means no lock within 200 cycles:
+We now give codes 3 to 5 of the tracking gear 3/8 LSB. The outer weights were compared on a copy of the case in Python (filter copy, plant and lock count, which repeat the cocotb run of seed 61 edge by edge), with the inner weights at 27/256 and 1/1024 LSB and seeds 61 to 72. The figures are cycles to lock, and "none" means no lock within 200 cycles:
 
 | Integral weights of codes 2 to 5 | typ | slow | fast |
 |---|---|---|---|

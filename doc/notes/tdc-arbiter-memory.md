@@ -2,7 +2,7 @@
 
 ## What was seen
 
-The sign decision in the locked loop had about 11 ps of hysteresis. We reproduced it on one `sense_arbiter` alone. D and CK were each driven from a 50 Ω source through a kit inv_1 and inv_2 on the 0.9 V rail and loaded with 20 fF. Each transient held two edge pairs 6.67 ns apart, with D and CK high for 3.33 ns as in the chip. The first pair had D leading or lagging by 50 ps, and the lead of the second pair was bisected to 0.02 ps, reading Q 3.2 ns after the second pair (just ahead of the capture edge).
+The sign decision in the locked loop had about 11 ps of hysteresis. A deck of one `sense_arbiter` alone reproduces it. D and CK were each driven from a 50 Ω source through a kit inv_1 and inv_2 on the 0.9 V rail and loaded with 20 fF. Each transient held two edge pairs 6.67 ns apart, with D and CK high for 3.33 ns as in the chip. The first pair had D leading or lagging by 50 ps, and the lead of the second pair was bisected to 0.02 ps, reading Q 3.2 ns after the second pair (just ahead of the capture edge).
 
 | Arbiter | Corner | Threshold after a 0 | Threshold after a 1 | Memory |
 |---|---|---|---|---|
@@ -32,6 +32,6 @@ The same two-decision transient on the new arbiter:
 | Plus precharge of left and right | 0.04 ps | 0.08 ps | 0.04 ps |
 | Plus tail reset (as built) | 0.00 ps | 0.00 ps | 0.00 ps |
 
-The bisection resolution of the last row is 0.02 ps, and of the first 0.08 ps. All figures are from the schematic, in hand runs of ngspice with the start-up file that `signoff` writes (kit models at each corner, one thread). In the whole TDC the `tdc` testbench gives the hysteresis row at every corner.
+The bisection resolution of the last row is 0.02 ps, and of the first 0.08 ps. All figures are from the schematic, in ngspice runs of that deck outside `signoff` with the start-up file that `signoff` writes (kit models at each corner, one thread). In the whole TDC the `tdc` testbench gives the hysteresis row at every corner.
 
-The memory also depends on when Q is read, because an arbiter that has not resolved keeps its old bit. An intermediate version (two inverters before the latch, left and right precharged, no tail reset) gave 1.2 ps with Q read 1.45 ns after the edges and 0.08 ps with Q read after 3.2 ns. In the chip Q is captured a reference half-period after the edges. The `tdc` testbench reads each arbiter at its regeneration nodes instead, which settle on the final sign long before Q does (see tdc-bench-search.md).
+The memory also depends on when Q is read, because an arbiter that has not resolved keeps its old bit. An intermediate version (two inverters before the latch, left and right precharged, no tail reset) gave 1.2 ps with Q read 1.45 ns after the edges and 0.08 ps with Q read after 3.2 ns. In the chip Q is captured a reference half-period after the edges. The `tdc` testbench reads each arbiter at its regeneration nodes instead, which settle on the final sign long before Q does (see "TDC testbench threshold search").

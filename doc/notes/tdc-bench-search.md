@@ -41,4 +41,4 @@ The whole bench took 177 s of CPU at typ (62 pairs), 155 s at slow (55 pairs, no
 
 ## Open point: the flop clock between pairs
 
-The testbench clocks `retime` only at the two STOP edges of each pair, so the flop's clock stays low for about 1.5 ns between pairs, against 0.83 ns at 600 MHz in the chip. The flop's output node floats while the clock is low and droops at 125 °C. In hand runs of the model's TDC deck at slow (netlists of the last slow model run), a clock held low for 1.6 ns before the STOP edge let that node fall to 0.66 V, and STOP reached the pins 38 ps earlier than with a 600 MHz clock. With 3 ns gaps the node fell to 0.5 V, STOP sat at 65 mV ahead of its edge, and the sign threshold at the pins moved by 25 ps. Every pair of a train sees the same gap, so the steps and the hysteresis of this testbench keep their meaning, but its thresholds at slow may sit a few picoseconds from the chip's. The model's deck now runs the flop clock at 600 MHz around each pair.
+The testbench clocks `retime` only at the two STOP edges of each pair, so the flop's clock stays low for about 1.5 ns between pairs, against 0.83 ns at 600 MHz in the chip. The flop's output node floats while the clock is low and droops at 125 °C. In runs of the model's TDC deck at slow outside `signoff` (netlists of the last slow model run), a clock held low for 1.6 ns before the STOP edge let that node fall to 0.66 V, and STOP reached the pins 38 ps earlier than with a 600 MHz clock. With 3 ns gaps the node fell to 0.5 V, STOP sat at 65 mV ahead of its edge, and the sign threshold at the pins moved by 25 ps. Every pair of a train sees the same gap, so the steps and the hysteresis of this testbench keep their meaning, but its thresholds at slow may sit a few picoseconds from the chip's. The model's deck now runs the flop clock at 600 MHz around each pair.

@@ -14,4 +14,4 @@ A dummy NMOS gate (1.5 um) on START in the TDC level evens the two pin loads. Th
 
 ## With the chip drivers
 
-Once START came from `ref_buffer` with the logic clock buffer on it and STOP from `retime` (tdc-stop-driver.md), the sign threshold moved to a START lag of about 5 ps at typ and 6 ps at slow. The first steps on both sides stay equal, so the dummy gate was kept as it is.
+Once START came from `ref_buffer` with the logic clock buffer on it and STOP from `retime` (note "TDC characterised with a STOP driver the chip does not have"), the sign threshold moved to a START lag of about 5 ps at typ and 6 ps at slow. The first steps on both sides stay equal, so the dummy gate was kept as it is.

@@ -46,7 +46,7 @@ The remainder to match holds the 5 DCO cycles, which do not move with the proces
 | Residual, latency less 16 cycles less replica (ps) | -165 | -32 | +166 |
 | OUT after REFB in tracking (ps) | 190 | 234 | 286 |
 
-A residual of 165 ps reads as 7.5 fine LSB in a count of 64 and 3.8 LSB in a count of 128. The cocotb range cases place the target 6 LSB inside an end, so the end checks of `band_search` now count 128 (see `rtl-band-search.md`). With replica delays set directly in the fast and slow parameter files, the end checks at 64 failed `range_bottom_inside` at fast from about -150 ps of residual and `range_top_inside` at slow from about +160 ps.
+A residual of 165 ps reads as 7.5 fine LSB in a count of 64 and 3.8 LSB in a count of 128. The cocotb range cases place the target 6 LSB inside an end, so the end checks of `band_search` now count 128 (see "Band search by frequency count"). With replica delays set directly in the fast and slow parameter files, the end checks at 64 failed `range_bottom_inside` at fast from about -150 ps of residual and `range_top_inside` at slow from about +160 ps.
 
 ## What failed on the way
 

@@ -13,7 +13,7 @@
 
 ## Vernier LSB after the arbiter change
 
-The arbiter fix for the decision memory (tdc-arbiter-memory.md) put two more precharge gates on the arbiter clock input, which is driven by the slow line. With the new drivers the LSB rose from 12.6 ps to about 14.5 ps at typ, and the outer lag threshold moved to about -62 ps. A 0.6 um PMOS gate on the fast-line output of every stage restores the difference of the two line loads. The sweep of the testbench at typ then put the outer thresholds at about +42 ps and -52 ps.
+The arbiter fix for the decision memory (note "TDC arbiter memory") put two more precharge gates on the arbiter clock input, which is driven by the slow line. With the new drivers the LSB rose from 12.6 ps to about 14.5 ps at typ, and the outer lag threshold moved to about -62 ps. A 0.6 um PMOS gate on the fast-line output of every stage restores the difference of the two line loads. The sweep of the testbench at typ then put the outer thresholds at about +42 ps and -52 ps.
 
 | Version (typ, schematic) | Sign | +1 | -1 | +4 | -4 | Largest step | Smallest step |
 |---|---|---|---|---|---|---|---|
@@ -21,7 +21,7 @@ The arbiter fix for the decision memory (tdc-arbiter-memory.md) put two more pre
 | Chip drivers, new arbiter, no fast-line gate | -5.1 ps | 9.1 ps | -19.4 ps | 53.8 ps | about -62 ps | | |
 | Chip drivers, new arbiter, fast-line gate | -5.0 ps | 6.4 ps | -16.8 ps | 43.2 ps | -53.5 ps | 12.8 ps | 11.5 ps |
 
-Thresholds are START leads at the pins. The first row is from the earlier testbench at typ. The second is from the sweep of a hand run of the new testbench (same netlists and kit corner, 10 ps steps), and the third from `signoff sim signoff/tidra.toml tdc --corner typ`.
+Thresholds are START leads at the pins. The first row is from the earlier testbench at typ. The second is from a sweep of the new testbench run in ngspice outside `signoff` (same netlists and kit corner, 10 ps steps), and the third from `signoff sim signoff/tidra.toml tdc --corner typ`.
 
 With the chip drivers the sign flips when START lags STOP by about 5 ps. The two first steps (sign to +1 and -1 to sign) stay equal within 0.3 ps, so the code around lock has no missing or doubled step.
 
