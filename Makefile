@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all deps rtl layout test check signoff loop plots crossings clean
+.PHONY: all deps rtl layout test check signoff loop plots crossings clean FORCE
 
 all: rtl
 
@@ -29,11 +29,41 @@ build/layout/%.mag: layout/%.tcl
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../$< > $*.log 2>&1 < /dev/null || { cat $*.log; exit 1; }
 	@test -s $@ || { cat build/layout/$*.log; echo "$@ was not written"; exit 1; }
 
-signoff: deps rtl layout
-	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+# SIGNOFF
+# The configurations run side by side, each in its own build/signoff/NAME
+# folder, so that the short analog ones need not wait for the long benches of
+# tidra. The log and exit status of each run are kept beside its folder, because
+# signoff empties the folder when it starts. The logs are printed in the order
+# of CONFIGS once every run has ended, and any failed run fails the target.
+SIGNOFF_NAMES := $(patsubst signoff/%.toml,%,$(CONFIGS))
 
-check: test signoff
-	@echo "pending items:"; cat signoff/pending
+signoff: deps rtl layout
+	@rm -f $(SIGNOFF_NAMES:%=build/signoff/%.status)
+	@$(MAKE) --no-print-directory -j $(words $(SIGNOFF_NAMES)) $(SIGNOFF_NAMES:%=signoff-%)
+	@status=0; \
+	for name in $(SIGNOFF_NAMES); do \
+	  echo "== signoff/$$name.toml"; cat build/signoff/$$name.log; \
+	done; \
+	for name in $(SIGNOFF_NAMES); do \
+	  code=$$(cat build/signoff/$$name.status 2>/dev/null || echo missing); \
+	  echo "signoff/$$name.toml: $$(tail -n 1 build/signoff/$$name.log) (exit $$code)"; \
+	  [ "$$code" = 0 ] || status=1; \
+	done; \
+	exit $$status
+
+signoff-%: FORCE
+	@mkdir -p build/signoff
+	@echo "signoff run signoff/$*.toml started $$(date -u +%H:%M:%S)"
+	@signoff run signoff/$*.toml > build/signoff/$*.log 2>&1; echo $$? > build/signoff/$*.status
+	@echo "signoff run signoff/$*.toml ended $$(date -u +%H:%M:%S), exit $$(cat build/signoff/$*.status)"
+
+FORCE:
+
+# The tests run first, then every configuration, and the pending list is
+# printed even when a configuration fails.
+check: test
+	@status=0; $(MAKE) --no-print-directory signoff || status=$$?; \
+	echo "pending items:"; cat signoff/pending; exit $$status
 
 loop: deps rtl
 	signoff sim signoff/tidra.toml loop_full --corner typ
