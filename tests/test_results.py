@@ -86,3 +86,53 @@ def test_rows_sharing_a_description_keep_their_own_status(tmp_path):
 def test_shared_description_follows_table_order(tmp_path):
     found = shared_statuses(tmp_path, "missed on the schematic", "met on the schematic")
     assert found == {"jitter": "missed on the schematic", "jitter_stretch": "met on the schematic (stretch)"}
+
+
+DRAWN_CONFIG = """
+[library]
+cells = ["core", "bank", "divider"]
+
+[[cell]]
+name = "core"
+layout = "build/layout/core.mag"
+
+[[bench]]
+name = "tune"
+deck = "{deck}"
+
+[[bench]]
+name = "count"
+deck = "{plain}"
+
+[[bench]]
+name = "whole"
+command = "python3 -m whole"
+cell = ["divider", "core"]
+
+[[bench]]
+name = "rest"
+command = "python3 -m rest"
+cell = ["divider"]
+"""
+
+
+def drawn_sources(tmp_path):
+    (tmp_path / "level.sp").write_text(".subckt level a b\nXcore a\n+ b core size=2\n.ends level\n")
+    (tmp_path / "tune.sp").write_text(f"tune\n.include {tmp_path / 'level.sp'}\nXdut 1 2 level\n")
+    (tmp_path / "count.sp").write_text("count\nXdiv 1 2 divider ratio=32\n")
+    config = tmp_path / "config.toml"
+    config.write_text(DRAWN_CONFIG.format(deck=tmp_path / "tune.sp", plain=tmp_path / "count.sp"))
+    data = results.load(config)
+    return {name: results.source_of(name, data) for name in ("tune", "count", "whole", "rest", "model")}
+
+
+def test_benches_of_drawn_cells_are_tagged_extracted(tmp_path):
+    assert drawn_sources(tmp_path) == {"tune": "extracted layout", "count": "schematic",
+                                       "whole": "extracted layout", "rest": "schematic", "model": "model"}
+
+
+def test_missing_deck_fails(tmp_path):
+    config = tmp_path / "config.toml"
+    config.write_text(DRAWN_CONFIG.format(deck=tmp_path / "absent.sp", plain=tmp_path / "absent.sp"))
+    with pytest.raises(OSError):
+        results.source_of("tune", results.load(config))

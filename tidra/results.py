@@ -28,8 +28,75 @@ def limit_text(row):
     return f"at most {row['max']}{unit}"
 
 
-def source_of(bench):
-    return {"model": "model", "logic": "RTL in Icarus", "flow": "OpenROAD flow"}.get(bench, "schematic")
+def load(config):
+    """A configuration merged with the files it includes."""
+    data = tomllib.loads(Path(config).read_text())
+    included = data.get("include", [])
+    for path in [included] if isinstance(included, str) else included:
+        for key, value in load(path).items():
+            if isinstance(value, list) and isinstance(data.get(key), list):
+                data[key] = value + data[key]
+            else:
+                data.setdefault(key, value)
+    return data
+
+
+def drawn_cells(data):
+    library = data.get("library", {})
+    cells = {cell["name"] for cell in data.get("cell", []) if cell.get("layout")}
+    if library.get("layout"):
+        cells |= set(library.get("cells", []))
+    return cells
+
+
+def deck_lines(deck, seen=None):
+    """Lines of a deck and of the project's own files it includes, continuations joined."""
+    seen = set() if seen is None else seen
+    path = Path(deck)
+    if path in seen:
+        return []
+    seen.add(path)
+    lines = []
+    for raw in path.read_text().splitlines():
+        if raw.startswith("+") and lines:
+            lines[-1] += " " + raw[1:]
+        else:
+            lines.append(raw)
+    for line in list(lines):
+        words = line.split()
+        if len(words) > 1 and words[0].lower() == ".include" and "$" not in words[1]:
+            lines += deck_lines(words[1], seen)
+    return lines
+
+
+def instanced(lines):
+    """Subcircuits instanced by X lines: the last word that is no parameter."""
+    names = set()
+    for line in lines:
+        words = [word for word in line.split() if "=" not in word]
+        if len(words) > 1 and words[0][0] in "xX":
+            names.add(words[-1])
+    return names
+
+
+def simulated_cells(bench):
+    if "cell" in bench:
+        cells = bench["cell"]
+        return {cells} if isinstance(cells, str) else set(cells)
+    if "deck" in bench:
+        return instanced(deck_lines(bench["deck"]))
+    return set()
+
+
+def source_of(name, data=None):
+    fixed = {"model": "model", "logic": "RTL in Icarus", "flow": "OpenROAD flow"}
+    if name in fixed:
+        return fixed[name]
+    data = data or {}
+    bench = next((bench for bench in data.get("bench", []) if bench["name"] == name), None)
+    if bench and simulated_cells(bench) & drawn_cells(data):
+        return "extracted layout"
+    return "schematic"
 
 
 def read_values(path):
@@ -62,6 +129,7 @@ def figure(found):
 
 
 def table(config, values_path, status_path, run):
+    data = load(config)
     values = read_values(values_path)
     status = read_status(status_path)
     lines = [f"Figures from {run}. Where a row has several values at a corner, the range is given.", "",
@@ -78,7 +146,7 @@ def table(config, values_path, status_path, run):
         if row.get("stretch") and "(stretch)" not in state:
             state += " (stretch)"
         lines.append(f"| {row['name']} | {limit_text(row)} | " + " | ".join(by_corner)
-                     + f" | {other} | {state} | {bench} | {source_of(bench)} |")
+                     + f" | {other} | {state} | {bench} | {source_of(bench, data)} |")
     return lines
 
 
