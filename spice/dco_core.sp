@@ -1,7 +1,7 @@
 .subckt dco_core CP CN EP EN LP LN VB VSS
 .param nx_core=8  ; about 1.7 mA a side at bias code 8
 .param c1_side=31.6u  ; 1.5 pF collector to emitter
-.param c2_diff=34.1u  ; 1.75 pF, resonates with L2 near 2.8 GHz
+.param c2_half=24.11u  ; 1.75 pF in two halves, resonates with L2 near 2.8 GHz
 .param rdq_w=3u
 .param rdq_l=0.7u  ; 84 ohm, leaves the DAC mirror headroom at code 15
 
@@ -10,11 +10,14 @@ XQP CP BP EP VSS npn13G2 Nx={nx_core}
 XQN CN BN EN VSS npn13G2 Nx={nx_core}
 
 * FEEDBACK CAPACITORS
-* C2 is one capacitor across the emitters, so the common mode has no Colpitts
-* feedback.
+* C2 sits across the emitters, so the common mode has no Colpitts feedback. It
+* is drawn as two halves of 34.1 um square in area with the top plate on EP in
+* one and on EN in the other, which keeps the plate loads of the two emitters
+* equal.
 XC1P CP EP cap_cmim w={c1_side} l={c1_side}
 XC1N CN EN cap_cmim w={c1_side} l={c1_side}
-XC2 EP EN cap_cmim w={c2_diff} l={c2_diff}
+XC2A EP EN cap_cmim w={c2_half} l={c2_half}
+XC2B EN EP cap_cmim w={c2_half} l={c2_half}
 
 * DE-Q RESISTORS TO L2
 XRQP EP LP VSS rppd w={rdq_w} l={rdq_l}
