@@ -8,18 +8,17 @@ XFINE VDCO VDCO EP EN THERM6 THERM5 THERM4 THERM3 THERM2 THERM1 THERM0
 + BIN3 BIN2 BIN1 BIN0 VSS dco_fine_bank
 
 * TANK WIRE-LOAD ESTIMATE
-* What the drawn core and banks add, from the kit's extraction table (Magic,
+* The wiring between the drawn cells, from the kit's extraction table (Magic,
 * typical style). Collectors run 150 um in TopMetal1, 3 um wide at 3 um spacing
 * (coil feed 40 um, core to coarse bank 30 um, along the bank 80 um), at 54 aF/um
-* to the substrate and 49 aF/um across. Emitters run 120 um in Metal5, 2 um wide
-* at 2 um spacing, at 42 aF/um and 26 aF/um, and carry the Metal5 bottom plates
-* of C1 (11 fF) and of C2, drawn as two halves (6 fF each). Each figure is
-* rounded up by about a quarter. Plate straps inside the bank cells are left to
-* the cells' extraction. Remove a cell's share once it is drawn.
+* to the substrate and 49 aF/um across. Emitters run 120 um in Metal5 to the fine
+* bank and the coil, 2 um wide at 2 um spacing, at 42 aF/um and 26 aF/um. Each
+* figure is rounded up by about a quarter. The plates of C1 and C2 and the wiring
+* inside the core come from its extracted layout.
 Cw_cp CP VSS 10f
 Cw_cn CN VSS 10f
 Cw_cc CP CN 8f
-Cw_ep EP VSS 22f
-Cw_en EN VSS 22f
+Cw_ep EP VSS 6f
+Cw_en EN VSS 6f
 Cw_ee EP EN 4f
 .ends dco

@@ -3,7 +3,7 @@
 
 * SWITCHED MIM PAIRS ON THE EMITTERS
 * A cell is drawn as whole unit cells with their plates strapped together, so
-* every kit device carries m equal to the cell's units.
+* each MIM carries m equal to the cell's units.
 * The emitters swing about 0.3 of the collectors, so a unit here pulls about
 * 0.1 of its capacitance on the tank.
 XCP EP AP cap_cmim w={side} l={side} m={units}
@@ -15,10 +15,19 @@ XCN EN AN cap_cmim w={side} l={side} m={units}
 * sits at Vgs = -0.9 V and the off capacitance does not depend on earlier codes.
 * The keepers are fed from the rail and not from the collectors, which would
 * load the emitter tap with the collector swing.
-XSW AP G AN VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u m={units}
-XPD AP G VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.045p ad=0.045p ps=0.9u pd=0.9u m={units}  ; carries no signal current
-XKP AP G VKP VKP sg13_lv_pmos w=0.15u l=1u ng=1 as=0.045p ad=0.045p ps=0.9u pd=0.9u m={units}  ; about 150 kohm, long to keep the off-state loss low
-XKN AN G VKN VKN sg13_lv_pmos w=0.15u l=1u ng=1 as=0.045p ad=0.045p ps=0.9u pd=0.9u m={units}
+* Each MOS is drawn as one finger as wide as the cell's units together (1 um
+* a unit for the switch, 0.15 um for the others). Magic extracts every finger
+* of a multi-finger device on its own, and a finger a unit would put 508 MOS
+* into every DCO deck instead of 44. Junctions are the drawing's 0.34 um
+* contact strips on both sides.
+XSW AP G AN VSS sg13_lv_nmos w={units*1u} l=0.13u ng=1 as={units*0.34p} ad={units*0.34p}
++ ps={units*2u+0.68u} pd={units*2u+0.68u}
+XPD AP G VSS VSS sg13_lv_nmos w={units*0.15u} l=0.13u ng=1 as={units*0.051p} ad={units*0.051p}
++ ps={units*0.3u+0.68u} pd={units*0.3u+0.68u}  ; carries no signal current
+XKP AP G VKP VKP sg13_lv_pmos w={units*0.15u} l=1u ng=1 as={units*0.051p} ad={units*0.051p}
++ ps={units*0.3u+0.68u} pd={units*0.3u+0.68u}  ; about 150 kohm a unit, long to keep the off-state loss low
+XKN AN G VKN VKN sg13_lv_pmos w={units*0.15u} l=1u ng=1 as={units*0.051p} ad={units*0.051p}
++ ps={units*0.3u+0.68u} pd={units*0.3u+0.68u}
 .ends dco_fine_cell
 
 .subckt dco_fine_bank VKP VKN EP EN THERM6 THERM5 THERM4 THERM3 THERM2 THERM1 THERM0
