@@ -22,10 +22,13 @@ test: deps
 LAYOUT_CELLS := dco_core dco_coarse_bank dco_fine_bank
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-layout: $(patsubst layout/%.tcl,build/layout/%.mag,$(wildcard $(LAYOUT_CELLS:%=layout/%.tcl)))
+layout: $(LAYOUT_CELLS:%=build/layout/%.mag)
 
+# The old .mag goes first, because Magic goes on past an error in the script
+# and only a missing file shows that it stopped.
 build/layout/%.mag: layout/%.tcl
 	@mkdir -p build/layout
+	@rm -f $@
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../$< > $*.log 2>&1 < /dev/null || { cat $*.log; exit 1; }
 	@test -s $@ || { cat build/layout/$*.log; echo "$@ was not written"; exit 1; }
 
