@@ -18,7 +18,11 @@ set sheet_trim 0.35       ;# each cell's sheet ends over its outer MIM edges
 set shield_width 0.2
 set cell_gap 2.0
 set x_mid 16.3
-set strap_width 3.0
+# The strap is the narrowest TopMetal1 line and ends at the plate column, and
+# the sheets start at its outer edge. TopMetal1 over bare substrate was most of
+# each collector's load to ground.
+set strap_width 1.64
+set x_strap 1.86
 set x_unit 5.85
 set x_tab 8.6
 set x_collector_via 9.0
@@ -30,9 +34,11 @@ set x_ptap 14.7
 
 # Riser tracks below the channel tops. Each unit has its own AP and AN riser,
 # spaced along the switch, so that a cell's plate wiring grows with its units.
+# The AN track lies midway between two AP tracks, which keeps the via stacks of
+# the two plates 1.5 um apart, and the keeper supply track sits below it.
 set track_ap -0.6
-set track_an -1.3
-set track_supply -2.0
+set track_an -2.1
+set track_supply -2.8
 set riser_pitch 3.0
 
 proc mirror {x} {return [expr {2 * $::x_mid - $x}]}
@@ -60,11 +66,17 @@ proc square {layer x y side} {
 # Cuts are painted after all metal, so that no later wire paints over one.
 set cuts {}
 
-proc stack {x y low high} {
+# On a switch strip the Metal1 pad is only as wide as Via1 needs, to keep it
+# away from the neighbouring strip of the other plate.
+proc stack {x y low high {strip_pad 0}} {
     set pad {metal1 0.3 metal2 0.4 metal3 0.4 metal4 0.4 metal5 0.62 metal6 1.64}
     set cut {1 0.2 2 0.2 3 0.2 4 0.2 5 0.62}
     for {set level $low} {$level <= $high} {incr level} {
-        square metal$level $x $y [dict get $pad metal$level]
+        if {$level == 1 && $strip_pad} {
+            rect metal1 [expr {$x - 0.11}] [expr {$y - 0.15}] [expr {$x + 0.11}] [expr {$y + 0.15}]
+        } else {
+            square metal$level $x $y [dict get $pad metal$level]
+        }
         if {$level < $high} {lappend ::cuts [list via$level $x $y [dict get $cut $level]]}
     }
 }
@@ -86,17 +98,27 @@ proc bbox_of {type} {
 # them doubled the coupling between the plates of an off cell, which was most of
 # its off capacitance. The poly contact is moved 0.18 um further from the gate
 # than the PCell's default, which leaves Metal1, Via1 and Metal2 too close to
-# the S/D contacts of a channel 0.3 um wide or less.
-proc device {name kind type contact width fingers {strip_vias 100}} {
+# the S/D contacts of a channel 0.3 um wide or less. The switch's strips are
+# cut back to the contact width, which widens the Metal1 gap between the two
+# plates' strips from 0.25 um to 0.35 um.
+proc device {name kind type contact width fingers {strip_vias 100} {narrow 0}} {
     fresh $name
     sg13g2::${kind}_draw [dict merge [sg13g2::${kind}_defaults] [dict create w $width l $::gate_length \
         nf $fingers guard 0 conn_gates 1 topc 1 botc 0 gate_to_polycont 0.40 viasrc $strip_vias viadrn $strip_vias]]
     lassign [bbox_of $type] - - - top
-    lassign [bbox_of $contact] left - right -
+    lassign [bbox_of $contact] left contact_bottom right contact_top
     lassign [bbox_of polycont] gate_left gate_bottom gate_right gate_top
-    save $name
     set strips [list [expr {$left + 0.08}] [expr {$right - 0.08}]]
     if {$fingers == 2} {set strips [linsert $strips 1 [expr {($left + $right) / 2.0}]]}
+    if {$narrow} {
+        foreach strip $strips {
+            foreach {inner outer} {0.08 0.2 -0.2 -0.08} {
+                box values {*}[lmap value [list [expr {$strip + $inner}] $contact_bottom [expr {$strip + $outer}] $contact_top] {format %.3fum $value}]
+                erase metal1
+            }
+        }
+    }
+    save $name
     set gate_x [expr {$fingers == 2 ? $gate_left + 0.08 : ($gate_left + $gate_right) / 2.0}]
     return [dict create top $top strips $strips gate_x $gate_x gate_y [expr {($gate_bottom + $gate_top) / 2.0}]]
 }
@@ -123,7 +145,7 @@ set plate_half [expr {($unit_top - $unit_bottom) / 2.0}]
 
 set geometry {}
 foreach {line units} $cells {
-    dict set geometry $line switch [device coarse_switch$units sg13_lv_nmos nmos ndiffc [expr {$switch_finger * $units}] 2 0]
+    dict set geometry $line switch [device coarse_switch$units sg13_lv_nmos nmos ndiffc [expr {$switch_finger * $units}] 2 0 1]
     dict set geometry $line pulldown [device coarse_pulldown$units sg13_lv_nmos nmos ndiffc [expr {$pulldown_width * $units}] 1]
     dict set geometry $line keeper [device coarse_keeper$units sg13_lv_pmos pmos pdiffc [expr {$keeper_width * $units}] 1]
 }
@@ -183,8 +205,8 @@ foreach {line units} $cells {
         rect metal4 [expr {$x_tab - 0.15}] [expr {$y_ap - 0.15}] [expr {$switch_ap_right + 0.15}] [expr {$y_ap + 0.15}]
         rect metal4 [expr {$switch_an - 0.15}] [expr {$y_an - 0.15}] [expr {[mirror $x_tab] + 0.15}] [expr {$y_an + 0.15}]
         lappend cuts [list via4 $x_tab $y_ap 0.2] [list via4 [mirror $x_tab] $y_an 0.2]
-        foreach strip [list $switch_ap_left $switch_ap_right] {stack $strip $y_ap 1 4}
-        stack $switch_an $y_an 1 4
+        foreach strip [list $switch_ap_left $switch_ap_right] {stack $strip $y_ap 1 4 1}
+        stack $switch_an $y_an 1 4 1
     }
     tap_strip $keeper_ap $y_top [expr {$y_top + $track_ap}]
     tap_strip $pulldown_ap $y_top [expr {$y_top + $track_ap}]
@@ -195,8 +217,8 @@ foreach {line units} $cells {
     # overlap with the plates grows with the units and not with the cells.
     set sheet_low [expr {$bottom + $plate_half - $unit_pitch / 2.0 + $sheet_trim}]
     set sheet_high [expr {$top - $plate_half + $unit_pitch / 2.0 - $sheet_trim}]
-    rect metal6 0 $sheet_low [expr {$x_unit + 1.55}] $sheet_high
-    rect metal6 [mirror [expr {$x_unit + 1.55}]] $sheet_low [mirror 0] $sheet_high
+    rect metal6 $x_strap $sheet_low [expr {$x_unit + 1.55}] $sheet_high
+    rect metal6 [mirror [expr {$x_unit + 1.55}]] $sheet_low [mirror $x_strap] $sheet_high
 
     # KEEPER SOURCES AND GROUND
     set y_supply [expr {$y_top + $track_supply}]
@@ -240,13 +262,14 @@ lappend cuts [list via4 $x_ptap $y_shield 0.2]
 set tie_clearance 3.5
 set y_low [expr {-$tie_clearance}]
 set y_high [expr {$bank_top + $tie_clearance}]
-rect metal6 0 $y_low $strap_width $y_high
-rect metal6 [mirror $strap_width] $y_low [mirror 0] $y_high
+set x_strap_end [expr {$x_strap + $strap_width}]
+rect metal6 $x_strap $y_low $x_strap_end $y_high
+rect metal6 [mirror $x_strap_end] $y_low [mirror $x_strap] $y_high
 foreach y [list [expr {$y_low + 1.0}] [expr {$y_high - 1.0}]] {
     foreach side {1 -1} {
         set via [expr {$side > 0 ? $x_collector_via : [mirror $x_collector_via]}]
         set ntap [expr {$side > 0 ? $x_ntap : [mirror $x_ntap]}]
-        set strap [expr {$side > 0 ? 0 : [mirror 0]}]
+        set strap [expr {$side > 0 ? $x_strap : [mirror $x_strap]}]
         rect metal6 [expr {min($strap, $via - 0.82)}] [expr {$y - 0.82}] [expr {max($strap, $via + 0.82)}] [expr {$y + 0.82}]
         stack $via $y 4 6
         stack $ntap $y 1 4
@@ -270,7 +293,7 @@ foreach cut $cuts {square {*}$cut}
 # PORTS
 set y_label [expr {$bank_top / 2.0}]
 # The ground label sits at the end of its tap, off the contacts, to stay on Metal1.
-foreach {name layer x y} [list CP metal6 [expr {$strap_width / 2.0}] $y_label CN metal6 [mirror [expr {$strap_width / 2.0}]] $y_label \
+foreach {name layer x y} [list CP metal6 [expr {$x_strap + $strap_width / 2.0}] $y_label CN metal6 [mirror [expr {$x_strap + $strap_width / 2.0}]] $y_label \
         VSS metal1 $x_ptap [expr {$y_low + 0.42}]] {
     box values {*}[lmap value [list $x $y $x $y] {format %.3fum $value}]
     label $name c $layer
