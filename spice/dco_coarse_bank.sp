@@ -12,7 +12,11 @@ XCN CN AN cap_cmim w={side} l={side} m={units}
 * While it is off, a PMOS from each collector holds its plate at the collector's
 * DC, so the switch sits at Vgs = -0.9 V and no charge injected at turn-off is
 * left on a floating plate.
-XSW AP G AN VSS sg13_lv_nmos w=6u l=0.13u ng=2 as=1.8p ad=1.8p ps=13.2u pd=13.2u m={units}  ; on-resistance traded against off capacitance
+* The switch is drawn as two single fingers of 3 um a unit, since Magic
+* extracts each finger of a PCell as a device of its own and one finger of
+* 6 um a unit does not fit along a cell.
+XSWA AP G AN VSS sg13_lv_nmos w={3u*units} l=0.13u ng=1 as={1.02p*units} ad={0.57p*units} ps={6.68u*units} pd={3.38u*units}  ; on-resistance traded against off capacitance
+XSWB AN G AP VSS sg13_lv_nmos w={3u*units} l=0.13u ng=1 as={0.57p*units} ad={1.02p*units} ps={3.38u*units} pd={6.68u*units}
 XPD AP G VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u m={units}  ; carries no signal current
 XKP AP G CP CP sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.045p ad=0.045p ps=0.9u pd=0.9u m={units}  ; settles a plate in about 0.2 ns
 XKN AN G CN CN sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.045p ad=0.045p ps=0.9u pd=0.9u m={units}

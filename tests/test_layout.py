@@ -9,8 +9,9 @@ ROOT = Path(__file__).resolve().parents[1]
 MOS_MODELS = {"sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos"}
 HBT_MODELS = {"npn13g2", "npn13g2l", "npn13g2v"}
 
-# Each bank cell keeps one switch, one pull-down and two keepers.
-DRAWN_CELLS = {"dco_core": 0, "dco_coarse_bank": 20, "dco_fine_bank": 44}
+# Each bank cell keeps one pull-down and two keepers, and one switch in the fine
+# bank or two switch fingers in the coarse bank.
+DRAWN_CELLS = {"dco_core": 0, "dco_coarse_bank": 25, "dco_fine_bank": 44}
 
 
 def logical_lines(text):
