@@ -1,7 +1,7 @@
 # SIZES, AS IN THE SCHEMATIC
 set nx_core 8
 set c1_side 31.6
-set c2_half 24.11
+set c2_half 23.75
 set rdq_w 3
 set rdq_l 0.7
 set rb_w 2

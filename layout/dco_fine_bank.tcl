@@ -1,5 +1,5 @@
 # SIZES
-set unit_side 1.28
+set unit_side 1.30
 set switch_width 1.0
 set pulldown_width 0.15
 set keeper_width 0.15
@@ -12,8 +12,11 @@ set cells {BIN0 1 BIN1 2 BIN2 4 BIN3 8 THERM0 16 THERM1 16 THERM2 16 THERM3 16 T
 # further apart, which keeps a plate from coupling to the next cell's plates.
 # Rows are given by their centre (y in um).
 set pitch [expr {$unit_side + 1.92}]  ;# Metal5 plate and 0.72 um to the next
-set cell_gap 4.5
-set trim 4.0  ;# code 15 to 16 step within 3 % of the mean at typ
+set cell_gap 6.5
+set trim 3.9  ;# carry steps within 2 % of the mean at slow
+# BIN0 and THERM6 sit at the ends of the row and come out light in the
+# fine_bank testbench with the common tab, so theirs are longer.
+set trim_extra {BIN0 1.0 THERM6 0.5}
 set y_vkn 0.5
 set y_kn 2.27
 set y_sw 4.2
@@ -201,8 +204,10 @@ foreach {gate units} $cells {
     # tab on each plate under its emitter line adds fixed plate-to-emitter
     # capacitance, which adds to the step, and trim sets its length to cancel it.
     set tab_left [expr {$x0 + $span - $pitch / 2.0 + $unit_side / 2.0 + 0.6}]
+    set tab $trim
+    if {[dict exists $trim_extra $gate]} {set tab [expr {$tab + [dict get $trim_extra $gate]}]}
     foreach y [list $y_ep $y_en] {
-        rect metal5 [expr {$tab_left - 0.1}] [expr {$y - 0.82}] [expr {$tab_left + $trim}] [expr {$y + 0.82}]
+        rect metal5 [expr {$tab_left - 0.1}] [expr {$y - 0.82}] [expr {$tab_left + $tab}] [expr {$y + 0.82}]
     }
 
     # MIM UNITS

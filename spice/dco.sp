@@ -9,16 +9,15 @@ XFINE VDCO VDCO EP EN THERM6 THERM5 THERM4 THERM3 THERM2 THERM1 THERM0
 
 * TANK WIRE-LOAD ESTIMATE
 * The wiring between the drawn cells, from the kit's extraction table (Magic,
-* typical style). Collectors run 150 um in TopMetal1, 3 um wide at 3 um spacing
-* (coil feed 40 um, core to coarse bank 30 um, along the bank 80 um), at 54 aF/um
-* to the substrate and 49 aF/um across. Emitters run 120 um in Metal5 to the fine
-* bank and the coil, 2 um wide at 2 um spacing, at 42 aF/um and 26 aF/um. Each
-* figure is rounded up by about a quarter. The plates of C1 and C2 and the wiring
-* inside the core come from its extracted layout.
-Cw_cp CP VSS 10f
-Cw_cn CN VSS 10f
-Cw_cc CP CN 8f
+* typical style). Collectors run 70 um in TopMetal1 from the coil to the core and
+* on to the coarse bank, 3 um wide at 3 um spacing, at 54 aF/um to the substrate
+* and 49 aF/um across. Emitters run 120 um in Metal5 from the core to the fine
+* bank and the coil, 2 um wide, at 42 aF/um. Each figure is rounded up by about
+* a quarter. Everything inside the core and the banks, the fine bank's emitter
+* strips with their coupling across among it, comes from their extracted layouts.
+Cw_cp CP VSS 4.7f
+Cw_cn CN VSS 4.7f
+Cw_cc CP CN 4.3f
 Cw_ep EP VSS 6f
 Cw_en EN VSS 6f
-Cw_ee EP EN 4f
 .ends dco

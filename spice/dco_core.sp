@@ -1,7 +1,7 @@
 .subckt dco_core CP CN EP EN LP LN VB VSS
 .param nx_core=8  ; about 1.7 mA a side at bias code 8
 .param c1_side=31.6u  ; 1.5 pF collector to emitter
-.param c2_half=24.11u  ; 1.75 pF in two halves, resonates with L2 near 2.8 GHz
+.param c2_half=23.75u  ; 1.70 pF in two halves, 52 fF below 1.75 pF for the drawn emitter wiring
 .param rdq_w=3u
 .param rdq_l=0.7u  ; 84 ohm, leaves the DAC mirror headroom at code 15
 
@@ -11,7 +11,7 @@ XQN CN BN EN VSS npn13G2 Nx={nx_core}
 
 * FEEDBACK CAPACITORS
 * C2 sits across the emitters, so the common mode has no Colpitts feedback. It
-* is drawn as two halves of 34.1 um square in area with the top plate on EP in
+* is drawn as two halves of 33.6 um square in area with the top plate on EP in
 * one and on EN in the other, which keeps the plate loads of the two emitters
 * equal.
 XC1P CP EP cap_cmim w={c1_side} l={c1_side}

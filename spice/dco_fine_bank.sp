@@ -1,5 +1,5 @@
 .subckt dco_fine_cell VKP VKN EP EN G VSS units=1
-.param side=1.28u  ; about 1.3 fF differential a unit, LSB under 300 kHz at slow
+.param side=1.30u  ; about 1.3 fF differential a unit, LSB under 300 kHz at slow
 
 * SWITCHED MIM PAIRS ON THE EMITTERS
 * A cell is drawn as whole unit cells with their plates strapped together, so
