@@ -1,7 +1,7 @@
 .subckt dco VDCO VSS CP CN EP EN VB COARSE4 COARSE3 COARSE2 COARSE1 COARSE0
 + THERM6 THERM5 THERM4 THERM3 THERM2 THERM1 THERM0 BIN3 BIN2 BIN1 BIN0
 XCORE CP CN EP EN LP LN VB VSS dco_core
-XL1 CP CN VDCO VSS coil l=1.527n  ; collector tank, centres the bands on the range at every corner
+XL1 CP CN VDCO VSS coil l=1.46n  ; collector tank, centres the bands on the range at every corner
 XL2 LP LN VSS VSS coil l=1.85n  ; emitter tank, near 2.8 GHz with C2
 XCOARSE CP CN COARSE4 COARSE3 COARSE2 COARSE1 COARSE0 VSS dco_coarse_bank
 XFINE VDCO VDCO EP EN THERM6 THERM5 THERM4 THERM3 THERM2 THERM1 THERM0

@@ -237,3 +237,109 @@ def test_trip_figures_around_the_code():
     assert "detector_trip_v" not in phase_noise.trip_figures(reads, 5)
     with pytest.raises(MeasureError):
         phase_noise.trip_figures(reads, 7)
+
+
+# PUSHING ON VB AND ON THE RAIL
+
+def pushed(frequency, vb, rail, vb_pushing=-490e6, rail_pushing=60e6):
+    return (frequency + vb_pushing * (vb - 0.95) + rail_pushing * (rail - 0.89), vb, rail)
+
+
+def test_pushing_pair_separates_the_two_nodes():
+    # Each push also moves the other node, which a plain ratio would fold in.
+    nominal = pushed(4.8e9, 0.95, 0.89)
+    vb_run = pushed(4.8e9, 0.953, 0.8895)
+    rail_run = pushed(4.8e9, 0.9506, 0.862)
+    vb, rail = phase_noise.pushing_pair(nominal, vb_run, rail_run)
+    assert vb == pytest.approx(-490e6, rel=1e-6)
+    assert rail == pytest.approx(60e6, rel=1e-6)
+    vb, rail = phase_noise.pushing_pair(nominal, pushed(4.8e9, 0.953, 0.8895, 346e6, -19e6),
+                                        pushed(4.8e9, 0.9506, 0.862, 346e6, -19e6))
+    assert vb == pytest.approx(346e6, rel=1e-6)
+    assert rail == pytest.approx(-19e6, rel=1e-6)
+
+
+def test_pushing_pair_rejects_runs_that_do_not_push():
+    nominal = pushed(4.8e9, 0.95, 0.89)
+    with pytest.raises(MeasureError):
+        phase_noise.pushing_pair(nominal, pushed(4.8e9, 0.95, 0.89), pushed(4.8e9, 0.9506, 0.862))
+    with pytest.raises(MeasureError):
+        phase_noise.pushing_pair(nominal, pushed(4.8e9, 0.953, 0.8895), pushed(4.8e9, 0.9506, 0.89))
+    with pytest.raises(MeasureError):
+        phase_noise.pushing_pair(nominal, pushed(4.8e9, 0.953, 0.86), pushed(4.8e9, 0.956, 0.83))
+    with pytest.raises(MeasureError):
+        phase_noise.pushing_pair(nominal, (float("nan"), 0.953, 0.89), pushed(4.8e9, 0.9506, 0.862))
+    with pytest.raises(MeasureError):
+        phase_noise.pushing_pair(nominal, (4.8e9, 0.953), pushed(4.8e9, 0.9506, 0.862))
+
+
+# PHASE NOISE BY SOURCE
+
+def test_rail_part_known_answer():
+    # 152 nV/sqrt(Hz) on the rail at 97 MHz/V give about -99.6 dBc/Hz at 1 MHz.
+    assert phase_noise.pushing_phase_noise_dbc(97e6, 152e-9 ** 2, 1e6) == pytest.approx(-99.64, abs=0.02)
+    assert phase_noise.pushing_phase_noise_dbc(-97e6, 152e-9 ** 2, 1e6) == pytest.approx(-99.64, abs=0.02)
+
+
+def test_source_parts_known_answer():
+    weighted = 2 * (2 * math.pi * 1e6) ** 2 * 10 ** (-10.8)
+    parts = phase_noise.source_parts(weighted, {"vb": 490e6, "rail": 97e6},
+                                     {"vb": 3.6e-9 ** 2, "rail": 152e-9 ** 2}, 1e6)
+    assert parts["core"] == pytest.approx(-108.0, abs=1e-6)
+    assert parts["vb"] == pytest.approx(-118.1, abs=0.1)
+    assert parts["rail"] == pytest.approx(-99.64, abs=0.02)
+    assert parts["total"] == pytest.approx(phase_noise.add_dbc(-108.0, parts["vb"], parts["rail"]), abs=1e-9)
+    assert parts["total"] == pytest.approx(-98.99, abs=0.01)
+
+
+def test_source_parts_counts_each_source_once():
+    # Doubling the rail noise voltage must lift only the rail part, by 6 dB.
+    base = phase_noise.source_parts(1e3, {"vb": 346e6, "rail": 50e6}, {"vb": 7.2e-9 ** 2, "rail": 150e-9 ** 2}, 1e6)
+    doubled = phase_noise.source_parts(1e3, {"vb": 346e6, "rail": 50e6}, {"vb": 7.2e-9 ** 2, "rail": 300e-9 ** 2},
+                                       1e6)
+    assert doubled["rail"] - base["rail"] == pytest.approx(6.02, abs=0.01)
+    assert doubled["core"] == base["core"] and doubled["vb"] == base["vb"]
+
+
+def test_source_parts_needs_every_source():
+    with pytest.raises(MeasureError):
+        phase_noise.source_parts(1e3, {"vb": 346e6}, {"vb": 7.2e-9 ** 2, "rail": 150e-9 ** 2}, 1e6)
+    with pytest.raises(MeasureError):
+        phase_noise.source_parts(1e3, {"vb": 346e6, "rail": 50e6}, {"vb": 7.2e-9 ** 2}, 1e6)
+    with pytest.raises(MeasureError):
+        phase_noise.source_parts(1e3, {"vb": 346e6, "rail": 50e6}, {"vb": 7.2e-9 ** 2, "rail": 0.0}, 1e6)
+
+
+# WINDOW LEVELS
+
+def levels_wave(frequency, vb, rail, cycles=60, points=64):
+    time = np.arange(cycles * points) / (frequency * points)
+    wave = np.sin(2 * math.pi * frequency * time)
+    return {"time": time, "v(cp)": wave / 2, "v(cn)": -wave / 2, "v(vb)": np.full_like(time, vb),
+            "v(vdco)": np.full_like(time, rail)}
+
+
+def test_window_levels_known_answer():
+    frequency, vb, rail = phase_noise.window_levels(levels_wave(4.79e9, 0.958, 0.891), 2e-9, 10e-9)
+    assert frequency == pytest.approx(4.79e9, rel=1e-6)
+    assert vb == pytest.approx(0.958) and rail == pytest.approx(0.891)
+
+
+def test_window_levels_without_the_rail_fails():
+    wave = levels_wave(4.79e9, 0.958, 0.891)
+    del wave["v(vdco)"]
+    with pytest.raises(MeasureError):
+        phase_noise.window_levels(wave, 2e-9, 10e-9)
+    with pytest.raises(MeasureError):
+        phase_noise.window_levels(levels_wave(4.79e9, 0.958, 0.891), 12.2e-9, 12.5e-9)
+
+
+# THE MODEL'S USE OF THE ESTIMATE
+
+def test_model_reads_the_locked_rail_pushing():
+    from tidra import blocks
+    estimate = {"pushing_mhz_per_v": 342.5, "rail_pushing_mhz_per_v": -3.49}
+    assert blocks.locked_pushing(estimate, "rail_pushing_mhz_per_v") == pytest.approx(-3.49e6, rel=1e-12)
+    assert blocks.locked_pushing(estimate) == pytest.approx(342.5e6, rel=1e-12)
+    with pytest.raises(MeasureError):
+        blocks.locked_pushing({"pushing_mhz_per_v": 342.5}, "rail_pushing_mhz_per_v")

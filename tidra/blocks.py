@@ -872,11 +872,11 @@ def power_up_deck(env, dco_current):
 
 # MEASUREMENT AT A CORNER
 
-def locked_pushing(estimate):
-    """Pushing on VB, Hz/V, from a dco_pn estimate at the calibrated code."""
-    value = estimate.get("pushing_mhz_per_v") if isinstance(estimate, dict) else None
+def locked_pushing(estimate, name="pushing_mhz_per_v"):
+    """Pushing on VB, or on the rail with name rail_pushing_mhz_per_v, Hz/V, from a dco_pn estimate."""
+    value = estimate.get(name) if isinstance(estimate, dict) else None
     if not isinstance(value, (int, float)) or not math.isfinite(value) or value == 0:
-        raise measurement.MeasureError(f"the phase noise estimate gives no pushing on VB ({value!r})")
+        raise measurement.MeasureError(f"the phase noise estimate gives no {name} ({value!r})")
     return value * 1e6
 
 
@@ -954,7 +954,8 @@ def measure(env, parts=PARTS, report=None):
 
     if "phase_noise" in parts:
         # The dco_pn estimate at the calibrated code, without the full-scale case of its fast
-        # corner. Only its core part is taken, since VB noise enters the model on its own path.
+        # corner. Only its core part is taken, because VB and rail noise enter the model on
+        # their own paths, each through the pushing that dco_pn measures at that code.
         bench = phase_noise.Bench()
         band = phase_noise.BAND_NEAR_4G8[bench.corner]
         try:
@@ -964,12 +965,15 @@ def measure(env, parts=PARTS, report=None):
             env.cpu["dco_pn"] = bench.cpu
         parameters.dco_pn_1mhz_dbc = estimate["core_dbc"]
         parameters.push_vb_hz_per_v = locked_pushing(estimate)
+        parameters.push_vdco_hz_per_v = locked_pushing(estimate, "rail_pushing_mhz_per_v")
         parameters.supply_code = code
         supply = (*bank_codes(band, phase_noise.FINE_UNITS), code)
         report.update(dco_pn_core_dbc=estimate["core_dbc"], dco_pn_total_dbc=estimate["pn_dbc"],
-                      dco_pn_vb_dbc=estimate["vb_dbc"], dco_pn_bias_code=code, dco_pn_f_ghz=estimate["f_ghz"],
+                      dco_pn_vb_dbc=estimate["vb_dbc"], dco_pn_rail_dbc=estimate["rail_dbc"],
+                      dco_pn_bias_code=code, dco_pn_f_ghz=estimate["f_ghz"],
                       supply_code=code, supply_band=supply[0],
-                      push_vb_locked_mhz_per_v=parameters.push_vb_hz_per_v / 1e6)
+                      push_vb_locked_mhz_per_v=parameters.push_vb_hz_per_v / 1e6,
+                      push_vdco_locked_mhz_per_v=parameters.push_vdco_hz_per_v / 1e6)
 
     if "rails" in parts:
         body, control = rails_deck(env, netlist_text, *supply)

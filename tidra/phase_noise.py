@@ -113,22 +113,62 @@ def add_dbc(*levels):
     return 10 * math.log10(sum(10 ** (level / 10) for level in levels))
 
 
+def pushing_pair(nominal, vb_pushed, rail_pushed):
+    """Pushing on VB and on the rail, Hz/V, from a nominal run and one run that pushes each.
+
+    Each run is (frequency Hz, VB V, rail V). Each push moves the other node a
+    little as well, so the two pushings are solved together from the two steps.
+    """
+    try:
+        runs = np.array([nominal, vb_pushed, rail_pushed], dtype=float)
+    except ValueError:
+        raise MeasureError("each pushing run must give a frequency, VB and rail") from None
+    if runs.shape != (3, 3) or not np.all(np.isfinite(runs)):
+        raise MeasureError("the pushing runs must each give a finite frequency, VB and rail")
+    steps = runs[1:] - runs[0]
+    volts = steps[:, 1:]
+    if abs(volts[0, 0]) < 1e-5 or abs(volts[1, 1]) < 1e-5:
+        raise MeasureError("a pushing run did not move its own node")
+    if abs(np.linalg.det(volts)) < 0.5 * abs(volts[0, 0] * volts[1, 1]):
+        raise MeasureError("the pushing runs do not separate VB from the rail")
+    vb, rail = np.linalg.solve(volts, steps[:, 0])
+    return float(vb), float(rail)
+
+
+def source_parts(weighted_psd, pushing, densities, offset_hz):
+    """Phase noise of each source and their sum, dBc/Hz.
+
+    The core part comes from the ISF-weighted noise of the held nodes. VB and the
+    rail each give their output noise (V^2/Hz) through their own pushing.
+    """
+    missing = [name for name in ("vb", "rail") if name not in pushing or name not in densities]
+    if missing:
+        raise MeasureError(f"no pushing or noise for {missing}")
+    parts = {"core": white_phase_noise_dbc(weighted_psd, offset_hz)}
+    for name in ("vb", "rail"):
+        parts[name] = pushing_phase_noise_dbc(pushing[name], densities[name], offset_hz)
+    parts["total"] = add_dbc(*parts.values())
+    return parts
+
+
 # DCO_PN BENCH
-# The estimate adds two parts. The core part weights the noise currents that
+# The estimate adds three parts. The core part weights the noise currents that
 # ngspice's .noise finds into the held collector and emitter nodes, at bias
 # points taken along one cycle, by the ISF from charge kicks. The VB part takes
-# the bias DAC's output noise through the pushing measured on VB. ngspice has no
-# periodic noise analysis and its devices are silent in transient, so the
-# figure is an estimate.
+# the bias DAC's output noise through the pushing measured on VB, and the rail
+# part the LDO's output noise through the pushing measured on its rail. The
+# core deck holds VB and the rail at their measured levels, so their noise is
+# counted once, in their own parts. ngspice has no periodic noise analysis and
+# its devices are silent in transient, so the figure is an estimate.
 
 BAND_NEAR_4G8 = {"typ": 13, "slow": 4, "fast": 25}     # coarse units on, from dco_tune
 FINE_UNITS = 64
 FULL_SCALE = 15
 START_CODE = {"typ": 6, "slow": 10, "fast": 4}   # codes frozen in the last runs
 OFFSET_HZ = 1e6
-DCO_RAIL = 0.9
 IREF = 50e-6
-PUSH_SHARE = 0.02              # reference current step for the pushing run
+PUSH_SHARE = 0.02              # reference current step for the VB pushing run
+RAIL_PULL = 0.4e-6             # drawn from VREF, about 30 mV off the rail through R3 and the divider
 TRIP_STEP = 5e-12
 TRIP_STOP = 200e-9             # logic dwell of 32 reference cycles less its synchroniser
 TRIP_READ = 2e-9
@@ -149,6 +189,7 @@ BANK_LINES = [f"con{bit}" for bit in range(5)] + [f"ton{bit}" for bit in range(7
 DAC_LINES = [f"code{bit}" for bit in range(4)]
 DCO_LINE = ("Xdco vdco 0 cp cn ep en vb con4 con3 con2 con1 con0 ton6 ton5 ton4 ton3 ton2 ton1 ton0 "
             "bon3 bon2 bon1 bon0 dco")
+RAIL_LINES = ["Xbias vdd 0 vdd vref ib0 ib1 ib2 ib3 ib4 bias", "Xldo vdd 0 vref vdd vdco ldo"]
 
 
 class Bench:
@@ -189,19 +230,21 @@ class Bench:
             raise spice.SimulationError(f"bias_dac has {len(ports)} ports, expected 8 or 9")
         return f"Xdac {' '.join(nodes)} bias_dac"
 
-    def body(self, band, fine, code, hold, iref=IREF, kicks=(), held=False):
+    def body(self, band, fine, code, hold, iref=IREF, rail_pull=0.0, kicks=(), held=False):
         therm = (1 << (fine >> 4)) - 1
         high = {f"con{bit}": (band >> bit) & 1 for bit in range(5)}
         high.update({f"ton{bit}": (therm >> bit) & 1 for bit in range(7)})
         high.update({f"bon{bit}": (fine >> bit) & 1 for bit in range(4)})
         high.update({f"code{bit}": (code >> bit) & 1 for bit in range(4)})
-        lines = ["Vdd vdd 0 {vdd}", f"Vdco vdco 0 {DCO_RAIL}",
-                 "Vin_high in_high 0 0", "Vin_low in_low 0 {vdd}", f"Vin_hold hold_in 0 {0 if hold else '{vdd}'}",
+        lines = ["Vdd vdd 0 {vdd}", "Vin_high in_high 0 0", "Vin_low in_low 0 {vdd}",
+                 f"Vin_hold hold_in 0 {0 if hold else '{vdd}'}",
                  "Xinv_high drv_high in_high vdd 0 sg13g2_inv_1", "Xinv_low drv_low in_low vdd 0 sg13g2_inv_1",
                  "Xinv_hold hold hold_in vdd 0 sg13g2_inv_1"]
         lines += [f"R{line} {'drv_high' if level else 'drv_low'} {line} 10" for line, level in high.items()]
         if not held:
-            lines += [f"Iref 0 ib {iref:.6e}", self.dac_line()]
+            lines += [f"Iref 0 ib {iref:.6e}", self.dac_line(), *RAIL_LINES]
+        if rail_pull:
+            lines += [f"Ipull vref 0 {rail_pull:.6e}"]
         lines += [DCO_LINE, "Ibd 0 ibdiv 50u", "Xdiv vdd 0 cp cn dop don rst ibdiv cml_div2",
                   "Ibb 0 ibbuf 50u", "Xbuf vdd 0 cp cn outp outn ibbuf cml_buffer",
                   "Coutp outp 0 150f", "Coutn outn 0 150f",
@@ -320,28 +363,33 @@ def kicked_run(bench, band, fine, code, period_guess):
     kicks = [(KICK_NODES[index % len(KICK_NODES)], float(when)) for index, when in enumerate(times)]
     stop = times[-1] + (KICK_SPACING_CYCLES + 1) * period_guess
     name = f"kicks_{code}"
-    control = ["set wr_singlescale", "set wr_vecnames", "save cp cn ep en vb",
-               f"tran 1p {stop:.4e} 0 {KICK_STEP:.3e}", f"wrdata {name}.txt v(cp) v(cn) v(ep) v(en) v(vb)"]
+    control = ["set wr_singlescale", "set wr_vecnames", "save cp cn ep en vb vdco",
+               f"tran 1p {stop:.4e} 0 {KICK_STEP:.3e}", f"wrdata {name}.txt v(cp) v(cn) v(ep) v(en) v(vb) v(vdco)"]
     bench.run(name, bench.body(band, fine, code, hold=True, kicks=kicks), control)
     return _wave(bench, name), kicks
 
 
-def pushed_run(bench, band, fine, code):
-    name = f"push_{code}"
-    control = ["set wr_singlescale", "set wr_vecnames", "save cp cn vb",
-               f"tran 1p {SETTLE:.4e} 0 {KICK_STEP:.3e}", f"wrdata {name}.txt v(cp) v(cn) v(vb)"]
-    bench.run(name, bench.body(band, fine, code, hold=True, iref=IREF * (1 + PUSH_SHARE)), control)
+def pushed_run(bench, band, fine, code, node):
+    name = f"push_{node}_{code}"
+    push = {"vb": {"iref": IREF * (1 + PUSH_SHARE)}, "rail": {"rail_pull": RAIL_PULL}}[node]
+    control = ["set wr_singlescale", "set wr_vecnames", "save cp cn vb vdco",
+               f"tran 1p {SETTLE:.4e} 0 {KICK_STEP:.3e}", f"wrdata {name}.txt v(cp) v(cn) v(vb) v(vdco)"]
+    bench.run(name, bench.body(band, fine, code, hold=True, **push), control)
     return _wave(bench, name)
 
 
-def window_frequency_and_vb(wave, start, stop):
+def window_levels(wave, start, stop):
+    """Frequency, mean VB and mean rail over a window of a run."""
+    missing = [name for name in ("time", "v(cp)", "v(cn)", "v(vb)", "v(vdco)") if name not in wave]
+    if missing:
+        raise MeasureError(f"the run has no {missing}")
     crossings = rising_zero_crossings(wave["time"], wave["v(cp)"] - wave["v(cn)"])
     inside = crossings[(crossings >= start) & (crossings <= stop)]
     if inside.size < 4:
         raise MeasureError("too few crossings in the pushing window")
     period = np.polyfit(np.arange(inside.size), inside, 1)[0]
     span = (wave["time"] >= start) & (wave["time"] <= stop)
-    return 1 / period, float(np.mean(wave["v(vb)"][span]))
+    return 1 / period, float(np.mean(wave["v(vb)"][span])), float(np.mean(wave["v(vdco)"][span]))
 
 
 def isf_from_kicks(wave, kicks):
@@ -384,10 +432,10 @@ def bias_points(wave, crossings, before):
     return phases, points, period
 
 
-def noise_weighted(bench, band, fine, code, fits, phases, points, vb, f0):
+def noise_weighted(bench, band, fine, code, fits, phases, points, vb, rail, f0):
     """Cycle means of the ISF-weighted noise, (rad/s)^2/Hz: the part near f0 and the part at the offset."""
     body = bench.body(band, fine, code, hold=True, held=True)
-    body += [f"Vb_held vb 0 {vb:.6f}"]
+    body += [f"Vb_held vb 0 {vb:.6f}", f"Vrail_held vdco 0 {rail:.6f}"]
     body += [f"Vh{node} {node} 0 0" for node in HELD_NODES]
     body += [f"Vwh{node} wh{node} 0 0" for node in HELD_NODES] + [f"Vwl{node} wl{node} 0 0" for node in HELD_NODES]
     high_sum = " + ".join(f"v(wh{node})*i(vh{node})" for node in HELD_NODES)
@@ -415,37 +463,46 @@ def noise_weighted(bench, band, fine, code, fits, phases, points, vb, f0):
     return scale * float(np.mean(np.square(high))), scale * float(np.mean(np.square(low)))
 
 
-def vb_noise(bench, band, fine, code):
-    """Output noise PSD of the bias DAC on VB at the offset, V^2/Hz, HOLD high, DCO at rest as its load."""
+def source_noise(bench, band, fine, code):
+    """Output noise PSD, V^2/Hz, at the offset of the bias DAC on VB and of the LDO on the rail.
+
+    HOLD is high and the DCO at rest is the load of both.
+    """
     body = bench.body(band, fine, code, hold=True) + ["Vnoise_in noise_in 0 dc 0 ac 1"]
-    control = [f"noise v(vb) vnoise_in lin 2 {OFFSET_HZ:.6e} {1.001 * OFFSET_HZ:.6e}", "setplot previous",
-               "let vb_density = onoise_spectrum[0]", 'echo "vb_density = $&vb_density"']
-    text = bench.run(f"vb_noise_{code}", body, control, options=[".option sparse"])
-    return _figure(text, "vb_density", "vb_noise") ** 2
+    control = []
+    for name, node in (("vb", "vb"), ("rail", "vdco")):
+        control += [f"noise v({node}) vnoise_in lin 2 {OFFSET_HZ:.6e} {1.001 * OFFSET_HZ:.6e}", "setplot previous",
+                    f"let {name}_density = onoise_spectrum[0]", f'echo "{name}_density = $&{name}_density"',
+                    "destroy all"]
+    text = bench.run(f"source_noise_{code}", body, control, options=[".option sparse"])
+    return {name: _figure(text, f"{name}_density", "source_noise") ** 2 for name in ("vb", "rail")}
 
 
 def estimate(bench, band, fine, code):
     """Phase noise at the offset and its parts for one bias code."""
-    # The pushed run comes first and gives the period that places the kicks. Its
-    # frequency is off by well under 0.1 %, and each kick's phase is measured.
+    # The VB pushing run comes first and gives the period that places the kicks.
+    # Its frequency is off by well under 0.1 %, and each kick's phase is measured.
     window = (SETTLE - 4e-9, SETTLE - 0.2e-9)
-    f_pushed, vb_pushed = window_frequency_and_vb(pushed_run(bench, band, fine, code), *window)
-    wave, kicks = kicked_run(bench, band, fine, code, 1 / f_pushed)
+    vb_pushed = window_levels(pushed_run(bench, band, fine, code, "vb"), *window)
+    rail_pushed = window_levels(pushed_run(bench, band, fine, code, "rail"), *window)
+    wave, kicks = kicked_run(bench, band, fine, code, 1 / vb_pushed[0])
     fits, crossings = isf_from_kicks(wave, kicks)
     phases, points, period = bias_points(wave, crossings, kicks[0][1])
-    f_nominal, vb_nominal = window_frequency_and_vb(wave, *window)
-    if abs(vb_pushed - vb_nominal) < 1e-5:
-        raise MeasureError("the pushing run did not move VB")
-    pushing = (f_pushed - f_nominal) / (vb_pushed - vb_nominal)
-    high, low = noise_weighted(bench, band, fine, code, fits, phases, points, vb_nominal, 1 / period)
-    core = white_phase_noise_dbc(high + low, OFFSET_HZ)
-    density = vb_noise(bench, band, fine, code)
-    bias = pushing_phase_noise_dbc(pushing, density, OFFSET_HZ)
-    return {"pn_dbc": add_dbc(core, bias), "core_dbc": core, "vb_dbc": bias, "f_ghz": f_nominal / 1e9,
-            "pushing_mhz_per_v": pushing / 1e6, "vb_noise_nv": math.sqrt(density) * 1e9,
+    nominal = window_levels(wave, *window)
+    f_nominal, vb_nominal, rail_nominal = nominal
+    vb_pushing, rail_pushing = pushing_pair(nominal, vb_pushed, rail_pushed)
+    high, low = noise_weighted(bench, band, fine, code, fits, phases, points, vb_nominal, rail_nominal,
+                               1 / period)
+    densities = source_noise(bench, band, fine, code)
+    parts = source_parts(high + low, {"vb": vb_pushing, "rail": rail_pushing}, densities, OFFSET_HZ)
+    return {"pn_dbc": parts["total"], "core_dbc": parts["core"], "vb_dbc": parts["vb"],
+            "rail_dbc": parts["rail"], "f_ghz": f_nominal / 1e9,
+            "pushing_mhz_per_v": vb_pushing / 1e6, "vb_noise_nv": math.sqrt(densities["vb"]) * 1e9,
+            "rail_pushing_mhz_per_v": rail_pushing / 1e6, "rail_noise_nv": math.sqrt(densities["rail"]) * 1e9,
             "isf_rms_cp_rad_per_pc": isf_rms(fits["cp"]) * 1e-12,
             "isf_rms_ep_rad_per_pc": isf_rms(fits["ep"]) * 1e-12,
-            "isf_dc_cp_rad_per_pc": fits["cp"][0] * 1e-12, "vb_v": vb_nominal}
+            "isf_dc_cp_rad_per_pc": fits["cp"][0] * 1e-12, "vb_v": vb_nominal, "rail_v": rail_nominal,
+            "rail_step_mv": (rail_pushed[2] - rail_nominal) * 1e3}
 
 
 def _figure(text, name, deck):
