@@ -17,14 +17,20 @@ abridge_in [ %vd(CLK VSS) %vd(RST_N VSS) %vd(Q0 VSS) %vd(Q1 VSS) %vd(Q2 VSS)
 + d_pf3 d_pf2 d_pf1 d_pf0 d_pb3 d_pb2 d_pb1 d_pb0 d_auto ] ctrl_in
 .model ctrl_in adc_bridge in_low=0.45 in_high=0.45 rise_delay=1p fall_delay=1p
 
+* WATCHDOG CLOCK
+* The divider stays in reset through calibration and the bench has none, so the
+* watchdog clock is held low and REF_LOST ends here in the digital domain.
+adivck d_divck ctrl_low
+.model ctrl_low d_pulldown
+
 * LOGIC
 actrl [ d_clk d_rst_n d_q8 d_q7 d_q6 d_q5 d_q4 d_q3 d_q2 d_q1 d_q0 d_cmp
 + d_mode d_runcal d_loopen d_track d_pc4 d_pc3 d_pc2 d_pc1 d_pc0 d_pf6 d_pf5
-+ d_pf4 d_pf3 d_pf2 d_pf1 d_pf0 d_pb3 d_pb2 d_pb1 d_pb0 d_auto ]
++ d_pf4 d_pf3 d_pf2 d_pf1 d_pf0 d_pb3 d_pb2 d_pb1 d_pb0 d_auto d_divck ]
 + [ d_coarse4 d_coarse3 d_coarse2 d_coarse1 d_coarse0 d_therm6 d_therm5
 + d_therm4 d_therm3 d_therm2 d_therm1 d_therm0 d_bin3 d_bin2 d_bin1 d_bin0
 + d_dac3 d_dac2 d_dac1 d_dac0 d_div_rst d_locked d_cal_fail d_cal_low d_cal_done
-+ d_dachold d_range_fail d_search ] ctrl_cosim
++ d_dachold d_range_fail d_search d_ref_lost ] ctrl_cosim
 
 * OUTPUT BRIDGES
 * The amplitude bench holds its bank lines with its own two drivers, so the

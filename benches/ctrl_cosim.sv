@@ -18,6 +18,7 @@ module ctrl_cosim (
   input  logic [6:0] reg_fine,
   input  logic [3:0] reg_bias,
   input  logic       reg_auto,
+  input  logic       div_clk,
   output logic [4:0] coarse,
   output logic [6:0] therm,
   output logic [3:0] bin,
@@ -29,7 +30,8 @@ module ctrl_cosim (
   output logic       cal_done,
   output logic       dachold,
   output logic       range_fail,
-  output logic       search
+  output logic       search,
+  output logic       ref_lost
 );
 
   tidra_ctrl u_ctrl (.*);

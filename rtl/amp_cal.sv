@@ -9,6 +9,7 @@ module amp_cal #(
   input  logic       clk,
   input  logic       rst_n,
   input  logic       enable,
+  input  logic       restart,          // mode written, the DCO starts again at full scale
   input  logic       cmp,
   output logic [3:0] code,
   output logic [2:0] state,
@@ -49,6 +50,12 @@ module amp_cal #(
       code     <= 4'd15;
       cal_fail <= 1'b0;
       cal_low  <= 1'b0;
+    end else if (restart) begin
+      current  <= START;
+      count    <= '0;
+      code     <= 4'd15;
+      cal_fail <= 1'b0;
+      cal_low  <= 1'b0;
     end else if (!enable) begin
       current  <= IDLE;
       code     <= 4'd15;
@@ -58,9 +65,11 @@ module amp_cal #(
         // Enabled again from idle, the oscillator is already running at code
         // 15, so the start-up wait is skipped.
         IDLE: begin
-          current <= SETTLE;
-          count   <= '0;
-          code    <= 4'd0;
+          current  <= SETTLE;
+          count    <= '0;
+          code     <= 4'd0;
+          cal_fail <= 1'b0;
+          cal_low  <= 1'b0;
         end
         START:
           if (count == CW'(START_WAIT - 1)) begin

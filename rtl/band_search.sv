@@ -17,6 +17,7 @@ module band_search #(
 ) (
   input  logic       clk,
   input  logic       rst_n,
+  input  logic       abort,             // back to idle with the divider in reset
   input  logic       start_coarse,
   input  logic       start_fine,
   input  logic       slow,              // sign arbiter, DCO below the target
@@ -127,6 +128,10 @@ module band_search #(
       result_fine <= '0;
       coarse     <= '0;
       fine       <= 7'(CAL_FINE);
+      done       <= 1'b0;
+      range_fail <= 1'b0;
+    end else if (abort) begin
+      state      <= IDLE;
       done       <= 1'b0;
       range_fail <= 1'b0;
     end else begin
@@ -270,6 +275,9 @@ module band_search #(
   // one cycle after the last trial, with the divider still in reset.
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
+      searching <= 1'b0;
+      div_rst   <= 1'b1;
+    end else if (abort) begin
       searching <= 1'b0;
       div_rst   <= 1'b1;
     end else begin

@@ -35,6 +35,8 @@ module pi_filter #(
 
   localparam int W = 10 + FRAC;
   localparam int ONE = 1 << FRAC;
+  localparam int FW = $clog2(ACQ_FLIPS);
+  localparam int RW = $clog2(REFINE_DELAY);
   localparam logic signed [W-1:0] INTEG_MAX = W'((128 << FRAC) - 1);
 
   // GAIN TABLES
@@ -96,7 +98,7 @@ module pi_filter #(
   logic [FRAC-1:0]     sd_acc;
   logic [4:0]          coarse_q;
   logic [6:0]          fine_q;
-  logic [4:0]          settle_count;
+  logic [FW-1:0]       settle_count;
 
   // ERROR WEIGHTS
   logic [2:0]          magnitude;
@@ -120,7 +122,7 @@ module pi_filter #(
   logic small_error, flipped, last_negative, settled;
   assign small_error = magnitude == 3'd1;
   assign flipped = negative != last_negative;
-  assign settled = enable && !tracking && small_error && flipped && settle_count == 5'(ACQ_FLIPS - 1);
+  assign settled = enable && !tracking && small_error && flipped && settle_count == FW'(ACQ_FLIPS - 1);
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -142,7 +144,7 @@ module pi_filter #(
         else if (settled)
           tracking <= 1'b1;
         else if (flipped)
-          settle_count <= settle_count + 5'd1;
+          settle_count <= settle_count + 1'b1;
       end
     end
   end
@@ -190,7 +192,7 @@ module pi_filter #(
   // its landing point is then the error of the band step, with the sign of the
   // hand-over's direction.
   logic                     refine_pending, refine_up;
-  logic [6:0]               refine_count;
+  logic [RW-1:0]            refine_count;
   logic signed [W-FRAC-1:0] landing, moved, refined;
 
   assign moved   = (W-FRAC)'(integ >>> FRAC) - landing;
@@ -211,8 +213,8 @@ module pi_filter #(
       refine_count   <= '0;
       landing        <= (W-FRAC)'(integ_next >>> FRAC);
     end else if (enable && tracking && refine_pending) begin
-      refine_count <= refine_count + 7'd1;
-      if (refine_count == 7'(REFINE_DELAY - 1)) begin
+      refine_count <= refine_count + 1'b1;
+      if (refine_count == RW'(REFINE_DELAY - 1)) begin
         refine_pending <= 1'b0;
         if (refined < (W-FRAC)'(STEP_MIN))
           band_step <= 7'(STEP_MIN);

@@ -4,16 +4,18 @@
 module sequencer #(
   parameter int START_WAIT = 64,       // rails to a running DCO at full bias, 0.42 us
   parameter int RELEASE_HOLD = 2,      // cycles the codes stay loaded after the divider release
-  parameter int ACQ_TIMEOUT = 2048     // cycles in the acquisition gear before the bands are searched again
+  parameter int LOCK_TIMEOUT = 4096    // cycles in the loop without lock before the bands are searched again
 ) (
   input  logic       clk,
   input  logic       rst_n,
   input  logic       enable,
   input  logic       fallback,
+  input  logic       restart,          // reg_auto or reg_mode written
   input  logic       search_done,
   input  logic       cal_done,
   input  logic       lost,
-  input  logic       tracking,
+  input  logic       locked,
+  input  logic       reference_back,   // the watchdog saw the reference stop and return
   output logic [2:0] step,
   output logic       start_coarse,
   output logic       start_fine,
@@ -32,14 +34,23 @@ module sequencer #(
     OFF     = 3'd7
   } sequence_step_t;
 
+  localparam int CW = $clog2((START_WAIT > RELEASE_HOLD ? START_WAIT : RELEASE_HOLD) + 1);
+  localparam int TW = $clog2(LOCK_TIMEOUT + 1);
+
   sequence_step_t current;
-  logic [6:0]     count;
+  logic [CW-1:0]  count;
   logic           calibrated;
   logic           requested;
-  logic [10:0]    acquiring;
-  logic           research;
+  logic [TW-1:0]  unlocked;
+  logic           research, timed_out, resume;
 
-  assign research = lost || acquiring == 11'(ACQ_TIMEOUT - 1);
+  // A loss of lock, a loop that does not lock in time, or a reference that
+  // stopped while the divider ran searches the bands again with the bias code
+  // kept. The divider is in reset all through START, so the watchdog cannot
+  // fire there.
+  assign timed_out = unlocked == TW'(LOCK_TIMEOUT - 1);
+  assign research  = current == LOOP && (lost || timed_out || reference_back);
+  assign resume    = research || (reference_back && current != START && current != LOOP && current != OFF);
 
   // STEPS
   always_ff @(posedge clk or negedge rst_n) begin
@@ -50,12 +61,22 @@ module sequencer #(
       requested  <= 1'b0;
     end else if (!enable) begin
       current    <= OFF;
+      calibrated <= 1'b0;
+      requested  <= 1'b0;
+    end else if (restart) begin
+      current    <= START;
+      count      <= '0;
+      calibrated <= 1'b0;
+      requested  <= 1'b0;
+    end else if (resume) begin
+      current   <= COARSE;
+      requested <= 1'b1;
     end else begin
-      count     <= count + 7'd1;
+      count     <= count + 1'b1;
       requested <= 1'b0;
       case (current)
         START:
-          if (count == 7'(START_WAIT - 1)) begin
+          if (count == CW'(START_WAIT - 1)) begin
             current   <= COARSE;
             requested <= 1'b1;
           end
@@ -83,16 +104,11 @@ module sequencer #(
           end
 
         RELEASE:
-          if (count == 7'(RELEASE_HOLD - 1))
+          if (count == CW'(RELEASE_HOLD - 1))
             current <= LOOP;
 
-        // A loss of lock in tracking, or an acquisition that never settles,
-        // searches the bands again with the bias code kept.
-        LOOP:
-          if (research) begin
-            current   <= COARSE;
-            requested <= 1'b1;
-          end
+        // LOOP is left only through the branch above.
+        LOOP: ;
 
         default:
           current <= OFF;
@@ -100,14 +116,14 @@ module sequencer #(
     end
   end
 
-  // ACQUISITION TIME-OUT
+  // LOCK TIME-OUT
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n)
-      acquiring <= '0;
-    else if (current != LOOP || tracking)
-      acquiring <= '0;
+      unlocked <= '0;
+    else if (current != LOOP || locked)
+      unlocked <= '0;
     else
-      acquiring <= acquiring + 11'd1;
+      unlocked <= unlocked + 1'b1;
 
   // DIVIDER RELEASE
   // The release leaves from a flop of its own, because a decode of the step
@@ -116,8 +132,8 @@ module sequencer #(
     if (!rst_n)
       divider_run <= 1'b0;
     else
-      divider_run <= enable && ((current == FINE && search_done) || current == RELEASE
-                                || (current == LOOP && !research));
+      divider_run <= enable && !restart && !resume
+                     && ((current == FINE && search_done) || current == RELEASE || current == LOOP);
 
   // OUTPUTS
   assign step         = current;

@@ -19,6 +19,7 @@ module tidra_ctrl (
   input  logic [6:0] reg_fine,
   input  logic [3:0] reg_bias,
   input  logic       reg_auto,         // 1 runs the start-up sequencer
+  input  logic       div_clk,          // divided DCO, for the reference watchdog
 
   output logic [4:0] coarse,
   output logic [6:0] therm,
@@ -31,7 +32,8 @@ module tidra_ctrl (
   output logic       cal_done,
   output logic       range_fail,
   output logic       dachold,
-  output logic       search
+  output logic       search,
+  output logic       ref_lost
 );
 
   // RESET SYNCHRONISER
@@ -47,12 +49,28 @@ module tidra_ctrl (
 
   assign rst_sync_n = rst_pipe[1];
 
+  // REGISTER WRITES
+  // The register port is written on the reference clock, as the presets are.
+  // These flops have no reset, so that they hold the register values when reset
+  // ends and a write is only ever a change made while the logic runs.
+  logic auto_last, mode_last, written;
+
+  always_ff @(posedge clk) begin
+    auto_last <= reg_auto;
+    mode_last <= reg_mode;
+  end
+
+  assign written = rst_sync_n && (reg_auto != auto_last || reg_mode != mode_last);
+
   // The presets hold for two cycles after the divider is released, because the
-  // TDC word of the first cycle is taken before the first divider edge.
+  // TDC word of the first cycle is taken before the first divider edge. A write
+  // loads them again.
   logic [1:0] hold;
 
   always_ff @(posedge clk or negedge rst_sync_n)
     if (!rst_sync_n)
+      hold <= '0;
+    else if (written)
       hold <= '0;
     else if (!started)
       hold <= hold + 2'd1;
@@ -62,16 +80,19 @@ module tidra_ctrl (
   // START-UP WAIT
   // Fixed bias codes count as settled after the oscillator start-up wait.
   localparam int START_WAIT = 16;
-  logic [4:0] start_count;
-  logic       start_done;
+  localparam int CW = $clog2(START_WAIT + 1);
+  logic [CW-1:0] start_count;
+  logic          start_done;
 
   always_ff @(posedge clk or negedge rst_sync_n)
     if (!rst_sync_n)
       start_count <= '0;
+    else if (written)
+      start_count <= '0;
     else if (!start_done)
-      start_count <= start_count + 5'd1;
+      start_count <= start_count + 1'b1;
 
-  assign start_done = start_count == 5'(START_WAIT);
+  assign start_done = start_count == CW'(START_WAIT);
 
   // TDC CAPTURE
   logic [8:0]        tdc_word;
@@ -91,23 +112,25 @@ module tidra_ctrl (
   logic       tracking;
   logic [2:0] seq_step;
   logic       start_coarse, start_fine, seq_cal, divider_run, loop_run;
-  logic       search_done, lost;
+  logic       search_done, lost, lock_flag, reference_back;
 
   sequencer u_seq (
-    .clk          (clk),
-    .rst_n        (rst_sync_n),
-    .enable       (reg_auto),
-    .fallback     (reg_mode),
-    .search_done  (search_done),
-    .cal_done     (cal_done),
-    .lost         (lost),
-    .tracking     (tracking),
-    .step         (seq_step),
-    .start_coarse (start_coarse),
-    .start_fine   (start_fine),
-    .cal_enable   (seq_cal),
-    .divider_run  (divider_run),
-    .loop_run     (loop_run)
+    .clk            (clk),
+    .rst_n          (rst_sync_n),
+    .enable         (reg_auto),
+    .fallback       (reg_mode),
+    .restart        (written),
+    .search_done    (search_done),
+    .cal_done       (cal_done),
+    .lost           (lost),
+    .locked         (lock_flag),
+    .reference_back (reference_back),
+    .step           (seq_step),
+    .start_coarse   (start_coarse),
+    .start_fine     (start_fine),
+    .cal_enable     (seq_cal),
+    .divider_run    (divider_run),
+    .loop_run       (loop_run)
   );
 
   // BAND SEARCH
@@ -119,6 +142,7 @@ module tidra_ctrl (
   band_search u_search (
     .clk          (clk),
     .rst_n        (rst_sync_n),
+    .abort        (written || !reg_auto || reference_back),
     .start_coarse (start_coarse),
     .start_fine   (start_fine),
     .slow         (tdc_word[0]),
@@ -174,12 +198,28 @@ module tidra_ctrl (
   lock_detect u_lock (
     .clk      (clk),
     .rst_n    (rst_sync_n),
-    .enable   (reg_auto ? loop_run : started && reg_loop_en),
+    .enable   ((reg_auto ? loop_run : started && reg_loop_en) && !written),
+    .clear    (reference_back),
     .tracking (tracking),
+    .handover (handover),
     .error    (error),
-    .locked   (locked),
+    .locked   (lock_flag),
     .lost     (lost)
   );
+
+  // REFERENCE WATCHDOG
+  // A stopped reference freezes every flop above, so the watchdog's own flag
+  // drops the lock flag on the way out.
+  ref_watchdog u_watchdog (
+    .ref_clk  (clk),
+    .rst_n    (rst_sync_n),
+    .div_clk  (div_clk),
+    .div_rst  (div_rst),
+    .ref_lost (ref_lost),
+    .returned (reference_back)
+  );
+
+  assign locked = lock_flag && !ref_lost;
 
   // AMPLITUDE CALIBRATION
   logic [3:0] cal_code;
@@ -189,6 +229,7 @@ module tidra_ctrl (
     .clk      (clk),
     .rst_n    (rst_sync_n),
     .enable   (reg_auto ? seq_cal && !reg_mode : reg_run_cal && !reg_mode),
+    .restart  (written),
     .cmp      (cmp),
     .code     (cal_code),
     .state    (cal_state),
@@ -214,6 +255,6 @@ module tidra_ctrl (
     if (!rst_sync_n)
       dachold <= 1'b0;
     else
-      dachold <= cal_done || ((reg_mode || (!reg_auto && !reg_run_cal)) && start_done);
+      dachold <= !written && (cal_done || ((reg_mode || (!reg_auto && !reg_run_cal)) && start_done));
 
 endmodule

@@ -22,15 +22,18 @@ module tidra_ctrl_tb;
   logic [6:0] reg_fine = 7'd64;
   logic [3:0] reg_bias = 4'd5;
   logic       reg_auto = 1'b0;
+  logic       div_clk = 1'b0;
   logic [4:0] coarse;
   logic [6:0] therm;
   logic [3:0] bin;
   logic [3:0] dac;
-  logic       div_rst, locked, cal_fail, cal_low, cal_done, range_fail, dachold, search;
+  logic       div_rst, locked, cal_fail, cal_low, cal_done, range_fail, dachold, search, ref_lost;
 
   tidra_ctrl dut (.*);
 
-  always #(REF_PS / 2000.0) clk = !clk;
+  bit ref_running = 1'b1;
+
+  always #(REF_PS / 2000.0) if (ref_running) clk = !clk;
 
   // TDC WORDS
   localparam logic [8:0] E_P1 = 9'b000000001;
@@ -133,14 +136,46 @@ module tidra_ctrl_tb;
     applied_div_rst = div_rst;
   end
 
+  // DIVIDED DCO
+  // The divided clock follows the model DCO while the divider is released. Its
+  // first edge comes 15 DCO cycles after the release, as in the divider. With the
+  // loop model running, each rising edge is placed at the model's divider phase
+  // after the next reference edge, so in lock it dithers across that edge as the
+  // real one does. Without a reference it runs free.
+  real div_due = 0.0;
+
+  function automatic real dco_hz();
+    return free_hz + (applied_coarse * coarse_lsb + applied_fine) * LSB_HZ + (15 - applied_dac) * pull_hz;
+  endfunction
+
+  always @(posedge clk) begin
+    #0.6;
+    div_due = $realtime - 0.6 + (REF_PS + phase_ps) / 1000.0;
+  end
+
+  always begin
+    div_clk = 1'b0;
+    wait (div_rst === 1'b0);
+    #(15.0e9 / dco_hz());
+    while (div_rst === 1'b0) begin
+      if (model_on && ref_running && div_due > $realtime)
+        #(div_due - $realtime);
+      div_clk = 1'b1;
+      #(16.0e9 / dco_hz());
+      div_clk = 1'b0;
+      if (!(model_on && ref_running && div_due > $realtime))
+        #(16.0e9 / dco_hz());
+    end
+  end
+
   // HELPERS
   task automatic cycles(input int n);
     repeat (n) @(posedge clk);
   endtask
 
   task automatic count_unknown();
-    logic [34:0] bits;
-    bits = {coarse, therm, bin, dac, div_rst, locked, cal_fail, cal_low, cal_done, range_fail, dachold, search};
+    logic [35:0] bits;
+    bits = {coarse, therm, bin, dac, div_rst, locked, cal_fail, cal_low, cal_done, range_fail, dachold, search, ref_lost};
     foreach (bits[i])
       if (bits[i] !== 1'b0 && bits[i] !== 1'b1)
         unknown_outputs++;
@@ -160,7 +195,7 @@ module tidra_ctrl_tb;
       check(coarse == reg_coarse && fine_code() == reg_fine, "presets in reset");
       check(dac == ((reg_run_cal || reg_mode) ? 4'd15 : reg_bias), "bias preset in reset");
     end
-    check(div_rst && !locked && !cal_fail && !cal_low && !cal_done && !range_fail, "flags in reset");
+    check(div_rst && !locked && !cal_fail && !cal_low && !cal_done && !range_fail && !ref_lost, "flags in reset");
     cycles(2);
     #1.3;
     rst_n = 1'b1;
@@ -312,9 +347,80 @@ module tidra_ctrl_tb;
     found_fine = fine_code();
   endtask
 
+
+  // REFERENCE MONITOR
+  // A running reference must never raise ref_lost. The flag may stay up for a
+  // few cycles after the reference returns, until the watchdog has seen it.
+  int  running_cycles = 1000;
+  int  quiet_most = 0;
+  real last_ref_ns = 0.0;
+
+  always @(posedge clk) begin
+    last_ref_ns = $realtime;
+    if (running_cycles < 1000)
+      running_cycles++;
+    if (ref_lost && ref_running && running_cycles > 8)
+      check(1'b0, "ref_lost with a running reference");
+  end
+
+  always @(posedge div_clk)
+    if (ref_running && running_cycles > 8 && dut.u_watchdog.quiet > quiet_most)
+      quiet_most = dut.u_watchdog.quiet;
+
+  // Stops the reference at a random point of its period, and returns the time
+  // from its last rising edge to ref_lost, or -1 when the flag stays low.
+  task automatic stop_reference(input real gap_ns, output real lost_ns, output bit lock_seen);
+    real stopped_at;
+    #(0.37 * REF_PS / 1000.0);
+    ref_running = 1'b0;
+    stopped_at = last_ref_ns;
+    lost_ns = -1.0;
+    lock_seen = 1'b0;
+    while ($realtime - stopped_at < gap_ns) begin
+      #0.1;
+      if (ref_lost && lost_ns < 0.0)
+        lost_ns = $realtime - stopped_at;
+      if (locked && lost_ns >= 0.0)
+        lock_seen = 1'b1;
+    end
+  endtask
+
+  // Restarts the reference with a phase step of a third of a period.
+  task automatic resume_reference();
+    phase_ps += REF_PS / 3.0;
+    running_cycles = 0;
+    ref_running = 1'b1;
+  endtask
+
+  // Cycles until the sequencer is at a step, with the lock flag if asked.
+  task automatic reach_step(input logic [2:0] target_step, input bit with_lock, input int limit, output bit reached);
+    int n;
+    n = 0;
+    cycles(4);
+    while (!(dut.seq_step == target_step && (!with_lock || locked)) && n < limit) begin
+      @(posedge clk);
+      #0.2;
+      n++;
+    end
+    reached = n < limit;
+  endtask
+
+  // State right after a write that restarts the sequence: START at full scale
+  // with the divider in reset and the wide bias filter.
+  task automatic check_restart(input string what);
+    cycles(1);
+    #0.3;
+    check(dut.seq_step == 3'd0 && div_rst && dac == 4'd15 && !dachold && !locked && !search
+          && !cal_fail && !cal_low && !cal_done,
+          $sformatf("%s: START at full scale (step %0d, dac %0d, div_rst %0d, dachold %0d)",
+                    what, dut.seq_step, dac, div_rst, dachold));
+  endtask
+
   // TESTS
   localparam int FRAC = 10;
   int taken, target, start_fine, start_coarse, landing, moved;
+  string what, expected_steps;
+  bit reached;
 
   initial begin
     $timeformat(-9, 1, " ns", 10);
@@ -643,12 +749,12 @@ module tidra_ctrl_tb;
     free_hz += 40.0e6;
     recording = 1'b1;
     taken = 0;
-    while (dut.seq_step == 3'd5 && taken < 3000) begin
+    while (dut.seq_step == 3'd5 && taken < 6000) begin
       cycles(1);
       taken++;
     end
     free_hz = CENTER_HZ;
-    check(!dut.tracking && taken >= 2040 && taken <= 2050,
+    check(!dut.tracking && taken >= 4088 && taken <= 4098,
           $sformatf("bands searched again after %0d cycles in the acquisition gear", taken));
     wait_lock(4000, taken);
     check(locked && step_list() == "51345", $sformatf("lock after a failed acquisition, steps %s", step_list()));
@@ -721,6 +827,278 @@ module tidra_ctrl_tb;
              int'(8 * pull_hz / LSB_HZ), start_coarse, start_fine, dut.u_search.moves);
     check(start_coarse == 14 && dut.u_search.moves == 2 && !range_fail, "two band moves at most");
     pull_hz = 0.0;
+
+    // REGISTER WRITES
+    // Every write of reg_mode, both ways, at each step restarts the sequence from
+    // the DCO start and locks in the new mode. CAL is only reached calibrated.
+    model_on = 1'b1;
+    free_hz = CENTER_HZ;
+    trip_code = 7;
+    reg_coarse = 5'd16;
+    reg_fine = 7'd64;
+    reg_bias = 4'd15;
+    reg_track = 1'b1;
+    reg_loop_en = 1'b1;
+    reg_run_cal = 1'b0;
+    for (int from = 0; from < 2; from++)
+      for (int at = 0; at < 7; at++) if (from == 0 || at != 2) begin
+        what = $sformatf("reg_mode %0d to %0d at step %0d%s", from, 1 - from, at > 5 ? 5 : at, at == 6 ? " locked" : "");
+        reg_mode = from;
+        reg_auto = 1'b1;
+        phase_ps = 0.0;
+        restart();
+        reach_step(at > 5 ? 3'd5 : 3'(at), at == 6, 4000, reached);
+        check(reached, {what, ": step reached"});
+        reg_mode = 1 - from;
+        check_restart(what);
+        recording = 1'b1;
+        wait_lock(4000, taken);
+        expected_steps = from ? "012345" : "01345";
+        check(locked && step_list() == expected_steps,
+              $sformatf("%s: locked after %0d cycles, steps %s", what, taken, step_list()));
+        check(from ? dac == 4'd7 && cal_done : dac == 4'd15 && !cal_done, $sformatf("%s: bias code %0d", what, dac));
+        recording = 1'b0;
+      end
+
+    // A write of reg_auto to 0 at each step hands the loop to the presets at once,
+    // and a write back to 1 starts the sequence again.
+    reg_mode = 1'b0;
+    for (int at = 0; at < 7; at++) begin
+      what = $sformatf("reg_auto 1 to 0 at step %0d%s", at > 5 ? 5 : at, at == 6 ? " locked" : "");
+      reg_auto = 1'b1;
+      phase_ps = 0.0;
+      restart();
+      reach_step(at > 5 ? 3'd5 : 3'(at), at == 6, 4000, reached);
+      check(reached, {what, ": step reached"});
+      reg_auto = 1'b0;
+      cycles(2);
+      #0.3;
+      check(dut.seq_step == 3'd7 && !div_rst && !search && coarse == reg_coarse && fine_code() == reg_fine
+            && dac == reg_bias && !dachold && !locked,
+            $sformatf("%s: presets and a released divider (step %0d, coarse %0d, fine %0d, dac %0d)",
+                      what, dut.seq_step, coarse, fine_code(), dac));
+      wait_lock(1000, taken);
+      check(locked && dut.seq_step == 3'd7, $sformatf("%s: preset loop locked after %0d cycles", what, taken));
+      what = $sformatf("reg_auto 0 to 1 after step %0d%s", at > 5 ? 5 : at, at == 6 ? " locked" : "");
+      reg_auto = 1'b1;
+      check_restart(what);
+      recording = 1'b1;
+      wait_lock(4000, taken);
+      check(locked && step_list() == "012345" && dac == 4'd7,
+            $sformatf("%s: locked after %0d cycles, steps %s, code %0d", what, taken, step_list(), dac));
+      recording = 1'b0;
+    end
+
+    // reg_auto written to 1 after a reset in the preset path
+    reg_auto = 1'b0;
+    restart();
+    cycles(100);
+    reg_auto = 1'b1;
+    check_restart("reg_auto 0 to 1 after reset");
+    wait_lock(4000, taken);
+    check(locked && dac == 4'd7, $sformatf("reg_auto 0 to 1 after reset: locked after %0d cycles", taken));
+
+    // The calibration flags clear when a calibration starts
+    trip_code = 16;
+    reg_mode = 1'b0;
+    auto_start(4000, taken);
+    check(locked && cal_fail, "calibration failure flagged");
+    trip_code = -1;
+    reg_mode = 1'b1;
+    check_restart("reg_mode 0 to 1 after a failed calibration");
+    reg_mode = 1'b0;
+    check_restart("reg_mode 1 to 0 after a failed calibration");
+    wait (dut.seq_step == 3'd2);
+    #1.0;
+    check(!cal_fail && !cal_low, "flags clear while the new calibration runs");
+    wait_lock(4000, taken);
+    check(locked && cal_low && !cal_fail && dac == 4'd0, "new calibration flags a trip at code 0 only");
+
+    reg_auto = 1'b0;
+    reg_run_cal = 1'b1;
+    trip_code = 16;
+    restart();
+    cycles(700);
+    check(cal_done && cal_fail, "preset path: calibration failure flagged");
+    trip_code = 7;
+    reg_mode = 1'b1;
+    cycles(2);
+    #0.3;
+    check(dac == 4'd15 && !cal_fail && !cal_low && !cal_done && !dachold, "preset path: fallback write clears the flags");
+    reg_mode = 1'b0;
+    cycles(30);
+    check(!cal_fail && !cal_done, "preset path: calibration runs again");
+    cycles(600);
+    check(cal_done && dac == 4'd7 && !cal_fail && !cal_low, "preset path: calibration again after the write");
+    reg_run_cal = 1'b0;
+
+    // LOCK TIME-OUT
+    // A loop that tracks without locking and never saturates searches again
+    // after the time-out, counted from the loop step.
+    reg_mode = 1'b1;
+    reg_auto = 1'b1;
+    model_on = 1'b1;
+    phase_ps = 0.0;
+    restart();
+    wait (dut.seq_step == 3'd5);
+    model_on = 1'b0;
+    settle_small(200, taken);
+    taken += 1;
+    check(dut.tracking && !locked, "tracking before lock");
+    while (dut.seq_step == 3'd5 && taken < 6000) begin
+      hold_error(taken % 2 ? E_M2 : E_P2, 1);
+      taken++;
+      #0.3;
+    end
+    check(taken >= 4088 && taken <= 4098 && dut.seq_step == 3'd1,
+          $sformatf("tracking loop without lock searched again after %0d cycles", taken));
+    model_on = 1'b1;
+    wait_lock(4000, taken);
+    check(locked, "lock after the time-out");
+
+    // LOSS OF LOCK AFTER A HAND-OVER
+    // The preset path, open: lock, hand over at the top end, then saturate in the
+    // acquisition gear that follows.
+    model_on = 1'b0;
+    reg_auto = 1'b0;
+    reg_mode = 1'b0;
+    reg_track = 1'b1;
+    reg_coarse = 5'd16;
+    reg_fine = 7'd100;
+    restart();
+    repeat (40) begin
+      hold_error(E_P1, 1);
+      hold_error(E_M1, 1);
+    end
+    check(locked, "preset path locked before the hand-over");
+    forced_q = E_P2;
+    wait_coarse(2000, taken);
+    #1.0;
+    check(coarse == 5'd17 && !dut.tracking && locked, "hand-over keeps the lock flag in the acquisition gear");
+    taken = 0;
+    while (locked && taken < 100) begin
+      hold_error(E_P5, 1);
+      taken++;
+    end
+    check(!locked && !dut.tracking && taken >= 16 && taken <= 20,
+          $sformatf("unlock in the acquisition after a hand-over after %0d saturated cycles", taken));
+    hold_error(E_P5, 100);
+    check(!locked, "no lock while saturated");
+
+    // The sequencer, closed: drift through a hand-over, then a 40 MHz jump
+    // while the loop acquires again.
+    recording = 1'b0;
+    reg_mode = 1'b1;
+    reg_auto = 1'b1;
+    reg_fine = 7'd64;
+    model_on = 1'b1;
+    free_hz = CENTER_HZ - 40 * LSB_HZ;
+    phase_ps = 0.0;
+    restart();
+    wait_lock(4000, taken);
+    check(locked, "sequencer locked before the drift");
+    start_coarse = coarse;
+    drift_hz = -LSB_HZ / 50.0;
+    wait_coarse(20000, taken);
+    drift_hz = 0.0;
+    check(coarse != start_coarse && !dut.tracking && locked, "hand-over under drift");
+    free_hz += 40.0e6;
+    recording = 1'b1;
+    taken = 0;
+    while (locked && taken < 400) begin
+      cycles(1);
+      taken++;
+    end
+    $display("info: 40 MHz jump after a hand-over unlocked after %0d cycles", taken);
+    check(!locked && taken <= 40, $sformatf("unlock after a hand-over within 40 cycles (%0d)", taken));
+    wait_lock(4000, taken);
+    check(locked && step_list() == "51345", $sformatf("search again after a hand-over, steps %s", step_list()));
+    recording = 1'b0;
+    free_hz = CENTER_HZ;
+
+    // REFERENCE WATCHDOG
+    // A stopped reference in lock, in the sequencer and in the preset path
+    begin
+      real lost_ns;
+      bit  lock_seen;
+      logic [4:0] held_coarse;
+      int held_fine;
+
+      reg_mode = 1'b0;
+      reg_auto = 1'b1;
+      model_on = 1'b1;
+      pull_hz = 0.0;
+      phase_ps = 0.0;
+      restart();
+      wait_lock(4000, taken);
+      check(locked && !ref_lost, "locked before the reference stops");
+      cycles(100);
+      #0.5;
+      held_coarse = coarse;
+      held_fine = fine_code();
+      stop_reference(1000.0, lost_ns, lock_seen);
+      $display("info: sequencer, ref_lost %.1f ns after the last reference edge", lost_ns);
+      check(lost_ns > 0.0 && lost_ns <= 12 * REF_PS / 1000.0 && !locked && !lock_seen,
+            $sformatf("stopped reference flagged within 12 periods (%.1f ns), lock dropped", lost_ns));
+      check(ref_lost && coarse == held_coarse && fine_code() == held_fine && dac == 4'd7,
+            $sformatf("codes held while the reference is stopped (coarse %0d, fine %0d, dac %0d)", coarse, fine_code(), dac));
+      resume_reference();
+      recording = 1'b1;
+      taken = 0;
+      while (ref_lost && taken < 20) begin
+        @(posedge clk);
+        #0.2;
+        check(!locked, "no lock flag while the reference returns");
+        taken++;
+      end
+      $display("info: ref_lost falls %0d cycles after the reference returns", taken);
+      check(!ref_lost && taken <= 8, $sformatf("ref_lost falls %0d cycles after the reference returns", taken));
+      wait_lock(4000, taken);
+      check(locked && step_list() == "51345" && dac == 4'd7,
+            $sformatf("relock after the reference returns, steps %s, code %0d", step_list(), dac));
+      recording = 1'b0;
+
+      reg_auto = 1'b0;
+      reg_fine = 7'd64;
+      restart();
+      wait_lock(1000, taken);
+      check(locked, "preset path locked before the reference stops");
+      stop_reference(500.0, lost_ns, lock_seen);
+      $display("info: preset path, ref_lost %.1f ns after the last reference edge", lost_ns);
+      check(lost_ns > 0.0 && lost_ns <= 12 * REF_PS / 1000.0 && !locked && !lock_seen,
+            $sformatf("preset path: stopped reference flagged (%.1f ns), lock dropped", lost_ns));
+      resume_reference();
+      cycles(20);
+      check(!ref_lost && !locked, "preset path: flag clear and lock to be regained");
+      wait_lock(1000, taken);
+      check(locked, $sformatf("preset path: relock after %0d cycles", taken));
+
+      // Stopped during a count of the coarse search, with the divider running
+      reg_auto = 1'b1;
+      phase_ps = 0.0;
+      restart();
+      wait (dut.seq_step == 3'd1 && dut.u_search.state == 2'd2);
+      cycles(1);
+      stop_reference(300.0, lost_ns, lock_seen);
+      check(lost_ns > 0.0, "reference stopped in a search count is flagged");
+      resume_reference();
+      recording = 1'b1;
+      wait_lock(4000, taken);
+      check(locked && dac == 4'd7, $sformatf("lock after the search was interrupted, steps %s", step_list()));
+      recording = 1'b0;
+
+      // The divider is held in reset through START and CAL, and no other divided
+      // clock runs, so the watchdog cannot see the reference stop there.
+      phase_ps = 0.0;
+      restart();
+      cycles(20);
+      stop_reference(300.0, lost_ns, lock_seen);
+      known_miss(lost_ns > 0.0, "reference stopped with the divider in reset is flagged");
+      resume_reference();
+      wait_lock(4000, taken);
+      check(locked, "lock after a stop in START");
+      $display("info: watchdog, longest run of %0d divided cycles without a seen reference edge", quiet_most);
+    end
     reg_auto = 1'b0;
     reg_mode = 1'b0;
     model_on = 1'b0;

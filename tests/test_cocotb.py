@@ -99,3 +99,34 @@ def test_band_steps_are_in_the_lower_band_lsb():
     assert len(steps) == 31
     assert steps[0] == pytest.approx(90.0)
     assert steps[1] == pytest.approx(90.0 / 1.05)
+
+
+class RunningPlant:
+    """A plant at 4.8 GHz, 10 DCO cycles past its last divider edge."""
+
+    def __init__(self, counting=True, frequency=4.8e9):
+        self.frequency = frequency
+        self.counting = counting
+        self.phase = 10.0
+        self.total = 1000.0
+        self.time = 1e-6
+
+
+def test_the_plant_runs_on_while_the_reference_is_stopped():
+    plant = RunningPlant()
+    harness.run_on(plant, 1e-9)
+    assert plant.phase == pytest.approx(14.8)
+    assert plant.total == pytest.approx(1004.8)
+    assert plant.time == pytest.approx(1.001e-6)
+    harness.run_on(plant, 5e-9)
+    assert plant.phase == pytest.approx(14.8 + 24.0 - 32.0)
+
+
+def test_a_divider_in_reset_keeps_its_phase():
+    plant = RunningPlant(counting=False)
+    harness.run_on(plant, 2e-9)
+    assert plant.phase == 10.0
+    assert plant.total == pytest.approx(1009.6)
+    unstarted = RunningPlant(frequency=None)
+    harness.run_on(unstarted, 2e-9)
+    assert unstarted.phase == 10.0 and unstarted.total == 1000.0

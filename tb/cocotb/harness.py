@@ -5,7 +5,8 @@ from pathlib import Path
 
 import cocotb
 from cocotb.clock import Clock
-from cocotb.triggers import RisingEdge, Timer
+from cocotb.triggers import RisingEdge, Timer, ValueChange
+from cocotb.utils import get_sim_time
 
 from tidra import model
 
@@ -50,6 +51,16 @@ def band_steps(plant):
             for code in range(31)]
 
 
+def run_on(plant, gap_s):
+    """The plant's DCO and divider running on for gap_s with no reference edge."""
+    if plant.frequency is not None:
+        advance = gap_s * plant.frequency
+        plant.total += advance
+        if plant.counting:
+            plant.phase = (plant.phase + advance) % model.DIVIDE
+    plant.time += gap_s
+
+
 class Loop:
     """tidra_ctrl closed around the model plant, one reference cycle an iteration."""
 
@@ -64,6 +75,9 @@ class Loop:
         self.cycles = 0
         self.codes = None
         self.word = 0
+        self.clock = None
+        self.ref_lost_cycles = 0             # cycles with ref_lost high and the reference running
+        self.since_resume = None
 
     async def start(self, auto=1, mode=0, **registers):
         dut = self.dut
@@ -78,8 +92,11 @@ class Loop:
         dut.reg_coarse.value = registers.get("coarse", 16)
         dut.reg_fine.value = registers.get("fine", 64)
         dut.reg_bias.value = registers.get("bias", 8)
+        dut.div_clk.value = 0
         period_ps = 2 * round(0.5e12 / self.f_ref)
-        cocotb.start_soon(Clock(dut.clk, period_ps, unit="ps").start())
+        self.clock = Clock(dut.clk, period_ps, unit="ps")
+        self.clock.start()
+        cocotb.start_soon(self.divided_clock())
         await RisingEdge(dut.clk)
         await Timer(1, unit="ns")
         self.unknown = self.unknown_outputs()
@@ -89,7 +106,7 @@ class Loop:
 
     def unknown_outputs(self):
         names = ("coarse", "therm", "bin", "dac", "div_rst", "locked", "cal_fail", "cal_low", "cal_done",
-                 "range_fail", "dachold", "search")
+                 "range_fail", "dachold", "search", "ref_lost")
         return sum(not getattr(self.dut, name).value.is_resolvable for name in names)
 
     def read(self):
@@ -103,8 +120,38 @@ class Loop:
             "search": int(dut.search.value),
             "dachold": int(dut.dachold.value),
             "locked": int(dut.locked.value),
+            "ref_lost": int(dut.ref_lost.value),
         }
         return self.codes
+
+    def released(self):
+        value = self.dut.div_rst.value
+        return value.is_resolvable and int(value) == 0 and self.plant.oscillating
+
+    async def divided_clock(self):
+        """DIV from the plant's DCO while the divider is released; it runs on when the reference stops.
+
+        The first edge comes half a divider period after the release. The edges are
+        not placed on the plant's divider phase, which only the TDC word carries.
+        """
+        dut = self.dut
+        while True:
+            dut.div_clk.value = 0
+            while not self.released():
+                # The plant starts oscillating on a reference cycle, the release on a reset edge.
+                if self.plant.oscillating:
+                    await ValueChange(dut.div_rst)
+                else:
+                    await RisingEdge(dut.clk)
+            while self.released():
+                frequency = self.plant.frequency or model.DIVIDE * self.f_ref
+                half_ps = max(1, round(0.5e12 * model.DIVIDE / frequency))
+                await Timer(half_ps, unit="ps")
+                if not self.released():
+                    break
+                dut.div_clk.value = 1
+                await Timer(half_ps, unit="ps")
+                dut.div_clk.value = 0
 
     def late_reset(self):
         """Divider reset from the coming falling edge on, where the search releases it."""
@@ -125,7 +172,38 @@ class Loop:
         self.dut.cmp.value = comparator
         self.word = word
         self.cycles += 1
+        # The flag may stay up a few cycles after the reference returns.
+        if self.since_resume is not None:
+            self.since_resume += 1
+        if codes["ref_lost"] and (self.since_resume is None or self.since_resume > 8):
+            self.ref_lost_cycles += 1
         return codes
+
+    async def stop_reference(self, stop_ns, poll_ns=2):
+        """Stops the reference between two edges for stop_ns.
+
+        Returns the time from the last rising edge to ref_lost (None when it never
+        rose) and whether the lock flag was high at any poll after that.
+        """
+        dut = self.dut
+        last_edge = get_sim_time("ns") - 1
+        await Timer(2, unit="ns")
+        self.clock.stop()
+        lost_ns = None
+        lock_seen = False
+        for _ in range(int(stop_ns / poll_ns)):
+            await Timer(poll_ns, unit="ns")
+            if lost_ns is None and int(dut.ref_lost.value):
+                lost_ns = round(get_sim_time("ns") - last_edge, 1)
+            if lost_ns is not None and int(dut.locked.value):
+                lock_seen = True
+        return lost_ns, lock_seen, last_edge
+
+    def resume_reference(self, last_edge):
+        """Starts the reference again; the plant's DCO has run on at its last frequency meanwhile."""
+        run_on(self.plant, (get_sim_time("ns") - last_edge) * 1e-9 - self.plant.period)
+        self.since_resume = 0
+        self.clock.start()
 
     async def until_locked(self, limit):
         """Cycles run until the lock flag rises, or None after limit cycles."""

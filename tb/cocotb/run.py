@@ -19,7 +19,7 @@ BENCHES = [
       "calibration_low",
       "range_bottom_inside", "range_bottom_beyond", "range_top_inside", "range_top_beyond", "band_top_targets",
       "unlock_relock",
-      "preset_start", "drift_handover"]),
+      "preset_start", "drift_handover", "handover_loss", "reference_stop"]),
     ("pi_filter", "test_filter_copy", ["filter_copy_bit_true"]),
 ]
 

@@ -11,6 +11,10 @@ HOLD_ERROR_PS = 30.0           # largest phase error in lock, two TDC steps
 HANDOVER_WINDOW = 300          # cycles after a hand-over in which the phase error is watched
 HANDOVER_LIMIT_PS = 40.0
 DRIFT_LSB_PER_CYCLE = 0.01     # free-running drift of the drift case, far faster than any warm-up
+JUMP_HZ = 40e6                 # twice the acquisition gear's pull-in
+STOP_NS = 1000                 # stopped reference
+REF_LOST_PERIODS = 12          # ref_lost within this many reference periods of the last edge
+HANDOVER_LOSS_CYCLES = 40      # unlock within this many cycles of a jump after a hand-over
 
 # The whole-loop transistor run starts 2 fine LSB slow and 39 ps late at bias code 8, and stops 200
 # cycles after release or 66 after the lock flag, so the flag must rise within 134 cycles.
@@ -59,12 +63,12 @@ async def cold_start(dut, case, params, f_ref, mode, seed):
     figures.update(lock_us=round(loop.lock_us(cycles), 3), coarse=codes["coarse"], fine=codes["fine"],
                    dac=codes["dac"], drops=drops, hold_error_ps=loop.hold_error_ps, ppm=loop.hold_ppm,
                    cal_fail=int(dut.cal_fail.value), cal_low=int(dut.cal_low.value),
-                   range_fail=int(dut.range_fail.value))
+                   range_fail=int(dut.range_fail.value), ref_lost_cycles=loop.ref_lost_cycles)
     order = [0, 1, 3, 4, 5] if mode else [0, 1, 2, 3, 4, 5]
     expected_code = 15 if mode else trip_code(params, int(dut.coarse.value) if cal_coarse is None else cal_coarse)
     passed = (steps == order and drops == 0 and loop.hold_error_ps <= HOLD_ERROR_PS and loop.unknown == 0
               and codes["dac"] == expected_code and codes["dachold"] == 1 and not figures["range_fail"]
-              and not figures["cal_fail"])
+              and not figures["cal_fail"] and loop.ref_lost_cycles == 0)
     return record(case, passed, expected_code=expected_code, cal_coarse=cal_coarse, **figures), figures["lock_us"], loop
 
 
@@ -250,9 +254,10 @@ async def unlock_relock(dut):
             break
     drops = await loop.hold(HOLD_CYCLES) if relock else None
     figures = {"lost_after": lost, "relock_cycles": relock, "dac_before": dac, "dac_after": loop.codes["dac"],
-               "drops": drops, "hold_error_ps": getattr(loop, "hold_error_ps", None)}
+               "drops": drops, "hold_error_ps": getattr(loop, "hold_error_ps", None),
+               "ref_lost_cycles": loop.ref_lost_cycles}
     passed = first is not None and lost is not None and relock is not None and dac == loop.codes["dac"] \
-        and drops == 0 and loop.hold_error_ps <= HOLD_ERROR_PS
+        and drops == 0 and loop.hold_error_ps <= HOLD_ERROR_PS and loop.ref_lost_cycles == 0
     assert record("unlock_relock", passed, **figures)
 
 
@@ -274,8 +279,10 @@ async def preset_start(dut):
     cycles = await loop.until_locked(PRESET_LOCK_CYCLES)
     drops = await loop.hold(PRESET_HOLD_CYCLES) if cycles else None
     figures = {"coarse": coarse, "fine": fine, "lock_cycles": cycles, "drops": drops,
-               "hold_error_ps": getattr(loop, "hold_error_ps", None), "unknown_outputs": loop.unknown}
-    passed = cycles is not None and drops == 0 and loop.hold_error_ps <= HOLD_ERROR_PS and loop.unknown == 0
+               "hold_error_ps": getattr(loop, "hold_error_ps", None), "unknown_outputs": loop.unknown,
+               "ref_lost_cycles": loop.ref_lost_cycles}
+    passed = cycles is not None and drops == 0 and loop.hold_error_ps <= HOLD_ERROR_PS and loop.unknown == 0 \
+        and loop.ref_lost_cycles == 0
     assert record("preset_start", passed, **figures)
 
 
@@ -328,8 +335,104 @@ async def drift_handover(dut):
                "measured_steps": [round(steps[code], 1) for code in range(max(start_coarse - 1, 0),
                                                                            min(start_coarse + 3, 31))],
                "handover_errors_ps": [round(value, 2) for value in errors],
-               "handover_error_ps": round(worst, 2) if worst is not None else None}
+               "handover_error_ps": round(worst, 2) if worst is not None else None,
+               "ref_lost_cycles": loop.ref_lost_cycles}
     passed = first is not None and up == 2 and down == 2 and top_coarse == start_coarse + 2 \
         and figures["end_coarse"] == start_coarse and figures["drops"] == 0 \
-        and worst is not None and worst <= HANDOVER_LIMIT_PS
+        and worst is not None and worst <= HANDOVER_LIMIT_PS and loop.ref_lost_cycles == 0
     assert record("drift_handover", passed, **figures)
+
+
+# LOSS OF LOCK AFTER A HAND-OVER
+
+@cocotb.test()
+async def handover_loss(dut):
+    """A frequency jump while the loop acquires again after a hand-over unlocks it and searches again."""
+    params = parameters()
+    loop = Loop(dut, params, 150e6, 91)
+    await loop.start(auto=1, mode=0)
+    first = await loop.until_locked(limit_cycles(params, 150e6))
+    start_coarse = int(dut.coarse.value)
+    rate = -DRIFT_LSB_PER_CYCLE * fine_lsb_hz(loop.plant, start_coarse)
+    moved = False
+    for _ in range(int(300 / DRIFT_LSB_PER_CYCLE)):
+        loop.plant.offset_hz += rate
+        codes = await loop.cycle()
+        if codes["coarse"] != start_coarse:
+            moved = True
+            break
+    acquiring = moved and not int(dut.tracking.value) and loop.codes["locked"] == 1
+    loop.plant.offset_hz += JUMP_HZ
+    lost = None
+    gear = None
+    for count in range(400):
+        codes = await loop.cycle()
+        if not codes["locked"]:
+            lost = count + 1
+            gear = int(dut.tracking.value)
+            break
+    start = loop.cycles
+    searched = False
+    relock = None
+    for _ in range(limit_cycles(params, 150e6)):
+        codes = await loop.cycle()
+        searched = searched or loop.step() == 1
+        if codes["locked"] and searched:
+            relock = loop.cycles - start
+            break
+    drops = await loop.hold(HOLD_CYCLES) if relock else None
+    figures = {"start_coarse": start_coarse, "handover_coarse": loop.codes["coarse"] if moved else None,
+               "acquiring_at_jump": int(acquiring), "lost_after": lost, "tracking_at_loss": gear,
+               "relock_cycles": relock, "drops": drops, "hold_error_ps": getattr(loop, "hold_error_ps", None),
+               "ref_lost_cycles": loop.ref_lost_cycles}
+    passed = first is not None and acquiring and lost is not None and lost <= HANDOVER_LOSS_CYCLES \
+        and gear == 0 and relock is not None and drops == 0 and loop.hold_error_ps <= HOLD_ERROR_PS \
+        and loop.ref_lost_cycles == 0
+    assert record("handover_loss", passed, **figures)
+
+
+# STOPPED REFERENCE
+
+@cocotb.test()
+async def reference_stop(dut):
+    """A stopped reference raises ref_lost and drops the lock flag; once it returns the loop searches and locks."""
+    params = parameters()
+    f_ref = 150e6
+    loop = Loop(dut, params, f_ref, 81)
+    await loop.start(auto=1, mode=0)
+    first = await loop.until_locked(limit_cycles(params, f_ref))
+    before = await loop.hold(100) if first else None
+    held = dict(loop.codes) if first else {}
+    lost_ns, lock_seen, last_edge = await loop.stop_reference(STOP_NS)
+    frozen = loop.read()
+    codes_kept = all(frozen[name] == held.get(name) for name in ("coarse", "fine", "dac"))
+    stopped_flags = {"ref_lost": frozen["ref_lost"], "locked": frozen["locked"]}
+    loop.resume_reference(last_edge)
+    cleared = None
+    for count in range(20):
+        codes = await loop.cycle()
+        if codes["locked"]:
+            lock_seen = True
+        if not codes["ref_lost"]:
+            cleared = count + 1
+            break
+    start = loop.cycles
+    searched = False
+    relock = None
+    for _ in range(limit_cycles(params, f_ref)):
+        codes = await loop.cycle()
+        searched = searched or loop.step() == 1
+        if codes["locked"] and searched:
+            relock = loop.cycles - start
+            break
+    drops = await loop.hold(HOLD_CYCLES) if relock else None
+    figures = {"ref_lost_ns": lost_ns, "limit_ns": round(REF_LOST_PERIODS * 1e9 / f_ref, 1),
+               "lock_during_stop": int(lock_seen), "codes_kept": int(codes_kept), **stopped_flags,
+               "cleared_after": cleared, "relock_cycles": relock, "dac_before": held.get("dac"),
+               "dac_after": loop.codes["dac"], "drops_before": before, "drops": drops,
+               "hold_error_ps": getattr(loop, "hold_error_ps", None), "ref_lost_cycles": loop.ref_lost_cycles}
+    passed = first is not None and before == 0 and lost_ns is not None \
+        and lost_ns <= figures["limit_ns"] and not lock_seen and codes_kept and stopped_flags == {"ref_lost": 1, "locked": 0} \
+        and cleared is not None and cleared <= 8 and relock is not None and drops == 0 \
+        and held.get("dac") == loop.codes["dac"] and loop.hold_error_ps <= HOLD_ERROR_PS and loop.ref_lost_cycles == 0
+    assert record("reference_stop", passed, **figures)
