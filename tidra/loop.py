@@ -23,14 +23,16 @@ class Codes:
 
 # REGISTER PRESETS
 # Codes near 4.8 GHz in the whole-loop deck, at its time step and with its loads,
-# read from short runs of benches/loop_dco.sp at each corner. The bias code is
+# on the extracted core and banks: the band that dco_tune finds nearest 4.8 GHz
+# at the corner, one band up for the deck's 8 ps step, which reads the tank
+# about 0.5 % low. The bias code is
 # the one amp_cal freezes at the corner (full scale at slow, where calibration
 # ends in cal_fail), preset because a calibration run would cost 16 to 25
 # CPU-minutes. A higher coarse code switches more units off.
 PRESETS = {
-    "typ": Codes(19, 32, 9),
+    "typ": Codes(18, 32, 9),
     "slow": Codes(28, 56, 15),
-    "fast": Codes(8, 32, 5),
+    "fast": Codes(6, 32, 5),
 }
 
 # STARTING ERRORS

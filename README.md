@@ -140,12 +140,14 @@ calibrates the amplitude in the band found (`amp_cal`), searches the fine code a
 the acquisition gear, then in tracking. `pi_filter` tracks with 13/128 LSB a sign and 1/1024 integral for the
 inner TDC codes through a first-order ΣΔ, heavier weights for the outer codes, and a coarse hand-over that
 starts from an 84 LSB band step and refines it after each hand-over. `lock_detect` counts 64 cycles within
-one LSB and arms the unlock rule only in tracking.
+one LSB and arms the unlock rule in tracking and in the acquisition that follows a hand-over. A loop that
+has not locked 4096 cycles into LOOP searches again. `ref_watchdog` counts DIV cycles and raises `ref_lost`
+after eight of them without a reference edge, which drops `locked`.
 
 | Register input | Width | Meaning |
 |---|---|---|
-| `reg_auto` | 1 | 1 runs the start-up sequencer from reset; 0 keeps the preset path below |
-| `reg_mode` | 1 | 0 calibrated, 1 fallback (full-scale bias code, no calibration) |
+| `reg_auto` | 1 | 1 runs the start-up sequencer from reset; 0 keeps the preset path below. A write at any time restarts from the DCO start (1) or hands over to the preset path (0) |
+| `reg_mode` | 1 | 0 calibrated, 1 fallback (full-scale bias code, no calibration). A write at any time restarts the sequence from the DCO start, and a calibration under way stops at once in fallback |
 | `reg_run_cal` | 1 | Run the amplitude calibration after reset (preset path) |
 | `reg_loop_en` | 1 | Close the loop (preset path) |
 | `reg_track` | 1 | Start in the tracking gear (preset path) |
@@ -157,8 +159,9 @@ one LSB and arms the unlock rule only in tracking.
 | `dac` | Bias code |
 | `dachold` | Bias code frozen, narrows the DAC filter |
 | `div_rst` | Divider reset, released on a reference edge |
+| `ref_lost` | The reference has stopped (no edge in eight DIV cycles); `locked` falls with it |
 | `search` | Band search is counting. The divider is then released on the falling reference edge, and `start_replica` delays START by a copy of the release path |
-| `locked`, `cal_fail`, `cal_low`, `cal_done`, `range_fail` | Flags |
+| `locked`, `cal_fail`, `cal_low`, `cal_done`, `range_fail` | Flags. `cal_fail` and `cal_low` clear when a calibration starts |
 
 ## Running it
 
@@ -202,7 +205,7 @@ cell list, so they simulate the corner's netlists themselves.
   a phase step of 3.5 TDC LSB and once after a frequency step of 15 largest fine steps. A third run with the
   codes held under the same reference edges gives the open-loop phase trajectory. The model runs the same
   windows, and both corrections are compared after that trajectory is subtracted.
-- `loop_full` runs the whole transistor loop at typ from preset codes (coarse 19, fine 32, bias 9, the DAC
+- `loop_full` runs the whole transistor loop at typ from preset codes (coarse 18, fine 32, bias 9, the DAC
   starting from the preset code) with the DCO two fine LSB slow and the divider three TDC steps late, until
   the lock flag rises and then 65 cycles more, at most 200 reference cycles. It prints `locked`, `power_mw`, `wander_pp_ps` over the hold window and
   the model's error on the same settle.

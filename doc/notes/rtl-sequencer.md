@@ -9,7 +9,7 @@ With `AUTO` high, `sequencer` takes the loop from the first clock after reset to
 | CAL | 2 | `amp_cal` in the band found, fine 64, divider in reset | `cal_done` |
 | FINE | 3 | Fine search at the frozen code, with its band moves | search done |
 | RELEASE | 4 | Divider released, codes held two cycles | 2 cycles |
-| LOOP | 5 | Acquisition gear, then tracking and the lock flag | loss of lock, or 2048 cycles without tracking |
+| LOOP | 5 | Acquisition gear, then tracking and the lock flag | loss of lock, or 4096 cycles in LOOP without the lock flag |
 
 In fallback (`MODE` high) CAL is skipped and the bias code stays 15. A loss of lock in tracking, or an acquisition that never settles, goes back to COARSE and searches again with the bias code kept. `amp_cal` holds code 0 for 32 cycles (five times the 20 ns base filter and the detector), then steps every 32 cycles until the comparator trips. The step is as long as the wait because the comparator must see each code settled, so that a trip just above a code is read at that code and not one later. A trip at code 0 sets `cal_low`, and code 15 without a trip sets `cal_fail` and stays.
 
