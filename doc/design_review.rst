@@ -312,8 +312,9 @@ says model.
      - Serious
      - R37 for the VB part, and less core noise at the calibrated swing (base resistance, flicker, device
        length).
-     - ``dco_pn`` on the extracted core at every corner, by source. Open: the row is met on the schematic, and
-       the core is not drawn yet (``cell_dco_core`` listed).
+     - ``dco_pn`` on the extracted core at every corner, by source. In progress: the core is drawn and
+       ``dco_pn`` prints its core part at every corner. On the extracted core at typ (``signoff sim``) the core
+       part is -108.7 dBc/Hz; the CI run gives the other corners.
    * - R41
      - The sequencer hangs on register writes. ``reg_auto`` written after reset leaves it in OFF with the divider
        in reset, ``reg_mode`` set during calibration leaves it in CAL, a mode change in lock jumps the bias code
@@ -321,7 +322,8 @@ says model.
      - Serious
      - A write of ``reg_auto`` or ``reg_mode`` restarts the sequence from the DCO start, CAL leaves on fallback,
        and the flags clear when a calibration starts.
-     - An Icarus case for each write in every state. Open.
+     - An Icarus case for each write in every state. Mended: ``make logic-bench`` passes with a case for each
+       write of ``reg_auto`` and ``reg_mode`` at every sequencer state (``failures = 0``).
    * - R42
      - A lost lock or a lost reference is not flagged. After a hand-over the loop is in acquisition, where the
        unlock rule is not armed, so ``locked`` stays high for up to 2048 cycles (indefinitely on the preset
@@ -331,7 +333,11 @@ says model.
      - The unlock rule is armed in acquisition after a hand-over. A reference watchdog on a divided DCO clock
        that the search never resets raises ``ref_lost`` and drops ``locked``, and a time-out on LOOP without lock
        restarts the search.
-     - cocotb cases for a stopped reference and for a loop lost after a hand-over. Open.
+     - cocotb cases for a stopped reference and for a loop lost after a hand-over. Mended in the logic: the
+       watchdog (``rtl/ref_watchdog.sv``) counts DIV and raises ``ref_lost`` after eight DIV cycles, and both
+       cases pass in cocotb at typ and fast (``signoff sim`` of ``model``; slow in the CI run). The watchdog is
+       blind while the divider is held in reset, because every divider stage takes the search reset, and the
+       transistor decks hold its clock low (``watchdog_deck_wiring`` listed).
    * - R43
      - CI takes 94 minutes against the 120-minute stop, before extraction and the flow are added. The spec rows
        take 67 minutes because ``loop_full`` starts after the nine ``amp_cal`` runs, and the faults 26.5 minutes.
@@ -348,8 +354,10 @@ says model.
      - Moderate
      - After extraction the shift is compared with the estimate at each corner, and L1 (outside the drawn cells)
        recentres the range if one end gets short.
-     - The range rows on the extracted DCO. Open: nothing is drawn yet. On the schematic ``range_low`` and
-       ``range_high`` are met, and the 1.5 % margin rows are missed (listed).
+     - The range rows on the extracted DCO. Mended: the drawn cells lower the bands by 1.3 to 1.6 % at the
+       bottom and 2.5 to 3.0 % at the top, and L1 at 1.46 nH leaves 12 MHz at the slow top and 11 MHz at the
+       fast bottom (``dco_tune`` with ``signoff sim``; the README's layout table). The 1.5 % margin rows stay
+       missed (listed).
    * - R45
      - ``make crossings`` shows ``amp_cal`` at slow and -40 °C ending in ``cal_fail`` at code 15 (0.681 and 0.532
        V), a point that the specification's temperature range holds.
@@ -377,7 +385,10 @@ says model.
        output noise comes down to about 20 nV/√Hz at 1 MHz (a VREF filter, the divider's noise gain, the input
        pair), and the rail pushing is read at the locked point.
      - ``phase_noise`` with the rail counted, and a project row for the LDO's output noise at 1 MHz, at most 20
-       nV/√Hz at every corner. Open: the row reads -106.5 / -109.3 / -106.4 dBc/Hz without the rail.
+       nV/√Hz at every corner. In progress: ``dco_pn`` runs the DCO from the bias cell and its LDO and prints the
+       core, VB and rail parts. At the calibrated code the rail pushing is only 3.5 / 31.7 / -9.1 MHz/V, so the
+       rail adds little (-128.4 / -109.7 / -120.2 dBc/Hz on the schematic, ``signoff sim`` of ``dco_pn``); the
+       LDO's noise row comes with the supply redesign.
    * - R48
      - Near its threshold the sign arbiter resolves slowly (about 0.22 ns a time constant, 1.4 ns at 0.4 ps and
        2.5 ns at a few femtoseconds) against about 3.2 ns to the capture edge, so a small share of cycles is
@@ -385,7 +396,10 @@ says model.
      - Moderate
      - The capture flop's resolution time is checked against that share, or the sign is captured twice.
      - A short transient of the capture flop against the arbiter's measured resolution time, or a second capture.
-       Open.
+       Run outside CI (``benches/capture.sp``, ``benches/capture_flop.sp`` at typ and slow): 6.0e-4 of cycles are
+       still resolving at the capture edge at slow, and the flop then leaves 47 s between failures if the filter
+       path leaves it 1.5 ns. A second capture is the fix and is not built yet (``tdc_second_capture``
+       listed).
    * - R49
      - VB has no headroom at slow and cold. At ss, 1.14 V and -40 °C, 0.8 V needs about 1.5 times the current of
        code 15, which lifts VB to about 1.09 V and leaves about 50 mV for the VB source and the replica mirror.
@@ -424,7 +438,10 @@ says model.
      - Each bank cell's switch, pull-down and keepers are drawn as one multi-finger device of whole fingers, and
        only the MIM units are arrayed, so the extracted netlist keeps four MOS a cell.
      - A short test counts the MOS of each extracted cell against its schematic, and one ``loop_full`` step is
-       timed on the extracted deck before the whole run. Open: no cell is drawn yet.
+       timed on the extracted deck before the whole run. Mended: Magic extracts every finger of a kit PCell as a
+       device of its own, so each device is one finger of the cell's whole width (the coarse switch two), and
+       ``tests/test_layout.py`` finds 25 and 44 MOS, equal to the schematics. The open pre-run of ``loop_full``
+       at typ took 18.9 ms a step extracted against 18.5 ms on the schematics.
    * - R53
      - The order of the work redraws the core and spends attempts early. The supply-rejection changes move sizes
        in ``dco_core`` and the tank's loads after they are drawn (R49's resistors, R40's core noise, and the
@@ -435,5 +452,6 @@ says model.
      - Each layout script takes its sizes from the top of the file, so that a later size change is one line and a
        rerun, and the core's sizes are checked against R49 before drawing. ``phase_noise``, ``lock_wander`` and
        ``model_phase_step`` wait with the supply rows until the redesign.
-     - Read in the layout scripts and in the pending list's attempt counts. Open: no layout script is in the tree
-       yet, and ``lock_wander`` and ``model_phase_step`` stand at attempt 3 of 3 (listed).
+     - Read in the layout scripts and in the pending list's attempt counts. Mended in the scripts: each takes its
+       sizes from variables at its top. The R49 check on the schematic core at slow and -40 °C gives VDD - VB of
+       0.144 V at full scale. ``lock_wander`` and ``model_phase_step`` stand at attempt 3 of 3 (listed).
