@@ -228,6 +228,18 @@ async def band_top_targets(dut):
 
 # UNLOCK AND RELOCK
 
+async def relock_after_search(loop, params):
+    """Cycles from now until the loop locks again after a new band search, or None."""
+    start = loop.cycles
+    searched = False
+    for _ in range(limit_cycles(params, 150e6)):
+        codes = await loop.cycle()
+        searched = searched or loop.step() == 1
+        if codes["locked"] and searched:
+            return loop.cycles - start
+    return None
+
+
 @cocotb.test()
 async def unlock_relock(dut):
     params = parameters()
@@ -243,15 +255,7 @@ async def unlock_relock(dut):
         if not codes["locked"]:
             lost = count
             break
-    start = loop.cycles
-    searched = False
-    relock = None
-    for _ in range(limit_cycles(params, 150e6)):
-        codes = await loop.cycle()
-        searched = searched or loop.step() == 1
-        if codes["locked"] and searched:
-            relock = loop.cycles - start
-            break
+    relock = await relock_after_search(loop, params)
     drops = await loop.hold(HOLD_CYCLES) if relock else None
     figures = {"lost_after": lost, "relock_cycles": relock, "dac_before": dac, "dac_after": loop.codes["dac"],
                "drops": drops, "hold_error_ps": getattr(loop, "hold_error_ps", None),
@@ -371,15 +375,7 @@ async def handover_loss(dut):
             lost = count + 1
             gear = int(dut.tracking.value)
             break
-    start = loop.cycles
-    searched = False
-    relock = None
-    for _ in range(limit_cycles(params, 150e6)):
-        codes = await loop.cycle()
-        searched = searched or loop.step() == 1
-        if codes["locked"] and searched:
-            relock = loop.cycles - start
-            break
+    relock = await relock_after_search(loop, params)
     drops = await loop.hold(HOLD_CYCLES) if relock else None
     figures = {"start_coarse": start_coarse, "handover_coarse": loop.codes["coarse"] if moved else None,
                "acquiring_at_jump": int(acquiring), "lost_after": lost, "tracking_at_loss": gear,
