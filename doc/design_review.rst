@@ -345,9 +345,10 @@ says model.
      - The locked rows start the longest benches first. Each fault goes on the shortest bench that shows it (the
        fine unit on the fine step of ``dco_tune``), configurations run side by side where cores idle, and
        ``amp_cal`` comes within 12 minutes a run.
-     - The README's time table from the last whole ``.ci/run``, within 90 minutes on 8 cores. Open: the reordered
-       locked rows are in the tree, and no whole run has been made on them (94 minutes in the run of de24b60,
-       ``cpu_budgets`` listed).
+     - The README's time table from the last whole ``.ci/run``, within 90 minutes on 8 cores. Mended for the
+       bound: the ``.ci/run`` of bd41e3a took 64.2 minutes with the drawn cells (spec rows 55.1, faults 8.6).
+       ``amp_cal`` (19.0 to 33.5 minutes a run) and ``loop`` (24.5 to 28.1 a corner) stay over their aims
+       (``cpu_budgets`` listed).
    * - R44
      - The range margin rests on the wire-load estimate. On the schematic the slow top keeps 0.57 % and the fast
        bottom 0.77 % beyond the specification, and the specification fixes the code widths.

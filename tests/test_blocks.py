@@ -470,3 +470,22 @@ def test_measure_searches_the_sign_again_over_the_wide_bracket_when_the_narrow_o
     env = ScriptedDecks({"tdc_start": "no solution\n", "tdc": figure_log(narrow_sign())}, tmp_path)
     with pytest.raises(spice.SimulationError):
         blocks.measure(env, parts=("tdc",))
+
+
+def amplitude_windows(low, middle, high):
+    return {"band_low": {"amp": low}, "base": {"amp": middle}, "band_high": {"amp": high}}
+
+
+def test_band_slope_from_the_end_bands():
+    # 0.5 V at the bottom and 1.1 V at the top around 0.75 V in the middle: 0.6 / (31 * 0.75)
+    assert blocks.band_slope(amplitude_windows(0.5, 0.75, 1.1)) == pytest.approx(0.025806, rel=1e-4)
+
+
+def test_band_slope_sign_follows_the_bands():
+    assert blocks.band_slope(amplitude_windows(1.1, 0.75, 0.5)) == pytest.approx(-0.025806, rel=1e-4)
+
+
+@pytest.mark.parametrize("amplitudes", [(0.5, 0.0, 1.1), (float("nan"), 0.75, 1.1), (0.5, 0.75, -1.0)])
+def test_band_slope_without_amplitude_fails(amplitudes):
+    with pytest.raises(blocks.measurement.MeasureError):
+        blocks.band_slope(amplitude_windows(*amplitudes))

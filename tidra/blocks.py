@@ -240,6 +240,15 @@ def dco_deck(env, netlist_text):
     return body, control, starts
 
 
+def band_slope(windows):
+    """Share of the full-scale amplitude gained a coarse code, the straight line from the lowest to the
+    highest band at code 15 against the middle band, as the plant's amplitude takes it."""
+    low, middle, high = (windows[name]["amp"] for name in ("band_low", "base", "band_high"))
+    if not all(math.isfinite(value) and value > 0 for value in (low, middle, high)):
+        raise measurement.MeasureError(f"full-scale amplitudes {low}, {middle}, {high} do not give a band slope")
+    return (high - low) / (31 * middle)
+
+
 def rest_value(windows, name, key):
     """A rest window's figure at the time of window name: interpolated inside the rest windows, else
     continued along the last two."""
@@ -915,10 +924,16 @@ def measure(env, parts=PARTS, report=None):
         parameters.push_vdd_hz_per_v = push_vdd
         parameters.dco_start_s = start_s
         dco_current = windows["base"]["i"]
+        # The amplitude at a fixed code grows by several percent a band toward the top of
+        # the range at slow, so calibration in the band near 4.8 GHz must see that slope.
+        parameters.amplitude_band_slope = band_slope(windows)
         report.update(f_base_ghz=windows["base"]["f"] / 1e9, f_band_low_ghz=windows["band_low"]["f"] / 1e9,
                       f_band_high_ghz=windows["band_high"]["f"] / 1e9,
                       f_repeat_khz=(again["f"] - windows["base"]["f"]) / 1e3,
                       amplitude_full_scale_v=windows["base"]["amp"], dco_current_ma=dco_current * 1e3,
+                      amplitude_low_band_v=windows["band_low"]["amp"],
+                      amplitude_high_band_v=windows["band_high"]["amp"],
+                      amplitude_band_slope_pct=parameters.amplitude_band_slope * 100,
                       push_vdco_mhz_per_v=push_vdco / 1e6, push_vb_mhz_per_v=push_vb / 1e6,
                       push_vdd_mhz_per_v=push_vdd / 1e6, dco_start_ns=start_s * 1e9)
 

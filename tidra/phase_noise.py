@@ -161,7 +161,7 @@ def source_parts(weighted_psd, pushing, densities, offset_hz):
 # counted once, in their own parts. ngspice has no periodic noise analysis and
 # its devices are silent in transient, so the figure is an estimate.
 
-BAND_NEAR_4G8 = {"typ": 13, "slow": 4, "fast": 25}     # coarse units on, from dco_tune
+BAND_NEAR_4G8 = {"typ": 14, "slow": 4, "fast": 26}     # coarse units on, from dco_tune on the extracted DCO
 FINE_UNITS = 64
 FULL_SCALE = 15
 START_CODE = {"typ": 6, "slow": 10, "fast": 4}   # codes frozen in the last runs

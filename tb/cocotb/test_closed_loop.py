@@ -121,8 +121,10 @@ async def cold_start_fallback_153(dut):
 @cocotb.test()
 async def calibration_fails(dut):
     params = parameters()
-    # The amplitude table is scaled so that full scale stays below the trip level.
-    scale = 0.9 * params.trip_v / max(params.amplitude_v)
+    # The amplitude table is scaled so that full scale stays below the trip level in
+    # every band, the top band's slope included.
+    top_band = 1 + params.amplitude_band_slope * (31 - 16)
+    scale = 0.9 * params.trip_v / (max(params.amplitude_v) * max(top_band, 1))
     weak = dataclasses.replace(params, amplitude_v=[value * scale for value in params.amplitude_v])
     loop = Loop(dut, weak, 150e6, 21)
     await loop.start(auto=1, mode=0)
@@ -139,8 +141,10 @@ async def calibration_fails(dut):
 @cocotb.test()
 async def calibration_low(dut):
     params = parameters()
-    # The amplitude table is scaled so that code 0 already trips the comparator.
-    scale = 1.1 * params.trip_v / min(params.amplitude_v)
+    # The amplitude table is scaled so that code 0 already trips the comparator in
+    # every band, the bottom band's slope included.
+    bottom_band = 1 + params.amplitude_band_slope * (0 - 16)
+    scale = 1.1 * params.trip_v / (min(params.amplitude_v) * min(bottom_band, 1))
     strong = dataclasses.replace(params, amplitude_v=[value * scale for value in params.amplitude_v])
     loop = Loop(dut, strong, 150e6, 22)
     await loop.start(auto=1, mode=0)
