@@ -358,7 +358,8 @@ says model.
      - The range rows on the extracted DCO. Mended: the drawn cells lower the bands by 1.3 to 1.6 % at the
        bottom and 2.5 to 3.0 % at the top, and L1 at 1.46 nH leaves 12 MHz at the slow top and 11 MHz at the
        fast bottom (``dco_tune`` with ``signoff sim``; the README's layout table). The 1.5 % margin rows stay
-       missed (listed).
+       missed (listed). The extraction leaves out the keeper wells' n-well junction; counted as the kit's
+       n-well diode, it takes the range top below 4.896 GHz at typ and slow (``coarse_nwell_junction`` listed).
    * - R45
      - ``make crossings`` shows ``amp_cal`` at slow and -40 °C ending in ``cal_fail`` at code 15 (0.681 and 0.532
        V), a point that the specification's temperature range holds.

@@ -158,9 +158,12 @@ bands. The shift, from `dco_tune` runs made with `signoff sim` at each corner:
 | slow | 4.194 to 4.924 GHz | 4.138 to 4.802 GHz | -1.3 % / -2.5 % | 4.229 to 4.908 GHz |
 | fast | 4.668 to 5.408 GHz | 4.593 to 5.244 GHz | -1.6 % / -3.0 % | 4.693 to 5.357 GHz |
 
-With L1 at 1.46 nH the range is covered at every corner with 12 MHz to spare at the slow top and 11 MHz at
-the fast bottom. The project's 1.5 % margins stay out of reach (`range_low_margin`, `range_high_margin`), and
-the keeper wells' junction to the substrate is not in the extraction (`coarse_nwell_junction`).
+With L1 at 1.46 nH the extracted range is covered at every corner, with 12 MHz to spare at the slow top at
+bias code 15 and 11 MHz at the fast bottom. The extraction leaves out the junction of the coarse bank's keeper
+wells to the substrate, about 460 um2 of n-well on each collector. Counted as the kit's n-well diode, it takes
+the top of the range below 4.896 GHz at typ and slow, so the range is not covered there
+(`coarse_nwell_junction`). The project's 1.5 % margins stay out of reach (`range_low_margin`,
+`range_high_margin`).
 
 ## Blocks
 
@@ -209,6 +212,10 @@ after eight of them without a reference edge, which drops `locked`.
 | `ref_lost` | The reference has stopped (no edge in eight DIV cycles); `locked` falls with it |
 | `search` | Band search is counting. The divider is then released on the falling reference edge, and `start_replica` delays START by a copy of the release path |
 | `locked`, `cal_fail`, `cal_low`, `cal_done`, `range_fail` | Flags. `cal_fail` and `cal_low` clear when a calibration starts |
+
+At the `tidra` top level a high `CON`, `TON` or `BON` pin switches its cells in and lowers the frequency, so
+each pin takes its code bit through an inverter. `CODE`, `DACHOLD`, `DIVRST` and `SEARCH` take the logic's
+levels as they are.
 
 ## Running it
 

@@ -4,7 +4,9 @@ The drawn core and banks load the tank more than the wire-load estimate did, and
 capacitance, so the range lost more at its top than at its bottom: 2.5 to 3.0 % against 1.3 to 1.6 %
 (`dco_tune` at each corner with `signoff sim`, L1 at 1.527 nH). With L1 at 1.46 nH the range is covered at
 every corner, but only just: 4.908 GHz at the slow top against 4.896, and 4.693 GHz at the fast bottom
-against 4.704 (`.ci/run` on a fresh clone of bd41e3a).
+against 4.704 (`.ci/run` on a fresh clone of bd41e3a). These figures leave out the junction of the coarse
+bank's keeper wells to the substrate, which the kit's Magic rules do not extract; counted as the kit's n-well
+diode, it takes the top below 4.896 GHz at typ and slow (`coarse_nwell_junction`).
 
 ## What failed
 
